@@ -1,0 +1,13 @@
+//! SHARQ: single-event and stuck-at robustness of sg13g2_stdcell cells
+
+pub mod cell;
+pub mod deck;
+pub mod kit;
+pub mod logic;
+pub mod netlist;
+pub mod nodes;
+pub mod rank;
+pub mod replay;
+pub mod run;
+pub mod set;
+pub mod strike;
