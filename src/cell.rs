@@ -1,1 +1,355 @@
-//! cell
+//! Cell model from the kit's CDL and SPICE netlists
+
+use std::collections::{BTreeMap, BTreeSet};
+use std::fmt::Write;
+
+use anyhow::{Result, bail};
+
+use crate::netlist::{Device, Library, Subckt};
+
+pub const VDD: &str = "VDD";
+pub const VSS: &str = "VSS";
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Direction {
+    Input,
+    Output,
+    Supply,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Pin {
+    pub name: String,
+    pub direction: Direction,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum Channel {
+    N,
+    P,
+}
+
+impl Channel {
+    pub fn model(self) -> &'static str {
+        match self {
+            Channel::N => "sg13_lv_nmos",
+            Channel::P => "sg13_lv_pmos",
+        }
+    }
+}
+
+/// One transistor with sizes from the CDL and junctions from the SPICE netlist.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Transistor {
+    /// The CDL name, such as MN0
+    pub name: String,
+    pub channel: Channel,
+    pub drain: String,
+    pub gate: String,
+    pub source: String,
+    pub bulk: String,
+    pub w: f64,
+    pub l: f64,
+    pub ng: f64,
+    pub m: f64,
+    pub ad: f64,
+    pub as_: f64,
+    pub pd: f64,
+    pub ps: f64,
+}
+
+impl Transistor {
+    /// Drain and source, the two diffusion terminals.
+    pub fn diffusions(&self) -> [&str; 2] {
+        [&self.drain, &self.source]
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Cell {
+    pub name: String,
+    pub pins: Vec<Pin>,
+    pub transistors: Vec<Transistor>,
+}
+
+fn same(a: f64, b: f64) -> bool {
+    (a - b).abs() <= 1e-9 * a.abs().max(b.abs())
+}
+
+fn channel_of(device: &Device) -> Option<Channel> {
+    match device.model.as_str() {
+        "sg13_lv_nmos" => Some(Channel::N),
+        "sg13_lv_pmos" => Some(Channel::P),
+        _ => None,
+    }
+}
+
+fn required(device: &Device, name: &str, file: &str) -> Result<f64> {
+    match device.param(name) {
+        Some(value) => Ok(value),
+        None => bail!("{file}:{}: {} has no {name}", device.line, device.name),
+    }
+}
+
+impl Cell {
+    /// Build a cell from both netlists, refusing any disagreement between them.
+    pub fn load(cdl: &Library, spice: &Library, name: &str) -> Result<Cell> {
+        let cdl_file = cdl.file.display().to_string();
+        let spice_file = spice.file.display().to_string();
+        let Some(schematic) = cdl.get(name) else {
+            bail!("{cdl_file}: cell {name} is missing");
+        };
+        let Some(simulated) = spice.get(name) else {
+            bail!("{spice_file}: cell {name} is missing");
+        };
+        if schematic.pins != simulated.pins {
+            bail!(
+                "{spice_file}:{}: pins of {name} are {} but {cdl_file}:{} gives {}",
+                simulated.line,
+                simulated.pins.join(" "),
+                schematic.line,
+                schematic.pins.join(" ")
+            );
+        }
+        let pins = pin_directions(schematic, &cdl_file)?;
+
+        // Match devices by name without the element letter
+        let spice_by_key: BTreeMap<&str, &Device> =
+            simulated.devices.iter().map(|device| (device.key(), device)).collect();
+        let cdl_keys: BTreeSet<&str> = schematic.devices.iter().map(Device::key).collect();
+        if let Some(extra) = simulated.devices.iter().find(|device| !cdl_keys.contains(device.key())) {
+            bail!("{spice_file}:{}: device {} of {name} has no counterpart in {cdl_file}", extra.line, extra.name);
+        }
+
+        let mut transistors = Vec::new();
+        for device in &schematic.devices {
+            let Some(twin) = spice_by_key.get(device.key()) else {
+                bail!("{cdl_file}:{}: device {} of {name} has no counterpart in {spice_file}", device.line, device.name);
+            };
+            let Some(channel) = channel_of(device) else {
+                bail!("{cdl_file}:{}: device {} of {name} is a {}, which sharq does not model", device.line, device.name, device.model);
+            };
+            if twin.model != device.model {
+                bail!("{spice_file}:{}: {} is a {} but the CDL gives {}", twin.line, twin.name, twin.model, device.model);
+            }
+            if device.nodes.len() != 4 || twin.nodes != device.nodes {
+                bail!(
+                    "{spice_file}:{}: terminals of {} are {} but {cdl_file}:{} gives {}",
+                    twin.line,
+                    twin.name,
+                    twin.nodes.join(" "),
+                    device.line,
+                    device.nodes.join(" ")
+                );
+            }
+            for key in ["w", "l", "ng", "m"] {
+                let left = required(device, key, &cdl_file)?;
+                let right = required(twin, key, &spice_file)?;
+                if !same(left, right) {
+                    bail!("{spice_file}:{}: {} has {key}={right:e} but {cdl_file}:{} gives {left:e}", twin.line, twin.name, device.line);
+                }
+            }
+            transistors.push(Transistor {
+                name: device.name.clone(),
+                channel,
+                drain: device.nodes[0].clone(),
+                gate: device.nodes[1].clone(),
+                source: device.nodes[2].clone(),
+                bulk: device.nodes[3].clone(),
+                w: required(device, "w", &cdl_file)?,
+                l: required(device, "l", &cdl_file)?,
+                ng: required(device, "ng", &cdl_file)?,
+                m: required(device, "m", &cdl_file)?,
+                ad: required(twin, "ad", &spice_file)?,
+                as_: required(twin, "as", &spice_file)?,
+                pd: required(twin, "pd", &spice_file)?,
+                ps: required(twin, "ps", &spice_file)?,
+            });
+        }
+        Ok(Cell {
+            name: name.to_string(),
+            pins,
+            transistors,
+        })
+    }
+
+    pub fn inputs(&self) -> Vec<&str> {
+        self.pins_of(Direction::Input)
+    }
+
+    pub fn outputs(&self) -> Vec<&str> {
+        self.pins_of(Direction::Output)
+    }
+
+    fn pins_of(&self, direction: Direction) -> Vec<&str> {
+        self.pins
+            .iter()
+            .filter(|pin| pin.direction == direction)
+            .map(|pin| pin.name.as_str())
+            .collect()
+    }
+
+    /// Every net in first-seen order, rails included.
+    pub fn nets(&self) -> Vec<&str> {
+        let mut nets: Vec<&str> = self.pins.iter().map(|pin| pin.name.as_str()).collect();
+        for transistor in &self.transistors {
+            for net in [&transistor.drain, &transistor.gate, &transistor.source] {
+                if !nets.contains(&net.as_str()) {
+                    nets.push(net);
+                }
+            }
+        }
+        nets
+    }
+
+    /// One X line per transistor; `net` names each cell net in the deck.
+    pub fn emit(&self, instance: &str, net: &dyn Fn(&str) -> String) -> String {
+        let mut text = String::new();
+        for t in &self.transistors {
+            writeln!(
+                text,
+                "X{instance}_{} {} {} {} {} {} w={:e} l={:e} ng={} m={} ad={:e} as={:e} pd={:e} ps={:e}",
+                t.name,
+                net(&t.drain),
+                net(&t.gate),
+                net(&t.source),
+                net(&t.bulk),
+                t.channel.model(),
+                t.w,
+                t.l,
+                t.ng,
+                t.m,
+                t.ad,
+                t.as_,
+                t.pd,
+                t.ps
+            )
+            .expect("write to a string");
+        }
+        text
+    }
+}
+
+/// Rails keep their names; every other net is prefixed by the instance.
+pub fn flat_net(instance: &str, net: &str) -> String {
+    if net == VDD || net == VSS {
+        net.to_string()
+    } else {
+        format!("{instance}_{net}")
+    }
+}
+
+fn pin_directions(schematic: &Subckt, file: &str) -> Result<Vec<Pin>> {
+    let mut pins = Vec::new();
+    for pin in &schematic.pins {
+        let Some((_, code)) = schematic.pininfo.iter().find(|(name, _)| name == pin) else {
+            bail!("{file}:{}: pin {pin} of {} has no *.PININFO direction", schematic.line, schematic.name);
+        };
+        let direction = match (code, pin.as_str()) {
+            ('I', _) => Direction::Input,
+            ('O', _) => Direction::Output,
+            ('B', VDD | VSS) => Direction::Supply,
+            _ => bail!("{file}:{}: pin {pin} of {} has direction {code}, which sharq does not model", schematic.line, schematic.name),
+        };
+        pins.push(Pin {
+            name: pin.clone(),
+            direction,
+        });
+    }
+    Ok(pins)
+}
+
+#[cfg(test)]
+pub mod tests_support {
+    use super::*;
+    use crate::netlist::{Library, parse_text};
+    use std::path::PathBuf;
+
+    /// sg13g2_nand2b_1 as the kit draws it, for unit tests
+    pub fn nand2b() -> Cell {
+        let cdl = ".SUBCKT nand2b Y A_N B VDD VSS\n*.PININFO A_N:I B:I Y:O VDD:B VSS:B\nMP2 Y net2 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130n ng=1\nMP1 net2 A_N VDD VDD sg13_lv_pmos m=1 w=840n l=130n ng=1\nMP0 Y B VDD VDD sg13_lv_pmos m=1 w=1.12u l=130n ng=1\nMN1 Y net2 net1 VSS sg13_lv_nmos m=1 w=740n l=130n ng=1\nMN0 net2 A_N VSS VSS sg13_lv_nmos m=1 w=550n l=130n ng=1\nMN2 net1 B VSS VSS sg13_lv_nmos m=1 w=740n l=130n ng=1\n.ENDS\n";
+        let spice = cdl
+            .replace("*.PININFO A_N:I B:I Y:O VDD:B VSS:B\n", "")
+            .replace("\nM", "\nX")
+            .replace("ng=1", "ng=1 ad=1e-13 as=1e-13 pd=1e-6 ps=1e-6");
+        let library = |text: &str, file: &str| Library {
+            file: PathBuf::from(file),
+            subckts: parse_text(text, file).unwrap(),
+        };
+        Cell::load(&library(cdl, "case.cdl"), &library(&spice, "case.spice"), "nand2b").unwrap()
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::netlist::parse_text;
+    use std::path::PathBuf;
+
+    const CDL: &str = ".SUBCKT inv Y A VDD VSS\n*.PININFO A:I Y:O VDD:B VSS:B\nMN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1\nMP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1\n.ENDS\n";
+    const SPICE: &str = ".subckt inv Y A VDD VSS\nXN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1\nXP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1\n.ends\n";
+
+    fn library(text: &str, file: &str) -> Library {
+        Library {
+            file: PathBuf::from(file),
+            subckts: parse_text(text, file).unwrap(),
+        }
+    }
+
+    fn load(cdl: &str, spice: &str) -> Result<Cell> {
+        Cell::load(&library(cdl, "a.cdl"), &library(spice, "a.spice"), "inv")
+    }
+
+    #[test]
+    fn joins_sizes_and_junctions() {
+        let cell = load(CDL, SPICE).unwrap();
+        assert_eq!(cell.inputs(), ["A"]);
+        assert_eq!(cell.outputs(), ["Y"]);
+        let nmos = &cell.transistors[0];
+        assert_eq!(nmos.name, "MN0");
+        assert_eq!(nmos.w, 740e-9);
+        assert_eq!(nmos.ad, 2.516e-13);
+    }
+
+    #[test]
+    fn refuses_a_width_mismatch() {
+        let spice = SPICE.replace("w=740.00n", "w=741.00n");
+        let error = load(CDL, &spice).unwrap_err().to_string();
+        assert!(error.starts_with("a.spice:2:") && error.contains("w="), "{error}");
+    }
+
+    #[test]
+    fn refuses_a_length_or_finger_mismatch() {
+        assert!(load(CDL, &SPICE.replacen("l=130.00n", "l=260.00n", 1)).is_err());
+        assert!(load(CDL, &SPICE.replacen("ng=1", "ng=2", 1)).is_err());
+    }
+
+    #[test]
+    fn refuses_a_terminal_mismatch() {
+        let spice = SPICE.replace("XN0 Y A VSS VSS", "XN0 A Y VSS VSS");
+        let error = load(CDL, &spice).unwrap_err().to_string();
+        assert!(error.contains("terminals"), "{error}");
+    }
+
+    #[test]
+    fn refuses_a_missing_cell_or_device() {
+        let other = CDL.replace(".SUBCKT inv", ".SUBCKT buf");
+        assert!(load(&other, SPICE).unwrap_err().to_string().contains("a.cdl: cell inv is missing"));
+        let spice = SPICE.replace("XP0", "XP9");
+        assert!(load(CDL, &spice).is_err());
+    }
+
+    #[test]
+    fn refuses_a_missing_junction() {
+        let spice = SPICE.replacen(" ad=2.516e-13", "", 1);
+        let error = load(CDL, &spice).unwrap_err().to_string();
+        assert!(error.contains("has no ad"), "{error}");
+    }
+
+    #[test]
+    fn emits_flat_lines() {
+        let cell = load(CDL, SPICE).unwrap();
+        let text = cell.emit("dut", &|net| flat_net("dut", net));
+        assert!(text.starts_with("Xdut_MN0 dut_Y dut_A VSS VSS sg13_lv_nmos w=7.4e-7 l=1.3e-7"), "{text}");
+    }
+}

@@ -1,9 +1,396 @@
-use clap::Parser;
+use std::collections::BTreeMap;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::sync::Mutex;
+
+use anyhow::{Context, Result, bail};
+use clap::{Args, Parser, Subcommand};
+use indicatif::{ProgressBar, ProgressStyle};
+use rayon::prelude::*;
+
+use sharq::cell::Cell;
+use sharq::kit::{self, Corner, Kit};
+use sharq::netlist::{Library, read_library};
+use sharq::nodes::{self, VectorLevels};
+use sharq::set::{self, Bench, Limits, SetRow};
+use sharq::{rank, replay, strike};
+
+/// The six combinational cells of the study.
+const DEFAULT_CELLS: [&str; 6] = [
+    "sg13g2_a221oi_1",
+    "sg13g2_mux2_1",
+    "sg13g2_xor2_1",
+    "sg13g2_nor3_2",
+    "sg13g2_nand2b_1",
+    "sg13g2_inv_8",
+];
 
 #[derive(Parser)]
 #[command(name = "sharq", version, about = "Single-event and stuck-at robustness of sg13g2_stdcell cells")]
-struct Cli {}
+struct Cli {
+    /// Parallel ngspice runs (default: one a core)
+    #[arg(long, global = true)]
+    jobs: Option<usize>,
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Print the strike-sensitive nodes of a cell at every vector
+    Nodes(NodesArgs),
+    /// Search the critical charge of every sensitive node
+    Set(SetArgs),
+    /// Rank the cells at each supply from published results
+    Rank(RankArgs),
+    /// Replay published critical charges in fresh decks
+    Replay(ReplayArgs),
+}
+
+#[derive(Args)]
+struct Selection {
+    /// Cells (default: the six of the study)
+    #[arg(long = "cell")]
+    cells: Vec<String>,
+    /// Corners (default: all four)
+    #[arg(long = "corner")]
+    corners: Vec<String>,
+}
+
+#[derive(Args)]
+struct NodesArgs {
+    #[command(flatten)]
+    selection: Selection,
+    /// Compare switch levels with the operating point and write the differences
+    #[arg(long)]
+    check: Option<PathBuf>,
+}
+
+#[derive(Args)]
+struct SetArgs {
+    #[command(flatten)]
+    selection: Selection,
+    /// Inverter stages behind the cell
+    #[arg(long, default_value_t = 4)]
+    depth: usize,
+    /// Clock window (ns) at every corner, in place of the scaled one
+    #[arg(long)]
+    period: Option<f64>,
+    /// Collection depth (µm) for the LET
+    #[arg(long, default_value_t = strike::DEFAULT_COLLECTION_UM)]
+    collection_um: f64,
+    /// Charges evaluated by one ngspice process
+    #[arg(long, default_value_t = 4)]
+    batch: usize,
+    /// Folder of set_CORNER.csv; rows of other cells already there are kept
+    #[arg(long, default_value = "build/results")]
+    out: PathBuf,
+}
+
+#[derive(Args)]
+struct RankArgs {
+    /// Folder holding set_CORNER.csv
+    #[arg(long, default_value = "reports")]
+    results: PathBuf,
+    #[arg(long, default_value = "reports/ranking.md")]
+    out: PathBuf,
+}
+
+#[derive(Args)]
+struct ReplayArgs {
+    #[arg(long)]
+    cell: String,
+    /// Corner, outside signoff (inside, SIGNOFF_CORNER decides)
+    #[arg(long)]
+    corner: Option<String>,
+    /// Results file (default: reports/set_CORNER.csv)
+    #[arg(long)]
+    results: Option<PathBuf>,
+}
 
 fn main() {
-    let _cli = Cli::parse();
+    let cli = Cli::parse();
+    if let Some(jobs) = cli.jobs {
+        rayon::ThreadPoolBuilder::new().num_threads(jobs).build_global().expect("thread pool");
+    }
+    let result = match cli.command {
+        Command::Nodes(args) => nodes_command(args),
+        Command::Set(args) => set_command(args),
+        Command::Rank(args) => rank_command(args),
+        Command::Replay(args) => replay_command(args),
+    };
+    if let Err(error) = result {
+        eprintln!("sharq: {error:#}");
+        std::process::exit(1);
+    }
+}
+
+/// The kit, its netlists and its corners.
+struct Study {
+    kit: Kit,
+    cdl: Library,
+    spice: Library,
+    corners: Vec<Corner>,
+}
+
+impl Study {
+    fn open() -> Result<Study> {
+        let kit = Kit::from_env()?;
+        let header = kit::read_liberty_header(&kit.liberty_typ())?;
+        Ok(Study {
+            cdl: read_library(&kit.cdl())?,
+            spice: read_library(&kit.spice())?,
+            corners: kit::default_corners(&header),
+            kit,
+        })
+    }
+
+    fn cell(&self, name: &str) -> Result<Cell> {
+        Cell::load(&self.cdl, &self.spice, name)
+    }
+
+    fn cells(&self, names: &[String]) -> Result<Vec<Cell>> {
+        if names.is_empty() {
+            return DEFAULT_CELLS.iter().map(|name| self.cell(name)).collect();
+        }
+        names.iter().map(|name| self.cell(name)).collect()
+    }
+}
+
+fn progress(total: usize, what: &str) -> ProgressBar {
+    let bar = ProgressBar::new(total as u64);
+    bar.set_style(
+        ProgressStyle::with_template("{msg} [{bar:30}] {pos}/{len} {elapsed}")
+            .expect("progress template")
+            .progress_chars("=> "),
+    );
+    bar.set_message(what.to_string());
+    bar
+}
+
+fn runs_folder(parts: &[&str]) -> PathBuf {
+    let mut path = PathBuf::from("build/runs");
+    for part in parts {
+        path.push(part);
+    }
+    path
+}
+
+/// Operating points of every (cell, corner), in parallel.
+fn measure_all(context: &Study, cells: &[Cell], corners: &[Corner]) -> Result<BTreeMap<(String, String), Vec<VectorLevels>>> {
+    let pairs: Vec<(&Cell, &Corner)> = cells.iter().flat_map(|cell| corners.iter().map(move |corner| (cell, corner))).collect();
+    let measured: Result<Vec<_>> = pairs
+        .par_iter()
+        .map(|(cell, corner)| {
+            let folder = runs_folder(&["op", &corner.name, &cell.name]);
+            let levels = nodes::measure_levels(&context.kit, cell, corner, &folder)?;
+            Ok(((cell.name.clone(), corner.name.clone()), levels))
+        })
+        .collect();
+    Ok(measured?.into_iter().collect())
+}
+
+fn nodes_command(args: NodesArgs) -> Result<()> {
+    let context = Study::open()?;
+    let cells = context.cells(&args.selection.cells)?;
+    let corner_names = if args.selection.corners.is_empty() && args.check.is_none() {
+        vec![context.corners[0].name.clone()]
+    } else {
+        args.selection.corners.clone()
+    };
+    let corners = kit::select_corners(&context.corners, &corner_names)?;
+    let measured = measure_all(&context, &cells, &corners)?;
+
+    if let Some(report) = args.check {
+        return write_level_check(&report, &cells, &corners, &measured);
+    }
+    for corner in &corners {
+        for cell in &cells {
+            println!("{} at {} ({} V)", cell.name, corner.name, corner.vdd);
+            println!("{:<24} {:<8} {:<8} {:<9} devices", "vector", "node", "strike", "level (V)");
+            for levels in &measured[&(cell.name.clone(), corner.name.clone())] {
+                for node in nodes::sensitive(cell, levels, corner.vdd)? {
+                    let voltage = levels.measured.as_ref().and_then(|m| m.get(&node.net)).copied().unwrap_or(f64::NAN);
+                    println!(
+                        "{:<24} {:<8} {:<8} {:<9.3} {}",
+                        levels.vector.label(&cell.inputs()),
+                        node.net,
+                        node.polarity,
+                        voltage,
+                        node.devices_text()
+                    );
+                }
+            }
+            println!();
+        }
+    }
+    Ok(())
+}
+
+fn write_level_check(
+    report: &Path,
+    cells: &[Cell],
+    corners: &[Corner],
+    measured: &BTreeMap<(String, String), Vec<VectorLevels>>,
+) -> Result<()> {
+    let mut text = String::from("# Switch levels against the operating point\n\n");
+    text.push_str("Generated by `sharq nodes --check`; do not edit.\n\n");
+    text.push_str("Every net of each cell is compared at every vector with an ngspice operating point. ");
+    text.push_str("A disagreement is a 0 or 1 on the wrong side of VDD/2. ");
+    text.push_str("Floating (Z) nets and levels more than 10% of the supply from their rail are listed with their voltage; ");
+    text.push_str("the strike polarity of such a net follows the measured voltage.\n\n");
+    let mut disagreements = 0;
+    let mut compared = 0;
+    let mut table = String::from("| Corner | Cell | Vector | Net | Switch level | Voltage (V) | Disagrees |\n|---|---|---|---|---|---|---|\n");
+    for corner in corners {
+        for cell in cells {
+            let levels = &measured[&(cell.name.clone(), corner.name.clone())];
+            compared += levels.iter().map(|l| l.measured.as_ref().map_or(0, |m| m.len())).sum::<usize>();
+            for note in nodes::compare_levels(cell, levels, corner.vdd)? {
+                disagreements += usize::from(note.disagrees);
+                table.push_str(&format!(
+                    "| {} | {} | {} | {} | {} | {:.3} | {} |\n",
+                    corner.name,
+                    cell.name,
+                    note.vector,
+                    note.net,
+                    note.switch,
+                    note.voltage,
+                    if note.disagrees { "yes" } else { "no" }
+                ));
+            }
+        }
+    }
+    text.push_str(&format!(
+        "{compared} net levels of {} cells at {} corners were compared; {disagreements} disagree.\n\n",
+        cells.len(),
+        corners.len()
+    ));
+    text.push_str(&table);
+    if let Some(parent) = report.parent() {
+        fs::create_dir_all(parent)?;
+    }
+    fs::write(report, text)?;
+    println!("{compared} levels compared, {disagreements} disagreements; see {}", report.display());
+    Ok(())
+}
+
+fn set_command(args: SetArgs) -> Result<()> {
+    let context = Study::open()?;
+    let cells = context.cells(&args.selection.cells)?;
+    let corners = kit::select_corners(&context.corners, &args.selection.corners)?;
+    let chain = context.cell(set::CHAIN_CELL)?;
+    let nominal = context.corners[0].clone();
+    let bench = Bench {
+        depth: args.depth,
+        period_ns: args.period,
+        collection_um: args.collection_um,
+        limits: Limits { batch: args.batch, ..Limits::default() },
+    };
+    if bench.depth == 0 {
+        bail!("--depth must be at least 1");
+    }
+
+    // Chain delays at the selected corners and the nominal one
+    let mut delay_corners = corners.clone();
+    if !delay_corners.contains(&nominal) {
+        delay_corners.push(nominal.clone());
+    }
+    let pairs: Vec<(&Cell, &Corner)> = cells.iter().flat_map(|cell| delay_corners.iter().map(move |corner| (cell, corner))).collect();
+    let delays: Result<Vec<_>> = pairs
+        .par_iter()
+        .map(|(cell, corner)| {
+            let folder = runs_folder(&["delay", &corner.name, &cell.name]);
+            let delay = set::chain_delay(&context.kit, cell, &chain, corner, bench.depth, &folder)?;
+            Ok(((cell.name.clone(), corner.name.clone()), delay))
+        })
+        .collect();
+    let delays: BTreeMap<(String, String), f64> = delays?.into_iter().collect();
+    let mut windows = BTreeMap::new();
+    for cell in &cells {
+        for corner in &corners {
+            let here = delays[&(cell.name.clone(), corner.name.clone())];
+            let there = delays[&(cell.name.clone(), nominal.name.clone())];
+            let window = set::window_ns(bench.period_ns, here, there)
+                .with_context(|| format!("{} at {}", cell.name, corner.name))?;
+            eprintln!("{} at {}: chain delay {:.1} ps, window {:.3} ns", cell.name, corner.name, here * 1e12, window);
+            windows.insert((cell.name.clone(), corner.name.clone()), window);
+        }
+    }
+
+    // Sensitive nodes from the operating point
+    let measured = measure_all(&context, &cells, &corners)?;
+    let mut tasks = Vec::new();
+    for corner in &corners {
+        for cell in &cells {
+            let key = (cell.name.clone(), corner.name.clone());
+            for (index, levels) in measured[&key].iter().enumerate() {
+                for node in nodes::sensitive(cell, levels, corner.vdd)? {
+                    let folder = runs_folder(&["set", &corner.name, &cell.name, &format!("v{index:02}_{}_{}", node.net, node.polarity)]);
+                    tasks.push(set::Task {
+                        kit: &context.kit,
+                        cell,
+                        chain: &chain,
+                        corner,
+                        levels,
+                        node,
+                        window_ns: windows[&key],
+                        folder,
+                    });
+                }
+            }
+        }
+    }
+
+    // Searches
+    let bar = progress(tasks.len(), "critical charge");
+    let rows = Mutex::new(Vec::new());
+    let outcome: Result<()> = tasks.par_iter().try_for_each(|task| {
+        let row = set::run_task(task, &bench)?;
+        rows.lock().expect("rows lock").push((task.corner.name.clone(), row));
+        bar.inc(1);
+        Ok(())
+    });
+    bar.finish();
+    outcome?;
+
+    let mut by_corner: BTreeMap<String, Vec<SetRow>> = BTreeMap::new();
+    for (corner, row) in rows.into_inner().expect("rows lock") {
+        by_corner.entry(corner).or_default().push(row);
+    }
+    for (corner, rows) in by_corner {
+        let path = args.out.join(format!("set_{corner}.csv"));
+        let count = rows.len();
+        set::merge_rows(&path, rows)?;
+        println!("{count} nodes written to {}", path.display());
+    }
+    Ok(())
+}
+
+fn rank_command(args: RankArgs) -> Result<()> {
+    let context = Study::open()?;
+    let mut text = String::from("# Ranking of the cells by critical charge\n\n");
+    text.push_str("Generated by `sharq rank` from the set_CORNER.csv files beside it; do not edit.\n\n");
+    text.push_str("At each supply the cells are ranked from the largest least critical charge (the sturdiest) to the smallest. ");
+    text.push_str("The least critical charge of a cell is that of its weak spot, the node and input vector that flip the inverter chain with the least charge.\n\n");
+    let mut found = 0;
+    for corner in &context.corners {
+        let path = args.results.join(format!("set_{}.csv", corner.name));
+        if !path.exists() {
+            bail!("{} is missing", path.display());
+        }
+        let rows = set::read_rows(&path)?;
+        let names: Vec<String> = set::by_cell(&rows).keys().map(|name| name.to_string()).collect();
+        let cells = context.cells(&names)?;
+        text.push_str(&rank::corner_section(&corner.name, corner.vdd, &rows, &cells)?);
+        found += 1;
+    }
+    fs::write(&args.out, text)?;
+    println!("ranking of {found} corners written to {}", args.out.display());
+    Ok(())
+}
+
+fn replay_command(args: ReplayArgs) -> Result<()> {
+    let _ = (args.cell, args.corner, args.results, &replay::PLACEHOLDER);
+    bail!("replay is not wired yet")
 }

@@ -1,1 +1,304 @@
-//! nodes
+//! Strike-sensitive nodes
+
+use std::collections::BTreeMap;
+use std::fmt;
+use std::path::Path;
+
+use anyhow::{Context, Result, bail};
+
+use crate::cell::{Cell, Channel, VDD, VSS, flat_net};
+use crate::deck;
+use crate::kit::{Corner, Kit};
+use crate::logic::{self, Level, Vector, conducts};
+use crate::run::{self, Job};
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum Polarity {
+    /// Pulls a node at 1 down (current from the node to VSS)
+    N,
+    /// Pulls a node at 0 up (current from VDD into the node)
+    P,
+}
+
+impl Polarity {
+    pub fn code(self) -> &'static str {
+        match self {
+            Polarity::N => "n",
+            Polarity::P => "p",
+        }
+    }
+
+    pub fn parse(text: &str) -> Result<Polarity> {
+        match text {
+            "n" => Ok(Polarity::N),
+            "p" => Ok(Polarity::P),
+            _ => bail!("polarity {text} is neither n nor p"),
+        }
+    }
+}
+
+impl fmt::Display for Polarity {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        f.pad(self.code())
+    }
+}
+
+/// A diffusion that a strike on a node reaches.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Junction {
+    pub device: String,
+    pub on: bool,
+}
+
+/// One (net, polarity) at a vector, with the junctions that collect the charge.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Sensitive {
+    pub net: String,
+    pub polarity: Polarity,
+    pub junctions: Vec<Junction>,
+}
+
+impl Sensitive {
+    pub fn devices_text(&self) -> String {
+        self.junctions
+            .iter()
+            .map(|junction| format!("{}:{}", junction.device, if junction.on { "on" } else { "off" }))
+            .collect::<Vec<_>>()
+            .join(" ")
+    }
+}
+
+/// Every net's level at a vector: switch level, with measured voltages where given.
+#[derive(Debug, Clone)]
+pub struct VectorLevels {
+    pub vector: Vector,
+    pub switch: BTreeMap<String, Level>,
+    /// Operating-point voltages of every net, where measured
+    pub measured: Option<BTreeMap<String, f64>>,
+}
+
+impl VectorLevels {
+    /// High or low for the strike rule; a measured voltage decides against vdd/2.
+    pub fn is_high(&self, net: &str, vdd: f64) -> Result<bool> {
+        if let Some(measured) = &self.measured {
+            let voltage = measured.get(net).with_context(|| format!("no operating point of {net}"))?;
+            return Ok(*voltage >= vdd / 2.0);
+        }
+        match self.switch.get(net) {
+            Some(Level::One) => Ok(true),
+            Some(Level::Zero) => Ok(false),
+            Some(level) => bail!("{net} is at {level} and no operating point was measured"),
+            None => bail!("no level of {net}"),
+        }
+    }
+}
+
+/// Strike-sensitive nodes of a cell at one vector.
+///
+/// A reverse-biased junction collects charge whether its transistor is on or off, so
+/// every net at 1 that holds an NMOS diffusion takes an n-strike and every net at 0 that
+/// holds a PMOS diffusion takes a p-strike. Rails and inputs hold no such junction.
+pub fn sensitive(cell: &Cell, levels: &VectorLevels, vdd: f64) -> Result<Vec<Sensitive>> {
+    let mut found = Vec::new();
+    for net in cell.nets() {
+        if net == VDD || net == VSS {
+            continue;
+        }
+        let touching: Vec<_> = cell
+            .transistors
+            .iter()
+            .filter(|t| t.diffusions().contains(&net))
+            .collect();
+        if touching.is_empty() {
+            continue;
+        }
+        let high = levels.is_high(net, vdd)?;
+        let (polarity, channel) = if high { (Polarity::N, Channel::N) } else { (Polarity::P, Channel::P) };
+        let junctions: Vec<Junction> = touching
+            .iter()
+            .filter(|t| t.channel == channel)
+            .map(|t| {
+                let gate = levels.switch.get(&t.gate).copied().unwrap_or(Level::X);
+                Junction {
+                    device: t.name.clone(),
+                    on: conducts(t.channel, gate).unwrap_or(false),
+                }
+            })
+            .collect();
+        if !junctions.is_empty() {
+            found.push(Sensitive {
+                net: net.to_string(),
+                polarity,
+                junctions,
+            });
+        }
+    }
+    Ok(found)
+}
+
+/// Measure every net of a cell at every vector in one ngspice run.
+pub fn measure_levels(kit: &Kit, cell: &Cell, corner: &Corner, folder: &Path) -> Result<Vec<VectorLevels>> {
+    let inputs = cell.inputs();
+    let vectors = logic::all_vectors(cell);
+    let nets: Vec<&str> = cell.nets().into_iter().filter(|net| *net != VDD && *net != VSS).collect();
+
+    // Sources and one block per vector
+    let sources: String = inputs
+        .iter()
+        .map(|pin| format!("vin_{pin} {} 0 0\n", flat_net("dut", pin)))
+        .collect();
+    let mut blocks = String::new();
+    for (index, vector) in vectors.iter().enumerate() {
+        for (pin, bit) in inputs.iter().zip(&vector.bits) {
+            let level = if *bit { corner.vdd } else { 0.0 };
+            blocks.push_str(&format!("alter vin_{pin} dc = {level}\n"));
+        }
+        // A sweep of two points of a source that drives nothing, so find ... at=0 succeeds
+        blocks.push_str("dc vdummy 0 1 1\n");
+        for (net_index, net) in nets.iter().enumerate() {
+            blocks.push_str(&format!("meas dc lvl_{index}_{net_index} find v({}) at=0\n", flat_net("dut", net)));
+        }
+    }
+    let text = deck::fill(
+        deck::OP_LEVELS,
+        &deck::values([
+            ("cell", cell.name.clone()),
+            ("corner", corner.name.clone()),
+            ("models", kit.model_lines(corner)),
+            ("vdd", format!("{}", corner.vdd)),
+            ("sources", sources),
+            ("cell_lines", cell.emit("dut", &|net| flat_net("dut", net))),
+            ("vectors", blocks),
+        ]),
+    )?;
+    let outcome = run::run_job(
+        &Job {
+            folder: folder.to_path_buf(),
+            deck: text,
+        },
+        &kit.pdk_root,
+        &[],
+    )?;
+
+    vectors
+        .into_iter()
+        .enumerate()
+        .map(|(index, vector)| {
+            let mut measured = BTreeMap::new();
+            for (net_index, net) in nets.iter().enumerate() {
+                measured.insert(net.to_string(), outcome.get(&format!("lvl_{index}_{net_index}"))?);
+            }
+            for pin in &inputs {
+                measured.remove(*pin);
+            }
+            let switch = logic::evaluate(cell, &vector)?;
+            Ok(VectorLevels {
+                vector,
+                switch,
+                measured: Some(measured),
+            })
+        })
+        .collect()
+}
+
+/// A switch level that the operating point contradicts, or a level far from its rail.
+#[derive(Debug, Clone, PartialEq)]
+pub struct LevelNote {
+    pub vector: String,
+    pub net: String,
+    pub switch: Level,
+    pub voltage: f64,
+    pub disagrees: bool,
+}
+
+/// Compare switch levels with the measured operating point.
+///
+/// A 0 or 1 on the wrong side of vdd/2 is a disagreement. A level more than 10% of the
+/// supply from its rail, and every Z net, is noted with its voltage.
+pub fn compare_levels(cell: &Cell, levels: &[VectorLevels], vdd: f64) -> Result<Vec<LevelNote>> {
+    let inputs = cell.inputs();
+    let mut notes = Vec::new();
+    for vector_levels in levels {
+        let measured = vector_levels.measured.as_ref().context("no operating point measured")?;
+        for (net, voltage) in measured {
+            let switch = *vector_levels.switch.get(net).with_context(|| format!("no switch level of {net}"))?;
+            let (disagrees, far) = match switch {
+                Level::One => (*voltage < vdd / 2.0, *voltage < 0.9 * vdd),
+                Level::Zero => (*voltage >= vdd / 2.0, *voltage > 0.1 * vdd),
+                Level::Z | Level::X => (false, true),
+            };
+            if disagrees || far {
+                notes.push(LevelNote {
+                    vector: vector_levels.vector.label(&inputs),
+                    net: net.clone(),
+                    switch,
+                    voltage: *voltage,
+                    disagrees,
+                });
+            }
+        }
+    }
+    Ok(notes)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::tests_support::nand2b;
+
+    fn switch_only(cell: &Cell, index: usize) -> VectorLevels {
+        let vector = Vector::from_index(index, 2);
+        VectorLevels {
+            switch: logic::evaluate(cell, &vector).unwrap(),
+            vector,
+            measured: None,
+        }
+    }
+
+    fn find<'a>(nodes: &'a [Sensitive], net: &str) -> &'a Sensitive {
+        nodes.iter().find(|node| node.net == net).unwrap()
+    }
+
+    #[test]
+    fn an_output_held_high_through_an_on_nmos_still_takes_an_n_strike() {
+        // A_N=0 B=0: net2 is 1, so MN1 next to Y is on and MN2 below it is off.
+        let cell = nand2b();
+        let nodes = sensitive(&cell, &switch_only(&cell, 0), 1.2).unwrap();
+        let output = find(&nodes, "Y");
+        assert_eq!(output.polarity, Polarity::N);
+        assert_eq!(output.devices_text(), "MN1:on");
+        assert_eq!(find(&nodes, "net1").devices_text(), "MN1:on MN2:off");
+        assert_eq!(find(&nodes, "net2").polarity, Polarity::N);
+    }
+
+    #[test]
+    fn a_low_output_takes_a_p_strike() {
+        let cell = nand2b();
+        let nodes = sensitive(&cell, &switch_only(&cell, 1), 1.2).unwrap();
+        let output = find(&nodes, "Y");
+        assert_eq!(output.polarity, Polarity::P);
+        assert_eq!(output.devices_text(), "MP2:off MP0:off");
+    }
+
+    #[test]
+    fn a_floating_net_needs_its_operating_point() {
+        let cell = nand2b();
+        let mut levels = switch_only(&cell, 2);
+        assert!(sensitive(&cell, &levels, 1.2).is_err());
+        let measured = [("Y", 1.2), ("net2", 0.0), ("net1", 0.049)];
+        levels.measured = Some(measured.iter().map(|(net, v)| (net.to_string(), *v)).collect());
+        let nodes = sensitive(&cell, &levels, 1.2).unwrap();
+        assert!(nodes.iter().all(|node| node.net != "net1"));
+    }
+
+    #[test]
+    fn flags_a_level_on_the_wrong_side() {
+        let cell = nand2b();
+        let mut levels = switch_only(&cell, 0);
+        let measured = [("Y", 1.2), ("net2", 1.2), ("net1", 0.25)];
+        levels.measured = Some(measured.iter().map(|(net, v)| (net.to_string(), *v)).collect());
+        let notes = compare_levels(&cell, &[levels], 0.6).unwrap();
+        assert_eq!(notes.len(), 1);
+        assert!(notes[0].disagrees && notes[0].net == "net1");
+    }
+}

@@ -1,1 +1,2 @@
 //! replay
+pub const PLACEHOLDER: () = ();

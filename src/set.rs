@@ -1,1 +1,579 @@
-//! set
+//! Critical-charge search
+
+use std::collections::BTreeMap;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use anyhow::{Context, Result, bail};
+use serde::{Deserialize, Serialize};
+
+use crate::cell::{Cell, flat_net};
+use crate::deck;
+use crate::kit::{Corner, Kit};
+use crate::logic::{self, Level, Vector};
+use crate::nodes::{Polarity, Sensitive, VectorLevels};
+use crate::run::{self, Job};
+use crate::strike;
+
+/// Clock window at the nominal corner (ns).
+pub const NOMINAL_PERIOD_NS: f64 = 1.0;
+/// Largest time step in a strike run (s): a tenth of the shorter time constant.
+pub const STRIKE_MAX_STEP: f64 = strike::TAU_B / 10.0;
+/// Chain cell.
+pub const CHAIN_CELL: &str = "sg13g2_inv_1";
+
+/// Count limits and tolerances of the search.
+#[derive(Debug, Clone)]
+pub struct Limits {
+    /// First charge tried (fC)
+    pub start_fc: f64,
+    pub doublings: u32,
+    /// Runs allowed while narrowing
+    pub max_steps: usize,
+    pub rel_tol: f64,
+    pub abs_tol_fc: f64,
+    /// Charges evaluated by one ngspice process
+    pub batch: usize,
+}
+
+impl Default for Limits {
+    fn default() -> Limits {
+        Limits {
+            start_fc: strike::qcoll_fc(50e-6),
+            doublings: 10,
+            max_steps: 30,
+            rel_tol: 0.005,
+            abs_tol_fc: 0.05,
+            batch: 4,
+        }
+    }
+}
+
+impl Limits {
+    pub fn top_fc(&self) -> f64 {
+        self.start_fc * f64::from(1u32 << self.doublings)
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum Status {
+    Ok,
+    Masked,
+    Late,
+}
+
+/// Outcome of one search.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Found {
+    pub status: Status,
+    /// Smallest charge seen to propagate (fC); none for masked and late nodes
+    pub qcrit_fc: Option<f64>,
+    /// Largest charge seen not to propagate below it, or the top charge tried
+    pub qlo_fc: f64,
+    pub runs: usize,
+}
+
+/// Decides propagation for batches of charges.
+pub trait Oracle {
+    /// Whether each charge flips the chain output inside the window.
+    fn in_window(&mut self, charges: &[f64]) -> Result<Vec<bool>>;
+    /// Whether the chain output flips after the window at this charge.
+    fn after_window(&mut self, charge: f64) -> Result<bool>;
+}
+
+/// Bracket by doubling, then narrow with batches of evenly spaced charges.
+pub fn search(oracle: &mut dyn Oracle, limits: &Limits) -> Result<Found> {
+    let batch = limits.batch.max(1);
+    let ladder: Vec<f64> = (0..=limits.doublings)
+        .map(|k| limits.start_fc * f64::from(1u32 << k))
+        .collect();
+
+    // Bracket
+    let mut runs = 0;
+    let mut lo = 0.0;
+    let mut hi = None;
+    for group in ladder.chunks(batch) {
+        let flips = oracle.in_window(group)?;
+        runs += group.len();
+        if let Some(first) = flips.iter().position(|flip| *flip) {
+            hi = Some(group[first]);
+            if first > 0 {
+                lo = group[first - 1];
+            }
+            break;
+        }
+        lo = *group.last().expect("non-empty group");
+    }
+    let Some(mut hi) = hi else {
+        let top = limits.top_fc();
+        let late = oracle.after_window(top)?;
+        return Ok(Found {
+            status: if late { Status::Late } else { Status::Masked },
+            qcrit_fc: None,
+            qlo_fc: top,
+            runs: runs + 1,
+        });
+    };
+
+    // Narrow
+    let mut steps = 0;
+    while hi - lo >= limits.rel_tol * hi && hi - lo >= limits.abs_tol_fc {
+        if steps >= limits.max_steps {
+            bail!(
+                "search did not narrow to {:.2}% or {} fC within {} runs (bracket {lo:.4} to {hi:.4} fC)",
+                limits.rel_tol * 100.0,
+                limits.abs_tol_fc,
+                limits.max_steps
+            );
+        }
+        let count = batch.min(limits.max_steps - steps);
+        let charges: Vec<f64> = (1..=count)
+            .map(|j| lo + (hi - lo) * j as f64 / (count + 1) as f64)
+            .collect();
+        let flips = oracle.in_window(&charges)?;
+        steps += count;
+        if let Some(first) = flips.iter().position(|flip| *flip) {
+            hi = charges[first];
+            if first > 0 {
+                lo = charges[first - 1];
+            }
+        } else {
+            lo = *charges.last().expect("non-empty batch");
+        }
+    }
+    Ok(Found {
+        status: Status::Ok,
+        qcrit_fc: Some(hi),
+        qlo_fc: lo,
+        runs: runs + steps,
+    })
+}
+
+/// One published row of `set_CORNER.csv`.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct SetRow {
+    pub cell: String,
+    pub vector: String,
+    pub node: String,
+    pub polarity: String,
+    pub status: Status,
+    pub qcrit_fc: Option<f64>,
+    pub qlo_fc: f64,
+    pub let_crit: Option<f64>,
+    pub depth: usize,
+    pub window_ns: f64,
+    pub collection_um: f64,
+    pub devices: String,
+}
+
+fn round(value: f64, digits: i32) -> f64 {
+    let scale = 10f64.powi(digits);
+    (value * scale).round() / scale
+}
+
+/// Testbench settings shared by every search of a run.
+#[derive(Debug, Clone)]
+pub struct Bench {
+    pub depth: usize,
+    /// Window at every corner, where given; otherwise scaled by the chain delay
+    pub period_ns: Option<f64>,
+    pub collection_um: f64,
+    pub limits: Limits,
+}
+
+/// The emitted chain: `depth` sg13g2_inv_1 stages behind `input`, and one more as load.
+pub fn chain_lines(chain: &Cell, input: &str, depth: usize) -> (String, String) {
+    let mut text = String::new();
+    let mut previous = input.to_string();
+    for stage in 1..=depth + 1 {
+        let output = if stage > depth { "chain_load".to_string() } else { format!("chain_{stage}") };
+        let instance = format!("c{stage}");
+        let from = previous.clone();
+        let to = output.clone();
+        text.push_str(&chain.emit(&instance, &|net| match net {
+            "A" => from.clone(),
+            "Y" => to.clone(),
+            other => flat_net(&instance, other),
+        }));
+        previous = output;
+    }
+    (text, format!("chain_{depth}"))
+}
+
+fn input_sources(cell: &Cell, vector: &Vector, vdd: f64) -> String {
+    cell.inputs()
+        .iter()
+        .zip(&vector.bits)
+        .map(|(pin, bit)| format!("vin_{pin} {} 0 {}\n", flat_net("dut", pin), if *bit { vdd } else { 0.0 }))
+        .collect()
+}
+
+/// An input whose toggle flips the output, and the vector it starts from.
+fn sensitizing_edge(cell: &Cell) -> Result<(Vector, usize)> {
+    let output = cell.outputs()[0];
+    for vector in logic::all_vectors(cell) {
+        let before = logic::evaluate(cell, &vector)?[output];
+        for (index, bit) in vector.bits.iter().enumerate() {
+            if *bit {
+                continue;
+            }
+            let mut flipped = vector.clone();
+            flipped.bits[index] = true;
+            if logic::evaluate(cell, &flipped)?[output] != before {
+                return Ok((vector, index));
+            }
+        }
+    }
+    bail!("{}: no single input flips {output}", cell.name)
+}
+
+/// Fault-free delay from the cell's output to the chain's output (s), mean of both edges.
+pub fn chain_delay(kit: &Kit, cell: &Cell, chain: &Cell, corner: &Corner, depth: usize, folder: &Path) -> Result<f64> {
+    let (vector, toggled) = sensitizing_edge(cell)?;
+    let inputs = cell.inputs();
+    let mut sources = String::new();
+    for (index, (pin, bit)) in inputs.iter().zip(&vector.bits).enumerate() {
+        let node = flat_net("dut", pin);
+        if index == toggled {
+            let v = corner.vdd;
+            sources.push_str(&format!("vin_{pin} {node} 0 PWL(0 0 100p 0 120p {v} 10.1n {v} 10.12n 0)\n"));
+        } else {
+            sources.push_str(&format!("vin_{pin} {node} 0 {}\n", if *bit { corner.vdd } else { 0.0 }));
+        }
+    }
+    let output = flat_net("dut", cell.outputs()[0]);
+    let (chain_text, chain_out) = chain_lines(chain, &output, depth);
+    let text = deck::fill(
+        deck::CHAIN_DELAY,
+        &deck::values([
+            ("cell", cell.name.clone()),
+            ("corner", corner.name.clone()),
+            ("models", kit.model_lines(corner)),
+            ("vdd", format!("{}", corner.vdd)),
+            ("sources", sources),
+            ("cell_lines", cell.emit("dut", &|net| flat_net("dut", net))),
+            ("chain_lines", chain_text),
+            ("tstop", "20.11n".to_string()),
+            ("last", "20.1n".to_string()),
+            ("tmax", "5p".to_string()),
+            ("cell_out", output),
+            ("chain_out", chain_out),
+            ("half", format!("{}", corner.vdd / 2.0)),
+        ]),
+    )?;
+    let outcome = run::run_job(&Job { folder: folder.to_path_buf(), deck: text }, &kit.pdk_root, &[])?;
+    check_sentinel(outcome.get("sentinel")?, corner.vdd, &outcome.folder)?;
+    let first = outcome.get("chain_first")?;
+    let second = outcome.get("chain_second")?;
+    if first <= 0.0 || second <= 0.0 {
+        bail!("chain delay is not positive in {}", outcome.folder.display());
+    }
+    Ok((first + second) / 2.0)
+}
+
+fn check_sentinel(value: f64, vdd: f64, folder: &Path) -> Result<()> {
+    if (value - vdd).abs() > 1e-6 * vdd.max(1.0) {
+        bail!("sentinel reads {value} instead of {vdd} in {}", folder.display());
+    }
+    Ok(())
+}
+
+/// Window (ns) at a corner: the override, or the nominal period scaled by the chain delay.
+///
+/// A chain slower than half the window is refused, because strikes one stage behind the
+/// output would then be masked by the window rather than by the cell.
+pub fn window_ns(period_ns: Option<f64>, delay_corner: f64, delay_nominal: f64) -> Result<f64> {
+    let window = match period_ns {
+        Some(period) => period,
+        None => NOMINAL_PERIOD_NS * delay_corner / delay_nominal,
+    };
+    if delay_corner * 1e9 > window / 2.0 {
+        bail!(
+            "chain delay {:.1} ps exceeds half the {:.3} ns window; shorten --depth or lengthen --period",
+            delay_corner * 1e12,
+            window
+        );
+    }
+    Ok(window)
+}
+
+/// Runs strikes on one node through ngspice.
+pub struct SpiceOracle<'a> {
+    pub kit: &'a Kit,
+    pub cell: &'a Cell,
+    pub chain: &'a Cell,
+    pub corner: &'a Corner,
+    pub vector: &'a Vector,
+    pub node: &'a Sensitive,
+    /// Fault-free level of the chain output
+    pub chain_high: bool,
+    pub depth: usize,
+    pub window_ns: f64,
+    pub folder: PathBuf,
+    pub batches: usize,
+}
+
+impl SpiceOracle<'_> {
+    fn run(&mut self, charges: &[f64], tail: bool) -> Result<Vec<(bool, Option<bool>)>> {
+        let vdd = self.corner.vdd;
+        let start = strike::STRIKE_START;
+        let window_end = start + self.window_ns * 1e-9;
+        // Run a little past the last measured point, because the final time point can
+        // land a rounding error short of tstop and void a FIND ... AT there.
+        let last = if tail { start + 3.0 * self.window_ns * 1e-9 } else { window_end };
+        let tstop = last + 10e-12;
+        let extreme = if self.chain_high { "min" } else { "max" };
+        let node = flat_net("dut", &self.node.net);
+        let (from, to) = match self.node.polarity {
+            Polarity::N => (node.as_str(), "VSS"),
+            Polarity::P => ("VDD", node.as_str()),
+        };
+        let output = flat_net("dut", self.cell.outputs()[0]);
+        let (chain_text, chain_out) = chain_lines(self.chain, &output, self.depth);
+        let i0_list: Vec<String> = charges.iter().map(|q| format!("{:e}", strike::i0_for_charge(*q))).collect();
+        let tail_measure = if tail {
+            format!("  meas tran vtail_$&k {extreme} v({chain_out}) from={window_end:e} to={last:e}\n")
+        } else {
+            String::new()
+        };
+        let text = deck::fill(
+            deck::SET_STRIKE,
+            &deck::values([
+                ("cell", self.cell.name.clone()),
+                ("corner", self.corner.name.clone()),
+                ("node", self.node.net.clone()),
+                ("polarity", self.node.polarity.to_string()),
+                ("vector", self.vector.label(&self.cell.inputs())),
+                ("models", self.kit.model_lines(self.corner)),
+                ("vdd", format!("{vdd}")),
+                ("sources", input_sources(self.cell, self.vector, vdd)),
+                ("cell_lines", self.cell.emit("dut", &|net| flat_net("dut", net))),
+                ("chain_lines", chain_text),
+                ("strike_from", from.to_string()),
+                ("strike_to", to.to_string()),
+                ("exp_source", strike::exp_source("i0", start)),
+                ("i0_list", i0_list.join(" ")),
+                ("tstop", format!("{tstop:e}")),
+                ("last", format!("{last:e}")),
+                ("tmax", format!("{STRIKE_MAX_STEP:e}")),
+                ("extreme", extreme.to_string()),
+                ("chain_out", chain_out),
+                ("ts", format!("{start:e}")),
+                ("window_end", format!("{window_end:e}")),
+                ("tail_measure", tail_measure),
+                ("half", format!("{}", vdd / 2.0)),
+            ]),
+        )?;
+        let folder = self.folder.join(format!("batch_{:02}", self.batches));
+        self.batches += 1;
+        let outcome = run::run_job(&Job { folder, deck: text }, &self.kit.pdk_root, &["tflip_"])?;
+
+        let flipped = |value: f64| if self.chain_high { value < vdd / 2.0 } else { value > vdd / 2.0 };
+        (0..charges.len())
+            .map(|k| {
+                check_sentinel(outcome.get(&format!("sentinel_{k}"))?, vdd, &outcome.folder)?;
+                let inside = flipped(outcome.get(&format!("vext_{k}"))?);
+                let after = if tail { Some(flipped(outcome.get(&format!("vtail_{k}"))?)) } else { None };
+                Ok((inside, after))
+            })
+            .collect()
+    }
+}
+
+impl Oracle for SpiceOracle<'_> {
+    fn in_window(&mut self, charges: &[f64]) -> Result<Vec<bool>> {
+        Ok(self.run(charges, false)?.into_iter().map(|(inside, _)| inside).collect())
+    }
+
+    fn after_window(&mut self, charge: f64) -> Result<bool> {
+        let (inside, after) = self.run(&[charge], true)?[0];
+        Ok(inside || after.unwrap_or(false))
+    }
+}
+
+/// Everything one search needs.
+pub struct Task<'a> {
+    pub kit: &'a Kit,
+    pub cell: &'a Cell,
+    pub chain: &'a Cell,
+    pub corner: &'a Corner,
+    pub levels: &'a VectorLevels,
+    pub node: Sensitive,
+    pub window_ns: f64,
+    pub folder: PathBuf,
+}
+
+/// Search one node and give its published row.
+pub fn run_task(task: &Task, bench: &Bench) -> Result<SetRow> {
+    let inputs = task.cell.inputs();
+    let vector_label = task.levels.vector.label(&inputs);
+    let output = task.cell.outputs()[0];
+    let output_high = task.levels.is_high(output, task.corner.vdd)?;
+    if !matches!(task.levels.switch.get(output), Some(Level::One | Level::Zero)) {
+        bail!("{}: output {output} is not driven at {vector_label}", task.cell.name);
+    }
+    let chain_high = output_high == (bench.depth % 2 == 0);
+    let mut oracle = SpiceOracle {
+        kit: task.kit,
+        cell: task.cell,
+        chain: task.chain,
+        corner: task.corner,
+        vector: &task.levels.vector,
+        node: &task.node,
+        chain_high,
+        depth: bench.depth,
+        window_ns: task.window_ns,
+        folder: task.folder.clone(),
+        batches: 0,
+    };
+    let found = search(&mut oracle, &bench.limits).with_context(|| {
+        format!("{} {} {} at {vector_label} ({})", task.cell.name, task.node.net, task.node.polarity, task.corner.name)
+    })?;
+    Ok(SetRow {
+        cell: task.cell.name.clone(),
+        vector: vector_label,
+        node: task.node.net.clone(),
+        polarity: task.node.polarity.to_string(),
+        status: found.status,
+        qcrit_fc: found.qcrit_fc.map(|q| round(q, 4)),
+        qlo_fc: round(found.qlo_fc, 4),
+        let_crit: found.qcrit_fc.map(|q| round(strike::let_from_charge(q, bench.collection_um), 6)),
+        depth: bench.depth,
+        window_ns: round(task.window_ns, 4),
+        collection_um: bench.collection_um,
+        devices: task.node.devices_text(),
+    })
+}
+
+/// Read a results file.
+pub fn read_rows(path: &Path) -> Result<Vec<SetRow>> {
+    let mut reader = csv::Reader::from_path(path).with_context(|| format!("cannot read {}", path.display()))?;
+    let mut rows = Vec::new();
+    for (index, record) in reader.deserialize().enumerate() {
+        let row: SetRow = record.with_context(|| format!("{}: row {} is garbled", path.display(), index + 2))?;
+        rows.push(row);
+    }
+    Ok(rows)
+}
+
+/// Write rows into `path`, replacing the rows of the same cells and keeping the others.
+pub fn merge_rows(path: &Path, fresh: Vec<SetRow>) -> Result<()> {
+    let mut rows = if path.exists() { read_rows(path)? } else { Vec::new() };
+    let cells: Vec<&str> = fresh.iter().map(|row| row.cell.as_str()).collect();
+    rows.retain(|row| !cells.contains(&row.cell.as_str()));
+    rows.extend(fresh);
+    rows.sort_by(|a, b| (&a.cell, &a.vector, &a.node, &a.polarity).cmp(&(&b.cell, &b.vector, &b.node, &b.polarity)));
+    if let Some(parent) = path.parent() {
+        fs::create_dir_all(parent)?;
+    }
+    let mut writer = csv::Writer::from_path(path).with_context(|| format!("cannot write {}", path.display()))?;
+    for row in rows {
+        writer.serialize(row)?;
+    }
+    writer.flush()?;
+    Ok(())
+}
+
+/// Rows grouped by cell.
+pub fn by_cell(rows: &[SetRow]) -> BTreeMap<&str, Vec<&SetRow>> {
+    let mut cells: BTreeMap<&str, Vec<&SetRow>> = BTreeMap::new();
+    for row in rows {
+        cells.entry(&row.cell).or_default().push(row);
+    }
+    cells
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// Flips inside the window from `threshold` fC, or only after it.
+    struct Step {
+        threshold: f64,
+        late_from: Option<f64>,
+        batches: usize,
+    }
+
+    impl Oracle for Step {
+        fn in_window(&mut self, charges: &[f64]) -> Result<Vec<bool>> {
+            self.batches += 1;
+            Ok(charges.iter().map(|q| *q >= self.threshold).collect())
+        }
+
+        fn after_window(&mut self, charge: f64) -> Result<bool> {
+            Ok(self.late_from.is_some_and(|from| charge >= from))
+        }
+    }
+
+    fn step(threshold: f64) -> Step {
+        Step { threshold, late_from: None, batches: 0 }
+    }
+
+    #[test]
+    fn finds_the_threshold_within_tolerance() {
+        let limits = Limits::default();
+        let found = search(&mut step(23.4), &limits).unwrap();
+        assert_eq!(found.status, Status::Ok);
+        let hi = found.qcrit_fc.unwrap();
+        assert!(hi >= 23.4 && found.qlo_fc < 23.4, "{found:?}");
+        assert!(hi - found.qlo_fc < 0.005 * hi || hi - found.qlo_fc < 0.05);
+    }
+
+    #[test]
+    fn a_threshold_at_the_top_charge_is_found() {
+        let limits = Limits::default();
+        let found = search(&mut step(limits.top_fc()), &limits).unwrap();
+        assert_eq!(found.status, Status::Ok);
+        assert_eq!(found.qcrit_fc, Some(limits.top_fc()));
+    }
+
+    #[test]
+    fn a_threshold_just_past_the_top_is_masked() {
+        let limits = Limits::default();
+        let found = search(&mut step(limits.top_fc() * 1.0001), &limits).unwrap();
+        assert_eq!(found.status, Status::Masked);
+        assert_eq!(found.qcrit_fc, None);
+        assert_eq!(found.qlo_fc, limits.top_fc());
+        assert_eq!(found.runs, 12);
+    }
+
+    #[test]
+    fn a_node_that_never_propagates_is_masked_and_a_slow_one_late() {
+        let limits = Limits::default();
+        let mut never = step(f64::INFINITY);
+        assert_eq!(search(&mut never, &limits).unwrap().status, Status::Masked);
+        let mut slow = Step { threshold: f64::INFINITY, late_from: Some(100.0), batches: 0 };
+        assert_eq!(search(&mut slow, &limits).unwrap().status, Status::Late);
+    }
+
+    #[test]
+    fn narrowing_stops_at_its_run_limit() {
+        // Bisection from (0, 5.7] fC to 0.05 fC needs 7 runs.
+        let limits = Limits { batch: 1, ..Limits::default() };
+        let threshold = 1.0;
+        let needed = search(&mut step(threshold), &limits).unwrap().runs - 1;
+        assert_eq!(needed, 7);
+        let enough = Limits { max_steps: needed, ..limits.clone() };
+        assert!(search(&mut step(threshold), &enough).is_ok());
+        let short = Limits { max_steps: needed - 1, ..limits };
+        let error = search(&mut step(threshold), &short).unwrap_err().to_string();
+        assert!(error.contains("within 6 runs"), "{error}");
+    }
+
+    #[test]
+    fn batches_divide_the_bracket() {
+        let limits = Limits::default();
+        let mut oracle = step(23.4);
+        let found = search(&mut oracle, &limits).unwrap();
+        assert!(oracle.batches <= 5, "{} batches, {found:?}", oracle.batches);
+    }
+
+    #[test]
+    fn window_scales_with_the_chain_and_refuses_a_slow_one() {
+        let window = window_ns(None, 750e-12, 100e-12).unwrap();
+        assert!((window - 7.5).abs() < 1e-12);
+        assert!(window_ns(Some(1.0), 499e-12, 100e-12).is_ok());
+        assert!(window_ns(Some(1.0), 501e-12, 100e-12).is_err());
+    }
+}
