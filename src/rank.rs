@@ -4,7 +4,8 @@ use std::fmt::Write;
 
 use anyhow::{Result, bail};
 
-use crate::cell::Cell;
+use crate::cell::{Cell, Channel, VDD, VSS};
+use crate::logic::{self, Vector, conducts};
 use crate::set::{SetRow, Status, by_cell};
 
 /// The (node, vector) with the least critical charge; ties go to the first in name order.
@@ -53,6 +54,107 @@ pub fn describe_node(cell: Option<&Cell>, node: &str) -> String {
     }
 }
 
+/// Parse `A_N=0 B=1` against the cell's inputs.
+pub fn parse_vector(cell: &Cell, label: &str) -> Result<Vector> {
+    let inputs = cell.inputs();
+    let pairs: Vec<&str> = label.split_whitespace().collect();
+    if pairs.len() != inputs.len() {
+        bail!("vector {label} does not give the {} inputs of {}", inputs.len(), cell.name);
+    }
+    let mut bits = Vec::new();
+    for (pair, pin) in pairs.iter().zip(&inputs) {
+        match pair.split_once('=') {
+            Some((name, "0")) if name == *pin => bits.push(false),
+            Some((name, "1")) if name == *pin => bits.push(true),
+            _ => bail!("vector {label}: {pair} is not {pin}=0 or {pin}=1"),
+        }
+    }
+    Ok(Vector { bits })
+}
+
+/// The conducting transistors that hold `node` at its rail against the strike.
+pub fn restoring_devices(cell: &Cell, vector: &Vector, node: &str, held_high: bool) -> Result<Vec<String>> {
+    let levels = logic::evaluate(cell, vector)?;
+    let (channel, rail) = if held_high { (Channel::P, VDD) } else { (Channel::N, VSS) };
+    let on: Vec<_> = cell
+        .transistors
+        .iter()
+        .filter(|t| t.channel == channel && conducts(t.channel, levels[&t.gate]) == Some(true))
+        .collect();
+
+    // Walk from the node to the rail over conducting channels
+    let mut reached = vec![node.to_string()];
+    let mut used: Vec<String> = Vec::new();
+    let mut grew = true;
+    while grew {
+        grew = false;
+        for t in &on {
+            let [a, b] = t.diffusions();
+            for (from, to) in [(a, b), (b, a)] {
+                if reached.iter().any(|net| net == from) && from != rail && !used.contains(&t.name) {
+                    used.push(t.name.clone());
+                    if !reached.iter().any(|net| net == to) {
+                        reached.push(to.to_string());
+                    }
+                    grew = true;
+                }
+            }
+        }
+    }
+    if !reached.iter().any(|net| net == rail) {
+        return Ok(Vec::new());
+    }
+    Ok(used)
+}
+
+fn holding_phrase(cell: &Cell, row: &SetRow) -> String {
+    let held_high = row.polarity == "n";
+    let Ok(vector) = parse_vector(cell, &row.vector) else {
+        return String::new();
+    };
+    let devices = restoring_devices(cell, &vector, &row.node, held_high).unwrap_or_default();
+    let kind = if held_high { "PMOS" } else { "NMOS" };
+    let level = if held_high { "high" } else { "low" };
+    match devices.len() {
+        0 => format!(" while no conducting {kind} holds it {level}"),
+        1 => format!(" against the single {kind} {} that holds it {level}", devices[0]),
+        _ => format!(" against the {kind} devices {} that hold it {level}", devices.join(" and ")),
+    }
+}
+
+/// Least critical charge of every cell at every corner, as a table.
+pub fn supply_table(columns: &[(String, f64, Vec<SetRow>)]) -> Result<String> {
+    let mut cells: Vec<String> = Vec::new();
+    for (_, _, rows) in columns {
+        for name in by_cell(rows).keys() {
+            if !cells.iter().any(|cell| cell == name) {
+                cells.push(name.to_string());
+            }
+        }
+    }
+    let mut text = String::new();
+    write!(text, "| Cell |")?;
+    for (_, vdd, _) in columns {
+        write!(text, " {vdd:.2} V |")?;
+    }
+    writeln!(text)?;
+    writeln!(text, "|---|{}", "---|".repeat(columns.len()))?;
+    for cell in &cells {
+        write!(text, "| {cell} |")?;
+        for (_, _, rows) in columns {
+            let grouped = by_cell(rows);
+            let charge = grouped.get(cell.as_str()).and_then(|cell_rows| worst_spot(cell_rows)).and_then(|row| row.qcrit_fc);
+            match charge {
+                Some(charge) => write!(text, " {charge:.2} |")?,
+                None => write!(text, " none |")?,
+            }
+        }
+        writeln!(text)?;
+    }
+    writeln!(text)?;
+    Ok(text)
+}
+
 /// One corner's section of the ranking.
 pub fn corner_section(corner: &str, vdd: f64, rows: &[SetRow], cells: &[Cell]) -> Result<String> {
     let grouped = by_cell(rows);
@@ -93,9 +195,10 @@ pub fn corner_section(corner: &str, vdd: f64, rows: &[SetRow], cells: &[Cell]) -
     for (name, worst, _, _, _) in &ranked {
         let cell = cells.iter().find(|cell| cell.name == *name);
         let edge = if worst.polarity == "n" { "falling" } else { "rising" };
+        let holding = cell.map(|cell| holding_phrase(cell, worst)).unwrap_or_default();
         writeln!(
             text,
-            "- {name} is weakest at {} with {}, where a {edge} strike of {:.2} fC flips the chain.",
+            "- {name} is weakest at {} with {}, where a {edge} strike of {:.2} fC flips the chain{holding}.",
             describe_node(cell, &worst.node),
             worst.vector,
             worst.qcrit_fc.unwrap_or(0.0)
@@ -148,6 +251,17 @@ mod tests {
         let found = row("Y", "A=0", Some(40.0));
         assert_eq!(worst_spot(&[&masked, &found]).unwrap().node, "Y");
         assert!(worst_spot(&[&masked]).is_none());
+    }
+
+    #[test]
+    fn names_the_devices_that_hold_the_node() {
+        let cell = crate::cell::tests_support::nand2b();
+        let low = parse_vector(&cell, "A_N=0 B=1").unwrap();
+        assert_eq!(restoring_devices(&cell, &low, "Y", false).unwrap(), ["MN1", "MN2"]);
+        let high = parse_vector(&cell, "A_N=1 B=0").unwrap();
+        assert_eq!(restoring_devices(&cell, &high, "Y", true).unwrap(), ["MP2", "MP0"]);
+        assert!(parse_vector(&cell, "A_N=0").is_err());
+        assert!(parse_vector(&cell, "B=0 A_N=1").is_err());
     }
 
     #[test]

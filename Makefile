@@ -1,0 +1,52 @@
+# SHARQ build, fixed sample and sign-off
+
+SHARQ := target/release/sharq
+SAMPLE_CELLS := --cell sg13g2_inv_8 --cell sg13g2_nand2b_1
+CORNERS := typ_1p20V_25C typ_1p00V_25C typ_0p80V_25C typ_0p60V_25C
+export PDK := ihp-sg13g2
+
+.PHONY: all build test sample publish signoff pending check fault-run clean
+
+# Main job: the six cells at the four corners
+all: build
+	$(SHARQ) nodes --check build/results/nodes_check.md
+	$(SHARQ) set --out build/results
+
+build:
+	cargo build --release --locked
+
+test: build
+	cargo test --release --locked
+
+# Fixed sample that the committed reports come from
+sample: build
+	$(SHARQ) nodes --check build/results/nodes_check.md
+	rm -f build/results/set_*.csv
+	$(SHARQ) set $(SAMPLE_CELLS) --out build/results
+
+# Copy the sample into reports/ and rank it
+publish:
+	cp build/results/nodes_check.md reports/nodes_check.md
+	for corner in $(CORNERS); do cp build/results/set_$$corner.csv reports/; done
+	$(SHARQ) rank --results reports --out reports/ranking.md
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+signoff: build
+	signoff run signoff/sharq.toml
+
+check:
+	@bash tools/timed "build" $(MAKE) --no-print-directory build
+	@bash tools/timed "unit and run tests" $(MAKE) --no-print-directory test
+	@bash tools/timed "fixed sample" $(MAKE) --no-print-directory sample
+	@bash tools/timed "signoff" $(MAKE) --no-print-directory signoff
+	@$(MAKE) --no-print-directory pending
+
+# Rerun one cell at one corner into reports/, for a planted fault's build
+fault-run: build
+	$(SHARQ) set --cell $(CELL) --corner $(CORNER) --out reports
+
+clean:
+	rm -rf build

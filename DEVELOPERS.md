@@ -1,0 +1,41 @@
+# Developing SHARQ
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `src/` | One module a responsibility: `kit`, `netlist`, `cell`, `logic`, `nodes`, `strike`, `deck`, `run`, `set`, `rank`, `replay`; `main.rs` holds the commands |
+| `templates/` | SPICE deck templates with `{name}` fields (`{{` and `}}` are SPICE braces), embedded in the binary |
+| `reports/` | Committed results of the fixed sample, each with its generator in a header line or named in the Makefile |
+| `signoff/` | `sharq.toml`, the locked `sharq.limits.toml` (a copy of the shared lock, never edited here) and `pending` |
+| `tests/cases/` | Inputs written for the tests; `tests/fixtures/` holds files from elsewhere |
+| `tests/faults/` | Planted bugs, one patch each, applied by signoff to a copy of the project |
+| `doc/` | The user guide and method, and the design review table |
+
+Everything a run writes goes to `build/`, one folder a ngspice job, with the deck, a copy of the kit's `.spiceinit` and `run.log`.
+
+## Rules for simulations
+
+- Every number comes from the project's own ngspice runs. No table of a shipped library is read, and a failed run never gets a default.
+- Each ngspice process runs on one thread (`set num_threads=1`), with `PDK=ihp-sg13g2`.
+- A run fails when ngspice exits non-zero, when the log says "Timestep too small" or "aborted", when an error line appears that the deck does not expect, or when an iteration of a batch lacks its sentinel.
+- Limits are counts, not seconds. Seeds are fixed.
+
+## Checks are product code
+
+The sign-off command `signoff` makes its own checks. They are not written, wrapped or tested here. Every check that SHARQ adds (the replay, the level comparison, the search's limits) has short tests:
+
+- a case just past each limit, on both sides;
+- unequal values in both orders wherever a worst, least or greatest is picked;
+- a missing or garbled input, which must fail with a message that names the file and line;
+- a check that cannot run (a missing tool or file, a crash, an unparsed line) fails; it is never a pass, a zero or a silent skip.
+
+Each kind of figure that signoff does not re-simulate is compared at one point with a hand calculation or a second simulation, tightly enough to catch a factor of 2 or a swapped edge or sense.
+
+## Planted faults
+
+A planted fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. It is listed as a `[[fault]]` in `signoff/sharq.toml` with the build step that reruns only the cell and corner that its catch needs. No switch in the product turns a fault on.
+
+## The pending list
+
+`signoff/pending` holds, a row each, every figure that is not met and every part of the specification that is not built. CI prints it. Accuracy checks (replay, and later the kit median, arcs, holding times and timed paths) never stand there: they fail CI when missed. A failing test case stays in and is listed as a miss; it is never swapped for one that passes.

@@ -1,0 +1,43 @@
+# SHARQ
+
+SHARQ (Single-event Hit And Robustness Qualifier) tells a low-voltage design team which sg13g2_stdcell combinational cells it can trust as the supply is lowered, and why. It injects single-event transients, modelled as a double-exponential current, into the kit's transistor netlists, runs ngspice in batch mode, reads every result from `.measure` lines, and ranks the cells by the least charge that flips an inverter chain behind them. Stuck-open and stuck-on faults and an NLDM Liberty library follow in later steps (see `signoff/pending`).
+
+The method is that of *Permanent and single event transient faults reliability evaluation EDA tool* (Sections 2 and 3), repeated on the IHP sg13g2 kit. The user guide and the method are in `doc/method.md`.
+
+## Requirements
+
+| Tool | Use |
+|---|---|
+| Rust (cargo) | Builds `sharq` |
+| ngspice 45 | Every simulation; `PDK=ihp-sg13g2` is set for each run |
+| IHP sg13g2 kit under `$PDK_ROOT` | Cell netlists, Liberty header, device models |
+| `signoff` | The project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` |
+| make, patch | The build steps, and the planted faults of the sign-off |
+
+## Commands
+
+Run the main job on the embedded defaults (the six cells sg13g2_a221oi_1, sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_nor3_2, sg13g2_nand2b_1 and sg13g2_inv_8, at the four corners):
+
+```
+make all
+```
+
+Run the tests, the fixed sample and the sign-off, as CI does:
+
+```
+make check
+```
+
+`make all` writes `build/results/set_CORNER.csv` and `build/results/nodes_check.md`. `make check` builds, runs `cargo test`, reruns the fixed sample (sg13g2_inv_8 and sg13g2_nand2b_1 at the four corners) into `build/results`, runs `signoff run signoff/sharq.toml` and prints the pending list. `make publish` copies the sample into `reports/` and writes `reports/ranking.md`.
+
+The program itself:
+
+| Command | What it does |
+|---|---|
+| `sharq nodes --cell CELL [--corner C]` | Prints every strike-sensitive node at every vector, with its polarity and the junctions that collect the charge |
+| `sharq nodes --check FILE` | Compares the switch levels of the six cells with an ngspice operating point at every vector and corner |
+| `sharq set [--cell CELL] [--corner C] [--depth 4] [--period NS]` | Searches the critical charge of every sensitive node |
+| `sharq rank` | Ranks the cells at each supply from `reports/set_CORNER.csv` |
+| `sharq replay --cell CELL [--corner C]` | Replays published critical charges in fresh decks; signoff runs it as a bench |
+
+`--jobs N` sets the number of ngspice runs in parallel (one a core by default).
