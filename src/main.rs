@@ -395,6 +395,35 @@ fn rank_command(args: RankArgs) -> Result<()> {
 }
 
 fn replay_command(args: ReplayArgs) -> Result<()> {
-    let _ = (args.cell, args.corner, args.results, &replay::PLACEHOLDER);
-    bail!("replay is not wired yet")
+    // Inside signoff every input is signoff's own copy
+    let setup = if std::env::var_os("SIGNOFF_HEADER").is_some() {
+        if args.corner.is_some() {
+            bail!("--corner is set by signoff through SIGNOFF_CORNER");
+        }
+        replay::setup_from_signoff_env(&args.cell, args.results)?
+    } else {
+        let context = Study::open()?;
+        let Some(name) = args.corner else {
+            bail!("outside signoff, --corner names the corner to replay");
+        };
+        let corner = kit::select_corners(&context.corners, &[name])?.remove(0);
+        let out_dir = runs_folder(&["replay", &corner.name, &args.cell]);
+        fs::create_dir_all(&out_dir)?;
+        let header = out_dir.join("header.spice");
+        fs::write(&header, format!("{}.param vdd={}\n", context.kit.model_lines(&corner), corner.vdd))?;
+        replay::Setup {
+            cell: args.cell.clone(),
+            corner: corner.name.clone(),
+            vdd: corner.vdd,
+            header,
+            netlist: context.kit.spice(),
+            chain_netlist: context.kit.spice(),
+            results: args.results.unwrap_or_else(|| PathBuf::from(format!("reports/set_{}.csv", corner.name))),
+            out_dir,
+            pdk_root: context.kit.pdk_root.clone(),
+        }
+    };
+    let summary = replay::replay(&setup)?;
+    replay::print_figures(&summary);
+    Ok(())
 }
