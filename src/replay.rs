@@ -416,7 +416,7 @@ fn parse_row(record: &csv::StringRecord, inputs: Option<&[String]>) -> Result<Op
 
     // Critical charge and LET exist only for ok rows
     let (qcrit_fc, let_crit) = if status == Status::Ok {
-        (Some(positive(5)?), Some(positive(7)?))
+        (Some(number(5)?), Some(number(7)?))
     } else {
         for index in [5, 7] {
             if !field(index).is_empty() {
@@ -426,9 +426,6 @@ fn parse_row(record: &csv::StringRecord, inputs: Option<&[String]>) -> Result<Op
         (None, None)
     };
     let qlo_fc = number(6)?;
-    if qlo_fc < 0.0 {
-        bail!("qlo_fc must not be negative, not {qlo_fc}");
-    }
     let depth: usize = field(8)
         .parse()
         .ok()
@@ -977,6 +974,27 @@ fn judge(
                     row.line, row.node, row.polarity, trial.charge_fc, extreme
                 ));
             }
+        }
+    }
+
+    // A charge that parses but is not physical is a wrong result, so it is a miss
+    for row in rows {
+        let charges = [("qcrit_fc", row.qcrit_fc), ("let_crit", row.let_crit)];
+        for (name, value) in charges {
+            if let Some(value) = value
+                && value <= 0.0
+            {
+                summary.misses.push(format!("line {}: {name} {value} is not positive", row.line));
+            }
+        }
+        if row.status == Status::Ok && row.qlo_fc < 0.0 {
+            summary.misses.push(format!("line {}: qlo_fc {} is negative", row.line, row.qlo_fc));
+        }
+        if row.status != Status::Ok && row.qlo_fc <= 0.0 {
+            summary.misses.push(format!(
+                "line {}: the top charge tried, {} fC, is not positive",
+                row.line, row.qlo_fc
+            ));
         }
     }
 

@@ -407,3 +407,18 @@ fn inv_8_replay_counts_wrong_and_missing_rows() {
     assert!(!summary.misses.iter().any(|miss| miss.contains("line 2:")));
     assert_eq!(summary.misses.len(), 4);
 }
+
+#[test]
+fn negative_charges_are_misses_not_errors() {
+    let setup = setup_1p2("sg13g2_inv_8", case("inv_8_negative.csv"), "replay_inv_8_negative");
+    let summary = replay::replay(&setup).unwrap();
+    for miss in &summary.misses {
+        println!("miss: {miss}");
+    }
+    let has = |start: &str| summary.misses.iter().any(|miss| miss.starts_with(start));
+    assert!(has("line 2: the top charge tried, -5836.8 fC, is not positive"));
+    assert!(has("line 3: qcrit_fc -45 is not positive"));
+    assert!(has("line 3: let_crit -2.083333 is not positive"));
+    assert!(has("line 3: qlo_fc -44.9 is negative"));
+    assert!(has("A=0: output Y has no critical charge"));
+}
