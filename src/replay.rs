@@ -338,6 +338,7 @@ pub fn read_rows(path: &Path, subckt: &Subckt) -> Result<Vec<Row>> {
     let file = fs::File::open(path).with_context(|| format!("cannot open results {place}"))?;
     let mut reader = csv::ReaderBuilder::new()
         .has_headers(true)
+        .comment(Some(b'#'))
         .from_reader(file);
     let header = reader
         .headers()
