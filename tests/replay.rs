@@ -112,7 +112,7 @@ fn reads_a_good_file() {
     let rows = replay::read_rows(&case("nand2b_1_good.csv"), &cell).unwrap();
     println!("good file: {} rows of sg13g2_nand2b_1", rows.len());
     assert_eq!(rows.len(), 9);
-    assert_eq!(rows[0].line, 2);
+    assert_eq!(rows[0].line, 3, "the comment line and the header come first");
     assert_eq!(rows[0].vector, [false, false]);
     assert_eq!(rows[0].qcrit_fc, Some(68.0186));
     assert_eq!(rows[2].status, Status::Masked);
