@@ -1,0 +1,99 @@
+Design review
+=============
+
+The architecture was reviewed before any code was written, in three passes that probed it with small ngspice, Yosys and ABC runs (findings R1 to R14), and then read once more without simulation (S1 to S3). This table keeps what each finding means for the project today: the case that failed, how serious it was, what was changed, and the test or run that now covers it. A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A fixed 1 ns window at 0.6 V masks nodes that flip the chain later: sg13g2_nand2b_1 net2 (A_N=0 B=1) flips it at 1.417 ns with 7.4 fC.
+     - Serious
+     - The window scales with the measured chain delay of the corner (T = 1 ns × dc/dn), ``--period`` overrides it, a chain slower than half the window is refused, and late nodes are reported apart from masked ones.
+     - ``a_large_output_strike_propagates_inside_the_window_at_every_corner`` (six cells, four corners), ``window_scales_with_the_chain_and_refuses_a_slow_one``, and the replay benches at 0.6 V in ``signoff run``.
+   * - R2
+     - A strike that does not propagate makes a WHEN measure print an error, and an aborted iteration of a batch still passes a sentinel placed after the loop.
+     - Serious
+     - Propagation is decided from MIN or MAX of the chain output over the window; every iteration has its own sentinel; "Timestep too small" and "aborted" fail the job; the WHEN message is expected.
+     - ``an_aborted_iteration_fails_the_batch``, ``a_strike_that_does_not_propagate_is_read_as_such``, ``an_aborted_strike_fails_the_batch`` (replay), ``an_aborted_analysis_fails``.
+   * - R3
+     - A 100-period holding horizon leaves every holding time without a number.
+     - Serious
+     - 10 ms horizon; a net that settles short of a threshold is reported with its level; the hold check fails when its sample holds no finite time.
+     - Not built: stuck-open and its hold check (``plan:stuck_open``).
+   * - R4
+     - Detection that looks only at a floating output misses faults in internal stages (sg13g2_nand2b_1 MN0 and MP1).
+     - Serious
+     - A pair detects a fault when the output is on the wrong side of VDD/2 one period after v2; holding times are taken on the floating net, internal or not.
+     - Not built (``plan:stuck_open``, ``plan:coverage``).
+   * - R5
+     - Yosys's default ABC mapping crashes on a library of the six cells.
+     - Serious
+     - ``synth/map.ys`` names the script ``+strash;map;topo``.
+     - Not built (``plan:yosys_map``).
+   * - R6
+     - With τa and τb exchanged every node is masked, and a replay of charged nodes only passes.
+     - Serious
+     - The replay runs masked and late nodes at their top charge and fails a cell with no critical charge on its output.
+     - The planted fault ``tau_exchanged.patch`` (two ``[[fault]]`` entries: the replay of sg13g2_inv_8 and the unit test of Qcoll), and ``inv_8_replay_counts_wrong_and_missing_rows``.
+   * - R7
+     - Tying a stuck-open gate off keeps the channel's leakage and halves a holding time.
+     - Serious
+     - The fault moves the source onto a private node.
+     - Not built (``plan:stuck_open``).
+   * - R8
+     - Bilinear interpolation on the kit's index misses the direct run by up to 6.8%, and the decks' simulator settings were open.
+     - Serious
+     - Midpoint refinement to 2% or 1 ps, and a convergence study of the decks' settings.
+     - Not built (``plan:liberty:*``).
+   * - R9
+     - The full run took about 60 minutes on 8 cores.
+     - Minor
+     - All pairs of one stuck-open fault run in one ngspice process.
+     - Not built (``plan:stuck_open``, ``plan:bench``).
+   * - R10
+     - Planted faults that rerun the whole critical-charge sample put CI about 5 minutes over budget.
+     - Minor
+     - Each fault's build reruns one cell at one corner (``make fault-run``).
+     - The ``faults`` step of ``signoff run`` in CI: seven entries in 36 s on 8 cores (run of 2026-12-22 on commit 7e96a9e).
+   * - R11
+     - The plan said that including the whole kit netlist costs 3 s a run; the 3 s came from a 1 ps step.
+     - Minor
+     - Claim corrected; flat emission kept for fault transforms and internal net names.
+     - Nothing to test: the product emits each cell flat.
+   * - R12
+     - CDL and SPICE device names differ in their first letter (MN0 against XN0).
+     - Minor
+     - Devices are matched by name without the leading letter.
+     - ``every_cell_of_the_study_agrees_between_cdl_and_spice`` and the mismatch cases of ``refused_inputs_name_file_and_line``.
+   * - R13
+     - The stuck-open input slew came from a Liberty grid built later.
+     - Minor
+     - A fixed 18.6 ps slew.
+     - Not built (``plan:stuck_open``).
+   * - R14
+     - At 0.6 V, VDD − \|Vtp\| lies below VDD/2, so the threshold-based holding time is the longer one.
+     - Minor
+     - No test or report assumes which threshold comes first.
+     - Not built (``plan:stuck_open``).
+   * - S1
+     - sg13g2_nand2b_1 with the NMOS next to Y on and the one below it off: Y is 1 and collects charge, but an off-device rule lists only the stack net.
+     - Serious
+     - Every net at 1 with an NMOS diffusion takes an n-strike and every net at 0 with a PMOS diffusion a p-strike, on or off; the replay counts a missing entry as a miss.
+     - ``an_output_held_high_through_an_on_nmos_still_takes_an_n_strike``, and the replay case ``inv_8_misses.csv`` (an entry left out at A=1 is a miss).
+   * - S2
+     - sg13g2_a221oi_1 with the A1 PMOS stuck open, 01000 → 01100: Y floats at both vectors, so the answer depends on vectors before the pair.
+     - Serious
+     - Such a pair runs from both held levels and detects only if both runs detect.
+     - Not built (``plan:stuck_open``).
+   * - S3
+     - Energy, leakage, pin capacitance, threshold and stuck-on figures had no independent check; subtracting only the stored ½CV² counts 216 fJ a cycle at 0.1 pF and 1.2 V instead of 144 fJ.
+     - Serious
+     - The load's share is CV² on a rise and zero on a fall, and each figure gets a one-point hand calculation or second simulation.
+     - Not built (``plan:liberty:energy``, ``plan:stuck_on``, ``plan:thresholds``).

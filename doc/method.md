@@ -1,0 +1,117 @@
+# SHARQ user guide and method
+
+SHARQ measures how much collected charge it takes to upset each sensitive node of an sg13g2_stdcell combinational cell, at the nominal supply and at three lower ones, and ranks the cells by their weakest node. It follows *Permanent and single event transient faults reliability evaluation EDA tool* (Section 2.2 for transient faults), on the IHP sg13g2 kit with ngspice 45.
+
+## The testbench
+
+The cell under test is held at one input vector by DC sources. Its output drives a chain of sg13g2_inv_1 stages (four by default, `--depth`), and the last stage drives one more sg13g2_inv_1 as its load. Every device is emitted flat from the kit's CDL (topology, W, L, ng) and SPICE netlist (ad, as, pd, ps), so every internal net can be struck and measured. The transient starts from the operating point, and the strike starts at 100 ps.
+
+The strike is the double-exponential current of the reference paper (equation 1):
+
+| Quantity | Value |
+|---|---|
+| τa, τb | 164 ps, 50 ps |
+| Collected charge | Qcoll = I0 (τa − τb), so I0 = 1 mA collects 114 fC |
+| Charge from LET (equation 2) | Qcoll = 10.8 × L × LET fC, L in µm, LET in MeV·cm²/mg |
+| Collection depth L | 2 µm (`--collection-um`), so LET 1 deposits 21.6 fC |
+
+An n-strike draws current out of a node at 1 towards VSS, and a p-strike drives current into a node at 0 from VDD.
+
+## Sensitive nodes
+
+At each vector, a net that is neither a rail nor an input is sensitive when it holds a reverse-biased junction: a net at 1 with any NMOS diffusion takes an n-strike, and a net at 0 with any PMOS diffusion takes a p-strike, whether the device is on or off. The level of each net comes from switch-level logic, and a floating net takes the level that an ngspice operating point measures at that vector. `sharq nodes --cell CELL` prints the list, with the devices whose junctions collect the charge and whether each is on.
+
+The switch levels are compared with an operating point at every vector of the six cells and four corners by `sharq nodes --check`. The fixed sample of CI (`reports/nodes_check.md`) compared 1096 net levels and found no disagreement. It lists 180 floating net levels, none further than 96 mV from a rail (sg13g2_nor3_2 net2 at A=1 B=0 C=1, 1.104 V at 1.2 V).
+
+## Critical charge
+
+A strike propagates when the chain output passes VDD/2 inside the clock window [100 ps, 100 ps + T]. The window belongs to the corner's speed: T = 1 ns × dc/dn, where dc is the fault-free delay of the chain at the corner and dn the same at 1.2 V. `--period` sets T at every corner instead. A corner whose chain delay exceeds half its window is refused, because the window rather than the cell would then mask nodes one stage behind the output.
+
+The search is limited by counts, never by time:
+
+| Step | Rule |
+|---|---|
+| Bracket | Double from 5.7 fC (I0 = 50 µA), at most 10 times, up to 5836.8 fC |
+| Narrow | Evenly spaced charges inside the bracket, four to an ngspice process, until hi − lo is under 0.5% of hi or under 0.05 fC, at most 30 runs |
+| Masked | The chain output does not pass VDD/2 at the top charge, inside the window or in two more windows after it |
+| Late | It passes only after the window |
+| Result | hi, the least charge seen to propagate, with lo beside it |
+
+Each run of a batch prints its own sentinel, and a run whose sentinel is missing, or whose log says "Timestep too small" or "aborted", fails the whole job. Propagation is read from the MIN or MAX of the chain output over the window, a measure that always succeeds. The strike interval runs with a maximum step of 5 ps (τb/10).
+
+## Running it
+
+| Command | What it does |
+|---|---|
+| `make all` | Searches every sensitive node of the six cells at the four corners into `build/results/`, after the level check |
+| `make check` | What CI runs: build, tests, the fixed sample (sg13g2_inv_8 and sg13g2_nand2b_1 at the four corners) and `signoff run signoff/sharq.toml`, then prints `signoff/pending` |
+| `make publish` | Copies the sample into `reports/` and writes `reports/ranking.md` |
+| `sharq set --cell CELL --corner C` | One cell at one corner; rows of other cells already in the results file are kept |
+| `sharq replay --cell CELL --corner C` | The independent replay of a published file, outside signoff |
+
+`--jobs N` limits the number of ngspice processes. Every run writes its deck, a copy of the kit's `.spiceinit` and `run.log` into its own folder under `build/runs/`.
+
+`reports/set_CORNER.csv` has one row for every sensitive (vector, node, polarity):
+
+| Column | Meaning |
+|---|---|
+| `cell`, `vector`, `node`, `polarity` | The strike: `n` pulls a node at 1 down, `p` pulls a node at 0 up |
+| `status` | `ok`, `masked` or `late`, as defined above |
+| `qcrit_fc` | Critical charge in fC; empty for masked and late rows |
+| `qlo_fc` | The largest charge seen not to propagate below `qcrit_fc`, or the top charge tried for a masked or late row |
+| `let_crit` | Critical LET in MeV·cm²/mg at the collection depth of the row |
+| `depth`, `window_ns`, `collection_um` | The testbench settings of the row |
+| `devices` | The devices whose junctions the node holds, each marked on or off |
+
+## Results of the fixed sample
+
+The fixed sample of the CI run of 2026-12-22 on commit 7e96a9e, whose files equal the committed `reports/`, gives these least critical charges (`reports/ranking.md` names each weak spot in a sentence):
+
+| Cell | 1.2 V | 1.0 V | 0.8 V | 0.6 V | Weak spot |
+|---|---|---|---|---|---|
+| sg13g2_inv_8 | 490.87 fC | 300.60 fC | 146.65 fC | 45.05 fC | Y, n-strike at A=0 (p-strike at A=1 at 0.6 V) |
+| sg13g2_nand2b_1 | 49.83 fC | 30.17 fC | 15.16 fC | 6.20 fC | Y, p-strike at A_N=0 B=1, against MN1 and MN2 in series |
+
+sg13g2_nand2b_1 publishes nine nodes at each corner, two of them masked (net2, the inverted A_N, at the two vectors with B=0, where Y stays high whatever net2 does), and sg13g2_inv_8 two. From 1.2 V to 0.6 V the least charge falls by a factor of 8 for sg13g2_nand2b_1 and 11 for sg13g2_inv_8.
+
+## Checks
+
+`signoff run signoff/sharq.toml` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. It runs `sharq replay` as one bench a cell at every corner, with signoff's own header and netlist.
+
+The replay is written apart from the code it checks. It cuts the subcircuit text out of the netlist verbatim, writes the pulse as a B source with the formula spelled out, runs with a 2 ps maximum step instead of 5 ps, and decides each node's polarity from its own operating point. For every published row it checks:
+
+| Check | Bound |
+|---|---|
+| A charge max(3%, 0.5 fC) below `qcrit_fc` | must not propagate |
+| A charge the same margin above | must propagate |
+| A masked or late row at its top charge | must not propagate inside the window |
+| Polarity and completeness | every (node, polarity) that the operating point calls for is published, and no other |
+| Output | every vector has a critical charge on the output |
+| LET | `let_crit` stands for `qcrit_fc` within 0.5% |
+
+The two `[[spec]]` rows of each cell want no miss and at least as many replayed rows as the cell publishes.
+
+## Planted faults
+
+Each planted fault is a patch in `tests/faults/`, applied by signoff to a copy of the project, and must turn a passing item into a failing one:
+
+| Patch | Caught by |
+|---|---|
+| `tau_exchanged.patch` | The replay of sg13g2_inv_8 at 1.2 V, and the unit test of 114 fC at 1 mA |
+| `qcoll_in_pc.patch` | The replay's LET check, and the unit test of 21.6 fC at LET 1 |
+| `polarity_inverted.patch` | The replay of sg13g2_nand2b_1 at 1.2 V |
+| `restoring_length_doubled.patch` | The replay of sg13g2_inv_8 at 1.2 V |
+| `worst_is_maximum.patch` | The unit test that feeds unequal charges in both orders |
+
+The doubled length of MP0 in sg13g2_inv_8 was chosen from a run of `sharq set --cell sg13g2_inv_8 --corner typ_1p20V_25C` with the patch applied, on a copy of commit 7e96a9e: the n-strike on Y at A=0, which MP0 restores, fell from 490.87 fC to 256.24 fC, 48% against a replay margin of 3%. The p-strike at A=1, which MP0 does not restore, stayed at 621.62 fC.
+
+## Run times
+
+`make check` on a clean clone with an empty HOME (commit 7e96a9e, 2026-12-22):
+
+| Step | 8 cores | 2 cores (`taskset -c 0,1`) |
+|---|---|---|
+| Build | 15 s | 33 s |
+| Unit and run tests | 18 s | 50 s |
+| Fixed sample | 31 s | 87 s |
+| `signoff run` | 43 s | 111 s |
