@@ -1,7 +1,7 @@
 # SHARQ build, fixed sample and sign-off
 
 SHARQ := target/release/sharq
-SAMPLE_CELLS := --cell sg13g2_inv_8 --cell sg13g2_nand2b_1
+SAMPLE_CELLS := --cell sg13g2_nand2b_1 --cell sg13g2_xor2_1
 CORNERS := typ_1p20V_25C typ_1p00V_25C typ_0p80V_25C typ_0p60V_25C
 export PDK := ihp-sg13g2
 
@@ -18,13 +18,15 @@ build:
 test: build
 	cargo test --release --locked
 
-# Fixed sample that the committed reports come from
+# Fixed sample: two cells searched again into copies of the published results,
+# so that the rebuilt files equal reports/ only where the sample reproduces
 sample: build
 	$(SHARQ) nodes --check build/results/nodes_check.md
 	rm -f build/results/set_*.csv
+	for corner in $(CORNERS); do cp reports/set_$$corner.csv build/results/; done
 	$(SHARQ) set $(SAMPLE_CELLS) --out build/results
 
-# Copy the sample into reports/ and rank it
+# Copy the results of make all into reports/ and rank them
 publish:
 	cp build/results/nodes_check.md reports/nodes_check.md
 	for corner in $(CORNERS); do cp build/results/set_$$corner.csv reports/; done

@@ -291,31 +291,26 @@ fn set_command(args: SetArgs) -> Result<()> {
         bail!("--depth must be at least 1");
     }
 
-    // Chain delays at the selected corners and the nominal one
+    // Chain delay behind the fixed driver, once per corner and at the nominal one
     let mut delay_corners = corners.clone();
     if !delay_corners.contains(&nominal) {
         delay_corners.push(nominal.clone());
     }
-    let pairs: Vec<(&Cell, &Corner)> = cells.iter().flat_map(|cell| delay_corners.iter().map(move |corner| (cell, corner))).collect();
-    let delays: Result<Vec<_>> = pairs
+    let delays: Result<Vec<_>> = delay_corners
         .par_iter()
-        .map(|(cell, corner)| {
-            let folder = runs_folder(&["delay", &corner.name, &cell.name]);
-            let delay = set::chain_delay(&context.kit, cell, &chain, corner, bench.depth, &folder)?;
-            Ok(((cell.name.clone(), corner.name.clone()), delay))
+        .map(|corner| {
+            let folder = runs_folder(&["delay", &corner.name]);
+            let delay = set::driven_chain_delay(&context.kit, &chain, corner, bench.depth, &folder)?;
+            Ok((corner.name.clone(), delay))
         })
         .collect();
-    let delays: BTreeMap<(String, String), f64> = delays?.into_iter().collect();
+    let delays: BTreeMap<String, f64> = delays?.into_iter().collect();
     let mut windows = BTreeMap::new();
-    for cell in &cells {
-        for corner in &corners {
-            let here = delays[&(cell.name.clone(), corner.name.clone())];
-            let there = delays[&(cell.name.clone(), nominal.name.clone())];
-            let window = set::window_ns(bench.period_ns, here, there)
-                .with_context(|| format!("{} at {}", cell.name, corner.name))?;
-            eprintln!("{} at {}: chain delay {:.1} ps, window {:.3} ns", cell.name, corner.name, here * 1e12, window);
-            windows.insert((cell.name.clone(), corner.name.clone()), window);
-        }
+    for corner in &corners {
+        let here = delays[&corner.name];
+        let window = set::window_ns(bench.period_ns, here, delays[&nominal.name]).with_context(|| format!("at {}", corner.name))?;
+        eprintln!("{}: chain delay {:.1} ps behind {}, window {:.4} ns", corner.name, here * 1e12, set::DRIVER_CELL, window);
+        windows.insert(corner.name.clone(), window);
     }
 
     // Sensitive nodes from the operating point
@@ -334,7 +329,7 @@ fn set_command(args: SetArgs) -> Result<()> {
                         corner,
                         levels,
                         node,
-                        window_ns: windows[&key],
+                        window_ns: windows[&corner.name],
                         folder,
                     });
                 }

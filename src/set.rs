@@ -22,6 +22,8 @@ pub const NOMINAL_PERIOD_NS: f64 = 1.0;
 pub const STRIKE_MAX_STEP: f64 = strike::TAU_B / 10.0;
 /// Chain cell.
 pub const CHAIN_CELL: &str = "sg13g2_inv_1";
+/// Fixed driver of the chain whose delay sets a corner's window.
+pub const DRIVER_CELL: &str = "sg13g2_inv_1";
 
 /// Count limits and tolerances of the search.
 #[derive(Debug, Clone)]
@@ -271,6 +273,14 @@ pub fn chain_delay(kit: &Kit, cell: &Cell, chain: &Cell, corner: &Corner, depth:
         bail!("chain delay is not positive in {}", outcome.folder.display());
     }
     Ok((first + second) / 2.0)
+}
+
+/// Delay of the chain behind the fixed driver at a corner (s), which sets the corner's window.
+pub fn driven_chain_delay(kit: &Kit, chain: &Cell, corner: &Corner, depth: usize, folder: &Path) -> Result<f64> {
+    if chain.name != DRIVER_CELL {
+        bail!("the window is measured behind {DRIVER_CELL}, not {}", chain.name);
+    }
+    chain_delay(kit, chain, chain, corner, depth, folder)
 }
 
 fn check_sentinel(value: f64, vdd: f64, folder: &Path) -> Result<()> {

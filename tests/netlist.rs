@@ -49,25 +49,32 @@ fn every_cell_of_the_study_agrees_between_cdl_and_spice() {
 }
 
 #[test]
-fn nominal_supply_equals_the_locked_corner() {
+fn corners_equal_the_locked_ones_and_the_nominal_supply_the_kit_header() {
     let kit = Kit::from_env().expect("kit");
     let header = kit::read_liberty_header(&kit.liberty_typ()).expect("header");
     let limits = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/sharq.limits.toml")).expect("limits");
     let limits: toml::Table = limits.parse().expect("limits parse");
-    let corners = limits["corner"].as_array().expect("corners");
-    let locked: Vec<(String, f64)> = corners
+    let number = |value: &toml::Value| value.as_float().or_else(|| value.as_integer().map(|v| v as f64)).expect("a number");
+    let locked: Vec<(String, String, f64, f64)> = limits["corner"]
+        .as_array()
+        .expect("corners")
         .iter()
         .map(|corner| {
             let name = corner["name"].as_str().expect("name").to_string();
-            let vdd = corner["vdd"].as_float().or_else(|| corner["vdd"].as_integer().map(|v| v as f64)).expect("vdd");
-            (name, vdd)
+            let process = corner["process"].as_str().expect("process").to_string();
+            (name, process, number(&corner["vdd"]), number(&corner["temp"]))
         })
         .collect();
+
+    // Compare name, process, supply and temperature of each corner
     let ours = kit::default_corners(&header);
     assert_eq!(ours.len(), locked.len());
-    for (corner, (name, vdd)) in ours.iter().zip(&locked) {
+    for (corner, (name, process, vdd, temp)) in ours.iter().zip(&locked) {
+        println!("{}: {} {} V {} C", corner.name, corner.process, corner.vdd, corner.temp);
         assert_eq!(&corner.name, name);
+        assert_eq!(&corner.process, process, "{name}");
         assert_eq!(corner.vdd, *vdd, "{name}");
+        assert_eq!(corner.temp, *temp, "{name}");
     }
     assert_eq!(ours[0].vdd, header.nom_voltage);
 }

@@ -422,3 +422,29 @@ fn negative_charges_are_misses_not_errors() {
     assert!(has("line 3: qlo_fc -44.9 is negative"));
     assert!(has("A=0: output Y has no critical charge"));
 }
+
+#[test]
+fn nand2b_1_replay_passes_its_internal_nets() {
+    let setup = setup_1p2("sg13g2_nand2b_1", case("nand2b_1_good.csv"), "replay_nand2b_1_good");
+    let summary = replay::replay(&setup).unwrap();
+    for miss in &summary.misses {
+        println!("miss: {miss}");
+    }
+    println!("nand2b_1: {} rows replayed, {} misses", summary.replayed, summary.misses.len());
+    assert_eq!(summary.replayed, 9);
+    assert!(summary.misses.is_empty());
+}
+
+#[test]
+fn nand2b_1_output_left_out_behind_an_on_nmos_is_a_miss() {
+    // Y is 1 at A_N=0 B=0 with MN1 on and MN2 off, and its junction still collects charge.
+    let setup = setup_1p2("sg13g2_nand2b_1", case("nand2b_1_no_output_n.csv"), "replay_nand2b_1_no_output_n");
+    let summary = replay::replay(&setup).unwrap();
+    for miss in &summary.misses {
+        println!("miss: {miss}");
+    }
+    let has = |start: &str| summary.misses.iter().any(|miss| miss.starts_with(start));
+    assert!(has("A_N=0 B=0: Y n is sensitive but not published"));
+    assert!(has("A_N=0 B=0: output Y has no critical charge"));
+    assert_eq!(summary.misses.len(), 2);
+}

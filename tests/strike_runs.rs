@@ -52,11 +52,11 @@ fn folder(parts: &[&str]) -> PathBuf {
 /// Outcomes of strikes on the output of `cell` at vector 0 and `corner`.
 fn strike_output(fixture: &Fixture, cell: &Cell, corner: &Corner, charges: &[f64], tag: &str) -> anyhow::Result<Vec<bool>> {
     let nominal = &fixture.corners[0];
-    let here = set::chain_delay(&fixture.kit, cell, &fixture.chain, corner, 4, &folder(&[tag, &cell.name, &corner.name, "delay"]))?;
+    let here = set::driven_chain_delay(&fixture.kit, &fixture.chain, corner, 4, &folder(&[tag, &cell.name, &corner.name, "delay"]))?;
     let there = if corner == nominal {
         here
     } else {
-        set::chain_delay(&fixture.kit, cell, &fixture.chain, nominal, 4, &folder(&[tag, &cell.name, &corner.name, "delay_nominal"]))?
+        set::driven_chain_delay(&fixture.kit, &fixture.chain, nominal, 4, &folder(&[tag, &cell.name, &corner.name, "delay_nominal"]))?
     };
     let window = set::window_ns(None, here, there)?;
     let levels = nodes::measure_levels(&fixture.kit, cell, corner, &folder(&[tag, &cell.name, &corner.name, "op"]))?;

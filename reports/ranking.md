@@ -8,8 +8,12 @@ At each supply the cells are ranked from the largest least critical charge (the 
 
 | Cell | 1.20 V | 1.00 V | 0.80 V | 0.60 V |
 |---|---|---|---|---|
+| sg13g2_a221oi_1 | 27.43 | 18.42 | 11.04 | 5.70 |
 | sg13g2_inv_8 | 490.87 | 300.60 | 146.65 | 45.05 |
+| sg13g2_mux2_1 | 34.07 | 22.80 | 13.42 | 6.70 |
 | sg13g2_nand2b_1 | 49.83 | 30.17 | 15.16 | 6.20 |
+| sg13g2_nor3_2 | 48.74 | 31.77 | 17.97 | 8.44 |
+| sg13g2_xor2_1 | 33.09 | 21.61 | 12.22 | 5.79 |
 
 ## typ_1p20V_25C (1.20 V)
 
@@ -17,37 +21,69 @@ At each supply the cells are ranked from the largest least critical charge (the 
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | sg13g2_inv_8 | 490.87 | 22.726 | Y | n | A=0 | 2 | 0 | 0 |
 | 2 | sg13g2_nand2b_1 | 49.83 | 2.307 | Y | p | A_N=0 B=1 | 9 | 2 | 0 |
+| 3 | sg13g2_nor3_2 | 48.74 | 2.256 | Y | n | A=0 B=0 C=0 | 12 | 0 | 0 |
+| 4 | sg13g2_mux2_1 | 34.07 | 1.577 | net3 | n | A0=0 A1=1 S=0 | 28 | 6 | 0 |
+| 5 | sg13g2_xor2_1 | 33.09 | 1.532 | net1 | n | A=0 B=0 | 11 | 1 | 0 |
+| 6 | sg13g2_a221oi_1 | 27.43 | 1.270 | Y | n | A1=0 A2=1 B1=0 B2=1 C1=0 | 48 | 0 | 0 |
 
 - sg13g2_inv_8 is weakest at its output Y with A=0, where a falling strike of 490.87 fC flips the chain against the single PMOS MP0 that holds it high.
 - sg13g2_nand2b_1 is weakest at its output Y with A_N=0 B=1, where a rising strike of 49.83 fC flips the chain against the NMOS devices MN1 and MN2 that hold it low.
+- sg13g2_nor3_2 is weakest at its output Y with A=0 B=0 C=0, where a falling strike of 48.74 fC flips the chain against the PMOS devices MP2 and MP1 and MP0 that hold it high.
+- sg13g2_mux2_1 is weakest at the stack node net3 between MN4 and MN3 with A0=0 A1=1 S=0, where a falling strike of 34.07 fC flips the chain while no conducting PMOS holds it high.
+- sg13g2_xor2_1 is weakest at the internal net net1, which drives the gates of MN2 and MP3 with A=0 B=0, where a falling strike of 33.09 fC flips the chain against the PMOS devices MP1 and MP0 that hold it high.
+- sg13g2_a221oi_1 is weakest at its output Y with A1=0 A2=1 B1=0 B2=1 C1=0, where a falling strike of 27.43 fC flips the chain against the PMOS devices MP2 and MP1 and MP0 that hold it high.
 
 ## typ_1p00V_25C (1.00 V)
 
 | Rank | Cell | Least critical charge (fC) | LET (MeV·cm²/mg) | Node | Strike | Vector | Nodes | Masked | Late |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | sg13g2_inv_8 | 300.60 | 13.916 | Y | n | A=0 | 2 | 0 | 0 |
-| 2 | sg13g2_nand2b_1 | 30.17 | 1.397 | Y | p | A_N=0 B=1 | 9 | 2 | 0 |
+| 2 | sg13g2_nor3_2 | 31.77 | 1.471 | Y | n | A=0 B=0 C=0 | 12 | 0 | 0 |
+| 3 | sg13g2_nand2b_1 | 30.17 | 1.397 | Y | p | A_N=0 B=1 | 9 | 2 | 0 |
+| 4 | sg13g2_mux2_1 | 22.80 | 1.056 | net1 | n | A0=1 A1=0 S=1 | 28 | 6 | 0 |
+| 5 | sg13g2_xor2_1 | 21.61 | 1.001 | net1 | n | A=0 B=0 | 11 | 1 | 0 |
+| 6 | sg13g2_a221oi_1 | 18.42 | 0.853 | Y | n | A1=0 A2=1 B1=0 B2=1 C1=0 | 48 | 0 | 0 |
 
 - sg13g2_inv_8 is weakest at its output Y with A=0, where a falling strike of 300.60 fC flips the chain against the single PMOS MP0 that holds it high.
+- sg13g2_nor3_2 is weakest at its output Y with A=0 B=0 C=0, where a falling strike of 31.77 fC flips the chain against the PMOS devices MP2 and MP1 and MP0 that hold it high.
 - sg13g2_nand2b_1 is weakest at its output Y with A_N=0 B=1, where a rising strike of 30.17 fC flips the chain against the NMOS devices MN1 and MN2 that hold it low.
+- sg13g2_mux2_1 is weakest at the stack node net1 between MN2 and MN1 with A0=1 A1=0 S=1, where a falling strike of 22.80 fC flips the chain while no conducting PMOS holds it high.
+- sg13g2_xor2_1 is weakest at the internal net net1, which drives the gates of MN2 and MP3 with A=0 B=0, where a falling strike of 21.61 fC flips the chain against the PMOS devices MP1 and MP0 that hold it high.
+- sg13g2_a221oi_1 is weakest at its output Y with A1=0 A2=1 B1=0 B2=1 C1=0, where a falling strike of 18.42 fC flips the chain against the PMOS devices MP2 and MP1 and MP0 that hold it high.
 
 ## typ_0p80V_25C (0.80 V)
 
 | Rank | Cell | Least critical charge (fC) | LET (MeV·cm²/mg) | Node | Strike | Vector | Nodes | Masked | Late |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | sg13g2_inv_8 | 146.65 | 6.789 | Y | n | A=0 | 2 | 0 | 0 |
-| 2 | sg13g2_nand2b_1 | 15.16 | 0.702 | Y | p | A_N=0 B=1 | 9 | 2 | 0 |
+| 2 | sg13g2_nor3_2 | 17.97 | 0.832 | Y | n | A=0 B=0 C=0 | 12 | 0 | 0 |
+| 3 | sg13g2_nand2b_1 | 15.16 | 0.702 | Y | p | A_N=0 B=1 | 9 | 2 | 0 |
+| 4 | sg13g2_mux2_1 | 13.42 | 0.622 | net3 | n | A0=0 A1=1 S=0 | 28 | 6 | 0 |
+| 5 | sg13g2_xor2_1 | 12.22 | 0.566 | net1 | n | A=0 B=0 | 11 | 1 | 0 |
+| 6 | sg13g2_a221oi_1 | 11.04 | 0.511 | Y | n | A1=0 A2=1 B1=0 B2=1 C1=0 | 48 | 0 | 0 |
 
 - sg13g2_inv_8 is weakest at its output Y with A=0, where a falling strike of 146.65 fC flips the chain against the single PMOS MP0 that holds it high.
+- sg13g2_nor3_2 is weakest at its output Y with A=0 B=0 C=0, where a falling strike of 17.97 fC flips the chain against the PMOS devices MP2 and MP1 and MP0 that hold it high.
 - sg13g2_nand2b_1 is weakest at its output Y with A_N=0 B=1, where a rising strike of 15.16 fC flips the chain against the NMOS devices MN1 and MN2 that hold it low.
+- sg13g2_mux2_1 is weakest at the stack node net3 between MN4 and MN3 with A0=0 A1=1 S=0, where a falling strike of 13.42 fC flips the chain while no conducting PMOS holds it high.
+- sg13g2_xor2_1 is weakest at the internal net net1, which drives the gates of MN2 and MP3 with A=0 B=0, where a falling strike of 12.22 fC flips the chain against the PMOS devices MP1 and MP0 that hold it high.
+- sg13g2_a221oi_1 is weakest at its output Y with A1=0 A2=1 B1=0 B2=1 C1=0, where a falling strike of 11.04 fC flips the chain against the PMOS devices MP2 and MP1 and MP0 that hold it high.
 
 ## typ_0p60V_25C (0.60 V)
 
 | Rank | Cell | Least critical charge (fC) | LET (MeV·cm²/mg) | Node | Strike | Vector | Nodes | Masked | Late |
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | sg13g2_inv_8 | 45.05 | 2.086 | Y | p | A=1 | 2 | 0 | 0 |
-| 2 | sg13g2_nand2b_1 | 6.20 | 0.287 | Y | p | A_N=0 B=1 | 9 | 2 | 0 |
+| 2 | sg13g2_nor3_2 | 8.44 | 0.391 | Y | n | A=0 B=0 C=0 | 12 | 0 | 0 |
+| 3 | sg13g2_mux2_1 | 6.70 | 0.310 | net6 | n | A0=0 A1=0 S=0 | 28 | 6 | 0 |
+| 4 | sg13g2_nand2b_1 | 6.20 | 0.287 | Y | p | A_N=0 B=1 | 9 | 2 | 0 |
+| 5 | sg13g2_xor2_1 | 5.79 | 0.268 | net1 | n | A=0 B=0 | 11 | 1 | 0 |
+| 6 | sg13g2_a221oi_1 | 5.70 | 0.264 | Y | n | A1=0 A2=1 B1=0 B2=1 C1=0 | 48 | 0 | 0 |
 
 - sg13g2_inv_8 is weakest at its output Y with A=1, where a rising strike of 45.05 fC flips the chain against the single NMOS MN0 that holds it low.
+- sg13g2_nor3_2 is weakest at its output Y with A=0 B=0 C=0, where a falling strike of 8.44 fC flips the chain against the PMOS devices MP2 and MP1 and MP0 that hold it high.
+- sg13g2_mux2_1 is weakest at the internal net net6, which drives the gates of MP5 and MN5 with A0=0 A1=0 S=0, where a falling strike of 6.70 fC flips the chain against the PMOS devices MP4 and MP2 and MP1 that hold it high.
 - sg13g2_nand2b_1 is weakest at its output Y with A_N=0 B=1, where a rising strike of 6.20 fC flips the chain against the NMOS devices MN1 and MN2 that hold it low.
+- sg13g2_xor2_1 is weakest at the internal net net1, which drives the gates of MN2 and MP3 with A=0 B=0, where a falling strike of 5.79 fC flips the chain against the PMOS devices MP1 and MP0 that hold it high.
+- sg13g2_a221oi_1 is weakest at its output Y with A1=0 A2=1 B1=0 B2=1 C1=0, where a falling strike of 5.70 fC flips the chain against the PMOS devices MP2 and MP1 and MP0 that hold it high.
 
