@@ -1,11 +1,14 @@
 //! Ranking and weak spots
 
+use std::cmp::Ordering;
+use std::collections::BTreeSet;
 use std::fmt::Write;
 
-use anyhow::{Result, bail};
+use anyhow::{Context, Result, bail};
 
-use crate::cell::{Cell, Channel, VDD, VSS};
+use crate::cell::{Cell, Channel, Transistor, VDD, VSS};
 use crate::logic::{self, Vector, conducts};
+use crate::nodes::{self, Polarity, VectorLevels};
 use crate::set::{SetRow, Status, by_cell};
 
 /// The (node, vector) with the least critical charge; ties go to the first in name order.
@@ -27,6 +30,60 @@ pub fn worst_spot<'a>(rows: &[&'a SetRow]) -> Option<&'a SetRow> {
     worst
 }
 
+/// Compare names with their digit runs read as numbers, so MN2 comes before MN10.
+pub fn natural_order(left: &str, right: &str) -> Ordering {
+    let (mut left, mut right) = (left, right);
+    loop {
+        let (Some(a), Some(b)) = (left.chars().next(), right.chars().next()) else {
+            return left.len().cmp(&right.len());
+        };
+        if a.is_ascii_digit() && b.is_ascii_digit() {
+            let (left_run, left_rest) = split_digits(left);
+            let (right_run, right_rest) = split_digits(right);
+            let (left_value, right_value) = (left_run.trim_start_matches('0'), right_run.trim_start_matches('0'));
+            let order = left_value
+                .len()
+                .cmp(&right_value.len())
+                .then(left_value.cmp(right_value))
+                .then(left_run.len().cmp(&right_run.len()));
+            if order != Ordering::Equal {
+                return order;
+            }
+            (left, right) = (left_rest, right_rest);
+        } else {
+            if a != b {
+                return a.cmp(&b);
+            }
+            (left, right) = (&left[a.len_utf8()..], &right[b.len_utf8()..]);
+        }
+    }
+}
+
+fn split_digits(text: &str) -> (&str, &str) {
+    let end = text.find(|c: char| !c.is_ascii_digit()).unwrap_or(text.len());
+    text.split_at(end)
+}
+
+/// `MP0`, `MP0 and MP1`, `MP0, MP1 and MP2`
+pub fn join_names<S: AsRef<str>>(names: &[S]) -> String {
+    match names {
+        [] => String::new(),
+        [only] => only.as_ref().to_string(),
+        [first @ .., last] => {
+            let head: Vec<&str> = first.iter().map(AsRef::as_ref).collect();
+            format!("{} and {}", head.join(", "), last.as_ref())
+        }
+    }
+}
+
+/// Names in natural order, each once.
+fn sorted_names<'a>(names: impl IntoIterator<Item = &'a str>) -> Vec<String> {
+    let mut sorted: Vec<String> = names.into_iter().map(str::to_string).collect();
+    sorted.sort_by(|a, b| natural_order(a, b));
+    sorted.dedup();
+    sorted
+}
+
 /// How a net of the cell reads in a sentence.
 pub fn describe_node(cell: Option<&Cell>, node: &str) -> String {
     let Some(cell) = cell else {
@@ -35,22 +92,17 @@ pub fn describe_node(cell: Option<&Cell>, node: &str) -> String {
     if cell.outputs().contains(&node) {
         return format!("its output {node}");
     }
-    let gates: Vec<&str> = cell
-        .transistors
-        .iter()
-        .filter(|t| t.gate == node)
-        .map(|t| t.name.as_str())
-        .collect();
+    let gates = sorted_names(cell.transistors.iter().filter(|t| t.gate == node).map(|t| t.name.as_str()));
     if gates.is_empty() {
-        let stack: Vec<&str> = cell
-            .transistors
-            .iter()
-            .filter(|t| t.diffusions().contains(&node))
-            .map(|t| t.name.as_str())
-            .collect();
-        format!("the stack node {node} between {}", stack.join(" and "))
+        let stack = sorted_names(
+            cell.transistors
+                .iter()
+                .filter(|t| t.diffusions().contains(&node))
+                .map(|t| t.name.as_str()),
+        );
+        format!("the stack node {node} between {}", join_names(&stack))
     } else {
-        format!("the internal net {node}, which drives the gates of {}", gates.join(" and "))
+        format!("the internal net {node}, which drives the gates of {}", join_names(&gates))
     }
 }
 
@@ -72,54 +124,157 @@ pub fn parse_vector(cell: &Cell, label: &str) -> Result<Vector> {
     Ok(Vector { bits })
 }
 
-/// The conducting transistors that hold `node` at its rail against the strike.
+/// The conducting transistors on every path from `node` to the rail that holds it.
+///
+/// A path may pass through devices of either channel but never through the other rail.
+/// Branches that end without reaching the rail are left out.
 pub fn restoring_devices(cell: &Cell, vector: &Vector, node: &str, held_high: bool) -> Result<Vec<String>> {
     let levels = logic::evaluate(cell, vector)?;
-    let (channel, rail) = if held_high { (Channel::P, VDD) } else { (Channel::N, VSS) };
-    let on: Vec<_> = cell
+    let rail = if held_high { VDD } else { VSS };
+    let on: Vec<&Transistor> = cell
         .transistors
         .iter()
-        .filter(|t| t.channel == channel && conducts(t.channel, levels[&t.gate]) == Some(true))
+        .filter(|t| levels.get(&t.gate).is_some_and(|gate| conducts(t.channel, *gate) == Some(true)))
         .collect();
 
-    // Walk from the node to the rail over conducting channels
-    let mut reached = vec![node.to_string()];
-    let mut used: Vec<String> = Vec::new();
-    let mut grew = true;
-    while grew {
-        grew = false;
-        for t in &on {
-            let [a, b] = t.diffusions();
-            for (from, to) in [(a, b), (b, a)] {
-                if reached.iter().any(|net| net == from) && from != rail && !used.contains(&t.name) {
-                    used.push(t.name.clone());
-                    if !reached.iter().any(|net| net == to) {
-                        reached.push(to.to_string());
-                    }
-                    grew = true;
-                }
-            }
-        }
-    }
-    if !reached.iter().any(|net| net == rail) {
-        return Ok(Vec::new());
-    }
-    Ok(used)
+    // Collect the devices of every simple path that ends on the rail
+    let mut walk = Walk {
+        on: &on,
+        rail,
+        visited: vec![node],
+        path: Vec::new(),
+        used: BTreeSet::new(),
+    };
+    walk.from(node);
+    Ok(sorted_names(walk.used.iter().map(|index| on[*index].name.as_str())))
 }
 
-fn holding_phrase(cell: &Cell, row: &SetRow) -> String {
-    let held_high = row.polarity == "n";
-    let Ok(vector) = parse_vector(cell, &row.vector) else {
-        return String::new();
-    };
-    let devices = restoring_devices(cell, &vector, &row.node, held_high).unwrap_or_default();
-    let kind = if held_high { "PMOS" } else { "NMOS" };
-    let level = if held_high { "high" } else { "low" };
-    match devices.len() {
-        0 => format!(" while no conducting {kind} holds it {level}"),
-        1 => format!(" against the single {kind} {} that holds it {level}", devices[0]),
-        _ => format!(" against the {kind} devices {} that hold it {level}", devices.join(" and ")),
+struct Walk<'a> {
+    on: &'a [&'a Transistor],
+    rail: &'a str,
+    visited: Vec<&'a str>,
+    path: Vec<usize>,
+    used: BTreeSet<usize>,
+}
+
+impl<'a> Walk<'a> {
+    fn from(&mut self, net: &'a str) {
+        if net == self.rail {
+            self.used.extend(self.path.iter().copied());
+            return;
+        }
+        if net == VDD || net == VSS {
+            return;
+        }
+        for (index, t) in self.on.iter().enumerate() {
+            let [drain, source] = t.diffusions();
+            let next = if drain == net {
+                source
+            } else if source == net {
+                drain
+            } else {
+                continue;
+            };
+            if self.visited.contains(&next) {
+                continue;
+            }
+            self.visited.push(next);
+            self.path.push(index);
+            self.from(next);
+            self.path.pop();
+            self.visited.pop();
+        }
     }
+}
+
+fn holding_phrase(cell: &Cell, row: &SetRow) -> Result<String> {
+    let held_high = Polarity::parse(&row.polarity)? == Polarity::N;
+    let vector = parse_vector(cell, &row.vector)?;
+    let devices = restoring_devices(cell, &vector, &row.node, held_high)?;
+    let (rail, level) = if held_high { (VDD, "high") } else { (VSS, "low") };
+    let channels: BTreeSet<Channel> = cell
+        .transistors
+        .iter()
+        .filter(|t| devices.contains(&t.name))
+        .map(|t| t.channel)
+        .collect();
+    let names = join_names(&devices);
+    let phrase = match (devices.len(), channels.first()) {
+        (0, _) => format!(" while no conducting path joins it to {rail}"),
+        (1, Some(channel)) => format!(" against the single {} {names} that holds it {level}", kind(*channel)),
+        (_, Some(channel)) if channels.len() == 1 => format!(" against the {} devices {names} that hold it {level}", kind(*channel)),
+        _ => format!(" against {names}, which hold it {level}"),
+    };
+    Ok(phrase)
+}
+
+fn kind(channel: Channel) -> &'static str {
+    match channel {
+        Channel::N => "NMOS",
+        Channel::P => "PMOS",
+    }
+}
+
+/// One (vector, node, polarity) of a cell.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Entry {
+    pub vector: String,
+    pub node: String,
+    pub polarity: String,
+}
+
+impl Entry {
+    fn of_row(row: &SetRow) -> Entry {
+        Entry {
+            vector: row.vector.clone(),
+            node: row.node.clone(),
+            polarity: row.polarity.clone(),
+        }
+    }
+}
+
+impl std::fmt::Display for Entry {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        write!(f, "(vector {}, node {}, polarity {})", self.vector, self.node, self.polarity)
+    }
+}
+
+/// The entries that `sharq nodes` lists for a cell at one corner, in its order.
+pub fn listed_entries(cell: &Cell, levels: &[VectorLevels], vdd: f64) -> Result<Vec<Entry>> {
+    let inputs = cell.inputs();
+    let mut entries = Vec::new();
+    for vector_levels in levels {
+        let vector = vector_levels.vector.label(&inputs);
+        for node in nodes::sensitive(cell, vector_levels, vdd)? {
+            entries.push(Entry {
+                vector: vector.clone(),
+                node: node.net,
+                polarity: node.polarity.code().to_string(),
+            });
+        }
+    }
+    Ok(entries)
+}
+
+/// Refuse results of a cell that lack a listed entry, hold one twice or hold one not listed.
+pub fn check_complete(cell: &str, listed: &[Entry], rows: &[&SetRow]) -> Result<()> {
+    let found: Vec<Entry> = rows.iter().map(|row| Entry::of_row(row)).collect();
+
+    // Listed entries, in the order of sharq nodes
+    if let Some(missing) = listed.iter().find(|entry| !found.contains(entry)) {
+        bail!("{cell} lacks the row {missing}, which sharq nodes lists");
+    }
+
+    // Rows, in file order
+    for (index, entry) in found.iter().enumerate() {
+        if !listed.contains(entry) {
+            bail!("{cell} has the row {entry}, which sharq nodes does not list");
+        }
+        if found[..index].contains(entry) {
+            bail!("{cell} has the row {entry} twice");
+        }
+    }
+    Ok(())
 }
 
 /// Least critical charge of every cell at every corner, as a table.
@@ -195,7 +350,10 @@ pub fn corner_section(corner: &str, vdd: f64, rows: &[SetRow], cells: &[Cell]) -
     for (name, worst, _, _, _) in &ranked {
         let cell = cells.iter().find(|cell| cell.name == *name);
         let edge = if worst.polarity == "n" { "falling" } else { "rising" };
-        let holding = cell.map(|cell| holding_phrase(cell, worst)).unwrap_or_default();
+        let holding = match cell {
+            Some(cell) => holding_phrase(cell, worst).with_context(|| format!("{name} at {corner}"))?,
+            None => String::new(),
+        };
         writeln!(
             text,
             "- {name} is weakest at {} with {}, where a {edge} strike of {:.2} fC flips the chain{holding}.",
@@ -211,6 +369,7 @@ pub fn corner_section(corner: &str, vdd: f64, rows: &[SetRow], cells: &[Cell]) -
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::cell::tests_support::nand2b;
 
     fn row(node: &str, vector: &str, charge: Option<f64>) -> SetRow {
         SetRow {
@@ -255,13 +414,174 @@ mod tests {
 
     #[test]
     fn names_the_devices_that_hold_the_node() {
-        let cell = crate::cell::tests_support::nand2b();
+        let cell = nand2b();
         let low = parse_vector(&cell, "A_N=0 B=1").unwrap();
         assert_eq!(restoring_devices(&cell, &low, "Y", false).unwrap(), ["MN1", "MN2"]);
         let high = parse_vector(&cell, "A_N=1 B=0").unwrap();
-        assert_eq!(restoring_devices(&cell, &high, "Y", true).unwrap(), ["MP2", "MP0"]);
+        assert_eq!(restoring_devices(&cell, &high, "Y", true).unwrap(), ["MP0", "MP2"]);
         assert!(parse_vector(&cell, "A_N=0").is_err());
         assert!(parse_vector(&cell, "B=0 A_N=1").is_err());
+    }
+
+    #[test]
+    fn follows_the_path_through_either_channel() {
+        // A_N=0 B=0: MN1 ties net1 to Y, which MP0 holds high, while MN2 is off
+        let cell = nand2b();
+        let vector = parse_vector(&cell, "A_N=0 B=0").unwrap();
+        assert_eq!(restoring_devices(&cell, &vector, "net1", true).unwrap(), ["MN1", "MP0"]);
+        assert_eq!(restoring_devices(&cell, &vector, "Y", true).unwrap(), ["MP0"]);
+    }
+
+    #[test]
+    fn a_floating_node_has_no_holding_path() {
+        let cell = nand2b();
+        let vector = parse_vector(&cell, "A_N=1 B=0").unwrap();
+        assert!(restoring_devices(&cell, &vector, "net1", true).unwrap().is_empty());
+        assert!(restoring_devices(&cell, &vector, "net1", false).unwrap().is_empty());
+    }
+
+    #[test]
+    fn sentences_for_one_device_one_channel_mixed_and_none() {
+        let cell = nand2b();
+        let strike = |node: &str, vector: &str, polarity: &str| {
+            let mut struck = row(node, vector, Some(10.0));
+            struck.polarity = polarity.to_string();
+            let phrase = holding_phrase(&cell, &struck).unwrap();
+            println!("{node} {polarity} at {vector}:{phrase}");
+            phrase
+        };
+        assert_eq!(strike("Y", "A_N=0 B=0", "n"), " against the single PMOS MP0 that holds it high");
+        assert_eq!(strike("Y", "A_N=0 B=1", "p"), " against the NMOS devices MN1 and MN2 that hold it low");
+        assert_eq!(strike("Y", "A_N=1 B=0", "n"), " against the PMOS devices MP0 and MP2 that hold it high");
+        assert_eq!(strike("net1", "A_N=0 B=0", "n"), " against MN1 and MP0, which hold it high");
+        assert_eq!(strike("net1", "A_N=1 B=0", "n"), " while no conducting path joins it to VDD");
+        assert_eq!(strike("net1", "A_N=1 B=0", "p"), " while no conducting path joins it to VSS");
+    }
+
+    #[test]
+    fn a_garbled_polarity_or_vector_fails_the_sentence() {
+        let cell = nand2b();
+        let mut struck = row("Y", "A_N=0 B=1", Some(10.0));
+        struck.polarity = "x".to_string();
+        assert!(holding_phrase(&cell, &struck).is_err());
+        let struck = row("Y", "A_N=0 B=2", Some(10.0));
+        assert!(holding_phrase(&cell, &struck).is_err());
+    }
+
+    #[test]
+    fn sorts_names_by_their_numbers() {
+        assert_eq!(natural_order("MN2", "MN10"), Ordering::Less);
+        assert_eq!(natural_order("MN10", "MN2"), Ordering::Greater);
+        assert_eq!(natural_order("MN3", "MP1"), Ordering::Less);
+        assert_eq!(natural_order("MP1", "MP1"), Ordering::Equal);
+        assert_eq!(natural_order("MP1", "MP1a"), Ordering::Less);
+        assert_eq!(sorted_names(["MP2", "MN10", "MN2", "MP2", "MN3"]), ["MN2", "MN3", "MN10", "MP2"]);
+    }
+
+    #[test]
+    fn joins_one_two_and_three_names() {
+        assert_eq!(join_names(&["MP0"]), "MP0");
+        assert_eq!(join_names(&["MP0", "MP1"]), "MP0 and MP1");
+        assert_eq!(join_names(&["MP0", "MP1", "MP2"]), "MP0, MP1 and MP2");
+        assert_eq!(join_names::<&str>(&[]), "");
+    }
+
+    #[test]
+    fn describes_the_stack_node_of_nand2b() {
+        let text = describe_node(Some(&nand2b()), "net1");
+        println!("net1: {text}");
+        assert_eq!(text, "the stack node net1 between MN1 and MN2");
+    }
+
+    #[test]
+    fn describes_the_internal_net_of_nand2b() {
+        let text = describe_node(Some(&nand2b()), "net2");
+        println!("net2: {text}");
+        assert_eq!(text, "the internal net net2, which drives the gates of MN1 and MP2");
+    }
+
+    #[test]
+    fn describes_an_output_and_a_net_without_a_cell() {
+        assert_eq!(describe_node(Some(&nand2b()), "Y"), "its output Y");
+        assert_eq!(describe_node(None, "net1"), "net net1");
+    }
+
+    fn entry(vector: &str, node: &str, polarity: &str) -> Entry {
+        Entry {
+            vector: vector.to_string(),
+            node: node.to_string(),
+            polarity: polarity.to_string(),
+        }
+    }
+
+    fn rows_of(entries: &[Entry]) -> Vec<SetRow> {
+        entries
+            .iter()
+            .map(|listed| {
+                let mut found = row(&listed.node, &listed.vector, Some(10.0));
+                found.polarity = listed.polarity.clone();
+                found
+            })
+            .collect()
+    }
+
+    fn nand2b_listed() -> Vec<Entry> {
+        vec![
+            entry("A_N=0 B=0", "Y", "n"),
+            entry("A_N=0 B=0", "net2", "n"),
+            entry("A_N=0 B=0", "net1", "n"),
+            entry("A_N=0 B=1", "Y", "p"),
+            entry("A_N=0 B=1", "net2", "n"),
+        ]
+    }
+
+    #[test]
+    fn accepts_every_listed_row_in_any_order() {
+        let listed = nand2b_listed();
+        let mut rows = rows_of(&listed);
+        rows.reverse();
+        let borrowed: Vec<&SetRow> = rows.iter().collect();
+        check_complete("sg13g2_nand2b_1", &listed, &borrowed).unwrap();
+    }
+
+    #[test]
+    fn names_the_first_missing_row() {
+        let listed = nand2b_listed();
+        let rows = rows_of(&listed);
+        let kept: Vec<&SetRow> = rows.iter().enumerate().filter(|(index, _)| *index != 2 && *index != 3).map(|(_, kept)| kept).collect();
+        let error = check_complete("sg13g2_nand2b_1", &listed, &kept).unwrap_err().to_string();
+        println!("{error}");
+        assert_eq!(error, "sg13g2_nand2b_1 lacks the row (vector A_N=0 B=0, node net1, polarity n), which sharq nodes lists");
+        let error = check_complete("sg13g2_nand2b_1", &listed, &[]).unwrap_err().to_string();
+        assert!(error.contains("(vector A_N=0 B=0, node Y, polarity n)"), "{error}");
+    }
+
+    #[test]
+    fn refuses_a_row_that_is_not_listed() {
+        let listed = nand2b_listed();
+        let mut rows = rows_of(&listed);
+        rows[1].polarity = "p".to_string();
+        let mut extra = rows_of(&listed);
+        extra.extend(rows_of(&[entry("A_N=1 B=0", "net1", "p")]));
+        let borrowed: Vec<&SetRow> = extra.iter().collect();
+        let error = check_complete("sg13g2_nand2b_1", &listed, &borrowed).unwrap_err().to_string();
+        println!("{error}");
+        assert_eq!(error, "sg13g2_nand2b_1 has the row (vector A_N=1 B=0, node net1, polarity p), which sharq nodes does not list");
+
+        // A flipped polarity leaves its listed row missing first
+        let borrowed: Vec<&SetRow> = rows.iter().collect();
+        let error = check_complete("sg13g2_nand2b_1", &listed, &borrowed).unwrap_err().to_string();
+        assert!(error.contains("lacks the row (vector A_N=0 B=0, node net2, polarity n)"), "{error}");
+    }
+
+    #[test]
+    fn refuses_a_row_given_twice() {
+        let listed = nand2b_listed();
+        let mut rows = rows_of(&listed);
+        rows.push(rows[3].clone());
+        let borrowed: Vec<&SetRow> = rows.iter().collect();
+        let error = check_complete("sg13g2_nand2b_1", &listed, &borrowed).unwrap_err().to_string();
+        assert!(error.contains("(vector A_N=0 B=1, node Y, polarity p) twice"), "{error}");
     }
 
     #[test]

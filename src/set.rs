@@ -456,9 +456,24 @@ pub fn read_rows(path: &Path) -> Result<Vec<SetRow>> {
         .comment(Some(b'#'))
         .from_path(path)
         .with_context(|| format!("cannot read {}", path.display()))?;
+    let headers = reader
+        .headers()
+        .with_context(|| format!("{}: the header is garbled", path.display()))?
+        .clone();
     let mut rows = Vec::new();
-    for (index, record) in reader.deserialize().enumerate() {
-        let row: SetRow = record.with_context(|| format!("{}: row {} is garbled", path.display(), index + 2))?;
+    for record in reader.records() {
+        // Take the line from the reader, because the generator line sits above the header
+        let line = match &record {
+            Ok(record) => record.position().map(|position| position.line()),
+            Err(error) => error.position().map(|position| position.line()),
+        };
+        let where_ = match line {
+            Some(line) => format!("{}:{line}", path.display()),
+            None => path.display().to_string(),
+        };
+        let row: SetRow = record
+            .and_then(|record| record.deserialize(Some(&headers)))
+            .with_context(|| format!("{where_}: the row is garbled"))?;
         rows.push(row);
     }
     Ok(rows)

@@ -1,0 +1,169 @@
+//! Ranking runs and weak spots of kit cells
+
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+use sharq::cell::Cell;
+use sharq::kit::Kit;
+use sharq::logic::{self, Level};
+use sharq::netlist::read_library;
+use sharq::rank;
+use sharq::set::{SetRow, Status};
+
+fn case(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/rank").join(name)
+}
+
+/// Run `sharq rank` on a case folder from a fresh working folder of its own.
+fn rank_case(name: &str) -> (Output, PathBuf) {
+    let work = Path::new(env!("CARGO_TARGET_TMPDIR")).join("rank").join(name);
+    if work.exists() {
+        fs::remove_dir_all(&work).unwrap();
+    }
+    fs::create_dir_all(&work).unwrap();
+    let out = work.join("ranking.md");
+    println!("ranking {name} in {}", work.display());
+    let output = Command::new(env!("CARGO_BIN_EXE_sharq"))
+        .arg("rank")
+        .arg("--results")
+        .arg(case(name))
+        .arg("--out")
+        .arg(&out)
+        .current_dir(&work)
+        .output()
+        .expect("sharq runs");
+    println!("{}", String::from_utf8_lossy(&output.stdout));
+    println!("{}", String::from_utf8_lossy(&output.stderr));
+    (output, out)
+}
+
+fn refused(name: &str) -> String {
+    let (output, out) = rank_case(name);
+    assert!(!output.status.success(), "{name} was ranked");
+    assert!(!out.exists(), "{name} left a ranking behind");
+    String::from_utf8_lossy(&output.stderr).into_owned()
+}
+
+fn kit_cell(name: &str) -> Cell {
+    let kit = Kit::from_env().expect("kit");
+    let cdl = read_library(&kit.cdl()).expect("cdl");
+    let spice = read_library(&kit.spice()).expect("spice");
+    Cell::load(&cdl, &spice, name).expect("cell")
+}
+
+// Results files
+
+#[test]
+fn ranks_the_untouched_sample() {
+    let (output, out) = rank_case("complete");
+    assert!(output.status.success(), "complete sample refused");
+    let text = fs::read_to_string(out).unwrap();
+    assert!(text.contains("| sg13g2_inv_8 | 490.87 | 300.60 | 146.65 | 45.05 |"), "{text}");
+    assert!(
+        text.contains("flips the chain against the NMOS devices MN1 and MN2 that hold it low."),
+        "{text}"
+    );
+}
+
+#[test]
+fn refuses_a_file_cut_to_two_thirds() {
+    let message = refused("two_thirds");
+    assert!(message.contains("two_thirds/set_typ_0p80V_25C.csv is incomplete"), "{message}");
+    assert!(
+        message.contains("sg13g2_nand2b_1 lacks the row (vector A_N=1 B=0, node Y, polarity n)"),
+        "{message}"
+    );
+}
+
+#[test]
+fn refuses_a_file_without_one_row() {
+    let message = refused("row_removed");
+    assert!(message.contains("row_removed/set_typ_1p00V_25C.csv is incomplete"), "{message}");
+    assert!(
+        message.contains("sg13g2_nand2b_1 lacks the row (vector A_N=0 B=1, node Y, polarity p)"),
+        "{message}"
+    );
+}
+
+#[test]
+fn refuses_a_row_that_nodes_does_not_list() {
+    let message = refused("extra_row");
+    assert!(message.contains("extra_row/set_typ_0p60V_25C.csv is incomplete"), "{message}");
+    assert!(
+        message.contains("sg13g2_nand2b_1 has the row (vector A_N=1 B=0, node net1, polarity p), which sharq nodes does not list"),
+        "{message}"
+    );
+}
+
+#[test]
+fn refuses_a_missing_file() {
+    let message = refused("missing_file");
+    assert!(message.contains("missing_file/set_typ_0p60V_25C.csv is missing"), "{message}");
+}
+
+#[test]
+fn refuses_a_garbled_file() {
+    let message = refused("garbled");
+    assert!(message.contains("garbled/set_typ_1p20V_25C.csv:6: the row is garbled"), "{message}");
+}
+
+// Weak spots of sg13g2_mux2_1
+
+#[test]
+fn net3_of_mux2_is_held_high_through_mn3() {
+    let cell = kit_cell("sg13g2_mux2_1");
+    let high: Vec<_> = logic::all_vectors(&cell)
+        .into_iter()
+        .filter(|vector| logic::evaluate(&cell, vector).unwrap()["net3"] == Level::One)
+        .collect();
+    let labels: Vec<String> = high.iter().map(|vector| vector.label(&cell.inputs())).collect();
+    println!("net3 is high at {labels:?}");
+    assert_eq!(high.len(), 1);
+
+    let devices = rank::restoring_devices(&cell, &high[0], "net3", true).unwrap();
+    println!("net3 is held by {devices:?}");
+    assert_eq!(devices, ["MN3", "MP1", "MP2"]);
+
+    // MN3 leads from net6 only to net3, a dead end
+    let devices = rank::restoring_devices(&cell, &high[0], "net6", true).unwrap();
+    assert_eq!(devices, ["MP1", "MP2"]);
+}
+
+#[test]
+fn describes_the_stack_node_net3_of_mux2() {
+    let cell = kit_cell("sg13g2_mux2_1");
+    let text = rank::describe_node(Some(&cell), "net3");
+    println!("net3: {text}");
+    assert_eq!(text, "the stack node net3 between MN3 and MN4");
+    let text = rank::describe_node(Some(&cell), "Sb");
+    assert_eq!(text, "the internal net Sb, which drives the gates of MN2 and MP3");
+}
+
+#[test]
+fn the_mux2_net3_sentence_names_the_mixed_path() {
+    let cell = kit_cell("sg13g2_mux2_1");
+    let row = SetRow {
+        cell: cell.name.clone(),
+        vector: "A0=0 A1=1 S=0".to_string(),
+        node: "net3".to_string(),
+        polarity: "n".to_string(),
+        status: Status::Ok,
+        qcrit_fc: Some(40.0),
+        qlo_fc: 39.9,
+        let_crit: Some(40.0 / 21.6),
+        depth: 4,
+        window_ns: 1.0,
+        collection_um: 2.0,
+        devices: "MN4:off MN3:on".to_string(),
+    };
+    let text = rank::corner_section("typ_1p20V_25C", 1.2, &[row], &[cell]).unwrap();
+    println!("{text}");
+    assert!(
+        text.contains(
+            "- sg13g2_mux2_1 is weakest at the stack node net3 between MN3 and MN4 with A0=0 A1=1 S=0, \
+             where a falling strike of 40.00 fC flips the chain against MN3, MP1 and MP2, which hold it high."
+        ),
+        "{text}"
+    );
+}

@@ -48,6 +48,7 @@ Each run of a batch prints its own sentinel, and a run whose sentinel is missing
 | `make publish` | Copies the sample into `reports/` and writes `reports/ranking.md` |
 | `sharq set --cell CELL --corner C` | One cell at one corner; rows of other cells already in the results file are kept |
 | `sharq replay --cell CELL --corner C` | The independent replay of a published file, outside signoff |
+| `sharq rank` | Ranks the cells of `reports/set_CORNER.csv` into `reports/ranking.md` (`--results` and `--out` choose other paths) |
 
 `--jobs N` limits the number of ngspice processes. Every run writes its deck, a copy of the kit's `.spiceinit` and `run.log` into its own folder under `build/runs/`.
 
@@ -72,6 +73,8 @@ The fixed sample of the CI run of 2026-12-22 on commit 7e96a9e, whose files equa
 | sg13g2_inv_8 | 490.87 fC | 300.60 fC | 146.65 fC | 45.05 fC | Y, n-strike at A=0 (p-strike at A=1 at 0.6 V) |
 | sg13g2_nand2b_1 | 49.83 fC | 30.17 fC | 15.16 fC | 6.20 fC | Y, p-strike at A_N=0 B=1, against MN1 and MN2 in series |
 
+Each sentence names the transistors on every conducting path from the weak node to the rail that holds it, of either channel and in name order, and leaves out branches that end without reaching the rail. At sg13g2_mux2_1 net3 with A0=0 A1=1 S=0, for example, these are MN3, MP1 and MP2, because MN3 ties net3 to net6, which MP1 and MP2 hold high.
+
 sg13g2_nand2b_1 publishes nine nodes at each corner, two of them masked (net2, the inverted A_N, at the two vectors with B=0, where Y stays high whatever net2 does), and sg13g2_inv_8 two. From 1.2 V to 0.6 V the least charge falls by a factor of 8 for sg13g2_nand2b_1 and 11 for sg13g2_inv_8.
 
 ## Checks
@@ -90,6 +93,8 @@ The replay is written apart from the code it checks. It cuts the subcircuit text
 | LET | `let_crit` stands for `qcrit_fc` within 0.5% |
 
 The two `[[spec]]` rows of each cell want no miss and at least as many replayed rows as the cell publishes.
+
+`sharq rank` makes its own completeness check before it ranks. It runs the operating point of every cell in the files at every corner, as `sharq nodes` does, and refuses a file that lacks a (vector, node, polarity) that `sharq nodes` lists for one of its cells, that holds a row it does not list, or that holds a row twice. The message names the file, the cell and the first such row. A missing file, or a row that does not parse, fails with the file and line.
 
 ## Planted faults
 
