@@ -28,10 +28,10 @@ At each supply the cells are ranked from the largest least critical charge (the 
 
 - sg13g2_inv_8 is weakest at its output Y with A=0, where a falling strike of 490.87 fC flips the chain against the single PMOS MP0 that holds it high.
 - sg13g2_nand2b_1 is weakest at its output Y with A_N=0 B=1, where a rising strike of 49.83 fC flips the chain against the NMOS devices MN1 and MN2 that hold it low.
-- sg13g2_nor3_2 is weakest at its output Y with A=0 B=0 C=0, where a falling strike of 48.74 fC flips the chain against the PMOS devices MP2 and MP1 and MP0 that hold it high.
-- sg13g2_mux2_1 is weakest at the stack node net3 between MN4 and MN3 with A0=0 A1=1 S=0, where a falling strike of 34.07 fC flips the chain while no conducting PMOS holds it high.
-- sg13g2_xor2_1 is weakest at the internal net net1, which drives the gates of MN2 and MP3 with A=0 B=0, where a falling strike of 33.09 fC flips the chain against the PMOS devices MP1 and MP0 that hold it high.
-- sg13g2_a221oi_1 is weakest at its output Y with A1=0 A2=1 B1=0 B2=1 C1=0, where a falling strike of 27.43 fC flips the chain against the PMOS devices MP2 and MP1 and MP0 that hold it high.
+- sg13g2_nor3_2 is weakest at its output Y with A=0 B=0 C=0, where a falling strike of 48.74 fC flips the chain against the PMOS devices MP0, MP1 and MP2 that hold it high.
+- sg13g2_mux2_1 is weakest at the stack node net3 between MN3 and MN4 with A0=0 A1=1 S=0, where a falling strike of 34.07 fC flips the chain against MN3, MP1 and MP2, which hold it high.
+- sg13g2_xor2_1 is weakest at the internal net net1, which drives the gates of MN2 and MP3 with A=0 B=0, where a falling strike of 33.09 fC flips the chain against the PMOS devices MP0 and MP1 that hold it high.
+- sg13g2_a221oi_1 is weakest at its output Y with A1=0 A2=1 B1=0 B2=1 C1=0, where a falling strike of 27.43 fC flips the chain against the PMOS devices MP0, MP1 and MP2 that hold it high.
 
 ## typ_1p00V_25C (1.00 V)
 
@@ -45,11 +45,11 @@ At each supply the cells are ranked from the largest least critical charge (the 
 | 6 | sg13g2_a221oi_1 | 18.42 | 0.853 | Y | n | A1=0 A2=1 B1=0 B2=1 C1=0 | 48 | 0 | 0 |
 
 - sg13g2_inv_8 is weakest at its output Y with A=0, where a falling strike of 300.60 fC flips the chain against the single PMOS MP0 that holds it high.
-- sg13g2_nor3_2 is weakest at its output Y with A=0 B=0 C=0, where a falling strike of 31.77 fC flips the chain against the PMOS devices MP2 and MP1 and MP0 that hold it high.
+- sg13g2_nor3_2 is weakest at its output Y with A=0 B=0 C=0, where a falling strike of 31.77 fC flips the chain against the PMOS devices MP0, MP1 and MP2 that hold it high.
 - sg13g2_nand2b_1 is weakest at its output Y with A_N=0 B=1, where a rising strike of 30.17 fC flips the chain against the NMOS devices MN1 and MN2 that hold it low.
-- sg13g2_mux2_1 is weakest at the stack node net1 between MN2 and MN1 with A0=1 A1=0 S=1, where a falling strike of 22.80 fC flips the chain while no conducting PMOS holds it high.
-- sg13g2_xor2_1 is weakest at the internal net net1, which drives the gates of MN2 and MP3 with A=0 B=0, where a falling strike of 21.61 fC flips the chain against the PMOS devices MP1 and MP0 that hold it high.
-- sg13g2_a221oi_1 is weakest at its output Y with A1=0 A2=1 B1=0 B2=1 C1=0, where a falling strike of 18.42 fC flips the chain against the PMOS devices MP2 and MP1 and MP0 that hold it high.
+- sg13g2_mux2_1 is weakest at the stack node net1 between MN1 and MN2 with A0=1 A1=0 S=1, where a falling strike of 22.80 fC flips the chain against MN1, MP3 and MP4, which hold it high.
+- sg13g2_xor2_1 is weakest at the internal net net1, which drives the gates of MN2 and MP3 with A=0 B=0, where a falling strike of 21.61 fC flips the chain against the PMOS devices MP0 and MP1 that hold it high.
+- sg13g2_a221oi_1 is weakest at its output Y with A1=0 A2=1 B1=0 B2=1 C1=0, where a falling strike of 18.42 fC flips the chain against the PMOS devices MP0, MP1 and MP2 that hold it high.
 
 ## typ_0p80V_25C (0.80 V)
 
@@ -63,11 +63,11 @@ At each supply the cells are ranked from the largest least critical charge (the 
 | 6 | sg13g2_a221oi_1 | 11.04 | 0.511 | Y | n | A1=0 A2=1 B1=0 B2=1 C1=0 | 48 | 0 | 0 |
 
 - sg13g2_inv_8 is weakest at its output Y with A=0, where a falling strike of 146.65 fC flips the chain against the single PMOS MP0 that holds it high.
-- sg13g2_nor3_2 is weakest at its output Y with A=0 B=0 C=0, where a falling strike of 17.97 fC flips the chain against the PMOS devices MP2 and MP1 and MP0 that hold it high.
+- sg13g2_nor3_2 is weakest at its output Y with A=0 B=0 C=0, where a falling strike of 17.97 fC flips the chain against the PMOS devices MP0, MP1 and MP2 that hold it high.
 - sg13g2_nand2b_1 is weakest at its output Y with A_N=0 B=1, where a rising strike of 15.16 fC flips the chain against the NMOS devices MN1 and MN2 that hold it low.
-- sg13g2_mux2_1 is weakest at the stack node net3 between MN4 and MN3 with A0=0 A1=1 S=0, where a falling strike of 13.42 fC flips the chain while no conducting PMOS holds it high.
-- sg13g2_xor2_1 is weakest at the internal net net1, which drives the gates of MN2 and MP3 with A=0 B=0, where a falling strike of 12.22 fC flips the chain against the PMOS devices MP1 and MP0 that hold it high.
-- sg13g2_a221oi_1 is weakest at its output Y with A1=0 A2=1 B1=0 B2=1 C1=0, where a falling strike of 11.04 fC flips the chain against the PMOS devices MP2 and MP1 and MP0 that hold it high.
+- sg13g2_mux2_1 is weakest at the stack node net3 between MN3 and MN4 with A0=0 A1=1 S=0, where a falling strike of 13.42 fC flips the chain against MN3, MP1 and MP2, which hold it high.
+- sg13g2_xor2_1 is weakest at the internal net net1, which drives the gates of MN2 and MP3 with A=0 B=0, where a falling strike of 12.22 fC flips the chain against the PMOS devices MP0 and MP1 that hold it high.
+- sg13g2_a221oi_1 is weakest at its output Y with A1=0 A2=1 B1=0 B2=1 C1=0, where a falling strike of 11.04 fC flips the chain against the PMOS devices MP0, MP1 and MP2 that hold it high.
 
 ## typ_0p60V_25C (0.60 V)
 
@@ -81,9 +81,9 @@ At each supply the cells are ranked from the largest least critical charge (the 
 | 6 | sg13g2_a221oi_1 | 5.70 | 0.264 | Y | n | A1=0 A2=1 B1=0 B2=1 C1=0 | 48 | 0 | 0 |
 
 - sg13g2_inv_8 is weakest at its output Y with A=1, where a rising strike of 45.05 fC flips the chain against the single NMOS MN0 that holds it low.
-- sg13g2_nor3_2 is weakest at its output Y with A=0 B=0 C=0, where a falling strike of 8.44 fC flips the chain against the PMOS devices MP2 and MP1 and MP0 that hold it high.
-- sg13g2_mux2_1 is weakest at the internal net net6, which drives the gates of MP5 and MN5 with A0=0 A1=0 S=0, where a falling strike of 6.70 fC flips the chain against the PMOS devices MP4 and MP2 and MP1 that hold it high.
+- sg13g2_nor3_2 is weakest at its output Y with A=0 B=0 C=0, where a falling strike of 8.44 fC flips the chain against the PMOS devices MP0, MP1 and MP2 that hold it high.
+- sg13g2_mux2_1 is weakest at the internal net net6, which drives the gates of MN5 and MP5 with A0=0 A1=0 S=0, where a falling strike of 6.70 fC flips the chain against the PMOS devices MP1 and MP2 that hold it high.
 - sg13g2_nand2b_1 is weakest at its output Y with A_N=0 B=1, where a rising strike of 6.20 fC flips the chain against the NMOS devices MN1 and MN2 that hold it low.
-- sg13g2_xor2_1 is weakest at the internal net net1, which drives the gates of MN2 and MP3 with A=0 B=0, where a falling strike of 5.79 fC flips the chain against the PMOS devices MP1 and MP0 that hold it high.
-- sg13g2_a221oi_1 is weakest at its output Y with A1=0 A2=1 B1=0 B2=1 C1=0, where a falling strike of 5.70 fC flips the chain against the PMOS devices MP2 and MP1 and MP0 that hold it high.
+- sg13g2_xor2_1 is weakest at the internal net net1, which drives the gates of MN2 and MP3 with A=0 B=0, where a falling strike of 5.79 fC flips the chain against the PMOS devices MP0 and MP1 that hold it high.
+- sg13g2_a221oi_1 is weakest at its output Y with A1=0 A2=1 B1=0 B2=1 C1=0, where a falling strike of 5.70 fC flips the chain against the PMOS devices MP0, MP1 and MP2 that hold it high.
 
