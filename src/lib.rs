@@ -6,6 +6,7 @@ pub mod kit;
 pub mod logic;
 pub mod netlist;
 pub mod nodes;
+pub mod plot;
 pub mod rank;
 pub mod replay;
 pub mod run;

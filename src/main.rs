@@ -45,6 +45,8 @@ enum Command {
     Rank(RankArgs),
     /// Replay published critical charges in fresh decks
     Replay(ReplayArgs),
+    /// Draw the least critical charge of each cell against supply
+    Plot(PlotArgs),
 }
 
 #[derive(Args)]
@@ -118,6 +120,7 @@ fn main() {
         Command::Set(args) => set_command(args),
         Command::Rank(args) => rank_command(args),
         Command::Replay(args) => replay_command(args),
+        Command::Plot(args) => plot_command(args),
     };
     if let Err(error) = result {
         eprintln!("sharq: {error:#}");
@@ -425,5 +428,23 @@ fn replay_command(args: ReplayArgs) -> Result<()> {
     };
     let summary = replay::replay(&setup)?;
     replay::print_figures(&summary);
+    Ok(())
+}
+
+#[derive(Args)]
+struct PlotArgs {
+    /// Folder holding set_CORNER.csv
+    #[arg(long, default_value = "reports")]
+    results: PathBuf,
+    #[arg(long, default_value = "reports/qcrit_vs_supply.svg")]
+    out: PathBuf,
+}
+
+fn plot_command(args: PlotArgs) -> Result<()> {
+    let context = Study::open()?;
+    let columns = sharq::plot::read_columns(&args.results, &context.corners)?;
+    let curves = sharq::plot::least_charges(&columns)?;
+    sharq::plot::write(&curves, &args.out)?;
+    println!("{} cells at {} corners drawn in {}", curves.curves.len(), columns.len(), args.out.display());
     Ok(())
 }
