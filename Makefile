@@ -24,11 +24,12 @@ sample: build
 	rm -f build/results/set_*.csv
 	$(SHARQ) set $(SAMPLE_CELLS) --out build/results
 
-# Copy the sample into reports/ and rank it
+# Copy the sample into reports/, rank it and plot it
 publish:
 	cp build/results/nodes_check.md reports/nodes_check.md
 	for corner in $(CORNERS); do cp build/results/set_$$corner.csv reports/; done
 	$(SHARQ) rank --results reports --out reports/ranking.md
+	$(SHARQ) plot --results reports --out reports/qcrit_vs_supply.svg
 
 pending:
 	@echo "Open items (signoff/pending):"
