@@ -28,7 +28,7 @@ Run the tests, the fixed sample and the sign-off, as CI does:
 make check
 ```
 
-`make all` writes `build/results/set_CORNER.csv` and `build/results/nodes_check.md`. `make check` builds, runs `cargo test`, reruns the fixed sample (sg13g2_inv_8 and sg13g2_nand2b_1 at the four corners) into `build/results`, runs `signoff run signoff/sharq.toml` and prints the pending list. `make publish` copies the sample into `reports/` and writes `reports/ranking.md`.
+`make all` writes `build/results/set_CORNER.csv` and `build/results/nodes_check.md`. `make check` builds, runs `cargo test`, reruns the fixed sample (sg13g2_inv_8 and sg13g2_nand2b_1 at the four corners) into `build/results`, runs `signoff run signoff/sharq.toml` and prints the pending list. `make publish` copies the sample into `reports/`, writes `reports/ranking.md` and draws `reports/qcrit_vs_supply.svg`.
 
 The program itself:
 
@@ -38,6 +38,7 @@ The program itself:
 | `sharq nodes --check FILE` | Compares the switch levels of the six cells with an ngspice operating point at every vector and corner |
 | `sharq set [--cell CELL] [--corner C] [--depth 4] [--period NS]` | Searches the critical charge of every sensitive node |
 | `sharq rank` | Ranks the cells at each supply from `reports/set_CORNER.csv` |
+| `sharq plot [--results DIR] [--out FILE]` | Draws the least critical charge of each cell against supply, with the critical LET on the right axis, into `reports/qcrit_vs_supply.svg` |
 | `sharq replay --cell CELL [--corner C]` | Replays published critical charges in fresh decks; signoff runs it as a bench |
 
 `--jobs N` sets the number of ngspice runs in parallel (one a core by default).

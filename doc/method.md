@@ -45,7 +45,7 @@ Each run of a batch prints its own sentinel, and a run whose sentinel is missing
 |---|---|
 | `make all` | Searches every sensitive node of the six cells at the four corners into `build/results/`, after the level check |
 | `make check` | What CI runs: build, tests, the fixed sample (sg13g2_inv_8 and sg13g2_nand2b_1 at the four corners) and `signoff run signoff/sharq.toml`, then prints `signoff/pending` |
-| `make publish` | Copies the sample into `reports/` and writes `reports/ranking.md` |
+| `make publish` | Copies the sample into `reports/`, writes `reports/ranking.md` and draws `reports/qcrit_vs_supply.svg` |
 | `sharq set --cell CELL --corner C` | One cell at one corner; rows of other cells already in the results file are kept |
 | `sharq replay --cell CELL --corner C` | The independent replay of a published file, outside signoff |
 
@@ -73,6 +73,8 @@ The fixed sample of the CI run of 2026-12-22 on commit 7e96a9e, whose files equa
 | sg13g2_nand2b_1 | 49.83 fC | 30.17 fC | 15.16 fC | 6.20 fC | Y, p-strike at A_N=0 B=1, against MN1 and MN2 in series |
 
 sg13g2_nand2b_1 publishes nine nodes at each corner, two of them masked (net2, the inverted A_N, at the two vectors with B=0, where Y stays high whatever net2 does), and sg13g2_inv_8 two. From 1.2 V to 0.6 V the least charge falls by a factor of 8 for sg13g2_nand2b_1 and 11 for sg13g2_inv_8.
+
+`reports/qcrit_vs_supply.svg` draws the same charges against supply on a log scale, one line a cell. Its right axis gives the critical LET at the collection depth of the rows, so a run whose rows differ in `collection_um` is refused. A cell that lacks a critical charge at one of the corners is refused too, rather than drawn with a gap.
 
 ## Checks
 
