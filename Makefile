@@ -26,11 +26,12 @@ sample: build
 	for corner in $(CORNERS); do cp reports/set_$$corner.csv build/results/; done
 	$(SHARQ) set $(SAMPLE_CELLS) --out build/results
 
-# Copy the results of make all into reports/ and rank them
+# Copy the results of make all into reports/, rank them and plot them
 publish:
 	cp build/results/nodes_check.md reports/nodes_check.md
 	for corner in $(CORNERS); do cp build/results/set_$$corner.csv reports/; done
 	$(SHARQ) rank --results reports --out reports/ranking.md
+	$(SHARQ) plot --results reports --out reports/qcrit_vs_supply.svg
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -45,7 +45,7 @@ Each run of a batch prints its own sentinel, and a run whose sentinel is missing
 |---|---|
 | `make all` | Searches every sensitive node of the six cells at the four corners into `build/results/`, after the level check |
 | `make check` | What CI runs: build, tests, the fixed sample (sg13g2_inv_8 and sg13g2_nand2b_1 at the four corners) and `signoff run signoff/sharq.toml`, then prints `signoff/pending` |
-| `make publish` | Copies the sample into `reports/` and writes `reports/ranking.md` |
+| `make publish` | Copies the sample into `reports/`, writes `reports/ranking.md` and draws `reports/qcrit_vs_supply.svg` |
 | `sharq set --cell CELL --corner C` | One cell at one corner; rows of other cells already in the results file are kept |
 | `sharq replay --cell CELL --corner C` | The independent replay of a published file, outside signoff |
 | `sharq rank` | Ranks the cells of `reports/set_CORNER.csv` into `reports/ranking.md` (`--results` and `--out` choose other paths) |
@@ -76,6 +76,8 @@ The fixed sample of the CI run of 2026-12-22 on commit 7e96a9e, whose files equa
 Each sentence names the transistors on every conducting path from the weak node to the rail that holds it, of either channel and in name order, and leaves out branches that end without reaching the rail. At sg13g2_mux2_1 net3 with A0=0 A1=1 S=0, for example, these are MN3, MP1 and MP2, because MN3 ties net3 to net6, which MP1 and MP2 hold high.
 
 sg13g2_nand2b_1 publishes nine nodes at each corner, two of them masked (net2, the inverted A_N, at the two vectors with B=0, where Y stays high whatever net2 does), and sg13g2_inv_8 two. From 1.2 V to 0.6 V the least charge falls by a factor of 8 for sg13g2_nand2b_1 and 11 for sg13g2_inv_8.
+
+`reports/qcrit_vs_supply.svg` draws the same charges against supply on a log scale, one line a cell. Its right axis gives the critical LET at the collection depth of the rows, so a run whose rows differ in `collection_um` is refused. A cell that lacks a critical charge at one of the corners is refused too, rather than drawn with a gap.
 
 ## Checks
 
