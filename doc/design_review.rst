@@ -15,8 +15,8 @@ The architecture was reviewed before any code was written, in three passes that 
    * - R1
      - A fixed 1 ns window at 0.6 V masks nodes that flip the chain later: sg13g2_nand2b_1 net2 (A_N=0 B=1) flips it at 1.417 ns with 7.4 fC.
      - Serious
-     - The window scales with the measured chain delay of the corner (T = 1 ns × dc/dn), ``--period`` overrides it, a chain slower than half the window is refused, and late nodes are reported apart from masked ones.
-     - ``a_large_output_strike_propagates_inside_the_window_at_every_corner`` (six cells, four corners), ``window_scales_with_the_chain_and_refuses_a_slow_one``, and the replay benches at 0.6 V in ``signoff run``.
+     - The window scales with the corner's chain delay behind a fixed sg13g2_inv_1 driver (T = 1 ns × dc/dn), so every cell at a corner is judged in one window (10.9794 ns at 0.6 V); ``--period`` overrides it, a chain slower than half the window is refused, and late nodes are reported apart from masked ones.
+     - ``a_large_output_strike_propagates_inside_the_window_at_every_corner`` (six cells, four corners), ``window_scales_with_the_chain_and_refuses_a_slow_one``, ``settings_name_one_window_a_corner_and_refuse_a_second`` (the ranking refuses two windows at one corner), and the replay benches of the six cells at 0.6 V in ``signoff run``.
    * - R2
      - A strike that does not propagate makes a WHEN measure print an error, and an aborted iteration of a batch still passes a sentinel placed after the loop.
      - Serious
@@ -86,7 +86,7 @@ The architecture was reviewed before any code was written, in three passes that 
      - sg13g2_nand2b_1 with the NMOS next to Y on and the one below it off: Y is 1 and collects charge, but an off-device rule lists only the stack net.
      - Serious
      - Every net at 1 with an NMOS diffusion takes an n-strike and every net at 0 with a PMOS diffusion a p-strike, on or off; the replay counts a missing entry as a miss.
-     - ``an_output_held_high_through_an_on_nmos_still_takes_an_n_strike``, and the replay case ``inv_8_misses.csv`` (an entry left out at A=1 is a miss).
+     - ``an_output_held_high_through_an_on_nmos_still_takes_an_n_strike``; the replay case ``nand2b_1_no_output_n.csv``, which leaves out exactly this n-strike on Y at A_N=0 B=0 and must give two misses (``nand2b_1_output_left_out_behind_an_on_nmos_is_a_miss``); ``every_published_cell_holds_exactly_the_rows_that_sharq_nodes_lists``.
    * - S2
      - sg13g2_a221oi_1 with the A1 PMOS stuck open, 01000 → 01100: Y floats at both vectors, so the answer depends on vectors before the pair.
      - Serious

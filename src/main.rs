@@ -409,6 +409,7 @@ fn rank_command(args: RankArgs) -> Result<()> {
         }
     }
 
+    text.push_str(&rank::settings_section(&columns)?);
     text.push_str("## Least critical charge (fC) by supply\n\n");
     text.push_str(&rank::supply_table(&columns)?);
     for (name, vdd, rows) in &columns {

@@ -375,7 +375,7 @@ mod tests {
         fs::write(folder.join("set_typ_1p20V_25C.csv"), format!("# title\n{header}\nc,A=0,Y,n,ok,many,1,1,4,1.0,2.0,\n")).unwrap();
         let error = format!("{:#}", read_columns(&folder, &corners).unwrap_err());
         fs::remove_dir_all(&folder).unwrap();
-        assert!(error.contains("set_typ_1p20V_25C.csv: row 2 is garbled"), "{error}");
+        assert!(error.contains("set_typ_1p20V_25C.csv:3: the row is garbled"), "{error}");
     }
 
     #[test]

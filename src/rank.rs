@@ -310,6 +310,38 @@ pub fn supply_table(columns: &[(String, f64, Vec<SetRow>)]) -> Result<String> {
     Ok(text)
 }
 
+/// The testbench behind the ranking: one depth and collection depth, and one window a corner.
+pub fn settings_section(columns: &[(String, f64, Vec<SetRow>)]) -> Result<String> {
+    let one = |what: &str, values: Vec<String>| -> Result<String> {
+        let distinct: BTreeSet<String> = values.into_iter().collect();
+        match distinct.len() {
+            1 => Ok(distinct.into_iter().next().expect("one value")),
+            0 => bail!("no rows give the {what}"),
+            _ => bail!("rows differ in the {what}: {}", distinct.into_iter().collect::<Vec<_>>().join(", ")),
+        }
+    };
+    let all: Vec<&SetRow> = columns.iter().flat_map(|(_, _, rows)| rows).collect();
+    let depth = one("chain depth", all.iter().map(|row| row.depth.to_string()).collect())?;
+    let collection = one("collection depth", all.iter().map(|row| format!("{}", row.collection_um)).collect())?;
+
+    let mut text = String::new();
+    writeln!(text, "## Testbench
+")?;
+    writeln!(
+        text,
+        "Each cell drives a chain of {depth} sg13g2_inv_1 stages. A strike counts when the chain output passes VDD/2 inside the window of its corner, \
+         which scales with the delay of the same chain behind a fixed sg13g2_inv_1 driver. \
+         The LET columns convert charge over a collection depth of {collection} µm.\n"
+    )?;
+    writeln!(text, "| Corner | Supply (V) | Window (ns) |\n|---|---|---|")?;
+    for (corner, vdd, rows) in columns {
+        let window = one(&format!("window at {corner}"), rows.iter().map(|row| format!("{}", row.window_ns)).collect())?;
+        writeln!(text, "| {corner} | {vdd:.2} | {window} |")?;
+    }
+    writeln!(text)?;
+    Ok(text)
+}
+
 /// One corner's section of the ranking.
 pub fn corner_section(corner: &str, vdd: f64, rows: &[SetRow], cells: &[Cell]) -> Result<String> {
     let grouped = by_cell(rows);
@@ -594,5 +626,30 @@ mod tests {
         let first = text.find("| 1 | strong").unwrap();
         let second = text.find("| 2 | weak").unwrap();
         assert!(first < second, "{text}");
+    }
+
+    #[test]
+    fn settings_name_one_window_a_corner_and_refuse_a_second() {
+        let fast = vec![row("Y", "A=0", Some(40.0)), row("Y", "A=1", Some(41.0))];
+        let mut slow = vec![row("Y", "A=0", Some(5.0))];
+        slow[0].window_ns = 10.9794;
+        let columns = vec![("typ_1p20V_25C".to_string(), 1.2, fast.clone()), ("typ_0p60V_25C".to_string(), 0.6, slow.clone())];
+        let text = settings_section(&columns).unwrap();
+        assert!(text.contains("chain of 4 sg13g2_inv_1 stages"), "{text}");
+        assert!(text.contains("collection depth of 2 µm"), "{text}");
+        assert!(text.contains("| typ_1p20V_25C | 1.20 | 1 |") && text.contains("| typ_0p60V_25C | 0.60 | 10.9794 |"), "{text}");
+
+        // Two windows at one corner, in either order
+        let mut mixed = fast.clone();
+        mixed[1].window_ns = 1.5;
+        for rows in [mixed.clone(), mixed.into_iter().rev().collect()] {
+            let error = settings_section(&[("typ_1p20V_25C".to_string(), 1.2, rows)]).unwrap_err().to_string();
+            assert!(error.contains("window at typ_1p20V_25C: 1, 1.5"), "{error}");
+        }
+
+        // Two depths
+        slow[0].depth = 6;
+        let error = settings_section(&[("a".to_string(), 1.2, fast), ("b".to_string(), 0.6, slow)]).unwrap_err().to_string();
+        assert!(error.contains("chain depth: 4, 6"), "{error}");
     }
 }

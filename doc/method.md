@@ -25,7 +25,16 @@ The switch levels are compared with an operating point at every vector of the si
 
 ## Critical charge
 
-A strike propagates when the chain output passes VDD/2 inside the clock window [100 ps, 100 ps + T]. The window belongs to the corner's speed: T = 1 ns × dc/dn, where dc is the fault-free delay of the chain at the corner and dn the same at 1.2 V. `--period` sets T at every corner instead. A corner whose chain delay exceeds half its window is refused, because the window rather than the cell would then mask nodes one stage behind the output.
+A strike propagates when the chain output passes VDD/2 inside the clock window [100 ps, 100 ps + T]. A clock period belongs to the corner, so every cell at a corner is judged in the same window. T = 1 ns × dc/dn, where dc is the fault-free delay of the chain driven by a fixed sg13g2_inv_1 at the corner and dn the same at 1.2 V. `--period` sets T at every corner instead. A corner whose chain delay exceeds half its window is refused, because the window rather than the cell would then mask nodes one stage behind the output.
+
+| Corner | Chain delay behind sg13g2_inv_1 | Window |
+|---|---|---|
+| typ_1p20V_25C | 104.3 ps | 1 ns |
+| typ_1p00V_25C | 158.8 ps | 1.5232 ns |
+| typ_0p80V_25C | 315.1 ps | 3.0225 ns |
+| typ_0p60V_25C | 1144.6 ps | 10.9794 ns |
+
+The delays are those of the `make all` run of 2026-12-22 that made the committed results, at depth 4.
 
 The search is limited by counts, never by time:
 
@@ -44,8 +53,9 @@ Each run of a batch prints its own sentinel, and a run whose sentinel is missing
 | Command | What it does |
 |---|---|
 | `make all` | Searches every sensitive node of the six cells at the four corners into `build/results/`, after the level check |
-| `make check` | What CI runs: build, tests, the fixed sample (sg13g2_inv_8 and sg13g2_nand2b_1 at the four corners) and `signoff run signoff/sharq.toml`, then prints `signoff/pending` |
-| `make publish` | Copies the sample into `reports/`, writes `reports/ranking.md` and draws `reports/qcrit_vs_supply.svg` |
+| `make check` | What CI runs: build, tests, the fixed sample and `signoff run signoff/sharq.toml`, then prints `signoff/pending` |
+| `make sample` | The fixed sample: sg13g2_nand2b_1 and sg13g2_xor2_1 searched again at the four corners into copies of `reports/set_CORNER.csv`, so that signoff's `[[rebuilt]]` check finds the copies equal to `reports/` only where the sample reproduces |
+| `make publish` | Copies the results of `make all` into `reports/`, writes `reports/ranking.md` and draws `reports/qcrit_vs_supply.svg` |
 | `sharq set --cell CELL --corner C` | One cell at one corner; rows of other cells already in the results file are kept |
 | `sharq replay --cell CELL --corner C` | The independent replay of a published file, outside signoff |
 | `sharq rank` | Ranks the cells of `reports/set_CORNER.csv` into `reports/ranking.md` (`--results` and `--out` choose other paths) |
@@ -64,18 +74,24 @@ Each run of a batch prints its own sentinel, and a run whose sentinel is missing
 | `depth`, `window_ns`, `collection_um` | The testbench settings of the row |
 | `devices` | The devices whose junctions the node holds, each marked on or off |
 
-## Results of the fixed sample
+## Results
 
-The fixed sample of the CI run of 2026-12-22 on commit 7e96a9e, whose files equal the committed `reports/`, gives these least critical charges (`reports/ranking.md` names each weak spot in a sentence):
+The committed `reports/set_CORNER.csv` come from one `make all` run of 2026-12-22 (the search code of commit 81998c5, 8 cores shared with other builds and tests, 5 min 14 s, 2280 CPU-seconds for 440 searches). They publish 110 rows at each corner: 48 for sg13g2_a221oi_1, 28 for sg13g2_mux2_1, 12 for sg13g2_nor3_2, 11 for sg13g2_xor2_1, 9 for sg13g2_nand2b_1 and 2 for sg13g2_inv_8. The least critical charge of each cell, in fC:
 
-| Cell | 1.2 V | 1.0 V | 0.8 V | 0.6 V | Weak spot |
+| Cell | 1.2 V | 1.0 V | 0.8 V | 0.6 V | Weak spot at 1.2 V |
 |---|---|---|---|---|---|
-| sg13g2_inv_8 | 490.87 fC | 300.60 fC | 146.65 fC | 45.05 fC | Y, n-strike at A=0 (p-strike at A=1 at 0.6 V) |
-| sg13g2_nand2b_1 | 49.83 fC | 30.17 fC | 15.16 fC | 6.20 fC | Y, p-strike at A_N=0 B=1, against MN1 and MN2 in series |
+| sg13g2_inv_8 | 490.87 | 300.60 | 146.65 | 45.05 | Y, n-strike at A=0, against MP0 (at 0.6 V the p-strike at A=1, against MN0) |
+| sg13g2_nand2b_1 | 49.83 | 30.17 | 15.16 | 6.20 | Y, p-strike at A_N=0 B=1, against MN1 and MN2 in series |
+| sg13g2_nor3_2 | 48.74 | 31.77 | 17.97 | 8.44 | Y, n-strike at A=0 B=0 C=0, against MP0, MP1 and MP2 |
+| sg13g2_mux2_1 | 34.07 | 22.80 | 13.42 | 6.70 | net3, n-strike at A0=0 A1=1 S=0, against MN3, MP1 and MP2 |
+| sg13g2_xor2_1 | 33.09 | 21.61 | 12.22 | 5.79 | net1, n-strike at A=0 B=0, against MP0 and MP1 |
+| sg13g2_a221oi_1 | 27.43 | 18.42 | 11.04 | 5.70 | Y, n-strike at A1=0 A2=1 B1=0 B2=1 C1=0, against MP0, MP1 and MP2 |
+
+sg13g2_a221oi_1 is the weakest cell at every supply, and its weak spot stays at Y, held high through three series PMOS. From 1.2 V to 0.6 V the least charge falls by a factor of 4.8 (sg13g2_a221oi_1) to 11 (sg13g2_inv_8), so the ranking of the five small cells closes up to between 5.70 and 8.44 fC at 0.6 V. There sg13g2_nand2b_1 falls below sg13g2_mux2_1, and the weak spot of sg13g2_mux2_1 moves to net6 (A0=0 A1=0 S=0). `reports/ranking.md` names each corner's weak spot in a sentence.
 
 Each sentence names the transistors on every conducting path from the weak node to the rail that holds it, of either channel and in name order, and leaves out branches that end without reaching the rail. At sg13g2_mux2_1 net3 with A0=0 A1=1 S=0, for example, these are MN3, MP1 and MP2, because MN3 ties net3 to net6, which MP1 and MP2 hold high.
 
-sg13g2_nand2b_1 publishes nine nodes at each corner, two of them masked (net2, the inverted A_N, at the two vectors with B=0, where Y stays high whatever net2 does), and sg13g2_inv_8 two. From 1.2 V to 0.6 V the least charge falls by a factor of 8 for sg13g2_nand2b_1 and 11 for sg13g2_inv_8.
+Masked rows are those where no strike up to the top charge flips the chain: 6 of sg13g2_mux2_1, 2 of sg13g2_nand2b_1 (net2, the inverted A_N, at the two vectors with B=0, where Y stays high whatever net2 does) and 1 of sg13g2_xor2_1, at every corner. No row is late.
 
 `reports/qcrit_vs_supply.svg` draws the same charges against supply on a log scale, one line a cell. Its right axis gives the critical LET at the collection depth of the rows, so a run whose rows differ in `collection_um` is refused. A cell that lacks a critical charge at one of the corners is refused too, rather than drawn with a gap.
 
