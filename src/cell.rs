@@ -65,6 +65,27 @@ impl Transistor {
     }
 }
 
+/// Capacitance per unit of gate area, junction area, junction perimeter and width.
+struct UnitCapacitance {
+    /// F/m²
+    gate: f64,
+    /// F/m²
+    area: f64,
+    /// F/m
+    perimeter: f64,
+    /// F/m of width, at each diffusion
+    overlap: f64,
+}
+
+impl UnitCapacitance {
+    fn of(channel: Channel) -> UnitCapacitance {
+        match channel {
+            Channel::N => UnitCapacitance { gate: 10.1e-3, area: 0.83e-3, perimeter: 0.022e-9, overlap: 0.58e-9 },
+            Channel::P => UnitCapacitance { gate: 9.4e-3, area: 0.72e-3, perimeter: 0.030e-9, overlap: 0.42e-9 },
+        }
+    }
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Cell {
     pub name: String,
@@ -202,6 +223,28 @@ impl Cell {
         nets
     }
 
+    /// Capacitance of a net (F) from the netlist's geometry, for the start of a search.
+    ///
+    /// The per-unit values come from one ngspice probe of sg13_lv devices at tt, 25 C, charged
+    /// over 0 to 1.2 V, so the estimate is rough at other supplies. It only places the
+    /// first charge of a bracket, never a published number.
+    pub fn net_capacitance(&self, net: &str) -> f64 {
+        let mut total = 0.0;
+        for t in &self.transistors {
+            let unit = UnitCapacitance::of(t.channel);
+            if t.gate == net {
+                total += unit.gate * t.w * t.l * t.m;
+            }
+            if t.drain == net {
+                total += (unit.area * t.ad + unit.perimeter * t.pd + unit.overlap * t.w) * t.m;
+            }
+            if t.source == net {
+                total += (unit.area * t.as_ + unit.perimeter * t.ps + unit.overlap * t.w) * t.m;
+            }
+        }
+        total
+    }
+
     /// One X line per transistor; `net` names each cell net in the deck.
     pub fn emit(&self, instance: &str, net: &dyn Fn(&str) -> String) -> String {
         let mut text = String::new();
@@ -298,6 +341,19 @@ mod tests {
 
     fn load(cdl: &str, spice: &str) -> Result<Cell> {
         Cell::load(&library(cdl, "a.cdl"), &library(spice, "a.spice"), "inv")
+    }
+
+    #[test]
+    fn net_capacitance_adds_junctions_overlap_and_gates() {
+        // Y: NMOS 0.2088 + 0.0475 + 0.4292 fF, PMOS 0.2742 + 0.0876 + 0.4704 fF
+        // A: gates 10.1 fF/um2 x 0.740 x 0.130 + 9.4 fF/um2 x 1.12 x 0.130
+        let cell = load(CDL, SPICE).unwrap();
+        let output = cell.net_capacitance("Y") * 1e15;
+        let input = cell.net_capacitance("A") * 1e15;
+        println!("inv: Y {output:.4} fF, A {input:.4} fF");
+        assert!((output - 1.5177).abs() < 0.001, "{output}");
+        assert!((input - 2.3402).abs() < 0.001, "{input}");
+        assert_eq!(cell.net_capacitance("nowhere"), 0.0);
     }
 
     #[test]

@@ -1,7 +1,9 @@
 use std::collections::BTreeMap;
 use std::fs;
 use std::path::{Path, PathBuf};
+use std::io::IsTerminal;
 use std::sync::Mutex;
+use std::time::Instant;
 
 use anyhow::{Context, Result, bail};
 use clap::{Args, Parser, Subcommand};
@@ -12,7 +14,7 @@ use sharq::cell::Cell;
 use sharq::kit::{self, Corner, Kit};
 use sharq::netlist::{Library, read_library};
 use sharq::nodes::{self, VectorLevels};
-use sharq::set::{self, Bench, Limits, SetRow};
+use sharq::set::{self, Bench, Limits};
 use sharq::{rank, replay, strike};
 
 /// The six combinational cells of the study.
@@ -87,6 +89,9 @@ struct SetArgs {
     /// Folder of set_CORNER.csv; rows of other cells already there are kept
     #[arg(long, default_value = "build/results")]
     out: PathBuf,
+    /// Search every node again instead of keeping finished rows made with the same settings
+    #[arg(long)]
+    fresh: bool,
 }
 
 #[derive(Args)]
@@ -282,6 +287,13 @@ fn set_command(args: SetArgs) -> Result<()> {
     let context = Study::open()?;
     let cells = context.cells(&args.selection.cells)?;
     let corners = kit::select_corners(&context.corners, &args.selection.corners)?;
+
+    // Read the results files before any simulation, so a garbled one stops the run at once
+    let mut files = BTreeMap::new();
+    for corner in &corners {
+        let path = args.out.join(format!("set_{}.csv", corner.name));
+        files.insert(corner.name.clone(), set::ResultsFile::open(&path)?);
+    }
     let chain = context.cell(set::CHAIN_CELL)?;
     let nominal = context.corners[0].clone();
     let bench = Bench {
@@ -340,29 +352,141 @@ fn set_command(args: SetArgs) -> Result<()> {
         }
     }
 
-    // Searches
-    let bar = progress(tasks.len(), "critical charge");
-    let rows = Mutex::new(Vec::new());
-    let outcome: Result<()> = tasks.par_iter().try_for_each(|task| {
-        let row = set::run_task(task, &bench)?;
-        rows.lock().expect("rows lock").push((task.corner.name.clone(), row));
-        bar.inc(1);
+    // Keep finished rows made with the same settings and drop every other row of these cells
+    let mut pending = Vec::new();
+    let mut kept = 0;
+    for corner in &corners {
+        let file = files.get_mut(&corner.name).expect("file of every corner");
+        let here: Vec<&set::Task> = tasks.iter().filter(|task| task.corner == corner).collect();
+        let wanted: BTreeMap<set::RowKey, &set::Task> = here.iter().map(|task| (task.key(), *task)).collect();
+        let before = file.rows.len();
+        file.rows.retain(|key, row| {
+            if !cells.iter().any(|cell| cell.name == key.0) {
+                return true;
+            }
+            !args.fresh && wanted.get(key).is_some_and(|task| set::same_settings(row, &bench, task.window_ns))
+        });
+        let dropped = before - file.rows.len();
+        if dropped > 0 {
+            eprintln!("{}: {dropped} rows of other settings or nodes dropped", file.path.display());
+            file.write()?;
+        }
+        for task in here {
+            if file.rows.contains_key(&task.key()) {
+                kept += 1;
+            } else {
+                pending.push(task);
+            }
+        }
+    }
+    if kept > 0 {
+        eprintln!("{kept} searches already in the results with the same settings, skipped");
+    }
+
+    // Searches, each written as soon as it finishes
+    let files: BTreeMap<String, Mutex<set::ResultsFile>> = files.into_iter().map(|(name, file)| (name, Mutex::new(file))).collect();
+    let report = Progress::new(&pending);
+    let outcome: Result<()> = pending.par_iter().try_for_each(|task| {
+        let started = Instant::now();
+        let searched = set::run_task(task, &bench)?;
+        {
+            let mut file = files[&task.corner.name].lock().expect("results lock");
+            file.rows.insert(set::row_key(&searched.row), searched.row);
+            file.write()?;
+        }
+        report.finished(task, searched.runs, started.elapsed().as_secs_f64());
         Ok(())
     });
-    bar.finish();
+    report.close();
     outcome?;
-
-    let mut by_corner: BTreeMap<String, Vec<SetRow>> = BTreeMap::new();
-    for (corner, row) in rows.into_inner().expect("rows lock") {
-        by_corner.entry(corner).or_default().push(row);
-    }
-    for (corner, rows) in by_corner {
-        let path = args.out.join(format!("set_{corner}.csv"));
-        let count = rows.len();
-        set::merge_rows(&path, rows)?;
-        println!("{count} nodes written to {}", path.display());
+    report.summary(kept);
+    for file in files.values() {
+        let file = file.lock().expect("results lock");
+        println!("{} rows in {}", file.rows.len(), file.path.display());
     }
     Ok(())
+}
+
+/// Progress of the searches: a bar on a terminal, plain lines elsewhere.
+struct Progress {
+    total: usize,
+    started: Instant,
+    bar: Option<ProgressBar>,
+    state: Mutex<ProgressState>,
+}
+
+#[derive(Default)]
+struct ProgressState {
+    done: usize,
+    runs: usize,
+    seconds: f64,
+    left: BTreeMap<(String, String), usize>,
+}
+
+impl Progress {
+    fn new(tasks: &[&set::Task]) -> Progress {
+        let mut state = ProgressState::default();
+        for task in tasks {
+            *state.left.entry((task.cell.name.clone(), task.corner.name.clone())).or_default() += 1;
+        }
+        let bar = std::io::stderr().is_terminal().then(|| progress(tasks.len(), "critical charge"));
+        Progress { total: tasks.len(), started: Instant::now(), bar, state: Mutex::new(state) }
+    }
+
+    fn say(&self, line: String) {
+        match &self.bar {
+            Some(bar) => bar.println(line),
+            None => eprintln!("{line}"),
+        }
+    }
+
+    fn finished(&self, task: &set::Task, runs: usize, seconds: f64) {
+        let mut state = self.state.lock().expect("progress lock");
+        state.done += 1;
+        state.runs += runs;
+        state.seconds += seconds;
+        let key = (task.cell.name.clone(), task.corner.name.clone());
+        let left = state.left.get_mut(&key).expect("counted task");
+        *left -= 1;
+        let cell_done = *left == 0;
+        let done = state.done;
+        drop(state);
+
+        if let Some(bar) = &self.bar {
+            bar.inc(1);
+        }
+        let elapsed = self.started.elapsed().as_secs_f64();
+        let remaining = elapsed / done as f64 * (self.total - done) as f64;
+        if cell_done {
+            self.say(format!("set: {} at {} finished; {done} of {} searches done, about {} left", key.0, key.1, self.total, duration(remaining)));
+        } else if done % 20 == 0 && self.bar.is_none() {
+            self.say(format!("set: {done} of {} searches done, about {} left", self.total, duration(remaining)));
+        }
+    }
+
+    fn close(&self) {
+        if let Some(bar) = &self.bar {
+            bar.finish();
+        }
+    }
+
+    fn summary(&self, kept: usize) {
+        let state = self.state.lock().expect("progress lock");
+        let count = state.done.max(1) as f64;
+        eprintln!(
+            "set: {} searches in {}, {kept} kept from earlier runs; {:.1} strike runs and {:.2} s of wall time a search",
+            state.done,
+            duration(self.started.elapsed().as_secs_f64()),
+            state.runs as f64 / count,
+            state.seconds / count
+        );
+    }
+}
+
+/// `3 min 05 s`, or `42 s`.
+fn duration(seconds: f64) -> String {
+    let whole = seconds.round() as u64;
+    if whole < 60 { format!("{whole} s") } else { format!("{} min {:02} s", whole / 60, whole % 60) }
 }
 
 fn rank_command(args: RankArgs) -> Result<()> {

@@ -288,6 +288,7 @@ mod tests {
             depth: 4,
             window_ns: 1.0,
             collection_um: 2.0,
+            search: crate::set::Limits::default().key(),
             devices: String::new(),
         }
     }

@@ -28,9 +28,9 @@ pub const DRIVER_CELL: &str = "sg13g2_inv_1";
 /// Count limits and tolerances of the search.
 #[derive(Debug, Clone)]
 pub struct Limits {
-    /// First charge tried (fC)
-    pub start_fc: f64,
     pub doublings: u32,
+    /// Largest charge tried (fC)
+    pub top_fc: f64,
     /// Runs allowed while narrowing
     pub max_steps: usize,
     pub rel_tol: f64,
@@ -42,8 +42,8 @@ pub struct Limits {
 impl Default for Limits {
     fn default() -> Limits {
         Limits {
-            start_fc: strike::qcoll_fc(50e-6),
             doublings: 10,
+            top_fc: strike::qcoll_fc(51.2e-3),
             max_steps: 30,
             rel_tol: 0.005,
             abs_tol_fc: 0.05,
@@ -53,8 +53,32 @@ impl Default for Limits {
 }
 
 impl Limits {
-    pub fn top_fc(&self) -> f64 {
-        self.start_fc * f64::from(1u32 << self.doublings)
+    /// Charges of the bracket: the start doubled at most `doublings` times, then the top.
+    pub fn ladder(&self, start_fc: f64) -> Vec<f64> {
+        let mut ladder = Vec::new();
+        let mut charge = start_fc;
+        for _ in 0..=self.doublings {
+            if !(charge < self.top_fc) {
+                break;
+            }
+            ladder.push(charge);
+            charge *= 2.0;
+        }
+        ladder.push(self.top_fc);
+        ladder
+    }
+
+    /// The settings that decide a result, as the `search` column records them.
+    pub fn key(&self) -> String {
+        format!(
+            "CV x2^{} to {} fC; {}% or {} fC in {} runs; {} a process",
+            self.doublings,
+            self.top_fc,
+            self.rel_tol * 100.0,
+            self.abs_tol_fc,
+            self.max_steps,
+            self.batch
+        )
     }
 }
 
@@ -85,12 +109,13 @@ pub trait Oracle {
     fn after_window(&mut self, charge: f64) -> Result<bool>;
 }
 
-/// Bracket by doubling, then narrow with batches of evenly spaced charges.
-pub fn search(oracle: &mut dyn Oracle, limits: &Limits) -> Result<Found> {
+/// Bracket by doubling from `start_fc`, then narrow with batches of evenly spaced charges.
+pub fn search(oracle: &mut dyn Oracle, limits: &Limits, start_fc: f64) -> Result<Found> {
+    if !(start_fc.is_finite() && start_fc > 0.0) {
+        bail!("the first charge of a search must be positive, not {start_fc} fC");
+    }
     let batch = limits.batch.max(1);
-    let ladder: Vec<f64> = (0..=limits.doublings)
-        .map(|k| limits.start_fc * f64::from(1u32 << k))
-        .collect();
+    let ladder = limits.ladder(start_fc);
 
     // Bracket
     let mut runs = 0;
@@ -109,7 +134,7 @@ pub fn search(oracle: &mut dyn Oracle, limits: &Limits) -> Result<Found> {
         lo = *group.last().expect("non-empty group");
     }
     let Some(mut hi) = hi else {
-        let top = limits.top_fc();
+        let top = limits.top_fc;
         let late = oracle.after_window(top)?;
         return Ok(Found {
             status: if late { Status::Late } else { Status::Masked },
@@ -167,6 +192,7 @@ pub struct SetRow {
     pub depth: usize,
     pub window_ns: f64,
     pub collection_um: f64,
+    pub search: String,
     pub devices: String,
 }
 
@@ -309,6 +335,14 @@ pub fn window_ns(period_ns: Option<f64>, delay_corner: f64, delay_nominal: f64) 
     Ok(window)
 }
 
+/// A run may end before `last` only where it stopped at a flip.
+pub fn check_end(flipped: bool, end: f64, last: f64) -> Result<()> {
+    if !flipped && end < last * (1.0 - 1e-9) {
+        bail!("the run ended at {end:e} s, before {last:e} s, without a flip");
+    }
+    Ok(())
+}
+
 /// Runs strikes on one node through ngspice.
 pub struct SpiceOracle<'a> {
     pub kit: &'a Kit,
@@ -348,6 +382,15 @@ impl SpiceOracle<'_> {
         } else {
             String::new()
         };
+
+        // Stop a run once the chain output passes vdd/2, because the rest cannot undo a flip.
+        // The run up to that point takes the same steps as a whole one, so no result moves.
+        let stop_line = if tail {
+            String::new()
+        } else {
+            let sense = if self.chain_high { "<" } else { ">" };
+            format!("  stop when v({chain_out}) {sense} {}\n", vdd / 2.0)
+        };
         let text = deck::fill(
             deck::SET_STRIKE,
             &deck::values([
@@ -366,13 +409,13 @@ impl SpiceOracle<'_> {
                 ("exp_source", strike::exp_source("i0", start)),
                 ("i0_list", i0_list.join(" ")),
                 ("tstop", format!("{tstop:e}")),
-                ("last", format!("{last:e}")),
                 ("tmax", format!("{STRIKE_MAX_STEP:e}")),
                 ("extreme", extreme.to_string()),
                 ("chain_out", chain_out),
                 ("ts", format!("{start:e}")),
                 ("window_end", format!("{window_end:e}")),
                 ("tail_measure", tail_measure),
+                ("stop_line", stop_line),
                 ("half", format!("{}", vdd / 2.0)),
             ]),
         )?;
@@ -385,6 +428,8 @@ impl SpiceOracle<'_> {
             .map(|k| {
                 check_sentinel(outcome.get(&format!("sentinel_{k}"))?, vdd, &outcome.folder)?;
                 let inside = flipped(outcome.get(&format!("vext_{k}"))?);
+                let end = outcome.get(&format!("tend_{k}"))?;
+                check_end(inside, end, last).with_context(|| format!("run {k} in {}", outcome.folder.join("run.log").display()))?;
                 let after = if tail { Some(flipped(outcome.get(&format!("vtail_{k}"))?)) } else { None };
                 Ok((inside, after))
             })
@@ -415,8 +460,36 @@ pub struct Task<'a> {
     pub folder: PathBuf,
 }
 
+/// First charge of a search (fC): the struck net's capacitance from the netlist times the supply.
+pub fn start_charge(cell: &Cell, chain: &Cell, net: &str, vdd: f64) -> f64 {
+    let mut capacitance = cell.net_capacitance(net);
+    if cell.outputs().contains(&net) {
+        capacitance += chain.net_capacitance(chain.inputs()[0]);
+    }
+    capacitance * vdd * 1e15
+}
+
+/// A finished search: its row and the strike runs it took.
+#[derive(Debug, Clone)]
+pub struct Searched {
+    pub row: SetRow,
+    pub runs: usize,
+}
+
+impl Task<'_> {
+    /// The row this search fills.
+    pub fn key(&self) -> RowKey {
+        (
+            self.cell.name.clone(),
+            self.levels.vector.label(&self.cell.inputs()),
+            self.node.net.clone(),
+            self.node.polarity.to_string(),
+        )
+    }
+}
+
 /// Search one node and give its published row.
-pub fn run_task(task: &Task, bench: &Bench) -> Result<SetRow> {
+pub fn run_task(task: &Task, bench: &Bench) -> Result<Searched> {
     let inputs = task.cell.inputs();
     let vector_label = task.levels.vector.label(&inputs);
     let output = task.cell.outputs()[0];
@@ -438,22 +511,27 @@ pub fn run_task(task: &Task, bench: &Bench) -> Result<SetRow> {
         folder: task.folder.clone(),
         batches: 0,
     };
-    let found = search(&mut oracle, &bench.limits).with_context(|| {
+    let start = start_charge(task.cell, task.chain, &task.node.net, task.corner.vdd);
+    let found = search(&mut oracle, &bench.limits, start).with_context(|| {
         format!("{} {} {} at {vector_label} ({})", task.cell.name, task.node.net, task.node.polarity, task.corner.name)
     })?;
-    Ok(SetRow {
-        cell: task.cell.name.clone(),
-        vector: vector_label,
-        node: task.node.net.clone(),
-        polarity: task.node.polarity.to_string(),
-        status: found.status,
-        qcrit_fc: found.qcrit_fc.map(|q| round(q, 4)),
-        qlo_fc: round(found.qlo_fc, 4),
-        let_crit: found.qcrit_fc.map(|q| round(strike::let_from_charge(q, bench.collection_um), 6)),
-        depth: bench.depth,
-        window_ns: round(task.window_ns, 4),
-        collection_um: bench.collection_um,
-        devices: task.node.devices_text(),
+    Ok(Searched {
+        row: SetRow {
+            cell: task.cell.name.clone(),
+            vector: vector_label,
+            node: task.node.net.clone(),
+            polarity: task.node.polarity.to_string(),
+            status: found.status,
+            qcrit_fc: found.qcrit_fc.map(|q| round(q, 4)),
+            qlo_fc: round(found.qlo_fc, 4),
+            let_crit: found.qcrit_fc.map(|q| round(strike::let_from_charge(q, bench.collection_um), 6)),
+            depth: bench.depth,
+            window_ns: round(task.window_ns, 4),
+            collection_um: bench.collection_um,
+            search: bench.limits.key(),
+            devices: task.node.devices_text(),
+        },
+        runs: found.runs,
     })
 }
 
@@ -489,24 +567,62 @@ pub fn read_rows(path: &Path) -> Result<Vec<SetRow>> {
     Ok(rows)
 }
 
-/// Write rows into `path`, replacing the rows of the same cells and keeping the others.
-pub fn merge_rows(path: &Path, fresh: Vec<SetRow>) -> Result<()> {
-    let mut rows = if path.exists() { read_rows(path)? } else { Vec::new() };
-    let cells: Vec<&str> = fresh.iter().map(|row| row.cell.as_str()).collect();
-    rows.retain(|row| !cells.contains(&row.cell.as_str()));
-    rows.extend(fresh);
-    rows.sort_by(|a, b| (&a.cell, &a.vector, &a.node, &a.polarity).cmp(&(&b.cell, &b.vector, &b.node, &b.polarity)));
-    if let Some(parent) = path.parent() {
-        fs::create_dir_all(parent)?;
+/// Key of a row: cell, vector, node and polarity.
+pub type RowKey = (String, String, String, String);
+
+pub fn row_key(row: &SetRow) -> RowKey {
+    (row.cell.clone(), row.vector.clone(), row.node.clone(), row.polarity.clone())
+}
+
+/// One results file, held in memory and written whole after every change.
+#[derive(Debug)]
+pub struct ResultsFile {
+    pub path: PathBuf,
+    pub rows: BTreeMap<RowKey, SetRow>,
+}
+
+impl ResultsFile {
+    /// Read `path` if it exists. A garbled file, or one that repeats a row, is refused.
+    pub fn open(path: &Path) -> Result<ResultsFile> {
+        let mut rows = BTreeMap::new();
+        if path.exists() {
+            for row in read_rows(path)? {
+                let key = row_key(&row);
+                if rows.insert(key.clone(), row).is_some() {
+                    bail!("{}: the row {} {} {} {} is given twice", path.display(), key.0, key.1, key.2, key.3);
+                }
+            }
+        }
+        Ok(ResultsFile { path: path.to_path_buf(), rows })
     }
-    let mut file = fs::File::create(path).with_context(|| format!("cannot write {}", path.display()))?;
-    writeln!(file, "{RESULTS_TITLE}")?;
-    let mut writer = csv::Writer::from_writer(file);
-    for row in rows {
-        writer.serialize(row)?;
+
+    /// Write through a temporary file and a rename, so a stopped run never leaves half a file.
+    pub fn write(&self) -> Result<()> {
+        if let Some(parent) = self.path.parent() {
+            fs::create_dir_all(parent)?;
+        }
+        let mut partial = self.path.clone().into_os_string();
+        partial.push(".partial");
+        let partial = PathBuf::from(partial);
+        let mut file = fs::File::create(&partial).with_context(|| format!("cannot write {}", partial.display()))?;
+        writeln!(file, "{RESULTS_TITLE}")?;
+        let mut writer = csv::Writer::from_writer(file);
+        for row in self.rows.values() {
+            writer.serialize(row)?;
+        }
+        writer.flush()?;
+        drop(writer);
+        fs::rename(&partial, &self.path).with_context(|| format!("cannot rename {} to {}", partial.display(), self.path.display()))?;
+        Ok(())
     }
-    writer.flush()?;
-    Ok(())
+}
+
+/// Whether a row was made with exactly these settings.
+pub fn same_settings(row: &SetRow, bench: &Bench, window_ns: f64) -> bool {
+    row.depth == bench.depth
+        && row.window_ns == round(window_ns, 4)
+        && row.collection_um == bench.collection_um
+        && row.search == bench.limits.key()
 }
 
 /// Rows grouped by cell.
@@ -547,7 +663,7 @@ mod tests {
     #[test]
     fn finds_the_threshold_within_tolerance() {
         let limits = Limits::default();
-        let found = search(&mut step(23.4), &limits).unwrap();
+        let found = search(&mut step(23.4), &limits, 5.7).unwrap();
         assert_eq!(found.status, Status::Ok);
         let hi = found.qcrit_fc.unwrap();
         assert!(hi >= 23.4 && found.qlo_fc < 23.4, "{found:?}");
@@ -557,18 +673,18 @@ mod tests {
     #[test]
     fn a_threshold_at_the_top_charge_is_found() {
         let limits = Limits::default();
-        let found = search(&mut step(limits.top_fc()), &limits).unwrap();
+        let found = search(&mut step(limits.top_fc), &limits, 5.7).unwrap();
         assert_eq!(found.status, Status::Ok);
-        assert_eq!(found.qcrit_fc, Some(limits.top_fc()));
+        assert_eq!(found.qcrit_fc, Some(limits.top_fc));
     }
 
     #[test]
     fn a_threshold_just_past_the_top_is_masked() {
         let limits = Limits::default();
-        let found = search(&mut step(limits.top_fc() * 1.0001), &limits).unwrap();
+        let found = search(&mut step(limits.top_fc * 1.0001), &limits, 5.7).unwrap();
         assert_eq!(found.status, Status::Masked);
         assert_eq!(found.qcrit_fc, None);
-        assert_eq!(found.qlo_fc, limits.top_fc());
+        assert_eq!(found.qlo_fc, limits.top_fc);
         assert_eq!(found.runs, 12);
     }
 
@@ -576,9 +692,9 @@ mod tests {
     fn a_node_that_never_propagates_is_masked_and_a_slow_one_late() {
         let limits = Limits::default();
         let mut never = step(f64::INFINITY);
-        assert_eq!(search(&mut never, &limits).unwrap().status, Status::Masked);
+        assert_eq!(search(&mut never, &limits, 5.7).unwrap().status, Status::Masked);
         let mut slow = Step { threshold: f64::INFINITY, late_from: Some(100.0), batches: 0 };
-        assert_eq!(search(&mut slow, &limits).unwrap().status, Status::Late);
+        assert_eq!(search(&mut slow, &limits, 5.7).unwrap().status, Status::Late);
     }
 
     #[test]
@@ -586,12 +702,12 @@ mod tests {
         // Bisection from (0, 5.7] fC to 0.05 fC needs 7 runs.
         let limits = Limits { batch: 1, ..Limits::default() };
         let threshold = 1.0;
-        let needed = search(&mut step(threshold), &limits).unwrap().runs - 1;
+        let needed = search(&mut step(threshold), &limits, 5.7).unwrap().runs - 1;
         assert_eq!(needed, 7);
         let enough = Limits { max_steps: needed, ..limits.clone() };
-        assert!(search(&mut step(threshold), &enough).is_ok());
+        assert!(search(&mut step(threshold), &enough, 5.7).is_ok());
         let short = Limits { max_steps: needed - 1, ..limits };
-        let error = search(&mut step(threshold), &short).unwrap_err().to_string();
+        let error = search(&mut step(threshold), &short, 5.7).unwrap_err().to_string();
         assert!(error.contains("within 6 runs"), "{error}");
     }
 
@@ -599,7 +715,7 @@ mod tests {
     fn batches_divide_the_bracket() {
         let limits = Limits::default();
         let mut oracle = step(23.4);
-        let found = search(&mut oracle, &limits).unwrap();
+        let found = search(&mut oracle, &limits, 5.7).unwrap();
         assert!(oracle.batches <= 5, "{} batches, {found:?}", oracle.batches);
     }
 
@@ -609,5 +725,114 @@ mod tests {
         assert!((window - 7.5).abs() < 1e-12);
         assert!(window_ns(Some(1.0), 499e-12, 100e-12).is_ok());
         assert!(window_ns(Some(1.0), 501e-12, 100e-12).is_err());
+    }
+
+    #[test]
+    fn the_ladder_doubles_from_the_estimate_and_ends_at_the_top() {
+        let limits = Limits::default();
+        assert_eq!(limits.ladder(1000.0), [1000.0, 2000.0, 4000.0, limits.top_fc]);
+        assert_eq!(limits.ladder(limits.top_fc), [limits.top_fc]);
+        assert_eq!(limits.ladder(9000.0), [limits.top_fc]);
+
+        // At most ten doublings, then the top
+        let ladder = limits.ladder(0.1);
+        assert_eq!(ladder.len(), 12);
+        assert_eq!(ladder[10], 102.4);
+        assert_eq!(ladder[11], limits.top_fc);
+    }
+
+    #[test]
+    fn a_search_starts_at_its_estimate_and_refuses_a_bad_one() {
+        let limits = Limits::default();
+        let low = search(&mut step(23.4), &limits, 3.0).unwrap();
+        let high = search(&mut step(23.4), &limits, 40.0).unwrap();
+        for found in [&low, &high] {
+            let hi = found.qcrit_fc.unwrap();
+            assert!(hi >= 23.4 && found.qlo_fc < 23.4 && hi - found.qlo_fc < 0.005 * hi, "{found:?}");
+        }
+        let masked = search(&mut step(f64::INFINITY), &limits, 3.0).unwrap();
+        assert_eq!(masked.qlo_fc, limits.top_fc);
+        for bad in [0.0, -1.0, f64::NAN, f64::INFINITY] {
+            assert!(search(&mut step(23.4), &limits, bad).is_err(), "{bad}");
+        }
+    }
+
+    #[test]
+    fn only_a_flipped_run_may_end_early() {
+        let last = 1.1e-9;
+        assert!(check_end(false, last, last).is_ok());
+        assert!(check_end(true, 0.3e-9, last).is_ok());
+        assert!(check_end(false, 0.3e-9, last).is_err());
+        assert!(check_end(false, last * (1.0 - 1e-6), last).is_err());
+    }
+
+    #[test]
+    fn the_search_key_names_every_limit() {
+        let limits = Limits::default();
+        assert_eq!(limits.key(), "CV x2^10 to 5836.8 fC; 0.5% or 0.05 fC in 30 runs; 4 a process");
+        assert_ne!(Limits { batch: 2, ..Limits::default() }.key(), limits.key());
+        assert_ne!(Limits { max_steps: 29, ..Limits::default() }.key(), limits.key());
+    }
+
+    fn published(node: &str, charge: f64) -> SetRow {
+        SetRow {
+            cell: "sg13g2_nand2b_1".to_string(),
+            vector: "A_N=0 B=1".to_string(),
+            node: node.to_string(),
+            polarity: "n".to_string(),
+            status: Status::Ok,
+            qcrit_fc: Some(charge),
+            qlo_fc: charge - 0.1,
+            let_crit: Some(round(strike::let_from_charge(charge, 2.0), 6)),
+            depth: 4,
+            window_ns: 1.5232,
+            collection_um: 2.0,
+            search: Limits::default().key(),
+            devices: "MN0:off".to_string(),
+        }
+    }
+
+    #[test]
+    fn a_row_is_kept_only_with_every_setting_equal() {
+        let bench = Bench { depth: 4, period_ns: None, collection_um: 2.0, limits: Limits::default() };
+        let row = published("net2", 50.7);
+        assert!(same_settings(&row, &bench, 1.52317));
+        assert!(!same_settings(&row, &bench, 1.5233));
+        assert!(!same_settings(&row, &Bench { depth: 5, ..bench.clone() }, 1.5232));
+        assert!(!same_settings(&row, &Bench { collection_um: 1.0, ..bench.clone() }, 1.5232));
+        let limits = Limits { rel_tol: 0.01, ..Limits::default() };
+        assert!(!same_settings(&row, &Bench { limits, ..bench }, 1.5232));
+    }
+
+    #[test]
+    fn results_files_round_trip_and_refuse_garbled_or_repeated_rows() {
+        let folder = std::env::temp_dir().join(format!("sharq_results_{}", std::process::id()));
+        fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("set_typ_1p00V_25C.csv");
+
+        // Write two rows in reverse order and read them back sorted
+        let mut file = ResultsFile::open(&path).unwrap();
+        assert!(file.rows.is_empty());
+        for row in [published("net2", 50.7), published("Y", 49.8)] {
+            file.rows.insert(row_key(&row), row);
+        }
+        file.write().unwrap();
+        let first = fs::read_to_string(&path).unwrap();
+        assert!(first.starts_with(RESULTS_TITLE));
+        assert!(!folder.join("set_typ_1p00V_25C.csv.partial").exists());
+        let again = ResultsFile::open(&path).unwrap();
+        assert_eq!(again.rows.keys().map(|key| key.2.as_str()).collect::<Vec<_>>(), ["Y", "net2"]);
+        again.write().unwrap();
+        assert_eq!(fs::read_to_string(&path).unwrap(), first);
+
+        // A repeated row and a garbled number
+        let lines: Vec<&str> = first.lines().collect();
+        fs::write(&path, format!("{first}{}\n", lines[2])).unwrap();
+        let error = ResultsFile::open(&path).unwrap_err().to_string();
+        assert!(error.contains("given twice"), "{error}");
+        fs::write(&path, first.replace("50.7,", "50.7.1,")).unwrap();
+        let error = format!("{:#}", ResultsFile::open(&path).unwrap_err());
+        fs::remove_dir_all(&folder).unwrap();
+        assert!(error.contains("set_typ_1p00V_25C.csv:4: the row is garbled"), "{error}");
     }
 }

@@ -16,10 +16,14 @@ let k = 0
 foreach charge_i0 {i0_list}
   alterparam i0 = $charge_i0
   reset
-  tran 1p {tstop} 0 {tmax}
+{stop_line}  tran 1p {tstop} 0 {tmax}
+  echo
   meas tran vext_$&k {extreme} v({chain_out}) from={ts} to={window_end}
 {tail_measure}  meas tran tflip_$&k when v({chain_out})={half} cross=1 from={ts}
-  meas tran sentinel_$&k find v(VDD) at={last}
+  let sentinel_$&k = v(VDD)[length(time) - 1]
+  let tend_$&k = time[length(time) - 1]
+  print sentinel_$&k tend_$&k
+  delete all
   let k = k + 1
 end
 .endc

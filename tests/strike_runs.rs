@@ -87,7 +87,7 @@ fn strike_output(fixture: &Fixture, cell: &Cell, corner: &Corner, charges: &[f64
 #[test]
 fn a_large_output_strike_propagates_inside_the_window_at_every_corner() {
     let fixture = fixture();
-    let top = set::Limits::default().top_fc();
+    let top = set::Limits::default().top_fc;
     let pairs: Vec<(&Cell, &Corner)> = fixture
         .cells
         .iter()
