@@ -5,12 +5,18 @@ SAMPLE_CELLS := --cell sg13g2_nand2b_1 --cell sg13g2_xor2_1
 CORNERS := typ_1p20V_25C typ_1p00V_25C typ_0p80V_25C typ_0p60V_25C
 export PDK := ihp-sg13g2
 
+# Parallel ngspice runs. Without JOBS, take the cores that signoff grants a build
+# (OMP_NUM_THREADS, 1 for a fault) or else leave sharq at one a core.
+JOBS ?= $(OMP_NUM_THREADS)
+SHARQ_JOBS := $(if $(JOBS),--jobs $(JOBS))
+unexport JOBS
+
 .PHONY: all build test sample publish signoff pending check fault-run clean
 
 # Main job: the six cells at the four corners
 all: build
-	$(SHARQ) nodes --check build/results/nodes_check.md
-	$(SHARQ) set --out build/results
+	$(SHARQ) $(SHARQ_JOBS) nodes --check build/results/nodes_check.md
+	$(SHARQ) $(SHARQ_JOBS) set --out build/results
 
 build:
 	cargo build --release --locked
@@ -21,10 +27,10 @@ test: build
 # Fixed sample: two cells searched again into copies of the published results,
 # so that the rebuilt files equal reports/ only where the sample reproduces
 sample: build
-	$(SHARQ) nodes --check build/results/nodes_check.md
+	$(SHARQ) $(SHARQ_JOBS) nodes --check build/results/nodes_check.md
 	rm -f build/results/set_*.csv
 	for corner in $(CORNERS); do cp reports/set_$$corner.csv build/results/; done
-	$(SHARQ) set $(SAMPLE_CELLS) --out build/results
+	$(SHARQ) $(SHARQ_JOBS) set $(SAMPLE_CELLS) --out build/results
 
 # Copy the results of make all into reports/, rank them and plot them
 publish:
@@ -37,8 +43,10 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# Give signoff the job count. MAKEFLAGS is cleared so that a JOBS given to make
+# does not reach the fault builds, which take their cores from signoff instead.
 signoff: build
-	signoff run signoff/sharq.toml
+	MAKEFLAGS= signoff run signoff/sharq.toml $(if $(JOBS),-j $(JOBS))
 
 check:
 	@bash tools/timed "build" $(MAKE) --no-print-directory build
@@ -49,7 +57,7 @@ check:
 
 # Rerun one cell at one corner into reports/, for a planted fault's build
 fault-run: build
-	$(SHARQ) set --cell $(CELL) --corner $(CORNER) --out reports
+	$(SHARQ) $(SHARQ_JOBS) set --cell $(CELL) --corner $(CORNER) --out reports
 
 clean:
 	rm -rf build

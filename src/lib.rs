@@ -1,4 +1,4 @@
-//! SHARQ: single-event and stuck-at robustness of sg13g2_stdcell cells
+//! SHARQ: critical charges of single-event transients in sg13g2_stdcell cells
 
 pub mod cell;
 pub mod deck;

@@ -1,3 +1,5 @@
+//! SHARQ commands
+
 use std::collections::BTreeMap;
 use std::fs;
 use std::path::{Path, PathBuf};
@@ -13,7 +15,7 @@ use sharq::kit::{self, Corner, Kit};
 use sharq::netlist::{Library, read_library};
 use sharq::nodes::{self, VectorLevels};
 use sharq::set::{self, Bench, Limits, SetRow};
-use sharq::{rank, replay, strike};
+use sharq::{rank, replay, run, strike};
 
 /// The six combinational cells of the study.
 const DEFAULT_CELLS: [&str; 6] = [
@@ -26,10 +28,14 @@ const DEFAULT_CELLS: [&str; 6] = [
 ];
 
 #[derive(Parser)]
-#[command(name = "sharq", version, about = "Single-event and stuck-at robustness of sg13g2_stdcell cells")]
+#[command(
+    name = "sharq",
+    version,
+    about = "Critical charges of single-event transients in the combinational cells of sg13g2_stdcell, with their replay, ranking and plot"
+)]
 struct Cli {
-    /// Parallel ngspice runs (default: one a core)
-    #[arg(long, global = true)]
+    /// Parallel ngspice runs, at least 1 (default: one a core)
+    #[arg(long, global = true, value_parser = at_least_one, allow_negative_numbers = true)]
     jobs: Option<usize>,
     #[command(subcommand)]
     command: Command,
@@ -37,6 +43,10 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
+    /// List the six cells of the study
+    Cells,
+    /// List the corners with their process, supply and temperature
+    Corners,
     /// Print the strike-sensitive nodes of a cell at every vector
     Nodes(NodesArgs),
     /// Search the critical charge of every sensitive node
@@ -47,6 +57,23 @@ enum Command {
     Replay(ReplayArgs),
     /// Draw the least critical charge of each cell against supply
     Plot(PlotArgs),
+}
+
+/// A count of one or more.
+fn at_least_one(text: &str) -> Result<usize, String> {
+    match text.trim().parse::<usize>() {
+        Ok(count) if count >= 1 => Ok(count),
+        _ => Err(format!("{text} is not a whole number of at least 1")),
+    }
+}
+
+/// A number above zero, refusing NaN and infinities.
+fn positive_finite(text: &str) -> Result<f64, String> {
+    let value: f64 = text.trim().parse().map_err(|_| format!("{text} is not a number"))?;
+    if !value.is_finite() || value <= 0.0 {
+        return Err(format!("{text} is not a positive finite number"));
+    }
+    Ok(value)
 }
 
 #[derive(Args)]
@@ -72,17 +99,17 @@ struct NodesArgs {
 struct SetArgs {
     #[command(flatten)]
     selection: Selection,
-    /// Inverter stages behind the cell
-    #[arg(long, default_value_t = 4)]
+    /// Inverter stages behind the cell, at least 1
+    #[arg(long, default_value_t = 4, value_parser = at_least_one, allow_negative_numbers = true)]
     depth: usize,
     /// Clock window (ns) at every corner, in place of the scaled one
-    #[arg(long)]
+    #[arg(long, value_parser = positive_finite, allow_hyphen_values = true)]
     period: Option<f64>,
     /// Collection depth (µm) for the LET
-    #[arg(long, default_value_t = strike::DEFAULT_COLLECTION_UM)]
+    #[arg(long, default_value_t = strike::DEFAULT_COLLECTION_UM, value_parser = positive_finite, allow_hyphen_values = true)]
     collection_um: f64,
-    /// Charges evaluated by one ngspice process
-    #[arg(long, default_value_t = 4)]
+    /// Charges evaluated by one ngspice process, at least 1
+    #[arg(long, default_value_t = 4, value_parser = at_least_one, allow_negative_numbers = true)]
     batch: usize,
     /// Folder of set_CORNER.csv; rows of other cells already there are kept
     #[arg(long, default_value = "build/results")]
@@ -94,12 +121,14 @@ struct RankArgs {
     /// Folder holding set_CORNER.csv
     #[arg(long, default_value = "reports")]
     results: PathBuf,
-    #[arg(long, default_value = "reports/ranking.md")]
-    out: PathBuf,
+    /// Ranking to write (default: ranking.md in the results folder)
+    #[arg(long)]
+    out: Option<PathBuf>,
 }
 
 #[derive(Args)]
 struct ReplayArgs {
+    /// Cell whose published rows are replayed
     #[arg(long)]
     cell: String,
     /// Corner, outside signoff (inside, SIGNOFF_CORNER decides)
@@ -112,10 +141,13 @@ struct ReplayArgs {
 
 fn main() {
     let cli = Cli::parse();
+    note_other_kit();
     if let Some(jobs) = cli.jobs {
         rayon::ThreadPoolBuilder::new().num_threads(jobs).build_global().expect("thread pool");
     }
     let result = match cli.command {
+        Command::Cells => cells_command(),
+        Command::Corners => corners_command(),
         Command::Nodes(args) => nodes_command(args),
         Command::Set(args) => set_command(args),
         Command::Rank(args) => rank_command(args),
@@ -125,6 +157,15 @@ fn main() {
     if let Err(error) = result {
         eprintln!("sharq: {error:#}");
         std::process::exit(1);
+    }
+}
+
+/// Say so when PDK names another kit. Every ngspice run is given PDK=ihp-sg13g2 whatever the caller set.
+fn note_other_kit() {
+    let Some(name) = std::env::var_os("PDK") else { return };
+    let name = name.to_string_lossy();
+    if !name.is_empty() && name != run::PDK_NAME {
+        eprintln!("sharq: PDK is {name}; {} is used", run::PDK_NAME);
     }
 }
 
@@ -139,13 +180,18 @@ struct Study {
 impl Study {
     fn open() -> Result<Study> {
         let kit = Kit::from_env()?;
-        let header = kit::read_liberty_header(&kit.liberty_typ())?;
         Ok(Study {
             cdl: read_library(&kit.cdl())?,
             spice: read_library(&kit.spice())?,
-            corners: kit::default_corners(&header),
+            corners: Study::corners_of(&kit)?,
             kit,
         })
+    }
+
+    /// The four corners, with the nominal supply from the kit's Liberty header.
+    fn corners_of(kit: &Kit) -> Result<Vec<Corner>> {
+        let header = kit::read_liberty_header(&kit.liberty_typ())?;
+        Ok(kit::default_corners(&header))
     }
 
     fn cell(&self, name: &str) -> Result<Cell> {
@@ -191,6 +237,23 @@ fn measure_all(context: &Study, cells: &[Cell], corners: &[Corner]) -> Result<BT
         })
         .collect();
     Ok(measured?.into_iter().collect())
+}
+
+fn cells_command() -> Result<()> {
+    for name in DEFAULT_CELLS {
+        println!("{name}");
+    }
+    Ok(())
+}
+
+fn corners_command() -> Result<()> {
+    let kit = Kit::from_env()?;
+    let corners = Study::corners_of(&kit)?;
+    println!("{:<16} {:<8} {:<11} temperature (°C)", "corner", "process", "supply (V)");
+    for corner in &corners {
+        println!("{:<16} {:<8} {:<11.2} {}", corner.name, corner.process, corner.vdd, corner.temp);
+    }
+    Ok(())
 }
 
 fn nodes_command(args: NodesArgs) -> Result<()> {
@@ -290,9 +353,6 @@ fn set_command(args: SetArgs) -> Result<()> {
         collection_um: args.collection_um,
         limits: Limits { batch: args.batch, ..Limits::default() },
     };
-    if bench.depth == 0 {
-        bail!("--depth must be at least 1");
-    }
 
     // Chain delay behind the fixed driver, once per corner and at the nominal one
     let mut delay_corners = corners.clone();
@@ -367,21 +427,26 @@ fn set_command(args: SetArgs) -> Result<()> {
 
 fn rank_command(args: RankArgs) -> Result<()> {
     let context = Study::open()?;
-    let mut text = String::from("# Ranking of the cells by critical charge\n\n");
-    text.push_str("Generated by `sharq rank` from the set_CORNER.csv files beside it; do not edit.\n\n");
-    text.push_str("At each supply the cells are ranked from the largest least critical charge (the sturdiest) to the smallest. ");
-    text.push_str("The least critical charge of a cell is that of its weak spot, the node and input vector that flip the inverter chain with the least charge.\n\n");
+    let out = args.out.unwrap_or_else(|| args.results.join("ranking.md"));
 
-    // Read every corner's results
+    // Read the corners that have results
     let mut columns = Vec::new();
+    let mut present = Vec::new();
     let mut paths = Vec::new();
+    let mut missing = Vec::new();
     for corner in &context.corners {
         let path = args.results.join(format!("set_{}.csv", corner.name));
         if !path.exists() {
-            bail!("{} is missing", path.display());
+            eprintln!("sharq: {}: no results file ({})", corner.name, path.display());
+            missing.push(corner.name.clone());
+            continue;
         }
         columns.push((corner.name.clone(), corner.vdd, set::read_rows(&path)?));
+        present.push(corner.clone());
         paths.push(path);
+    }
+    if columns.is_empty() {
+        bail!("{} holds no set_CORNER.csv for any of the corners {}", args.results.display(), missing.join(", "));
     }
     let mut names: Vec<String> = Vec::new();
     for (_, _, rows) in &columns {
@@ -397,9 +462,9 @@ fn rank_command(args: RankArgs) -> Result<()> {
     let cells = context.cells(&names)?;
 
     // Compare each file with the nodes that sharq nodes lists
-    println!("checking {} cells at {} corners against their operating points", cells.len(), context.corners.len());
-    let measured = measure_all(&context, &cells, &context.corners)?;
-    for ((corner, (_, _, rows)), path) in context.corners.iter().zip(&columns).zip(&paths) {
+    println!("checking {} cells at {} corners against their operating points", cells.len(), present.len());
+    let measured = measure_all(&context, &cells, &present)?;
+    for ((corner, (_, _, rows)), path) in present.iter().zip(&columns).zip(&paths) {
         let grouped = set::by_cell(rows);
         for cell in &cells {
             let listed = rank::listed_entries(cell, &measured[&(cell.name.clone(), corner.name.clone())], corner.vdd)?;
@@ -409,15 +474,26 @@ fn rank_command(args: RankArgs) -> Result<()> {
         }
     }
 
+    // Write the ranking
+    let mut text = String::from("# Ranking of the cells by critical charge\n\n");
+    text.push_str("Generated by `sharq rank` from the set_CORNER.csv files beside it; do not edit.\n\n");
+    text.push_str("At each supply the cells are ranked from the largest least critical charge (the sturdiest) to the smallest. ");
+    text.push_str("The least critical charge of a cell is that of its weak spot, the node and input vector that flip the inverter chain with the least charge.\n\n");
+    if !missing.is_empty() {
+        text.push_str("These corners are left out:\n\n");
+        for name in &missing {
+            text.push_str(&format!("- {name}: no results file\n"));
+        }
+        text.push('\n');
+    }
     text.push_str(&rank::settings_section(&columns)?);
     text.push_str("## Least critical charge (fC) by supply\n\n");
     text.push_str(&rank::supply_table(&columns)?);
     for (name, vdd, rows) in &columns {
         text.push_str(&rank::corner_section(name, *vdd, rows, &cells)?);
     }
-    let found = columns.len();
-    fs::write(&args.out, text)?;
-    println!("ranking of {found} corners written to {}", args.out.display());
+    fs::write(&out, text).with_context(|| format!("cannot write {}", out.display()))?;
+    println!("ranking of {} corners written to {}", columns.len(), out.display());
     Ok(())
 }
 
@@ -460,6 +536,7 @@ struct PlotArgs {
     /// Folder holding set_CORNER.csv
     #[arg(long, default_value = "reports")]
     results: PathBuf,
+    /// Picture to write (SVG)
     #[arg(long, default_value = "reports/qcrit_vs_supply.svg")]
     out: PathBuf,
 }
@@ -471,4 +548,71 @@ fn plot_command(args: PlotArgs) -> Result<()> {
     sharq::plot::write(&curves, &args.out)?;
     println!("{} cells at {} corners drawn in {}", curves.curves.len(), columns.len(), args.out.display());
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use clap::CommandFactory;
+
+    use super::*;
+
+    /// Collect every argument without help, below `command` too.
+    fn bare_arguments(command: &clap::Command, path: &str, bare: &mut Vec<String>, count: &mut usize) {
+        for argument in command.get_arguments() {
+            *count += 1;
+            let name = argument.get_long().map_or_else(|| argument.get_id().to_string(), |long| format!("--{long}"));
+            println!("{path} {name}");
+            if argument.get_help().is_none_or(|help| help.to_string().trim().is_empty()) {
+                bare.push(format!("{path} {name}"));
+            }
+        }
+        for sub in command.get_subcommands() {
+            if sub.get_about().is_none() {
+                bare.push(format!("{path} {} (no about line)", sub.get_name()));
+            }
+            bare_arguments(sub, &format!("{path} {}", sub.get_name()), bare, count);
+        }
+    }
+
+    #[test]
+    fn the_command_line_is_consistent() {
+        Cli::command().debug_assert();
+    }
+
+    #[test]
+    fn every_argument_has_help() {
+        let mut command = Cli::command();
+        command.build();
+        let mut bare = Vec::new();
+        let mut count = 0;
+        bare_arguments(&command, "sharq", &mut bare, &mut count);
+        println!("{count} arguments checked");
+        assert!(count > 20, "only {count} arguments found");
+        assert!(bare.is_empty(), "arguments without help: {bare:?}");
+    }
+
+    #[test]
+    fn the_about_line_names_only_what_is_built() {
+        let about = Cli::command().get_about().map(|about| about.to_string()).unwrap_or_default();
+        println!("{about}");
+        assert!(about.contains("single-event transients"), "{about}");
+        assert!(!about.to_lowercase().contains("stuck"), "{about}");
+    }
+
+    #[test]
+    fn counts_start_at_one() {
+        assert!(at_least_one("0").is_err());
+        assert_eq!(at_least_one("1"), Ok(1));
+        assert!(at_least_one("-1").is_err());
+        assert!(at_least_one("2.5").is_err());
+    }
+
+    #[test]
+    fn lengths_and_times_are_positive_and_finite() {
+        for text in ["0", "-0", "-1e-12", "nan", "NaN", "inf", "-inf", "infinity", "", "1ns"] {
+            assert!(positive_finite(text).is_err(), "{text:?} was taken");
+        }
+        assert_eq!(positive_finite("1e-12"), Ok(1e-12));
+        assert_eq!(positive_finite("2"), Ok(2.0));
+    }
 }

@@ -97,9 +97,65 @@ fn refuses_a_row_that_nodes_does_not_list() {
 }
 
 #[test]
-fn refuses_a_missing_file() {
-    let message = refused("missing_file");
-    assert!(message.contains("missing_file/set_typ_0p60V_25C.csv is missing"), "{message}");
+fn ranks_the_corners_present_and_names_the_missing_one() {
+    let work = Path::new(env!("CARGO_TARGET_TMPDIR")).join("rank").join("missing_file_default_out");
+    if work.exists() {
+        fs::remove_dir_all(&work).unwrap();
+    }
+    let results = work.join("results");
+    fs::create_dir_all(&results).unwrap();
+    for entry in fs::read_dir(case("missing_file")).unwrap() {
+        let entry = entry.unwrap();
+        fs::copy(entry.path(), results.join(entry.file_name())).unwrap();
+    }
+    println!("ranking missing_file in {} without --out", work.display());
+    let output = Command::new(env!("CARGO_BIN_EXE_sharq"))
+        .arg("rank")
+        .arg("--results")
+        .arg(&results)
+        .current_dir(&work)
+        .output()
+        .expect("sharq runs");
+    let message = String::from_utf8_lossy(&output.stderr);
+    println!("{}", String::from_utf8_lossy(&output.stdout));
+    println!("{message}");
+    assert!(output.status.success(), "three corners were not ranked");
+    assert!(message.contains("typ_0p60V_25C: no results file"), "{message}");
+
+    let text = fs::read_to_string(results.join("ranking.md")).expect("ranking.md beside the results");
+    assert!(text.contains("- typ_0p60V_25C: no results file"), "{text}");
+    for corner in ["typ_1p20V_25C", "typ_1p00V_25C", "typ_0p80V_25C"] {
+        assert!(text.contains(&format!("## {corner} (")), "{corner} is not ranked: {text}");
+    }
+    assert!(!text.contains("## typ_0p60V_25C"), "{text}");
+    assert!(text.contains("| Cell | 1.20 V | 1.00 V | 0.80 V |\n"), "{text}");
+    assert!(text.contains("| sg13g2_inv_8 | 490.87 | 300.60 | 146.65 |\n"), "{text}");
+}
+
+#[test]
+fn refuses_a_folder_without_any_results_file() {
+    let work = Path::new(env!("CARGO_TARGET_TMPDIR")).join("rank").join("no_file");
+    if work.exists() {
+        fs::remove_dir_all(&work).unwrap();
+    }
+    let results = work.join("results");
+    fs::create_dir_all(&results).unwrap();
+    println!("ranking the empty folder {}", results.display());
+    let output = Command::new(env!("CARGO_BIN_EXE_sharq"))
+        .arg("rank")
+        .arg("--results")
+        .arg(&results)
+        .current_dir(&work)
+        .output()
+        .expect("sharq runs");
+    let message = String::from_utf8_lossy(&output.stderr);
+    println!("{message}");
+    assert!(!output.status.success(), "an empty folder was ranked");
+    assert!(!results.join("ranking.md").exists(), "an empty folder left a ranking behind");
+    for corner in ["typ_1p20V_25C", "typ_1p00V_25C", "typ_0p80V_25C", "typ_0p60V_25C"] {
+        assert!(message.contains(&format!("{corner}: no results file")), "{message}");
+    }
+    assert!(message.contains("holds no set_CORNER.csv"), "{message}");
 }
 
 #[test]

@@ -34,11 +34,15 @@ The program itself:
 
 | Command | What it does |
 |---|---|
+| `sharq cells` | Lists the six cells of the study |
+| `sharq corners` | Lists the four corners with their process, supply and temperature, the nominal supply taken from the kit's Liberty header |
 | `sharq nodes --cell CELL [--corner C]` | Prints every strike-sensitive node at every vector, with its polarity and the junctions that collect the charge |
 | `sharq nodes --check FILE` | Compares the switch levels of the six cells with an ngspice operating point at every vector and corner |
 | `sharq set [--cell CELL] [--corner C] [--depth 4] [--period NS]` | Searches the critical charge of every sensitive node |
-| `sharq rank` | Ranks the cells at each supply from `reports/set_CORNER.csv` |
+| `sharq rank [--results DIR] [--out FILE]` | Ranks the cells at each supply from `DIR/set_CORNER.csv` (default `reports`) into `ranking.md` beside them. A corner without a file is named and left out |
 | `sharq plot [--results DIR] [--out FILE]` | Draws the least critical charge of each cell against supply, with the critical LET on the right axis, into `reports/qcrit_vs_supply.svg` |
 | `sharq replay --cell CELL [--corner C]` | Replays published critical charges in fresh decks; signoff runs it as a bench |
 
-`--jobs N` sets the number of ngspice runs in parallel (one a core by default).
+`--jobs N` sets the number of ngspice runs in parallel (one a core by default). `make all`, `make sample` and `make fault-run` pass `JOBS` on as `--jobs` (`make all JOBS=3`) and `make signoff` as `-j`, and without it they take `OMP_NUM_THREADS`, which signoff sets to the cores it grants a build (one for a planted fault).
+
+Counts (`--jobs`, `--batch`, `--depth`) must be at least 1, and `--period` and `--collection-um` must be positive and finite. A wrong value is refused before the kit is read or any ngspice runs. If `PDK` names another kit, sharq says so on stderr and uses ihp-sg13g2.

@@ -58,7 +58,7 @@ Each run of a batch prints its own sentinel, and a run whose sentinel is missing
 | `make publish` | Copies the results of `make all` into `reports/`, writes `reports/ranking.md` and draws `reports/qcrit_vs_supply.svg` |
 | `sharq set --cell CELL --corner C` | One cell at one corner; rows of other cells already in the results file are kept |
 | `sharq replay --cell CELL --corner C` | The independent replay of a published file, outside signoff |
-| `sharq rank` | Ranks the cells of `reports/set_CORNER.csv` into `reports/ranking.md` (`--results` and `--out` choose other paths) |
+| `sharq rank` | Ranks the cells of `reports/set_CORNER.csv` into `ranking.md` beside them (`--results` and `--out` choose other paths) |
 
 `--jobs N` limits the number of ngspice processes. Every run writes its deck, a copy of the kit's `.spiceinit` and `run.log` into its own folder under `build/runs/`.
 
@@ -112,7 +112,7 @@ The replay is written apart from the code it checks. It cuts the subcircuit text
 
 The two `[[spec]]` rows of each cell want no miss and at least as many replayed rows as the cell publishes.
 
-`sharq rank` makes its own completeness check before it ranks. It runs the operating point of every cell in the files at every corner, as `sharq nodes` does, and refuses a file that lacks a (vector, node, polarity) that `sharq nodes` lists for one of its cells, that holds a row it does not list, or that holds a row twice. The message names the file, the cell and the first such row. A missing file, or a row that does not parse, fails with the file and line.
+`sharq rank` makes its own completeness check before it ranks. It runs the operating point of every cell in the files at every corner, as `sharq nodes` does, and refuses a file that lacks a (vector, node, polarity) that `sharq nodes` lists for one of its cells, that holds a row it does not list, or that holds a row twice. The message names the file, the cell and the first such row. A row that does not parse fails with the file and line. A corner without a results file is named on stderr and in the ranking ("typ_0p60V_25C: no results file") and left out, and the command fails only when no corner has a file.
 
 ## Planted faults
 
