@@ -30,7 +30,7 @@ sample: build
 	$(SHARQ) $(SHARQ_JOBS) nodes --check build/results/nodes_check.md
 	rm -f build/results/set_*.csv
 	for corner in $(CORNERS); do cp reports/set_$$corner.csv build/results/; done
-	$(SHARQ) $(SHARQ_JOBS) set $(SAMPLE_CELLS) --out build/results
+	$(SHARQ) $(SHARQ_JOBS) set --fresh $(SAMPLE_CELLS) --out build/results
 
 # Copy the results of make all into reports/, rank them and plot them
 publish:
@@ -57,7 +57,7 @@ check:
 
 # Rerun one cell at one corner into reports/, for a planted fault's build
 fault-run: build
-	$(SHARQ) $(SHARQ_JOBS) set --cell $(CELL) --corner $(CORNER) --out reports
+	$(SHARQ) $(SHARQ_JOBS) set --fresh --cell $(CELL) --corner $(CORNER) --out reports
 
 clean:
 	rm -rf build

@@ -532,7 +532,11 @@ impl Progress {
 
     fn summary(&self, kept: usize) {
         let state = self.state.lock().expect("progress lock");
-        let count = state.done.max(1) as f64;
+        if state.done == 0 {
+            eprintln!("set: nothing left to search, {kept} rows kept from earlier runs");
+            return;
+        }
+        let count = state.done as f64;
         eprintln!(
             "set: {} searches in {}, {kept} kept from earlier runs; {:.1} strike runs and {:.2} s of wall time a search",
             state.done,

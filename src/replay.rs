@@ -14,7 +14,7 @@ use crate::run::{self, Job};
 const TEMPLATE: &str = include_str!("../templates/replay_vector.sp");
 
 /// Columns of `reports/set_CORNER.csv`, in order.
-pub const HEADER: [&str; 12] = [
+pub const HEADER: [&str; 13] = [
     "cell",
     "vector",
     "node",
@@ -26,6 +26,7 @@ pub const HEADER: [&str; 12] = [
     "depth",
     "window_ns",
     "collection_um",
+    "search",
     "devices",
 ];
 

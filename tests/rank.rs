@@ -211,6 +211,7 @@ fn the_mux2_net3_sentence_names_the_mixed_path() {
         depth: 4,
         window_ns: 1.0,
         collection_um: 2.0,
+        search: sharq::set::Limits::default().key(),
         devices: "MN4:off MN3:on".to_string(),
     };
     let text = rank::corner_section("typ_1p20V_25C", 1.2, &[row], &[cell]).unwrap();

@@ -28,7 +28,7 @@ Run the tests, the fixed sample and the sign-off, as CI does:
 make check
 ```
 
-`make all` writes `build/results/set_CORNER.csv` and `build/results/nodes_check.md`. `make check` builds, runs `cargo test`, reruns the fixed sample (sg13g2_inv_8 and sg13g2_nand2b_1 at the four corners) into `build/results`, runs `signoff run signoff/sharq.toml` and prints the pending list. `make publish` copies the sample into `reports/`, writes `reports/ranking.md` and draws `reports/qcrit_vs_supply.svg`.
+`make all` writes `build/results/set_CORNER.csv` and `build/results/nodes_check.md`. `make check` builds, runs `cargo test`, reruns the fixed sample (sg13g2_nand2b_1 and sg13g2_xor2_1 at the four corners) into copies of the published results in `build/results`, runs `signoff run signoff/sharq.toml` and prints the pending list. `make publish` copies the results of `make all` into `reports/`, writes `reports/ranking.md` and draws `reports/qcrit_vs_supply.svg`.
 
 The program itself:
 
@@ -38,7 +38,7 @@ The program itself:
 | `sharq corners` | Lists the four corners with their process, supply and temperature, the nominal supply taken from the kit's Liberty header |
 | `sharq nodes --cell CELL [--corner C]` | Prints every strike-sensitive node at every vector, with its polarity and the junctions that collect the charge |
 | `sharq nodes --check FILE` | Compares the switch levels of the six cells with an ngspice operating point at every vector and corner |
-| `sharq set [--cell CELL] [--corner C] [--depth 4] [--period NS]` | Searches the critical charge of every sensitive node |
+| `sharq set [--cell CELL] [--corner C] [--depth 4] [--period NS] [--fresh]` | Searches the critical charge of every sensitive node, writing each row as it finishes. A rerun keeps the rows made with the same settings, and `--fresh` searches them again |
 | `sharq rank [--results DIR] [--out FILE]` | Ranks the cells at each supply from `DIR/set_CORNER.csv` (default `reports`) into `ranking.md` beside them. A corner without a file is named and left out |
 | `sharq plot [--results DIR] [--out FILE]` | Draws the least critical charge of each cell against supply, with the critical LET on the right axis, into `reports/qcrit_vs_supply.svg` |
 | `sharq replay --cell CELL [--corner C]` | Replays published critical charges in fresh decks; signoff runs it as a bench |
