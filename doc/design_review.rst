@@ -97,3 +97,8 @@ The architecture was reviewed before any code was written, in three passes that 
      - Serious
      - The load's share is CV² on a rise and zero on a fall, and each figure gets a one-point hand calculation or second simulation.
      - Not built (``plan:liberty:energy``, ``plan:stuck_on``, ``plan:thresholds``).
+   * - T1
+     - Seeding a search from the result at the next higher supply makes the published charge depend on which job finished first (sg13g2_nand2b_1 net1 at 1.0 V: 42.864 fC unseeded, near 42.7 fC seeded), so equal-file comparisons fail.
+     - Minor
+     - A search starts from C·VDD of the struck net, computed from the netlist alone, and never from another job's result.
+     - ``a_run_killed_part_way_resumes_to_the_published_file`` (one job, then two, byte-equal to the rows published from an 8-job run); ``make sample`` at one job and at eight, both byte-equal to ``reports/`` (``reports/bench.md``); the ``rebuilt`` check of ``signoff run``.

@@ -428,7 +428,7 @@ fn set_command(args: SetArgs) -> Result<()> {
         });
         let dropped = before - file.rows.len();
         if dropped > 0 {
-            eprintln!("{}: {dropped} rows of other settings or nodes dropped", file.path.display());
+            eprintln!("{}: {dropped} rows dropped, to be searched again", file.path.display());
             file.write()?;
         }
         for task in here {

@@ -34,19 +34,20 @@ A strike propagates when the chain output passes VDD/2 inside the clock window [
 | typ_0p80V_25C | 315.1 ps | 3.0225 ns |
 | typ_0p60V_25C | 1144.6 ps | 10.9794 ns |
 
-The delays are those of the `make all` run of 2026-12-22 that made the committed results, at depth 4.
+The delays are those of the `make all` run that made the committed results (below), at depth 4.
 
 The search is limited by counts, never by time:
 
 | Step | Rule |
 |---|---|
-| Bracket | Double from 5.7 fC (I0 = 50 µA), at most 10 times, up to 5836.8 fC |
+| Start | C·VDD, where C is the struck net's capacitance estimated from the netlist (junctions, gate overlap and the gates it drives, with the first chain stage for an output) |
+| Bracket | Double from the start, at most 10 times, then the top charge of 5836.8 fC (I0 = 51.2 mA) |
 | Narrow | Evenly spaced charges inside the bracket, four to an ngspice process, until hi − lo is under 0.5% of hi or under 0.05 fC, at most 30 runs |
 | Masked | The chain output does not pass VDD/2 at the top charge, inside the window or in two more windows after it |
 | Late | It passes only after the window |
 | Result | hi, the least charge seen to propagate, with lo beside it |
 
-Each run of a batch prints its own sentinel, and a run whose sentinel is missing, or whose log says "Timestep too small" or "aborted", fails the whole job. Propagation is read from the MIN or MAX of the chain output over the window, a measure that always succeeds. The strike interval runs with a maximum step of 5 ps (τb/10).
+A run stops as soon as the chain output passes VDD/2, because nothing after that can undo the flip. Up to that point it takes the same time steps as a whole run, so stopping moves no result. Each run of a batch prints its own sentinel and end time, a run that ends early without a flip fails the job, and a run whose sentinel is missing, or whose log says "Timestep too small" or "aborted", fails the whole job. Propagation is read from the MIN or MAX of the chain output over the window, a measure that always succeeds. The strike interval runs with a maximum step of 5 ps (τb/10).
 
 ## Running it
 
@@ -57,10 +58,13 @@ Each run of a batch prints its own sentinel, and a run whose sentinel is missing
 | `make sample` | The fixed sample: sg13g2_nand2b_1 and sg13g2_xor2_1 searched again at the four corners into copies of `reports/set_CORNER.csv`, so that signoff's `[[rebuilt]]` check finds the copies equal to `reports/` only where the sample reproduces |
 | `make publish` | Copies the results of `make all` into `reports/`, writes `reports/ranking.md` and draws `reports/qcrit_vs_supply.svg` |
 | `sharq set --cell CELL --corner C` | One cell at one corner; rows of other cells already in the results file are kept |
+| `sharq cells`, `sharq corners` | What `--cell` and `--corner` can choose |
 | `sharq replay --cell CELL --corner C` | The independent replay of a published file, outside signoff |
 | `sharq rank` | Ranks the cells of `reports/set_CORNER.csv` into `ranking.md` beside them (`--results` and `--out` choose other paths) |
 
 `--jobs N` limits the number of ngspice processes. Every run writes its deck, a copy of the kit's `.spiceinit` and `run.log` into its own folder under `build/runs/`.
+
+`sharq set` writes each row as soon as its search finishes, through a temporary file that is then renamed, so a run that is stopped keeps every finished row and never leaves half a file. Run the same command again to go on: a row is kept when its depth, window, collection depth and `search` settings equal those of the new run, and searched again otherwise, and the command says how many searches it skipped. `--fresh` searches every node again. A results file that does not parse is refused before any simulation starts. On a terminal a progress bar is drawn. Under make, CI or a scheduler a line is printed when a cell is finished at a corner and after every 20 searches, with the count done and an estimate of the time left.
 
 `reports/set_CORNER.csv` has one row for every sensitive (vector, node, polarity):
 
@@ -72,22 +76,23 @@ Each run of a batch prints its own sentinel, and a run whose sentinel is missing
 | `qlo_fc` | The largest charge seen not to propagate below `qcrit_fc`, or the top charge tried for a masked or late row |
 | `let_crit` | Critical LET in MeV·cm²/mg at the collection depth of the row |
 | `depth`, `window_ns`, `collection_um` | The testbench settings of the row |
+| `search` | The limits of the search that made the row (see the table above) |
 | `devices` | The devices whose junctions the node holds, each marked on or off |
 
 ## Results
 
-The committed `reports/set_CORNER.csv` come from one `make all` run of 2026-12-22 (the search code of commit 81998c5, 8 cores shared with other builds and tests, 5 min 14 s, 2280 CPU-seconds for 440 searches). They publish 110 rows at each corner: 48 for sg13g2_a221oi_1, 28 for sg13g2_mux2_1, 12 for sg13g2_nor3_2, 11 for sg13g2_xor2_1, 9 for sg13g2_nand2b_1 and 2 for sg13g2_inv_8. The least critical charge of each cell, in fC:
+The committed `reports/set_CORNER.csv` come from one `make all` run of 2026-12-22 with the search code of commit 51f5f7b, on 8 cores with nothing else running: 440 searches in 3 min 17 s, 1534 CPU-seconds in all (`reports/bench.md` compares it with the search before). They publish 110 rows at each corner: 48 for sg13g2_a221oi_1, 28 for sg13g2_mux2_1, 12 for sg13g2_nor3_2, 11 for sg13g2_xor2_1, 9 for sg13g2_nand2b_1 and 2 for sg13g2_inv_8. The least critical charge of each cell, in fC:
 
 | Cell | 1.2 V | 1.0 V | 0.8 V | 0.6 V | Weak spot at 1.2 V |
 |---|---|---|---|---|---|
-| sg13g2_inv_8 | 490.87 | 300.60 | 146.65 | 45.05 | Y, n-strike at A=0, against MP0 (at 0.6 V the p-strike at A=1, against MN0) |
-| sg13g2_nand2b_1 | 49.83 | 30.17 | 15.16 | 6.20 | Y, p-strike at A_N=0 B=1, against MN1 and MN2 in series |
-| sg13g2_nor3_2 | 48.74 | 31.77 | 17.97 | 8.44 | Y, n-strike at A=0 B=0 C=0, against MP0, MP1 and MP2 |
-| sg13g2_mux2_1 | 34.07 | 22.80 | 13.42 | 6.70 | net3, n-strike at A0=0 A1=1 S=0, against MN3, MP1 and MP2 |
-| sg13g2_xor2_1 | 33.09 | 21.61 | 12.22 | 5.79 | net1, n-strike at A=0 B=0, against MP0 and MP1 |
-| sg13g2_a221oi_1 | 27.43 | 18.42 | 11.04 | 5.70 | Y, n-strike at A1=0 A2=1 B1=0 B2=1 C1=0, against MP0, MP1 and MP2 |
+| sg13g2_inv_8 | 490.86 | 300.83 | 146.18 | 44.89 | Y, n-strike at A=0, against MP0 (at 0.6 V the p-strike at A=1, against MN0) |
+| sg13g2_nand2b_1 | 49.78 | 30.17 | 15.18 | 6.17 | Y, p-strike at A_N=0 B=1, against MN1 and MN2 in series |
+| sg13g2_nor3_2 | 48.75 | 31.77 | 17.96 | 8.42 | Y, n-strike at A=0 B=0 C=0, against MP0, MP1 and MP2 |
+| sg13g2_mux2_1 | 34.08 | 22.74 | 13.42 | 6.69 | net3, n-strike at A0=0 A1=1 S=0, against MN3, MP1 and MP2 |
+| sg13g2_xor2_1 | 33.16 | 21.58 | 12.21 | 5.80 | net1, n-strike at A=0 B=0, against MP0 and MP1 |
+| sg13g2_a221oi_1 | 27.43 | 18.49 | 11.00 | 5.67 | Y, n-strike at A1=0 A2=1 B1=0 B2=1 C1=0, against MP0, MP1 and MP2 |
 
-sg13g2_a221oi_1 is the weakest cell at every supply, and its weak spot stays at Y, held high through three series PMOS. From 1.2 V to 0.6 V the least charge falls by a factor of 4.8 (sg13g2_a221oi_1) to 11 (sg13g2_inv_8), so the ranking of the five small cells closes up to between 5.70 and 8.44 fC at 0.6 V. There sg13g2_nand2b_1 falls below sg13g2_mux2_1, and the weak spot of sg13g2_mux2_1 moves to net6 (A0=0 A1=0 S=0). `reports/ranking.md` names each corner's weak spot in a sentence.
+sg13g2_a221oi_1 is the weakest cell at every supply, and its weak spot stays at Y, held high through three series PMOS. From 1.2 V to 0.6 V the least charge falls by a factor of 4.8 (sg13g2_a221oi_1) to 11 (sg13g2_inv_8), so the ranking of the five small cells closes up to between 5.67 and 8.42 fC at 0.6 V. There sg13g2_nand2b_1 falls below sg13g2_mux2_1, and the weak spot of sg13g2_mux2_1 moves to net6 (A0=0 A1=0 S=0). `reports/ranking.md` names each corner's weak spot in a sentence.
 
 Each sentence names the transistors on every conducting path from the weak node to the rail that holds it, of either channel and in name order, and leaves out branches that end without reaching the rail. At sg13g2_mux2_1 net3 with A0=0 A1=1 S=0, for example, these are MN3, MP1 and MP2, because MN3 ties net3 to net6, which MP1 and MP2 hold high.
 

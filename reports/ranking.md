@@ -19,82 +19,82 @@ Each cell drives a chain of 4 sg13g2_inv_1 stages. A strike counts when the chai
 
 | Cell | 1.20 V | 1.00 V | 0.80 V | 0.60 V |
 |---|---|---|---|---|
-| sg13g2_a221oi_1 | 27.43 | 18.42 | 11.04 | 5.70 |
-| sg13g2_inv_8 | 490.87 | 300.60 | 146.65 | 45.05 |
-| sg13g2_mux2_1 | 34.07 | 22.80 | 13.42 | 6.70 |
-| sg13g2_nand2b_1 | 49.83 | 30.17 | 15.16 | 6.20 |
-| sg13g2_nor3_2 | 48.74 | 31.77 | 17.97 | 8.44 |
-| sg13g2_xor2_1 | 33.09 | 21.61 | 12.22 | 5.79 |
+| sg13g2_a221oi_1 | 27.43 | 18.49 | 11.00 | 5.67 |
+| sg13g2_inv_8 | 490.86 | 300.83 | 146.18 | 44.89 |
+| sg13g2_mux2_1 | 34.08 | 22.74 | 13.42 | 6.69 |
+| sg13g2_nand2b_1 | 49.78 | 30.17 | 15.18 | 6.17 |
+| sg13g2_nor3_2 | 48.75 | 31.77 | 17.96 | 8.42 |
+| sg13g2_xor2_1 | 33.16 | 21.58 | 12.21 | 5.80 |
 
 ## typ_1p20V_25C (1.20 V)
 
 | Rank | Cell | Least critical charge (fC) | LET (MeV·cm²/mg) | Node | Strike | Vector | Nodes | Masked | Late |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | sg13g2_inv_8 | 490.87 | 22.726 | Y | n | A=0 | 2 | 0 | 0 |
-| 2 | sg13g2_nand2b_1 | 49.83 | 2.307 | Y | p | A_N=0 B=1 | 9 | 2 | 0 |
-| 3 | sg13g2_nor3_2 | 48.74 | 2.256 | Y | n | A=0 B=0 C=0 | 12 | 0 | 0 |
-| 4 | sg13g2_mux2_1 | 34.07 | 1.577 | net3 | n | A0=0 A1=1 S=0 | 28 | 6 | 0 |
-| 5 | sg13g2_xor2_1 | 33.09 | 1.532 | net1 | n | A=0 B=0 | 11 | 1 | 0 |
+| 1 | sg13g2_inv_8 | 490.86 | 22.725 | Y | n | A=0 | 2 | 0 | 0 |
+| 2 | sg13g2_nand2b_1 | 49.78 | 2.305 | Y | p | A_N=0 B=1 | 9 | 2 | 0 |
+| 3 | sg13g2_nor3_2 | 48.75 | 2.257 | Y | n | A=0 B=0 C=0 | 12 | 0 | 0 |
+| 4 | sg13g2_mux2_1 | 34.08 | 1.578 | net3 | n | A0=0 A1=1 S=0 | 28 | 6 | 0 |
+| 5 | sg13g2_xor2_1 | 33.16 | 1.535 | net1 | n | A=0 B=0 | 11 | 1 | 0 |
 | 6 | sg13g2_a221oi_1 | 27.43 | 1.270 | Y | n | A1=0 A2=1 B1=0 B2=1 C1=0 | 48 | 0 | 0 |
 
-- sg13g2_inv_8 is weakest at its output Y with A=0, where a falling strike of 490.87 fC flips the chain against the single PMOS MP0 that holds it high.
-- sg13g2_nand2b_1 is weakest at its output Y with A_N=0 B=1, where a rising strike of 49.83 fC flips the chain against the NMOS devices MN1 and MN2 that hold it low.
-- sg13g2_nor3_2 is weakest at its output Y with A=0 B=0 C=0, where a falling strike of 48.74 fC flips the chain against the PMOS devices MP0, MP1 and MP2 that hold it high.
-- sg13g2_mux2_1 is weakest at the stack node net3 between MN3 and MN4 with A0=0 A1=1 S=0, where a falling strike of 34.07 fC flips the chain against MN3, MP1 and MP2, which hold it high.
-- sg13g2_xor2_1 is weakest at the internal net net1, which drives the gates of MN2 and MP3 with A=0 B=0, where a falling strike of 33.09 fC flips the chain against the PMOS devices MP0 and MP1 that hold it high.
+- sg13g2_inv_8 is weakest at its output Y with A=0, where a falling strike of 490.86 fC flips the chain against the single PMOS MP0 that holds it high.
+- sg13g2_nand2b_1 is weakest at its output Y with A_N=0 B=1, where a rising strike of 49.78 fC flips the chain against the NMOS devices MN1 and MN2 that hold it low.
+- sg13g2_nor3_2 is weakest at its output Y with A=0 B=0 C=0, where a falling strike of 48.75 fC flips the chain against the PMOS devices MP0, MP1 and MP2 that hold it high.
+- sg13g2_mux2_1 is weakest at the stack node net3 between MN3 and MN4 with A0=0 A1=1 S=0, where a falling strike of 34.08 fC flips the chain against MN3, MP1 and MP2, which hold it high.
+- sg13g2_xor2_1 is weakest at the internal net net1, which drives the gates of MN2 and MP3 with A=0 B=0, where a falling strike of 33.16 fC flips the chain against the PMOS devices MP0 and MP1 that hold it high.
 - sg13g2_a221oi_1 is weakest at its output Y with A1=0 A2=1 B1=0 B2=1 C1=0, where a falling strike of 27.43 fC flips the chain against the PMOS devices MP0, MP1 and MP2 that hold it high.
 
 ## typ_1p00V_25C (1.00 V)
 
 | Rank | Cell | Least critical charge (fC) | LET (MeV·cm²/mg) | Node | Strike | Vector | Nodes | Masked | Late |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | sg13g2_inv_8 | 300.60 | 13.916 | Y | n | A=0 | 2 | 0 | 0 |
+| 1 | sg13g2_inv_8 | 300.83 | 13.927 | Y | n | A=0 | 2 | 0 | 0 |
 | 2 | sg13g2_nor3_2 | 31.77 | 1.471 | Y | n | A=0 B=0 C=0 | 12 | 0 | 0 |
 | 3 | sg13g2_nand2b_1 | 30.17 | 1.397 | Y | p | A_N=0 B=1 | 9 | 2 | 0 |
-| 4 | sg13g2_mux2_1 | 22.80 | 1.056 | net1 | n | A0=1 A1=0 S=1 | 28 | 6 | 0 |
-| 5 | sg13g2_xor2_1 | 21.61 | 1.001 | net1 | n | A=0 B=0 | 11 | 1 | 0 |
-| 6 | sg13g2_a221oi_1 | 18.42 | 0.853 | Y | n | A1=0 A2=1 B1=0 B2=1 C1=0 | 48 | 0 | 0 |
+| 4 | sg13g2_mux2_1 | 22.74 | 1.053 | net1 | n | A0=1 A1=0 S=1 | 28 | 6 | 0 |
+| 5 | sg13g2_xor2_1 | 21.58 | 0.999 | net1 | n | A=0 B=0 | 11 | 1 | 0 |
+| 6 | sg13g2_a221oi_1 | 18.49 | 0.856 | Y | n | A1=0 A2=1 B1=0 B2=1 C1=0 | 48 | 0 | 0 |
 
-- sg13g2_inv_8 is weakest at its output Y with A=0, where a falling strike of 300.60 fC flips the chain against the single PMOS MP0 that holds it high.
+- sg13g2_inv_8 is weakest at its output Y with A=0, where a falling strike of 300.83 fC flips the chain against the single PMOS MP0 that holds it high.
 - sg13g2_nor3_2 is weakest at its output Y with A=0 B=0 C=0, where a falling strike of 31.77 fC flips the chain against the PMOS devices MP0, MP1 and MP2 that hold it high.
 - sg13g2_nand2b_1 is weakest at its output Y with A_N=0 B=1, where a rising strike of 30.17 fC flips the chain against the NMOS devices MN1 and MN2 that hold it low.
-- sg13g2_mux2_1 is weakest at the stack node net1 between MN1 and MN2 with A0=1 A1=0 S=1, where a falling strike of 22.80 fC flips the chain against MN1, MP3 and MP4, which hold it high.
-- sg13g2_xor2_1 is weakest at the internal net net1, which drives the gates of MN2 and MP3 with A=0 B=0, where a falling strike of 21.61 fC flips the chain against the PMOS devices MP0 and MP1 that hold it high.
-- sg13g2_a221oi_1 is weakest at its output Y with A1=0 A2=1 B1=0 B2=1 C1=0, where a falling strike of 18.42 fC flips the chain against the PMOS devices MP0, MP1 and MP2 that hold it high.
+- sg13g2_mux2_1 is weakest at the stack node net1 between MN1 and MN2 with A0=1 A1=0 S=1, where a falling strike of 22.74 fC flips the chain against MN1, MP3 and MP4, which hold it high.
+- sg13g2_xor2_1 is weakest at the internal net net1, which drives the gates of MN2 and MP3 with A=0 B=0, where a falling strike of 21.58 fC flips the chain against the PMOS devices MP0 and MP1 that hold it high.
+- sg13g2_a221oi_1 is weakest at its output Y with A1=0 A2=1 B1=0 B2=1 C1=0, where a falling strike of 18.49 fC flips the chain against the PMOS devices MP0, MP1 and MP2 that hold it high.
 
 ## typ_0p80V_25C (0.80 V)
 
 | Rank | Cell | Least critical charge (fC) | LET (MeV·cm²/mg) | Node | Strike | Vector | Nodes | Masked | Late |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | sg13g2_inv_8 | 146.65 | 6.789 | Y | n | A=0 | 2 | 0 | 0 |
-| 2 | sg13g2_nor3_2 | 17.97 | 0.832 | Y | n | A=0 B=0 C=0 | 12 | 0 | 0 |
-| 3 | sg13g2_nand2b_1 | 15.16 | 0.702 | Y | p | A_N=0 B=1 | 9 | 2 | 0 |
-| 4 | sg13g2_mux2_1 | 13.42 | 0.622 | net3 | n | A0=0 A1=1 S=0 | 28 | 6 | 0 |
-| 5 | sg13g2_xor2_1 | 12.22 | 0.566 | net1 | n | A=0 B=0 | 11 | 1 | 0 |
-| 6 | sg13g2_a221oi_1 | 11.04 | 0.511 | Y | n | A1=0 A2=1 B1=0 B2=1 C1=0 | 48 | 0 | 0 |
+| 1 | sg13g2_inv_8 | 146.18 | 6.767 | Y | n | A=0 | 2 | 0 | 0 |
+| 2 | sg13g2_nor3_2 | 17.96 | 0.831 | Y | n | A=0 B=0 C=0 | 12 | 0 | 0 |
+| 3 | sg13g2_nand2b_1 | 15.18 | 0.703 | Y | p | A_N=0 B=1 | 9 | 2 | 0 |
+| 4 | sg13g2_mux2_1 | 13.42 | 0.621 | net3 | n | A0=0 A1=1 S=0 | 28 | 6 | 0 |
+| 5 | sg13g2_xor2_1 | 12.21 | 0.565 | net1 | n | A=0 B=0 | 11 | 1 | 0 |
+| 6 | sg13g2_a221oi_1 | 11.00 | 0.509 | Y | n | A1=0 A2=1 B1=0 B2=1 C1=0 | 48 | 0 | 0 |
 
-- sg13g2_inv_8 is weakest at its output Y with A=0, where a falling strike of 146.65 fC flips the chain against the single PMOS MP0 that holds it high.
-- sg13g2_nor3_2 is weakest at its output Y with A=0 B=0 C=0, where a falling strike of 17.97 fC flips the chain against the PMOS devices MP0, MP1 and MP2 that hold it high.
-- sg13g2_nand2b_1 is weakest at its output Y with A_N=0 B=1, where a rising strike of 15.16 fC flips the chain against the NMOS devices MN1 and MN2 that hold it low.
+- sg13g2_inv_8 is weakest at its output Y with A=0, where a falling strike of 146.18 fC flips the chain against the single PMOS MP0 that holds it high.
+- sg13g2_nor3_2 is weakest at its output Y with A=0 B=0 C=0, where a falling strike of 17.96 fC flips the chain against the PMOS devices MP0, MP1 and MP2 that hold it high.
+- sg13g2_nand2b_1 is weakest at its output Y with A_N=0 B=1, where a rising strike of 15.18 fC flips the chain against the NMOS devices MN1 and MN2 that hold it low.
 - sg13g2_mux2_1 is weakest at the stack node net3 between MN3 and MN4 with A0=0 A1=1 S=0, where a falling strike of 13.42 fC flips the chain against MN3, MP1 and MP2, which hold it high.
-- sg13g2_xor2_1 is weakest at the internal net net1, which drives the gates of MN2 and MP3 with A=0 B=0, where a falling strike of 12.22 fC flips the chain against the PMOS devices MP0 and MP1 that hold it high.
-- sg13g2_a221oi_1 is weakest at its output Y with A1=0 A2=1 B1=0 B2=1 C1=0, where a falling strike of 11.04 fC flips the chain against the PMOS devices MP0, MP1 and MP2 that hold it high.
+- sg13g2_xor2_1 is weakest at the internal net net1, which drives the gates of MN2 and MP3 with A=0 B=0, where a falling strike of 12.21 fC flips the chain against the PMOS devices MP0 and MP1 that hold it high.
+- sg13g2_a221oi_1 is weakest at its output Y with A1=0 A2=1 B1=0 B2=1 C1=0, where a falling strike of 11.00 fC flips the chain against the PMOS devices MP0, MP1 and MP2 that hold it high.
 
 ## typ_0p60V_25C (0.60 V)
 
 | Rank | Cell | Least critical charge (fC) | LET (MeV·cm²/mg) | Node | Strike | Vector | Nodes | Masked | Late |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | sg13g2_inv_8 | 45.05 | 2.086 | Y | p | A=1 | 2 | 0 | 0 |
-| 2 | sg13g2_nor3_2 | 8.44 | 0.391 | Y | n | A=0 B=0 C=0 | 12 | 0 | 0 |
-| 3 | sg13g2_mux2_1 | 6.70 | 0.310 | net6 | n | A0=0 A1=0 S=0 | 28 | 6 | 0 |
-| 4 | sg13g2_nand2b_1 | 6.20 | 0.287 | Y | p | A_N=0 B=1 | 9 | 2 | 0 |
-| 5 | sg13g2_xor2_1 | 5.79 | 0.268 | net1 | n | A=0 B=0 | 11 | 1 | 0 |
-| 6 | sg13g2_a221oi_1 | 5.70 | 0.264 | Y | n | A1=0 A2=1 B1=0 B2=1 C1=0 | 48 | 0 | 0 |
+| 1 | sg13g2_inv_8 | 44.89 | 2.078 | Y | p | A=1 | 2 | 0 | 0 |
+| 2 | sg13g2_nor3_2 | 8.42 | 0.390 | Y | n | A=0 B=0 C=0 | 12 | 0 | 0 |
+| 3 | sg13g2_mux2_1 | 6.69 | 0.310 | net6 | n | A0=0 A1=0 S=0 | 28 | 6 | 0 |
+| 4 | sg13g2_nand2b_1 | 6.17 | 0.286 | Y | p | A_N=0 B=1 | 9 | 2 | 0 |
+| 5 | sg13g2_xor2_1 | 5.80 | 0.269 | net1 | n | A=0 B=0 | 11 | 1 | 0 |
+| 6 | sg13g2_a221oi_1 | 5.67 | 0.263 | Y | n | A1=0 A2=1 B1=0 B2=1 C1=0 | 48 | 0 | 0 |
 
-- sg13g2_inv_8 is weakest at its output Y with A=1, where a rising strike of 45.05 fC flips the chain against the single NMOS MN0 that holds it low.
-- sg13g2_nor3_2 is weakest at its output Y with A=0 B=0 C=0, where a falling strike of 8.44 fC flips the chain against the PMOS devices MP0, MP1 and MP2 that hold it high.
-- sg13g2_mux2_1 is weakest at the internal net net6, which drives the gates of MN5 and MP5 with A0=0 A1=0 S=0, where a falling strike of 6.70 fC flips the chain against the PMOS devices MP1 and MP2 that hold it high.
-- sg13g2_nand2b_1 is weakest at its output Y with A_N=0 B=1, where a rising strike of 6.20 fC flips the chain against the NMOS devices MN1 and MN2 that hold it low.
-- sg13g2_xor2_1 is weakest at the internal net net1, which drives the gates of MN2 and MP3 with A=0 B=0, where a falling strike of 5.79 fC flips the chain against the PMOS devices MP0 and MP1 that hold it high.
-- sg13g2_a221oi_1 is weakest at its output Y with A1=0 A2=1 B1=0 B2=1 C1=0, where a falling strike of 5.70 fC flips the chain against the PMOS devices MP0, MP1 and MP2 that hold it high.
+- sg13g2_inv_8 is weakest at its output Y with A=1, where a rising strike of 44.89 fC flips the chain against the single NMOS MN0 that holds it low.
+- sg13g2_nor3_2 is weakest at its output Y with A=0 B=0 C=0, where a falling strike of 8.42 fC flips the chain against the PMOS devices MP0, MP1 and MP2 that hold it high.
+- sg13g2_mux2_1 is weakest at the internal net net6, which drives the gates of MN5 and MP5 with A0=0 A1=0 S=0, where a falling strike of 6.69 fC flips the chain against the PMOS devices MP1 and MP2 that hold it high.
+- sg13g2_nand2b_1 is weakest at its output Y with A_N=0 B=1, where a rising strike of 6.17 fC flips the chain against the NMOS devices MN1 and MN2 that hold it low.
+- sg13g2_xor2_1 is weakest at the internal net net1, which drives the gates of MN2 and MP3 with A=0 B=0, where a falling strike of 5.80 fC flips the chain against the PMOS devices MP0 and MP1 that hold it high.
+- sg13g2_a221oi_1 is weakest at its output Y with A1=0 A2=1 B1=0 B2=1 C1=0, where a falling strike of 5.67 fC flips the chain against the PMOS devices MP0, MP1 and MP2 that hold it high.
 
