@@ -139,9 +139,12 @@ struct ReplayArgs {
     /// Corner, outside signoff (inside, SIGNOFF_CORNER decides)
     #[arg(long)]
     corner: Option<String>,
-    /// Results file (default: reports/set_CORNER.csv)
+    /// Results file (default: reports/set_CORNER.csv, or reports/stuck_on_CORNER.csv with --stuck-on)
     #[arg(long)]
     results: Option<PathBuf>,
+    /// Rerun the cell's largest-current stuck-on row instead of the critical charges
+    #[arg(long)]
+    stuck_on: bool,
 }
 
 fn main() {
@@ -627,7 +630,8 @@ fn rank_command(args: RankArgs) -> Result<()> {
 
 fn replay_command(args: ReplayArgs) -> Result<()> {
     // Inside signoff every input is signoff's own copy
-    let setup = if std::env::var_os("SIGNOFF_HEADER").is_some() {
+    let explicit_results = args.results.is_some();
+    let mut setup = if std::env::var_os("SIGNOFF_HEADER").is_some() {
         if args.corner.is_some() {
             bail!("--corner is set by signoff through SIGNOFF_CORNER");
         }
@@ -654,6 +658,14 @@ fn replay_command(args: ReplayArgs) -> Result<()> {
             pdk_root: context.kit.pdk_root.clone(),
         }
     };
+    if args.stuck_on {
+        if !explicit_results {
+            setup.results = PathBuf::from(format!("reports/stuck_on_{}.csv", setup.corner));
+        }
+        let summary = replay::stuck_on::check(&setup)?;
+        replay::stuck_on::print_figures(&summary);
+        return Ok(());
+    }
     let summary = replay::replay(&setup)?;
     replay::print_figures(&summary);
     Ok(())

@@ -448,3 +448,22 @@ fn nand2b_1_output_left_out_behind_an_on_nmos_is_a_miss() {
     assert!(has("A_N=0 B=0: output Y has no critical charge"));
     assert_eq!(summary.misses.len(), 2);
 }
+
+// Stuck-on rerun
+
+#[test]
+fn rewiring_moves_only_the_gate_of_the_named_device_to_its_on_rail() {
+    let cell = kit_cell("sg13g2_nand2b_1");
+    let text = replay::stuck_on::rewire(&cell, "MN2", "nand2b_stuck").unwrap();
+    println!("{text}");
+    assert!(text.starts_with(".subckt nand2b_stuck Y A_N B VDD VSS"));
+    assert!(text.contains("XN2 net1 VDD VSS VSS sg13_lv_nmos"));
+    assert_eq!(text.lines().count(), cell.text.lines().count());
+    let changed = text.lines().zip(cell.text.lines()).filter(|(a, b)| a != b).count();
+    assert_eq!(changed, 2, "the title and one device line");
+
+    let text = replay::stuck_on::rewire(&cell, "MP1", "nand2b_stuck").unwrap();
+    assert!(text.contains("XP1 net2 VSS VDD VDD sg13_lv_pmos"));
+    let error = error_text(replay::stuck_on::rewire(&cell, "MN7", "x").unwrap_err());
+    assert!(error.contains("MN7 is not a device of sg13g2_nand2b_1"), "{error}");
+}

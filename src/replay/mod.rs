@@ -11,7 +11,9 @@ use rayon::prelude::*;
 
 use crate::run::{self, Job};
 
-const TEMPLATE: &str = include_str!("../templates/replay_vector.sp");
+pub mod stuck_on;
+
+const TEMPLATE: &str = include_str!("../../templates/replay_vector.sp");
 
 /// Columns of `reports/set_CORNER.csv`, in order.
 pub const HEADER: [&str; 13] = [
