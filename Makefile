@@ -13,9 +13,10 @@ unexport JOBS
 
 .PHONY: all build test sample publish signoff pending check fault-run clean
 
-# Main job: the six cells at the four corners
+# Main job: the six cells at the four corners, and the threshold voltages of the devices
 all: build
 	$(SHARQ) $(SHARQ_JOBS) nodes --check build/results/nodes_check.md
+	$(SHARQ) $(SHARQ_JOBS) vth --out build/results/thresholds.csv
 	$(SHARQ) $(SHARQ_JOBS) set --out build/results
 
 build:
@@ -35,6 +36,7 @@ sample: build
 # Copy the results of make all into reports/, rank them and plot them
 publish:
 	cp build/results/nodes_check.md reports/nodes_check.md
+	cp build/results/thresholds.csv reports/thresholds.csv
 	for corner in $(CORNERS); do cp build/results/set_$$corner.csv reports/; done
 	$(SHARQ) rank --results reports --out reports/ranking.md
 	$(SHARQ) plot --results reports --out reports/qcrit_vs_supply.svg

@@ -17,6 +17,7 @@ use sharq::kit::{self, Corner, Kit};
 use sharq::netlist::{Library, read_library};
 use sharq::nodes::{self, VectorLevels};
 use sharq::set::{self, Bench, Limits};
+use sharq::stuck::vth;
 use sharq::{rank, replay, run, strike};
 
 /// The six combinational cells of the study.
@@ -33,7 +34,7 @@ const DEFAULT_CELLS: [&str; 6] = [
 #[command(
     name = "sharq",
     version,
-    about = "Critical charges of single-event transients in the combinational cells of sg13g2_stdcell, with their replay, ranking and plot"
+    about = "Critical charges of single-event transients in the combinational cells of sg13g2_stdcell, with their replay, ranking and plot, and the threshold voltages of the kit's low-voltage devices"
 )]
 struct Cli {
     /// Parallel ngspice runs, at least 1 (default: one a core)
@@ -59,6 +60,8 @@ enum Command {
     Replay(ReplayArgs),
     /// Draw the least critical charge of each cell against supply
     Plot(PlotArgs),
+    /// Measure |Vtn| and |Vtp| of sg13_lv_nmos and sg13_lv_pmos by constant current, with an operating-point check
+    Vth(VthArgs),
 }
 
 /// A count of one or more.
@@ -158,6 +161,7 @@ fn main() {
         Command::Rank(args) => rank_command(args),
         Command::Replay(args) => replay_command(args),
         Command::Plot(args) => plot_command(args),
+        Command::Vth(args) => vth_command(args),
     };
     if let Err(error) = result {
         eprintln!("sharq: {error:#}");
@@ -675,6 +679,56 @@ fn plot_command(args: PlotArgs) -> Result<()> {
     let curves = sharq::plot::least_charges(&columns)?;
     sharq::plot::write(&curves, &args.out)?;
     println!("{} cells at {} corners drawn in {}", curves.curves.len(), columns.len(), args.out.display());
+    Ok(())
+}
+
+#[derive(Args)]
+struct VthArgs {
+    /// Corners (default: all four); corners of one process and temperature share one measurement
+    #[arg(long = "corner")]
+    corners: Vec<String>,
+    /// Thresholds file to write
+    #[arg(long, default_value = "build/results/thresholds.csv")]
+    out: PathBuf,
+}
+
+fn vth_command(args: VthArgs) -> Result<()> {
+    let kit = Kit::from_env()?;
+    let corners = kit::select_corners(&Study::corners_of(&kit)?, &args.corners)?;
+    let groups = vth::group_corners(&corners);
+    let bench = vth::Bench::default();
+    eprintln!(
+        "vth: {} corners, {} measurement(s) of W = {} µm, L = {} µm, |Vds| = {} V at {:.2} nA",
+        corners.len(),
+        groups.len(),
+        bench.w_um,
+        bench.l_um,
+        bench.vds_v,
+        bench.criterion_na()
+    );
+    let measured: Result<Vec<vth::Published>> = groups
+        .par_iter()
+        .map(|group| {
+            let folder = runs_folder(&["vth", &vth::folder_name(&group.process, group.temp_c)]);
+            let thresholds = vth::measure(&kit, &group.process, group.temp_c, &folder)?;
+            for device in vth::Device::BOTH {
+                let m = thresholds.device(device);
+                eprintln!(
+                    "vth: {device} at {} and {} °C: |Vth| = {:.4} V; check {:.2} nA ({:+.3}%) in {}",
+                    group.process,
+                    group.temp_c,
+                    m.vth_v,
+                    m.check_id_na,
+                    m.check_error_pct,
+                    folder.display()
+                );
+            }
+            Ok(vth::Published { thresholds, corners: group.corners.clone() })
+        })
+        .collect();
+    let published = measured?;
+    vth::write_thresholds(&args.out, &published)?;
+    println!("{} rows written to {}", 2 * published.len(), args.out.display());
     Ok(())
 }
 

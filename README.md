@@ -28,7 +28,7 @@ Run the tests, the fixed sample and the sign-off, as CI does:
 make check
 ```
 
-`make all` writes `build/results/set_CORNER.csv` and `build/results/nodes_check.md`. `make check` builds, runs `cargo test`, reruns the fixed sample (sg13g2_nand2b_1 and sg13g2_xor2_1 at the four corners) into copies of the published results in `build/results`, runs `signoff run signoff/sharq.toml` and prints the pending list. `make publish` copies the results of `make all` into `reports/`, writes `reports/ranking.md` and draws `reports/qcrit_vs_supply.svg`.
+`make all` writes `build/results/set_CORNER.csv`, `build/results/nodes_check.md` and `build/results/thresholds.csv`. `make check` builds, runs `cargo test`, reruns the fixed sample (sg13g2_nand2b_1 and sg13g2_xor2_1 at the four corners) into copies of the published results in `build/results`, runs `signoff run signoff/sharq.toml` and prints the pending list. `make publish` copies the results of `make all` into `reports/` (with `reports/thresholds.csv`), writes `reports/ranking.md` and draws `reports/qcrit_vs_supply.svg`.
 
 The program itself:
 
@@ -42,6 +42,7 @@ The program itself:
 | `sharq rank [--results DIR] [--out FILE]` | Ranks the cells at each supply from `DIR/set_CORNER.csv` (default `reports`) into `ranking.md` beside them. A corner without a file is named and left out |
 | `sharq plot [--results DIR] [--out FILE]` | Draws the least critical charge of each cell against supply, with the critical LET on the right axis, into `reports/qcrit_vs_supply.svg` |
 | `sharq replay --cell CELL [--corner C]` | Replays published critical charges in fresh decks; signoff runs it as a bench |
+| `sharq vth [--corner C] [--out FILE]` | Measures \|Vtn\| and \|Vtp\| of sg13_lv_nmos and sg13_lv_pmos by constant current (100 nA × W/L) once for each process and temperature of the corners, checks each by an operating point at the reported threshold (within 10%), and writes `thresholds.csv` (default `build/results/thresholds.csv`) |
 
 `--jobs N` sets the number of ngspice runs in parallel (one a core by default). `make all`, `make sample` and `make fault-run` pass `JOBS` on as `--jobs` (`make all JOBS=3`) and `make signoff` as `-j`, and without it they take `OMP_NUM_THREADS`, which signoff sets to the cores it grants a build (one for a planted fault).
 
