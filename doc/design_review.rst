@@ -96,9 +96,19 @@ The architecture was reviewed before any code was written, in three passes that 
      - Energy, leakage, pin capacitance, threshold and stuck-on figures had no independent check; subtracting only the stored ½CV² counts 216 fJ a cycle at 0.1 pF and 1.2 V instead of 144 fJ.
      - Serious
      - The load's share is CV² on a rise and zero on a fall, and each figure gets a one-point hand calculation or second simulation.
-     - Not built (``plan:liberty:energy``, ``plan:stuck_on``, ``plan:thresholds``).
+     - Thresholds: the operating-point check of ``sharq vth`` (T3). Not built for the rest (``plan:liberty:energy``, ``plan:stuck_on``).
    * - T1
      - Seeding a search from the result at the next higher supply makes the published charge depend on which job finished first (sg13g2_nand2b_1 net1 at 1.0 V: 42.864 fC unseeded, near 42.7 fC seeded), so equal-file comparisons fail.
      - Minor
      - A search starts from C·VDD of the struck net, computed from the netlist alone, and never from another job's result.
      - ``a_run_killed_part_way_resumes_to_the_published_file`` (one job, then two, byte-equal to the rows published from an 8-job run); ``make sample`` at one job and at eight, both byte-equal to ``reports/`` (``reports/bench.md``); the ``rebuilt`` check of ``signoff run``.
+   * - T3
+     - A maximum-gm extrapolation as the second threshold method: on W = 1 µm, L = 0.13 µm, \|Vds\| = 50 mV at tt it gives 0.5476 V and 0.4705 V against 0.4532 V and 0.4507 V by constant current, 94 to 119 mV apart, so a 100 mV bound fails correct code or passes a wrong threshold.
+     - Serious
+     - ``sharq vth`` checks each threshold by a separate operating-point run of the same device at \|Vgs\| equal to the reported value and \|Vds\| = 50 mV, whose drain current must be 100 nA × W/L within 10%. No gm extrapolation is computed.
+     - ``a_threshold_50_mv_off_fails_the_check`` (both devices, 50 mV above and below, −69% to +160%), ``a_factor_of_two_on_the_current_fails_the_check_and_names_device_and_process``, ``the_check_passes_just_inside_ten_percent_and_fails_just_past_it_on_both_sides``, ``the_criterion_for_one_micron_by_0p13_is_769_23_na``, and ``thresholds_at_tt_25c_lie_between_0p3_and_0p6_v_and_pass_their_check`` (+0.050% and +0.018%).
+   * - T5
+     - The four corners share tt at 25 C, so a threshold measured a corner repeats one number four times, and an n/p exchange (0.4532 against 0.4507 V) cannot be caught at tt.
+     - Minor
+     - One measurement for each distinct (process, temperature) among the selected corners, reported once with the corners it serves. Each row names its device, and the reader refuses a process and temperature without both devices. The exchange stays uncaught at tt.
+     - ``the_four_locked_corners_take_one_measurement``, ``corners_that_differ_in_temperature_take_two_measurements``, ``the_command_writes_one_measurement_for_the_corners_it_serves``, and ``a_file_cut_after_the_nmos_row_is_incomplete``.

@@ -175,3 +175,17 @@ fn the_command_refuses_an_unknown_corner_and_writes_nothing() {
     assert!(message.contains("unknown corner typ_0p50V_25C"), "{message}");
     assert!(!work.join("thresholds.csv").exists() && !work.join("build").exists());
 }
+
+#[test]
+fn the_published_thresholds_serve_the_four_corners() {
+    let kit = Kit::from_env().expect("kit");
+    let header = sharq::kit::read_liberty_header(&kit.liberty_typ()).expect("header");
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("reports/thresholds.csv");
+    let published = vth::read_thresholds(&path).expect("published thresholds");
+    for corner in sharq::kit::default_corners(&header) {
+        let thresholds = vth::for_corner(&published, &corner.name).expect("thresholds of the corner");
+        println!("{}: |Vtn| = {} V, |Vtp| = {} V", corner.name, thresholds.vtn(), thresholds.vtp());
+        assert_eq!((thresholds.process.as_str(), thresholds.temp_c), (corner.process.as_str(), corner.temp));
+    }
+    assert_eq!(published.len(), 1);
+}

@@ -53,10 +53,11 @@ A run stops as soon as the chain output passes VDD/2, because nothing after that
 
 | Command | What it does |
 |---|---|
-| `make all` | Searches every sensitive node of the six cells at the four corners into `build/results/`, after the level check |
+| `make all` | Searches every sensitive node of the six cells at the four corners into `build/results/`, after the level check and the threshold voltages |
 | `make check` | What CI runs: build, tests, the fixed sample and `signoff run signoff/sharq.toml`, then prints `signoff/pending` |
 | `make sample` | The fixed sample: sg13g2_nand2b_1 and sg13g2_xor2_1 searched again at the four corners into copies of `reports/set_CORNER.csv`, so that signoff's `[[rebuilt]]` check finds the copies equal to `reports/` only where the sample reproduces |
 | `make publish` | Copies the results of `make all` into `reports/`, writes `reports/ranking.md` and draws `reports/qcrit_vs_supply.svg` |
+| `sharq vth` | Measures the threshold voltages into `build/results/thresholds.csv` (`--corner` and `--out` choose others) |
 | `sharq set --cell CELL --corner C` | One cell at one corner; rows of other cells already in the results file are kept |
 | `sharq cells`, `sharq corners` | What `--cell` and `--corner` can choose |
 | `sharq replay --cell CELL --corner C` | The independent replay of a published file, outside signoff |
@@ -99,6 +100,36 @@ Each sentence names the transistors on every conducting path from the weak node 
 Masked rows are those where no strike up to the top charge flips the chain: 6 of sg13g2_mux2_1, 2 of sg13g2_nand2b_1 (net2, the inverted A_N, at the two vectors with B=0, where Y stays high whatever net2 does) and 1 of sg13g2_xor2_1, at every corner. No row is late.
 
 `reports/qcrit_vs_supply.svg` draws the same charges against supply on a log scale, one line a cell. Its right axis gives the critical LET at the collection depth of the rows, so a run whose rows differ in `collection_um` is refused. A cell that lacks a critical charge at one of the corners is refused too, rather than drawn with a gap.
+
+## Threshold voltages
+
+The stuck-open holding times end at VDD − |Vtp| or |Vtn|, so SHARQ measures both thresholds with its own DC runs. The testbench holds one device of each type, sg13_lv_nmos and sg13_lv_pmos with W = 1 µm, L = 0.13 µm and ng = 1, with source and bulk at 0. The NMOS drain is held at +50 mV while its gate is swept from 0 to 1.2 V, and the PMOS drain is held at −50 mV while its gate is swept from 0 to −1.2 V, in 1 mV steps. The threshold is the gate voltage at which the drain current first reaches the constant-current criterion of 100 nA × W/L, which is 769.23 nA for this device. A `meas dc ... when` line finds it by linear interpolation between sweep points, and `sharq vth` reports its magnitude rounded to 0.1 mV. A sweep that starts above the criterion or never reaches it is refused, and the message gives the currents that the sweep did reach.
+
+The thresholds depend on the process and the temperature only, so one measurement is made for each distinct pair among the selected corners and serves every corner that shares it. The four corners of the study are all tt at 25 °C and share one measurement.
+
+Every measurement is checked by a second ngspice run with a deck and folder of its own. It is an operating point of the same devices at |Vds| = 50 mV with |Vgs| at the reported threshold, and its drain current must lie within 10% of the criterion. Otherwise `sharq vth` fails, names the device and the process, and writes no file. A factor of 2 on the current fails this check, and so does a threshold 50 mV off, which at tt and 25 °C moves the check current by −69% to +160%. The check cannot catch an exchange of the two devices at tt, because |Vtn| and |Vtp| lie only 2.5 mV apart there. The maximum-gm extrapolation is not used as a second method, because on this testbench it lands 94 mV (NMOS) and 20 mV (PMOS) above the constant-current thresholds (design review T3).
+
+The sweep runs in `build/runs/vth/PROCESS_TEMPC/sweep/` and the check in `build/runs/vth/PROCESS_TEMPC/check/` (`tt_25C` for the study). `thresholds.csv` starts with its generator line and holds a row for each process, temperature and device:
+
+| Column | Meaning |
+|---|---|
+| `process`, `temp_c` | The kit's process section and the temperature in °C |
+| `device` | `sg13_lv_nmos` or `sg13_lv_pmos` |
+| `w_um`, `l_um`, `vds_v` | The testbench: W and L in µm, \|Vds\| in V |
+| `criterion_na` | 100 nA × W/L |
+| `vth_v` | The threshold magnitude in V |
+| `check_id_na` | The magnitude of the drain current of the operating-point check, in nA |
+| `check_error_pct` | Its deviation from `criterion_na`, in percent |
+| `corners` | The corners that the row serves, separated by spaces |
+
+A reader of this file (`stuck::vth::read_thresholds`) refuses a file without its generator line or header, a row that does not parse, a testbench or criterion other than the one above, a check past 10%, and a process and temperature that lack one of the two devices. Each message names the file and the line.
+
+The committed `reports/thresholds.csv` comes from a run of `sharq vth` on 2026-12-22 with the code of commit 903e86f:
+
+| Device | \|Vth\| | Check current | Check error |
+|---|---|---|---|
+| sg13_lv_nmos | 0.4532 V | 769.62 nA | +0.050% |
+| sg13_lv_pmos | 0.4507 V | 769.37 nA | +0.018% |
 
 ## Checks
 
