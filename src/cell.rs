@@ -245,6 +245,19 @@ impl Cell {
         total
     }
 
+    /// A copy with the gate of `device` tied to the rail that turns it on (VDD for an NMOS, VSS for a PMOS).
+    pub fn with_gate_on(&self, device: &str) -> Result<Cell> {
+        let mut faulty = self.clone();
+        let Some(transistor) = faulty.transistors.iter_mut().find(|t| t.name == device) else {
+            bail!("{} has no device {device}", self.name);
+        };
+        transistor.gate = match transistor.channel {
+            Channel::N => VDD.to_string(),
+            Channel::P => VSS.to_string(),
+        };
+        Ok(faulty)
+    }
+
     /// One X line per transistor; `net` names each cell net in the deck.
     pub fn emit(&self, instance: &str, net: &dyn Fn(&str) -> String) -> String {
         let mut text = String::new();
@@ -400,6 +413,34 @@ mod tests {
         let spice = SPICE.replacen(" ad=2.516e-13", "", 1);
         let error = load(CDL, &spice).unwrap_err().to_string();
         assert!(error.contains("has no ad"), "{error}");
+    }
+
+    #[test]
+    fn stuck_on_ties_the_gate_to_its_on_rail() {
+        let cell = tests_support::nand2b();
+        let nmos = cell.with_gate_on("MN2").unwrap();
+        let pmos = cell.with_gate_on("MP0").unwrap();
+        let gate = |cell: &Cell, name: &str| cell.transistors.iter().find(|t| t.name == name).unwrap().gate.clone();
+        println!("MN2 gate {}, MP0 gate {}", gate(&nmos, "MN2"), gate(&pmos, "MP0"));
+        assert_eq!(gate(&nmos, "MN2"), VDD);
+        assert_eq!(gate(&pmos, "MP0"), VSS);
+
+        // Leave every other device and the original cell as drawn
+        for (faulty, device) in [(&nmos, "MN2"), (&pmos, "MP0")] {
+            for (before, after) in cell.transistors.iter().zip(&faulty.transistors) {
+                if before.name != device {
+                    assert_eq!(before, after);
+                }
+            }
+        }
+        assert_eq!(gate(&cell, "MN2"), "B");
+        assert_eq!(gate(&cell, "MP0"), "B");
+    }
+
+    #[test]
+    fn stuck_on_refuses_an_unknown_device() {
+        let error = tests_support::nand2b().with_gate_on("MN9").unwrap_err().to_string();
+        assert_eq!(error, "nand2b has no device MN9");
     }
 
     #[test]

@@ -8,6 +8,7 @@ use anyhow::{Result, bail};
 pub const OP_LEVELS: &str = include_str!("../templates/op_levels.sp");
 pub const SET_STRIKE: &str = include_str!("../templates/set_strike.sp");
 pub const CHAIN_DELAY: &str = include_str!("../templates/chain_delay.sp");
+pub const STUCK_ON: &str = include_str!("../templates/stuck_on.sp");
 
 /// Fill `{name}` fields; `{{` and `}}` stand for SPICE's own braces.
 ///
@@ -76,7 +77,7 @@ mod tests {
 
     #[test]
     fn every_template_has_a_title_line() {
-        for template in [OP_LEVELS, SET_STRIKE, CHAIN_DELAY] {
+        for template in [OP_LEVELS, SET_STRIKE, CHAIN_DELAY, STUCK_ON] {
             let title = template.lines().next().unwrap();
             assert!(!title.starts_with('.') && !title.is_empty(), "{title}");
         }

@@ -12,3 +12,4 @@ pub mod replay;
 pub mod run;
 pub mod set;
 pub mod strike;
+pub mod stuck;

@@ -17,6 +17,7 @@ use sharq::kit::{self, Corner, Kit};
 use sharq::netlist::{Library, read_library};
 use sharq::nodes::{self, VectorLevels};
 use sharq::set::{self, Bench, Limits};
+use sharq::stuck::{coverage, on};
 use sharq::{rank, replay, run, strike};
 
 /// The six combinational cells of the study.
@@ -33,7 +34,7 @@ const DEFAULT_CELLS: [&str; 6] = [
 #[command(
     name = "sharq",
     version,
-    about = "Critical charges of single-event transients in the combinational cells of sg13g2_stdcell, with their replay, ranking and plot"
+    about = "Critical charges of single-event transients and stuck-on faults in the combinational cells of sg13g2_stdcell, with replay, ranking, plot and coverage"
 )]
 struct Cli {
     /// Parallel ngspice runs, at least 1 (default: one a core)
@@ -59,6 +60,36 @@ enum Command {
     Replay(ReplayArgs),
     /// Draw the least critical charge of each cell against supply
     Plot(PlotArgs),
+    /// Permanent transistor faults
+    #[command(subcommand)]
+    Stuck(StuckCommand),
+    /// Write the fault coverage of each cell and corner from published stuck-on results
+    Coverage(CoverageArgs),
+}
+
+#[derive(Subcommand)]
+enum StuckCommand {
+    /// Tie each device's gate to its on rail and measure output level and supply current at every vector
+    On(StuckOnArgs),
+}
+
+#[derive(Args)]
+struct StuckOnArgs {
+    #[command(flatten)]
+    selection: Selection,
+    /// Folder of stuck_on_CORNER.csv; rows of other cells already there are kept
+    #[arg(long, default_value = "build/results")]
+    out: PathBuf,
+}
+
+#[derive(Args)]
+struct CoverageArgs {
+    /// Folder holding stuck_on_CORNER.csv of every corner
+    #[arg(long, default_value = "reports")]
+    results: PathBuf,
+    /// Report to write (default: coverage.md in the results folder)
+    #[arg(long)]
+    out: Option<PathBuf>,
 }
 
 /// A count of one or more.
@@ -158,6 +189,8 @@ fn main() {
         Command::Rank(args) => rank_command(args),
         Command::Replay(args) => replay_command(args),
         Command::Plot(args) => plot_command(args),
+        Command::Stuck(StuckCommand::On(args)) => stuck_on_command(args),
+        Command::Coverage(args) => coverage_command(args),
     };
     if let Err(error) = result {
         eprintln!("sharq: {error:#}");
@@ -659,6 +692,103 @@ fn replay_command(args: ReplayArgs) -> Result<()> {
     Ok(())
 }
 
+fn stuck_on_command(args: StuckOnArgs) -> Result<()> {
+    let context = Study::open()?;
+    let cells = context.cells(&args.selection.cells)?;
+    let corners = kit::select_corners(&context.corners, &args.selection.corners)?;
+
+    // Read the results files before any simulation, so a garbled one stops the run at once
+    let mut files = BTreeMap::new();
+    for corner in &corners {
+        let path = args.out.join(format!("stuck_on_{}.csv", corner.name));
+        files.insert(corner.name.clone(), Mutex::new(on::ResultsFile::open(&path)?));
+    }
+
+    // Run every cell at every corner and write its rows as soon as they are in
+    let pairs: Vec<(&Corner, &Cell)> = corners.iter().flat_map(|corner| cells.iter().map(move |cell| (corner, cell))).collect();
+    let faults: usize = cells.iter().map(|cell| cell.transistors.len()).sum::<usize>() * corners.len();
+    eprintln!("stuck on: {} cells at {} corners, {faults} faults", cells.len(), corners.len());
+    let started = Instant::now();
+    let done = Mutex::new(0usize);
+    pairs.par_iter().try_for_each(|(corner, cell)| -> Result<()> {
+        let folder = runs_folder(&["stuck_on", &corner.name, &cell.name]);
+        let rows = on::run_cell(&context.kit, cell, corner, &folder)?;
+        let by_logic = rows.iter().filter(|row| row.logic.is_yes()).count();
+        let by_current = rows.iter().filter(|row| row.current.is_yes()).count();
+        let count = rows.len();
+        {
+            let mut file = files[&corner.name].lock().expect("results lock");
+            file.replace(&cell.name, rows);
+            file.write()?;
+        }
+        let mut done = done.lock().expect("progress lock");
+        *done += 1;
+        eprintln!(
+            "stuck on: {} at {} finished, {count} rows, {by_logic} detect by logic and {by_current} by current; {} of {} done after {}",
+            cell.name,
+            corner.name,
+            *done,
+            pairs.len(),
+            duration(started.elapsed().as_secs_f64())
+        );
+        Ok(())
+    })?;
+    for file in files.values() {
+        let file = file.lock().expect("results lock");
+        println!("{} rows in {}", file.row_count(), file.path.display());
+    }
+    Ok(())
+}
+
+fn coverage_command(args: CoverageArgs) -> Result<()> {
+    let context = Study::open()?;
+    let out = args.out.unwrap_or_else(|| args.results.join("coverage.md"));
+
+    // Read every corner; a missing file stops the report
+    let mut files = Vec::new();
+    for corner in &context.corners {
+        let path = args.results.join(format!("stuck_on_{}.csv", corner.name));
+        if !path.exists() {
+            bail!("{} is missing; run sharq stuck on for {} first", path.display(), corner.name);
+        }
+        let rows = on::read_rows(&path)?;
+        files.push((corner, path, rows));
+    }
+    let mut names: Vec<String> = files.iter().flat_map(|(_, _, rows)| rows.iter().map(|row| row.cell.clone())).collect();
+    names.sort();
+    names.dedup();
+    if names.is_empty() {
+        bail!("{} holds no stuck-on results", args.results.display());
+    }
+    let cells = context.cells(&names)?;
+
+    // Check each cell of each file, then count
+    let mut columns = Vec::new();
+    for (corner, path, rows) in &files {
+        let mut coverages = Vec::new();
+        for cell in &cells {
+            let own: Vec<&on::StuckOnRow> = rows.iter().filter(|row| row.cell == cell.name).collect();
+            coverage::check_cell(cell, corner.vdd, &own).with_context(|| format!("{} is refused", path.display()))?;
+            let found = coverage::coverage(cell, &own);
+            println!(
+                "{} at {}: {} faults, {} detected by logic, {} by current",
+                cell.name, corner.name, found.faults, found.by_logic, found.by_current
+            );
+            coverages.push(found);
+        }
+        columns.push((corner.name.clone(), coverages));
+    }
+
+    // Write the report
+    let text = coverage::report(&args.results.display().to_string(), &columns)?;
+    if let Some(parent) = out.parent() {
+        fs::create_dir_all(parent)?;
+    }
+    fs::write(&out, text).with_context(|| format!("cannot write {}", out.display()))?;
+    println!("coverage of {} cells at {} corners written to {}", cells.len(), columns.len(), out.display());
+    Ok(())
+}
+
 #[derive(Args)]
 struct PlotArgs {
     /// Folder holding set_CORNER.csv
@@ -723,8 +853,9 @@ mod tests {
     fn the_about_line_names_only_what_is_built() {
         let about = Cli::command().get_about().map(|about| about.to_string()).unwrap_or_default();
         println!("{about}");
-        assert!(about.contains("single-event transients"), "{about}");
-        assert!(!about.to_lowercase().contains("stuck"), "{about}");
+        assert!(about.contains("single-event transients") && about.contains("stuck-on"), "{about}");
+        assert!(!about.to_lowercase().contains("stuck-open"), "{about}");
+        assert!(!about.to_lowercase().contains("liberty"), "{about}");
     }
 
     #[test]

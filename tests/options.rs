@@ -68,6 +68,9 @@ fn jobs_of_zero_is_refused_and_one_parses() {
     refused("--jobs", &["set", "--jobs", "2.5"]);
     parsed(&["--jobs", "1", "corners"]);
     parsed(&["set", "--jobs", "1", "--cell", "sg13g2_inv_8"]);
+    refused("--jobs", &["stuck", "on", "--jobs", "0"]);
+    parsed(&["stuck", "on", "--jobs", "1", "--cell", "sg13g2_inv_8"]);
+    parsed(&["coverage", "--jobs", "1"]);
 }
 
 #[test]

@@ -1,0 +1,4 @@
+//! Permanent faults
+
+pub mod coverage;
+pub mod on;
