@@ -2,6 +2,7 @@
 
 SHARQ := target/release/sharq
 SAMPLE_CELLS := --cell sg13g2_nand2b_1 --cell sg13g2_xor2_1
+STUCK_SAMPLE_CELLS := --cell sg13g2_nand2b_1
 CORNERS := typ_1p20V_25C typ_1p00V_25C typ_0p80V_25C typ_0p60V_25C
 export PDK := ihp-sg13g2
 
@@ -17,6 +18,7 @@ unexport JOBS
 all: build
 	$(SHARQ) $(SHARQ_JOBS) nodes --check build/results/nodes_check.md
 	$(SHARQ) $(SHARQ_JOBS) set --out build/results
+	$(SHARQ) $(SHARQ_JOBS) stuck on --out build/results
 
 build:
 	cargo build --release --locked
@@ -24,20 +26,23 @@ build:
 test: build
 	cargo test --release --locked
 
-# Fixed sample: two cells searched again into copies of the published results,
-# so that the rebuilt files equal reports/ only where the sample reproduces
+# Fixed sample: two cells searched again, and one cell's stuck-on faults run again,
+# into copies of the published results, so that the rebuilt files equal reports/
+# only where the sample reproduces
 sample: build
 	$(SHARQ) $(SHARQ_JOBS) nodes --check build/results/nodes_check.md
-	rm -f build/results/set_*.csv
-	for corner in $(CORNERS); do cp reports/set_$$corner.csv build/results/; done
+	rm -f build/results/set_*.csv build/results/stuck_on_*.csv
+	for corner in $(CORNERS); do cp reports/set_$$corner.csv reports/stuck_on_$$corner.csv build/results/; done
 	$(SHARQ) $(SHARQ_JOBS) set --fresh $(SAMPLE_CELLS) --out build/results
+	$(SHARQ) $(SHARQ_JOBS) stuck on $(STUCK_SAMPLE_CELLS) --out build/results
 
-# Copy the results of make all into reports/, rank them and plot them
+# Copy the results of make all into reports/, rank, plot and count coverage
 publish:
 	cp build/results/nodes_check.md reports/nodes_check.md
-	for corner in $(CORNERS); do cp build/results/set_$$corner.csv reports/; done
+	for corner in $(CORNERS); do cp build/results/set_$$corner.csv build/results/stuck_on_$$corner.csv reports/; done
 	$(SHARQ) rank --results reports --out reports/ranking.md
 	$(SHARQ) plot --results reports --out reports/qcrit_vs_supply.svg
+	$(SHARQ) coverage --results reports --out reports/coverage.md
 
 pending:
 	@echo "Open items (signoff/pending):"

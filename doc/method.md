@@ -1,6 +1,6 @@
 # SHARQ user guide and method
 
-SHARQ measures how much collected charge it takes to upset each sensitive node of an sg13g2_stdcell combinational cell, at the nominal supply and at three lower ones, and ranks the cells by their weakest node. It follows *Permanent and single event transient faults reliability evaluation EDA tool* (Section 2.2 for transient faults), on the IHP sg13g2 kit with ngspice 45.
+SHARQ measures how much collected charge it takes to upset each sensitive node of an sg13g2_stdcell combinational cell, at the nominal supply and at three lower ones, and ranks the cells by their weakest node. It also ties each transistor on in turn and reports which of these stuck-on faults the output level or the supply current reveals. It follows *Permanent and single event transient faults reliability evaluation EDA tool* (Section 2.2 for transient faults, Section 3 for permanent faults), on the IHP sg13g2 kit with ngspice 45.
 
 ## The testbench
 
@@ -53,14 +53,16 @@ A run stops as soon as the chain output passes VDD/2, because nothing after that
 
 | Command | What it does |
 |---|---|
-| `make all` | Searches every sensitive node of the six cells at the four corners into `build/results/`, after the level check |
+| `make all` | Searches every sensitive node of the six cells at the four corners into `build/results/`, after the level check, and then runs their stuck-on faults |
 | `make check` | What CI runs: build, tests, the fixed sample and `signoff run signoff/sharq.toml`, then prints `signoff/pending` |
-| `make sample` | The fixed sample: sg13g2_nand2b_1 and sg13g2_xor2_1 searched again at the four corners into copies of `reports/set_CORNER.csv`, so that signoff's `[[rebuilt]]` check finds the copies equal to `reports/` only where the sample reproduces |
-| `make publish` | Copies the results of `make all` into `reports/`, writes `reports/ranking.md` and draws `reports/qcrit_vs_supply.svg` |
+| `make sample` | The fixed sample: sg13g2_nand2b_1 and sg13g2_xor2_1 searched again at the four corners into copies of `reports/set_CORNER.csv`, so that signoff's `[[rebuilt]]` check finds the copies equal to `reports/` only where the sample reproduces. The stuck-on faults of sg13g2_nand2b_1 are run again into copies of `reports/stuck_on_CORNER.csv` in the same way |
+| `make publish` | Copies the results of `make all` into `reports/`, writes `reports/ranking.md` and `reports/coverage.md`, and draws `reports/qcrit_vs_supply.svg` |
 | `sharq set --cell CELL --corner C` | One cell at one corner; rows of other cells already in the results file are kept |
 | `sharq cells`, `sharq corners` | What `--cell` and `--corner` can choose |
 | `sharq replay --cell CELL --corner C` | The independent replay of a published file, outside signoff |
 | `sharq rank` | Ranks the cells of `reports/set_CORNER.csv` into `ranking.md` beside them (`--results` and `--out` choose other paths) |
+| `sharq stuck on --cell CELL --corner C` | The stuck-on faults of one cell at one corner into `build/results/stuck_on_C.csv`; rows of other cells already in the file are kept |
+| `sharq coverage` | Counts the stuck-on faults detected in `reports/stuck_on_CORNER.csv` into `reports/coverage.md` |
 
 `--jobs N` limits the number of ngspice processes. Every run writes its deck, a copy of the kit's `.spiceinit` and `run.log` into its own folder under `build/runs/`.
 
@@ -100,6 +102,55 @@ Masked rows are those where no strike up to the top charge flips the chain: 6 of
 
 `reports/qcrit_vs_supply.svg` draws the same charges against supply on a log scale, one line a cell. Its right axis gives the critical LET at the collection depth of the rows, so a run whose rows differ in `collection_um` is refused. A cell that lacks a critical charge at one of the corners is refused too, rather than drawn with a gap.
 
+## Stuck-on faults
+
+A stuck-on fault ties the gate of one transistor to the rail that turns it on, so an NMOS gate goes to VDD and a PMOS gate to VSS. Every other device stays as the kit draws it. `sharq stuck on` places the fault on each device of a cell in turn, one device at a time, and takes the operating point of the cell at every input vector.
+
+In the testbench the inputs are held by DC sources and the cell's VDD pin has a voltage source of its own (`vdd_cell`), so the current through that source is the supply current of the cell alone. The output is not loaded. All vectors of one fault run in one ngspice process, as an `alter` of the input sources followed by an operating point for each vector, and the fault-free cell runs in the same way. Each run has its own folder under `build/runs/stuck_on/CORNER/CELL/`, named after the device (`fault_free` for the cell without a fault).
+
+A vector detects a fault by one of two rules:
+
+| Detection | Rule |
+|---|---|
+| By logic | The output lies on the other side of VDD/2 from the fault-free output at the same vector. A level of exactly VDD/2 counts as high |
+| By current | The supply current exceeds the limit, ten times the largest fault-free supply current of the cell at that corner over all its vectors |
+
+Every value is rounded to the seven significant digits of the results file before the rules are applied, so a reader of the file reaches the same decisions. A contention level is published as measured and never rounded to a logic value.
+
+Note that where the gate of an NMOS is on already, tying it to VDD moves its gate current from the input source onto the cell's supply. Such a row keeps its level but draws a little more than the fault-free cell (20 pA more for MN2 of sg13g2_nand2b_1 at A_N=0 B=1 and 1.2 V). A PMOS whose gate is on already draws the same current with its gate tied to VSS.
+
+`stuck_on_CORNER.csv` has one row for every (cell, device, vector), sorted by cell, device name and vector, with the vectors in index order and the first input as the most significant bit:
+
+| Column | Meaning |
+|---|---|
+| `cell`, `device` | The cell and the CDL name of the device whose gate is tied to its on rail |
+| `vector` | The input vector (`A_N=0 B=1`) |
+| `level_v`, `fault_free_v` | Output voltage at the operating point, with and without the fault |
+| `supply_ua`, `fault_free_ua` | Current drawn through the cell's VDD pin (µA), with and without the fault |
+| `limit_ua` | Ten times the largest `fault_free_ua` of the cell at the corner |
+| `logic`, `current` | `yes` where the vector detects the fault by that rule, `no` otherwise |
+
+`sharq coverage` reads the files of the four corners and counts, for each cell and corner, the faults that at least one vector detects by logic and by current. It names every fault that a rule leaves undetected. A corner without a file is refused. A file is refused when it lacks a device or vector that a cell has (the message names the first missing row), holds a row twice or a row that the cell does not have, or holds a limit or a flag that disagrees with the rules. Stuck-open faults are not built yet, so `reports/coverage.md` has no stuck-open columns.
+
+The level of one contention row is compared with a hand calculation in `a_contention_level_matches_the_divider_of_its_two_paths`, where MP0 and the MN1 and MN2 stack of sg13g2_nand2b_1 (MN2 stuck on at A_N=0 B=0 and 1.2 V) are each run alone with their drain held at a probe voltage, the probe moves to the level of the divider of their two on-resistances until it settles, and the settled level (0.8527 V, from a first estimate of 0.697 V at VDD/2) must lie within 1% of the supply of `level_v` (0.8528 V), with the MP0 current there (147.47 µA) within 1% of `supply_ua` (147.43 µA).
+
+### Measured coverage
+
+The committed `reports/stuck_on_CORNER.csv` come from one run of `sharq stuck on` with the code of commit bb8a6ef on 2026-12-22, restricted to 6 of the 8 cores (`taskset -c 2-7`). Its 208 ngspice processes (184 faults and 24 fault-free cells) wrote 532 rows at each corner in 4.7 s, 27.6 CPU-seconds in all. A rerun of sg13g2_nand2b_1 with `--jobs 1` gave the same files byte for byte. The faults that at least one vector detects by logic:
+
+| Cell | Faults | 1.2 V to 0.8 V | 0.6 V |
+|---|---|---|---|
+| sg13g2_a221oi_1 | 10 | 5 (MN0 to MN4) | 5 (MN0 to MN4) |
+| sg13g2_inv_8 | 2 | 1 (MN0) | 1 (MP0) |
+| sg13g2_mux2_1 | 12 | 6 (MN0 to MN5) | 6 (MN1 to MN4, MP0, MP5) |
+| sg13g2_nand2b_1 | 6 | 3 (MN0, MP0, MP2) | 3 (MP0, MP1, MP2) |
+| sg13g2_nor3_2 | 6 | 3 (MN0 to MN2) | 3 (MN0 to MN2) |
+| sg13g2_xor2_1 | 10 | 5 (MN0 to MN4) | 5 (MN0 to MN2, MP2, MP4) |
+
+Every fault of every cell is detected by current at every corner, with a wide margin. The fault with the smallest current at its best vector still draws 5.4 × 10⁴ times its limit at 1.2 V (sg13g2_mux2_1 MN2) and 6.2 × 10³ times at 0.6 V (sg13g2_mux2_1 MN4), while no row below its limit comes above 0.15 of it.
+
+By logic, exactly half of the faults are detected at every corner, but which half depends on the supply. A stuck-on device fights the network that should drive its net, and the stronger side sets the level. From 1.2 V to 0.8 V the NMOS side wins these fights except where it has more devices in series than the PMOS side, as in sg13g2_nand2b_1, whose MN1 and MN2 stack loses to the single MP0 or MP2. At 0.6 V the PMOS gains on the NMOS. The contention level of sg13g2_inv_8 with both devices on rises from 0.361 V at 1.2 V (30% of the supply) to 0.372 V at 0.6 V (62%), so at 0.6 V its MP0 fault is seen and its MN0 fault is not. The same swap happens in the two inverters of sg13g2_mux2_1 (MN0 and MP0, MN5 and MP5) and in the input inverter of sg13g2_nand2b_1 (MN0 and MP1), and sg13g2_xor2_1 shows MP2 and MP4 in place of MN3 and MN4. sg13g2_a221oi_1 and sg13g2_nor3_2, whose PMOS sit in stacks of three, keep their NMOS faults. At 0.6 V the contention level nearest VDD/2 lies 72 mV from it (sg13g2_mux2_1 MN5), so detection by logic there rests on a small margin.
+
 ## Checks
 
 `signoff run signoff/sharq.toml` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. It runs `sharq replay` as one bench a cell at every corner, with signoff's own header and netlist.
@@ -132,6 +183,15 @@ Each planted fault is a patch in `tests/faults/`, applied by signoff to a copy o
 | `worst_is_maximum.patch` | The unit test that feeds unequal charges in both orders |
 
 The doubled length of MP0 in sg13g2_inv_8 was chosen from a run of `sharq set --cell sg13g2_inv_8 --corner typ_1p20V_25C` with the patch applied, on a copy of commit 7e96a9e: the n-strike on Y at A=0, which MP0 restores, fell from 490.87 fC to 256.24 fC, 48% against a replay margin of 3%. The p-strike at A=1, which MP0 does not restore, stayed at 621.62 fC.
+
+The two patches of the stuck-on step are in `tests/faults/` but are not yet `[[fault]]` entries of `signoff/sharq.toml`, so signoff does not apply them. Each breaks unit tests of `cargo test --release --locked --lib stuck`:
+
+| Patch | Failing unit tests |
+|---|---|
+| `stuck_on_gate_off_rail.patch` | `cell::tests::stuck_on_ties_the_gate_to_its_on_rail` |
+| `stuck_on_limit_from_least.patch` | `stuck::on::tests::the_limit_is_ten_times_the_largest_fault_free_current_in_either_order`, `stuck::on::tests::a_current_just_past_ten_times_the_largest_is_detected`, `stuck::on::tests::rows_round_before_they_decide`, `stuck::coverage::tests::a_complete_cell_passes_and_is_counted` and `stuck::coverage::tests::a_limit_or_flag_against_the_rules_is_refused` |
+
+With `stuck_on_gate_off_rail.patch` applied, three run tests of `tests/stuck_on.rs` fail as well, among them the divider check above.
 
 ## Run times
 
