@@ -1,1 +1,5 @@
+//! Permanent faults
+
+pub mod coverage;
+pub mod on;
 pub mod vth;
