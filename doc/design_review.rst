@@ -96,7 +96,7 @@ The architecture was reviewed before any code was written, in three passes that 
      - Energy, leakage, pin capacitance, threshold and stuck-on figures had no independent check; subtracting only the stored ½CV² counts 216 fJ a cycle at 0.1 pF and 1.2 V instead of 144 fJ.
      - Serious
      - The load's share is CV² on a rise and zero on a fall, and each figure gets a one-point hand calculation or second simulation.
-     - The stuck-on level and supply current of one contention row of sg13g2_nand2b_1 at 1.2 V, against the divider of its two conducting paths run alone (``a_contention_level_matches_the_divider_of_its_two_paths``). The independent stuck-on run through signoff and the other figures are not built (``plan:stuck_on``, ``plan:liberty:energy``). Thresholds: the operating-point check of ``sharq vth`` (T3).
+     - Stuck-on: the level of one contention row of sg13g2_nand2b_1 at 1.2 V against the divider of its two conducting paths run alone (``a_contention_level_matches_the_divider_of_its_two_paths``), and the ``stuckon_*`` benches of ``signoff run``, which rebuild the largest-current row of every cell at every corner from the netlist text (level within 5% of the supply, current within 10%) and catch the planted ``stuck_on_gate_off_rail.patch``. Thresholds: the operating-point check of ``sharq vth`` (T3). Energy, leakage and pin capacitance are not built (``plan:liberty:energy``).
    * - T1
      - Seeding a search from the result at the next higher supply makes the published charge depend on which job finished first (sg13g2_nand2b_1 net1 at 1.0 V: 42.864 fC unseeded, near 42.7 fC seeded), so equal-file comparisons fail.
      - Minor

@@ -199,6 +199,8 @@ The replay is written apart from the code it checks. It cuts the subcircuit text
 
 The two `[[spec]]` rows of each cell want no miss and at least as many replayed rows as the cell publishes.
 
+The stuck-on results get a second simulation of their own, `sharq replay --stuck-on`, one signoff bench a cell at every corner. It takes the cell's row with the largest supply current, cuts the cell's subcircuit out of signoff's netlist, rewires the gate of that row's device to its on rail by editing the device line, and runs an operating point of the faulty and the fault-free copy side by side at that vector. The output levels must agree with the published ones within 5% of the supply and the supply currents within 10%, which catches a factor of 2 on the current or a gate tied to the wrong rail. It also checks every row of the cell against the published numbers: the limit must be ten times the largest fault-free current, and both flags must follow from the levels and currents. On the committed results of all six cells at 1.2 V and 0.6 V, run outside signoff, the largest level difference is below 0.0001% of the supply and the largest current difference 0.0001%.
+
 `sharq rank` makes its own completeness check before it ranks. It runs the operating point of every cell in the files at every corner, as `sharq nodes` does, and refuses a file that lacks a (vector, node, polarity) that `sharq nodes` lists for one of its cells, that holds a row it does not list, or that holds a row twice. The message names the file, the cell and the first such row. A row that does not parse fails with the file and line. A corner without a results file is named on stderr and in the ranking ("typ_0p60V_25C: no results file") and left out, and the command fails only when no corner has a file.
 
 ## Planted faults
@@ -212,17 +214,12 @@ Each planted fault is a patch in `tests/faults/`, applied by signoff to a copy o
 | `polarity_inverted.patch` | The replay of sg13g2_nand2b_1 at 1.2 V |
 | `restoring_length_doubled.patch` | The replay of sg13g2_inv_8 at 1.2 V |
 | `worst_is_maximum.patch` | The unit test that feeds unequal charges in both orders |
+| `stuck_on_gate_off_rail.patch` | The stuck-on rerun of sg13g2_nand2b_1 at 1.2 V (its supply current) |
+| `stuck_on_limit_from_least.patch` | The unit test of the current limit with unequal fault-free currents in both orders |
 
 The doubled length of MP0 in sg13g2_inv_8 was chosen from a run of `sharq set --cell sg13g2_inv_8 --corner typ_1p20V_25C` with the patch applied, on a copy of commit 7e96a9e: the n-strike on Y at A=0, which MP0 restores, fell from 490.87 fC to 256.24 fC, 48% against a replay margin of 3%. The p-strike at A=1, which MP0 does not restore, stayed at 621.62 fC.
 
-The two patches of the stuck-on step are in `tests/faults/` but are not yet `[[fault]]` entries of `signoff/sharq.toml`, so signoff does not apply them. Each breaks unit tests of `cargo test --release --locked --lib stuck`:
-
-| Patch | Failing unit tests |
-|---|---|
-| `stuck_on_gate_off_rail.patch` | `cell::tests::stuck_on_ties_the_gate_to_its_on_rail` |
-| `stuck_on_limit_from_least.patch` | `stuck::on::tests::the_limit_is_ten_times_the_largest_fault_free_current_in_either_order`, `stuck::on::tests::a_current_just_past_ten_times_the_largest_is_detected`, `stuck::on::tests::rows_round_before_they_decide`, `stuck::coverage::tests::a_complete_cell_passes_and_is_counted` and `stuck::coverage::tests::a_limit_or_flag_against_the_rules_is_refused` |
-
-With `stuck_on_gate_off_rail.patch` applied, three run tests of `tests/stuck_on.rs` fail as well, among them the divider check above.
+Besides the signoff entries above, each stuck-on patch breaks unit tests of `cargo test --release --locked --lib stuck`: `stuck_on_gate_off_rail.patch` fails `cell::tests::stuck_on_ties_the_gate_to_its_on_rail` and three run tests of `tests/stuck_on.rs`, among them the divider check, and `stuck_on_limit_from_least.patch` fails five unit tests of `stuck::on` and `stuck::coverage`, among them `the_limit_is_ten_times_the_largest_fault_free_current_in_either_order`.
 
 ## Run times
 
