@@ -142,12 +142,15 @@ struct ReplayArgs {
     /// Corner, outside signoff (inside, SIGNOFF_CORNER decides)
     #[arg(long)]
     corner: Option<String>,
-    /// Results file (default: reports/set_CORNER.csv, or reports/stuck_on_CORNER.csv with --stuck-on)
+    /// Results file (default: reports/set_CORNER.csv, reports/stuck_on_CORNER.csv with --stuck-on, or reports/hold_sample_CORNER.csv with --hold)
     #[arg(long)]
     results: Option<PathBuf>,
     /// Rerun the cell's largest-current stuck-on row instead of the critical charges
-    #[arg(long)]
+    #[arg(long, conflicts_with = "hold")]
     stuck_on: bool,
+    /// Rerun the cell's rows of the holding-time sample instead of the critical charges
+    #[arg(long)]
+    hold: bool,
 }
 
 fn main() {
@@ -668,6 +671,14 @@ fn replay_command(args: ReplayArgs) -> Result<()> {
         }
         let summary = replay::stuck_on::check(&setup)?;
         replay::stuck_on::print_figures(&summary);
+        return Ok(());
+    }
+    if args.hold {
+        if !explicit_results {
+            setup.results = PathBuf::from(format!("reports/hold_sample_{}.csv", setup.corner));
+        }
+        let summary = replay::hold::check(&setup)?;
+        replay::hold::print_figures(&summary);
         return Ok(());
     }
     let summary = replay::replay(&setup)?;

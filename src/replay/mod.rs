@@ -11,6 +11,7 @@ use rayon::prelude::*;
 
 use crate::run::{self, Job};
 
+pub mod hold;
 pub mod stuck_on;
 
 const TEMPLATE: &str = include_str!("../../templates/replay_vector.sp");

@@ -156,7 +156,7 @@ fn yes_no(value: bool) -> &'static str {
 }
 
 /// Index of a device's first line in the subcircuit text, matched without the element letter.
-fn device_line(subckt: &Subckt, device: &str) -> Option<usize> {
+pub(super) fn device_line(subckt: &Subckt, device: &str) -> Option<usize> {
     let key = device.get(1..)?;
     subckt.text.lines().position(|line| {
         line.split_whitespace()
