@@ -102,6 +102,11 @@ The architecture was reviewed before any code was written, in three passes that 
      - Minor
      - A search starts from C·VDD of the struck net, computed from the netlist alone, and never from another job's result.
      - ``a_run_killed_part_way_resumes_to_the_published_file`` (one job, then two, byte-equal to the rows published from an 8-job run); ``make sample`` at one job and at eight, both byte-equal to ``reports/`` (``reports/bench.md``); the ``rebuilt`` check of ``signoff run``.
+   * - T2
+     - A holding-time sample taken per cell cannot be met: sg13g2_inv_8 has no internal net and with MN0 cut still holds 1.194 V at 10 ms (1.2 V), and sg13g2_nor3_2 with MN0 cut settles at 0.660 V, crossing VDD − \|Vtp\| but never VDD/2, and short of both thresholds at the lower supplies.
+     - Serious
+     - The sample is chosen per corner across the library. ``sharq replay --hold`` reads every row of ``reports/hold_sample_CORNER.csv`` against its own cell and prints ``sample_complete = 0`` unless the sample holds a finite discharge time, a finite charge time and an internal net. A row published as not crossing must not cross in the rerun, with the same status and its level at 10 ms within 5% of the supply. A cell without rows prints ``replayed = 0``.
+     - ``the_sample_rule_fails_for_each_missing_kind`` (one case per kind), ``a_complete_sample_has_no_gap``, ``a_published_non_crossing_that_crosses_in_the_rerun_is_a_miss``, ``a_non_crossing_row_checks_its_end_level_and_status`` (levels 0.1 mV inside and past 5% of the supply, both sides), ``the_review_probe_of_nor3_2_passes_and_a_published_non_crossing_that_crosses_is_a_miss`` (sg13g2_nor3_2 MN0 with the review's values at 1.2 V passes, sg13g2_nand2b_1 MP0 published as settling at 0.40 V gives three misses) and ``a_cell_without_rows_replays_none_and_runs_nothing``. The hold benches at the four corners are not in ``signoff/sharq.toml`` yet, because the stuck-open sample is not published (``plan:stuck_open``).
    * - T3
      - A maximum-gm extrapolation as the second threshold method: on W = 1 µm, L = 0.13 µm, \|Vds\| = 50 mV at tt it gives 0.5476 V and 0.4705 V against 0.4532 V and 0.4507 V by constant current, 94 to 119 mV apart, so a 100 mV bound fails correct code or passes a wrong threshold.
      - Serious

@@ -42,6 +42,7 @@ The program itself:
 | `sharq rank [--results DIR] [--out FILE]` | Ranks the cells at each supply from `DIR/set_CORNER.csv` (default `reports`) into `ranking.md` beside them. A corner without a file is named and left out |
 | `sharq plot [--results DIR] [--out FILE]` | Draws the least critical charge of each cell against supply, with the critical LET on the right axis, into `reports/qcrit_vs_supply.svg` |
 | `sharq replay --cell CELL [--corner C]` | Replays published critical charges in fresh decks; signoff runs it as a bench |
+| `sharq replay --hold --cell CELL [--corner C]` | Reruns the cell's rows of the stuck-open holding-time sample (`reports/hold_sample_CORNER.csv`) with its own thresholds and time step, and checks that the sample holds a finite discharge, a finite charge and an internal net |
 | `sharq vth [--corner C] [--out FILE]` | Measures \|Vtn\| and \|Vtp\| of sg13_lv_nmos and sg13_lv_pmos by constant current (100 nA × W/L) once for each process and temperature of the corners, checks each by an operating point at the reported threshold (within 10%), and writes `thresholds.csv` (default `build/results/thresholds.csv`) |
 
 `--jobs N` sets the number of ngspice runs in parallel (one a core by default). `make all`, `make sample` and `make fault-run` pass `JOBS` on as `--jobs` (`make all JOBS=3`) and `make signoff` as `-j`, and without it they take `OMP_NUM_THREADS`, which signoff sets to the cores it grants a build (one for a planted fault).

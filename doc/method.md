@@ -61,6 +61,7 @@ A run stops as soon as the chain output passes VDD/2, because nothing after that
 | `sharq set --cell CELL --corner C` | One cell at one corner; rows of other cells already in the results file are kept |
 | `sharq cells`, `sharq corners` | What `--cell` and `--corner` can choose |
 | `sharq replay --cell CELL --corner C` | The independent replay of a published file, outside signoff |
+| `sharq replay --hold --cell CELL --corner C` | The independent rerun of the cell's rows in `reports/hold_sample_CORNER.csv`, outside signoff |
 | `sharq rank` | Ranks the cells of `reports/set_CORNER.csv` into `ranking.md` beside them (`--results` and `--out` choose other paths) |
 
 `--jobs N` limits the number of ngspice processes. Every run writes its deck, a copy of the kit's `.spiceinit` and `run.log` into its own folder under `build/runs/`.
@@ -149,6 +150,43 @@ The replay is written apart from the code it checks. It cuts the subcircuit text
 The two `[[spec]]` rows of each cell want no miss and at least as many replayed rows as the cell publishes.
 
 `sharq rank` makes its own completeness check before it ranks. It runs the operating point of every cell in the files at every corner, as `sharq nodes` does, and refuses a file that lacks a (vector, node, polarity) that `sharq nodes` lists for one of its cells, that holds a row it does not list, or that holds a row twice. The message names the file, the cell and the first such row. A row that does not parse fails with the file and line. A corner without a results file is named on stderr and in the ranking ("typ_0p60V_25C: no results file") and left out, and the command fails only when no corner has a file.
+
+### Independent holding-time rerun
+
+`sharq replay --hold --cell CELL` reruns the rows of one cell from the stuck-open holding-time sample, `reports/hold_sample_CORNER.csv`, in decks that are written apart from the stuck-open code. Every row gets a deck of its own. The cell's subcircuit is cut verbatim from the netlist (`$SIGNOFF_NETLIST` inside signoff, the kit's SPICE netlist outside), and a renamed copy has the source token of the named device replaced by the private node `hold_open_source`, which no other line of the cell holds. This faulty copy and an untouched copy are driven by the same inputs, and each output is loaded by one sg13g2_inv_1 cut from the kit's netlist. The inputs hold v1 and ramp to v2 from 100 ps over 31 ps (an 18.6 ps 20–80% slew), so the 50% crossing of the input lies at 115.5 ps, which the ramp also sets as a breakpoint. The transient starts from the operating point at v1 and runs to the 10 ms horizon. For a row that starts `high` or `low`, the floating net is set to VDD or 0 with `.ic`.
+
+The rerun measures its own thresholds. A DC sweep of one sg13_lv_nmos and one sg13_lv_pmos (W = 1 µm, L = 0.13 µm, |Vds| = 50 mV) in 0.5 mV steps gives |Vth| where |Id| reaches 100 nA × W/L. The hold phase runs with Gear integration and a maximum step of 0.833 µs (the horizon over 12000), to avoid the ringing that trapezoidal integration shows on the slow leakage ramp at steps of a microsecond. Halving the step moves the holding times of two rows by at most 0.15%, in the test `halving_the_step_moves_the_study_rows_by_under_half_a_percent` of `tests/hold.rs`, run at 1.2 V on commit fe5c4bf:
+
+| Row | Level | 0.833 µs step | 0.417 µs step | Change |
+|---|---|---|---|---|
+| sg13g2_nand2b_1, MP0 cut, A_N=0 B=1 to A_N=0 B=0, Y | VDD/2 | 180.35 µs | 180.46 µs | 0.065% |
+| sg13g2_nand2b_1, MP0 cut, A_N=0 B=1 to A_N=0 B=0, Y | \|Vtn\| | 90.49 µs | 90.62 µs | 0.149% |
+| sg13g2_nor3_2, MN0 cut, A=0 B=0 C=0 to A=1 B=0 C=0, Y | VDD − \|Vtp\| | 184.85 µs | 185.09 µs | 0.129% |
+
+In the tests of the same commit, the first row reaches VDD/2 0.25% before the 180.8 µs that the design review probed (R7), and the last row settles at 0.660 V, as in finding T2.
+
+The direction of a row follows the level of the rerun at 115.5 ps: a net at or above VDD/2 discharges, and one below it charges. Times are taken from 115.5 ps to VDD/2 and to the rerun's own threshold in that direction, VDD − |Vtp| for a discharge and |Vtn| for a charge. A level that is already passed at 115.5 ps is reached at a time of zero. A level that is not crossed by 10 ms is `settles_short` when the net moves by less than 1% of VDD over the last millisecond, and `beyond_horizon` when it moves more. Each row is then judged:
+
+| Check | Bound |
+|---|---|
+| `direction` | equal to the rerun's, and the fault-free copy must lie on the other side of VDD/2 |
+| `held_v`, `fault_free_v` | within 5% of the supply of the faulty net at 115.5 ps and of the fault-free net at 10 ms |
+| `threshold_v` | within 1% of the rerun's threshold for the published direction, so exchanged charge and discharge thresholds are caught |
+| `half_s`, `threshold_s` | every published time within 5% or 2 ps of the rerun, whichever is larger |
+| A level published as not reached | not reached in the rerun either, with the same status, and `end_v` within 5% of the supply of the rerun's level at 10 ms |
+
+A row that cannot be rerun (an ngspice error, a missing measure, or a supply other than the corner's) fails the command, so it never counts as a pass. A sample that does not parse fails with the file and line.
+
+Some cells publish no finite time at some corners. With MN0 cut, sg13g2_inv_8 still holds 1.194 V at 10 ms and sg13g2_nor3_2 settles short of VDD/2 (design review T2). For this reason the sample is chosen per corner across the library, and every run reads all rows of the file, each against its own cell's subcircuit from the same netlist. The sample is complete only when it holds a row with a finite discharge time, a row with a finite charge time and a row on an internal net. A cell without rows in the file prints `replayed = 0` and runs no simulation.
+
+| Figure | Meaning |
+|---|---|
+| `replayed` | Rows of the cell that were rerun |
+| `misses` | Disagreements over those rows, each printed on stderr with its line in the file |
+| `sample_complete` | 1 when the whole sample holds a finite discharge, a finite charge and an internal net, else 0 |
+| `worst_time_error_pct` | The largest difference of a published finite time, in percent of the rerun's time (taken as 2 ps at least). It is left out, with a note on stderr, when the cell publishes no finite time |
+
+In signoff the rerun runs as one bench a cell at every corner, whose rows want no miss, at least as many replayed rows as the cell publishes in the sample, and `sample_complete` equal to 1. The benches join `signoff/sharq.toml` together with the first published sample.
 
 ## Planted faults
 
