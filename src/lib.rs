@@ -9,6 +9,7 @@ pub mod nodes;
 pub mod plot;
 pub mod rank;
 pub mod replay;
+pub mod results;
 pub mod run;
 pub mod set;
 pub mod strike;

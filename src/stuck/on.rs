@@ -2,8 +2,6 @@
 
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
-use std::fs;
-use std::io::Write;
 use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
@@ -14,6 +12,7 @@ use crate::cell::{Cell, flat_net};
 use crate::deck;
 use crate::kit::{Corner, Kit};
 use crate::logic;
+use crate::results;
 use crate::run::{self, Job};
 
 /// First line of every results file.
@@ -245,40 +244,11 @@ pub fn run_cell(kit: &Kit, cell: &Cell, corner: &Corner, folder: &Path) -> Resul
 
 /// Read a results file; lines that start with # are comments.
 pub fn read_rows(path: &Path) -> Result<Vec<StuckOnRow>> {
-    let text = fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
-    let mut reader = csv::ReaderBuilder::new().comment(Some(b'#')).from_reader(text.as_bytes());
-    let headers = reader
-        .headers()
-        .with_context(|| format!("{}: the header is garbled", path.display()))?
-        .clone();
-    if headers.iter().ne(HEADER) {
-        // Count the comment lines by hand, because the reader places the header on line 1
-        let line = 1 + text.lines().take_while(|line| line.starts_with('#')).count();
-        bail!(
-            "{}:{line}: the header is {}, not {}",
-            path.display(),
-            headers.iter().collect::<Vec<_>>().join(","),
-            HEADER.join(",")
-        );
-    }
-
     let mut rows = Vec::new();
-    for record in reader.records() {
-        // Take the line from the reader, because the generator line sits above the header
-        let line = match &record {
-            Ok(record) => record.position().map(|position| position.line()),
-            Err(error) => error.position().map(|position| position.line()),
-        };
-        let where_ = match line {
-            Some(line) => format!("{}:{line}", path.display()),
-            None => path.display().to_string(),
-        };
-        let row: StuckOnRow = record
-            .and_then(|record| record.deserialize(Some(&headers)))
-            .with_context(|| format!("{where_}: the row is garbled"))?;
+    for (line, row) in results::read::<StuckOnRow>(path, Some(&HEADER))? {
         let numbers = [row.level_v, row.fault_free_v, row.supply_ua, row.fault_free_ua, row.limit_ua];
         if numbers.iter().any(|value| !value.is_finite()) {
-            bail!("{where_}: the row holds a value that is not a finite number");
+            bail!("{}:{line}: the row holds a value that is not a finite number", path.display());
         }
         rows.push(row);
     }
@@ -315,15 +285,8 @@ impl ResultsFile {
 
     /// Write through a temporary file and a rename, so a stopped run never leaves half a file.
     pub fn write(&self) -> Result<()> {
-        if let Some(parent) = self.path.parent() {
-            fs::create_dir_all(parent)?;
-        }
-        let mut partial = self.path.clone().into_os_string();
-        partial.push(".partial");
-        let partial = PathBuf::from(partial);
-        let mut file = fs::File::create(&partial).with_context(|| format!("cannot write {}", partial.display()))?;
-        writeln!(file, "{RESULTS_TITLE}")?;
-        let mut writer = csv::Writer::from_writer(file);
+        let mut text = format!("{RESULTS_TITLE}\n").into_bytes();
+        let mut writer = csv::Writer::from_writer(&mut text);
         writer.write_record(HEADER)?;
         for row in self.cells.values().flatten() {
             let numbers = [row.level_v, row.fault_free_v, row.supply_ua, row.fault_free_ua, row.limit_ua].map(number_text);
@@ -335,15 +298,14 @@ impl ResultsFile {
         }
         writer.flush()?;
         drop(writer);
-        fs::rename(&partial, &self.path)
-            .with_context(|| format!("cannot rename {} to {}", partial.display(), self.path.display()))?;
-        Ok(())
+        results::write_atomic(&self.path, &text)
     }
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::fs;
     use crate::cell::tests_support::nand2b;
 
     fn case(name: &str) -> PathBuf {
