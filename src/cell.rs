@@ -245,6 +245,24 @@ impl Cell {
         total
     }
 
+    /// A copy with one device stuck open: its source moves onto a private node of its own.
+    ///
+    /// The gate and the drain junction stay where they were, so the device loads its nets
+    /// as before but its channel connects the drain to nothing.
+    pub fn with_source_cut(&self, device: &str) -> Result<Cell> {
+        let Some(index) = self.transistors.iter().position(|t| t.name == device) else {
+            let known: Vec<&str> = self.transistors.iter().map(|t| t.name.as_str()).collect();
+            bail!("{} has no device {device}; its devices are {}", self.name, known.join(" "));
+        };
+        let private = open_node(device);
+        if self.nets().contains(&private.as_str()) {
+            bail!("{} already has a net named {private}", self.name);
+        }
+        let mut faulty = self.clone();
+        faulty.transistors[index].source = private;
+        Ok(faulty)
+    }
+
     /// One X line per transistor; `net` names each cell net in the deck.
     pub fn emit(&self, instance: &str, net: &dyn Fn(&str) -> String) -> String {
         let mut text = String::new();
@@ -271,6 +289,11 @@ impl Cell {
         }
         text
     }
+}
+
+/// The private node that a stuck-open device's source is moved onto.
+pub fn open_node(device: &str) -> String {
+    format!("open_{device}")
 }
 
 /// Rails keep their names; every other net is prefixed by the instance.
@@ -400,6 +423,48 @@ mod tests {
         let spice = SPICE.replacen(" ad=2.516e-13", "", 1);
         let error = load(CDL, &spice).unwrap_err().to_string();
         assert!(error.contains("has no ad"), "{error}");
+    }
+
+    /// Terminals of every emitted X line, by device name.
+    fn terminals(text: &str) -> Vec<(String, Vec<String>)> {
+        text.lines()
+            .map(|line| {
+                let fields: Vec<&str> = line.split_whitespace().collect();
+                (fields[0].to_string(), fields[1..5].iter().map(|field| field.to_string()).collect())
+            })
+            .collect()
+    }
+
+    #[test]
+    fn a_cut_source_touches_only_its_own_device() {
+        let cell = tests_support::nand2b();
+        let net = |net: &str| flat_net("dut", net);
+        let intact = terminals(&cell.emit("dut", &net));
+        for device in ["MN1", "MP0"] {
+            let faulty = cell.with_source_cut(device).unwrap();
+            let cut = terminals(&faulty.emit("dut", &net));
+            let private = net(&open_node(device));
+            let touching: Vec<_> = cut.iter().filter(|(_, nodes)| nodes.contains(&private)).collect();
+            println!("{device}: {private} on {:?}", touching);
+            assert_eq!(touching.len(), 1);
+            assert_eq!(touching[0].0, format!("Xdut_{device}"));
+            assert_eq!(touching[0].1.iter().filter(|node| **node == private).count(), 1);
+            assert_eq!(touching[0].1[2], private);
+            for ((name, before), (_, after)) in intact.iter().zip(&cut) {
+                if *name == format!("Xdut_{device}") {
+                    assert_eq!([&before[0], &before[1], &before[3]], [&after[0], &after[1], &after[3]]);
+                } else {
+                    assert_eq!(before, after);
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn refuses_to_cut_an_unknown_device() {
+        let cell = tests_support::nand2b();
+        let error = cell.with_source_cut("MN7").unwrap_err().to_string();
+        assert!(error.contains("no device MN7"), "{error}");
     }
 
     #[test]

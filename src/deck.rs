@@ -76,7 +76,7 @@ mod tests {
 
     #[test]
     fn every_template_has_a_title_line() {
-        for template in [OP_LEVELS, SET_STRIKE, CHAIN_DELAY] {
+        for template in [OP_LEVELS, SET_STRIKE, CHAIN_DELAY, crate::stuck::open::TEMPLATE] {
             let title = template.lines().next().unwrap();
             assert!(!title.starts_with('.') && !title.is_empty(), "{title}");
         }

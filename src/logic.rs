@@ -74,17 +74,7 @@ pub fn conducts(channel: Channel, gate: Level) -> Option<bool> {
 /// Nets are solved one channel-connected group at a time, once the gates of its
 /// transistors are known, so multi-stage cells (nand2b, mux2, xor2) resolve in order.
 pub fn evaluate(cell: &Cell, vector: &Vector) -> Result<BTreeMap<String, Level>> {
-    let inputs = cell.inputs();
-    if vector.bits.len() != inputs.len() {
-        bail!("{} has {} inputs, the vector {}", cell.name, inputs.len(), vector.bits.len());
-    }
-    let mut levels: BTreeMap<String, Level> = BTreeMap::new();
-    levels.insert(VDD.to_string(), Level::One);
-    levels.insert(VSS.to_string(), Level::Zero);
-    for (pin, bit) in inputs.iter().zip(&vector.bits) {
-        levels.insert(pin.to_string(), if *bit { Level::One } else { Level::Zero });
-    }
-
+    let mut levels = driven_pins(cell, vector)?;
     let groups = channel_groups(cell);
     let mut pending: Vec<&BTreeSet<String>> = groups.iter().collect();
     while !pending.is_empty() {
@@ -101,6 +91,81 @@ pub fn evaluate(cell: &Cell, vector: &Vector) -> Result<BTreeMap<String, Level>>
         let group = pending.remove(index);
         let solved = solve_group(cell, group, &levels)?;
         levels.extend(solved);
+    }
+    Ok(levels)
+}
+
+/// Net levels of a cell whose floating nets may drive gates, once for every level they may hold.
+///
+/// A stuck-open device can leave a net floating that gates a later stage (net2 of
+/// sg13g2_nand2b_1 with MN0 cut). That net keeps the level it held, so the later stage is
+/// solved once with it at 0 and once at 1. The floating net itself stays Z in every map.
+pub fn evaluate_held(cell: &Cell, vector: &Vector) -> Result<Vec<BTreeMap<String, Level>>> {
+    let levels = driven_pins(cell, vector)?;
+    let groups = channel_groups(cell);
+    let mut found = Vec::new();
+    settle_held(cell, groups.iter().collect(), levels, BTreeMap::new(), &mut found)?;
+    Ok(found)
+}
+
+fn settle_held(
+    cell: &Cell,
+    mut pending: Vec<&BTreeSet<String>>,
+    mut levels: BTreeMap<String, Level>,
+    held: BTreeMap<String, Level>,
+    found: &mut Vec<BTreeMap<String, Level>>,
+) -> Result<()> {
+    while !pending.is_empty() {
+        let ready = pending.iter().position(|group| {
+            cell.transistors
+                .iter()
+                .filter(|t| touches(group, t.diffusions()))
+                .all(|t| levels.contains_key(&t.gate))
+        });
+        let Some(index) = ready else {
+            let stuck: Vec<_> = pending.iter().flat_map(|group| group.iter().cloned()).collect();
+            bail!("{}: nets {} wait on each other (a loop of gates)", cell.name, stuck.join(" "));
+        };
+
+        // Branch on a floating gate whose held level is not chosen yet
+        let group = pending[index];
+        let open_gate = cell
+            .transistors
+            .iter()
+            .filter(|t| touches(group, t.diffusions()))
+            .map(|t| &t.gate)
+            .find(|gate| levels[*gate] == Level::Z && !held.contains_key(*gate));
+        if let Some(gate) = open_gate {
+            for level in [Level::Zero, Level::One] {
+                let mut held = held.clone();
+                held.insert(gate.clone(), level);
+                settle_held(cell, pending.clone(), levels.clone(), held, found)?;
+            }
+            return Ok(());
+        }
+
+        // Solve with held levels on the floating gates
+        let mut gates = levels.clone();
+        gates.extend(held.iter().map(|(net, level)| (net.clone(), *level)));
+        let solved = solve_group(cell, group, &gates)?;
+        pending.remove(index);
+        levels.extend(solved);
+    }
+    found.push(levels);
+    Ok(())
+}
+
+/// Rails and inputs at a vector.
+fn driven_pins(cell: &Cell, vector: &Vector) -> Result<BTreeMap<String, Level>> {
+    let inputs = cell.inputs();
+    if vector.bits.len() != inputs.len() {
+        bail!("{} has {} inputs, the vector {}", cell.name, inputs.len(), vector.bits.len());
+    }
+    let mut levels: BTreeMap<String, Level> = BTreeMap::new();
+    levels.insert(VDD.to_string(), Level::One);
+    levels.insert(VSS.to_string(), Level::Zero);
+    for (pin, bit) in inputs.iter().zip(&vector.bits) {
+        levels.insert(pin.to_string(), if *bit { Level::One } else { Level::Zero });
     }
     Ok(levels)
 }
@@ -245,6 +310,23 @@ mod tests {
         assert_eq!(levels["net1"], Level::Z);
         let levels = evaluate(&cell, &Vector::from_index(0, 2)).unwrap();
         assert_eq!(levels["net1"], Level::One);
+    }
+
+    #[test]
+    fn a_floating_gate_net_is_solved_both_ways() {
+        // MN0 cut at A_N=1 B=1: net2 floats and gates MP2 and MN1, so Y follows its held level
+        let cell = nand2b().with_source_cut("MN0").unwrap();
+        let vector = Vector::from_index(3, 2);
+        assert!(evaluate(&cell, &vector).is_err());
+        let maps = evaluate_held(&cell, &vector).unwrap();
+        let outputs: Vec<(Level, Level)> = maps.iter().map(|levels| (levels["net2"], levels["Y"])).collect();
+        println!("net2 and Y: {outputs:?}");
+        assert_eq!(outputs, [(Level::Z, Level::One), (Level::Z, Level::Zero)]);
+
+        // Without a floating gate there is one map, equal to the plain evaluation
+        let intact = nand2b();
+        let maps = evaluate_held(&intact, &vector).unwrap();
+        assert_eq!(maps, [evaluate(&intact, &vector).unwrap()]);
     }
 
     #[test]

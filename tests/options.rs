@@ -105,3 +105,14 @@ fn collection_depth_must_be_positive_and_finite() {
     }
     parsed(&["set", "--collection-um", "1e-6"]);
 }
+
+// Hold step of the stuck-open runs
+
+#[test]
+fn hold_step_must_be_positive_finite_and_leave_ten_steps_in_the_last_tenth() {
+    for value in ["0", "-1e-6", "nan", "inf", "1.01e-4"] {
+        refused("--hold-step", &["stuck", "open", "--hold-step", value]);
+    }
+    parsed(&["stuck", "open", "--hold-step", "1e-4"]);
+    parsed(&["stuck", "open", "--hold-step", "2.5e-6"]);
+}
