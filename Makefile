@@ -13,11 +13,13 @@ unexport JOBS
 
 .PHONY: all build test sample publish signoff pending check fault-run clean
 
-# Main job: the six cells at the four corners, and the threshold voltages of the devices
+# Main job: the six cells at the four corners, the threshold voltages of the devices
+# and the stuck-open faults
 all: build
 	$(SHARQ) $(SHARQ_JOBS) nodes --check build/results/nodes_check.md
 	$(SHARQ) $(SHARQ_JOBS) vth --out build/results/thresholds.csv
 	$(SHARQ) $(SHARQ_JOBS) set --out build/results
+	$(SHARQ) $(SHARQ_JOBS) stuck open --out build/results
 
 build:
 	cargo build --release --locked
@@ -25,19 +27,26 @@ build:
 test: build
 	cargo test --release --locked
 
-# Fixed sample: two cells searched again into copies of the published results,
-# so that the rebuilt files equal reports/ only where the sample reproduces
+# Fixed sample: two cells searched again, and sg13g2_nand2b_1 run again for stuck-open
+# faults, into copies of the published results, so that the rebuilt files equal
+# reports/ only where the sample reproduces. Stuck-open runs every selected fault
+# again, so it needs no --fresh.
 sample: build
 	$(SHARQ) $(SHARQ_JOBS) nodes --check build/results/nodes_check.md
 	rm -f build/results/set_*.csv
 	for corner in $(CORNERS); do cp reports/set_$$corner.csv build/results/; done
 	$(SHARQ) $(SHARQ_JOBS) set --fresh $(SAMPLE_CELLS) --out build/results
+	rm -f build/results/stuck_open_*.csv build/results/hold_sample_*.csv
+	for corner in $(CORNERS); do cp reports/stuck_open_$$corner.csv reports/hold_sample_$$corner.csv build/results/; done
+	$(SHARQ) $(SHARQ_JOBS) stuck open --cell sg13g2_nand2b_1 --out build/results
 
-# Copy the results of make all into reports/, rank them and plot them
+# Copy the results of make all into reports/, rank them and plot them. The stuck-open
+# pairs and hold files stay in build/results.
 publish:
 	cp build/results/nodes_check.md reports/nodes_check.md
 	cp build/results/thresholds.csv reports/thresholds.csv
 	for corner in $(CORNERS); do cp build/results/set_$$corner.csv reports/; done
+	for corner in $(CORNERS); do cp build/results/stuck_open_$$corner.csv build/results/hold_sample_$$corner.csv reports/; done
 	$(SHARQ) rank --results reports --out reports/ranking.md
 	$(SHARQ) plot --results reports --out reports/qcrit_vs_supply.svg
 

@@ -236,3 +236,48 @@ fn a_sample_file_without_a_finite_charge_fails_the_corner() {
     assert!(message.contains("typ_0p60V_25C") && message.contains("lacks a finite charge"), "{message}");
 }
 
+
+// Published files
+
+#[test]
+fn the_published_summaries_and_samples_are_whole_and_serve_the_rerun() {
+    let setup = setup();
+    let reports = Path::new(env!("CARGO_MANIFEST_DIR")).join("reports");
+    let generator = |what: &str| Bench::default().generator(what);
+    let (fixed_cell, fixed_device, fixed_v1, fixed_v2, fixed_net) = open::FIXED_SAMPLE;
+    for corner in &setup.corners {
+        let summary = open::read_summary(&open::summary_path(&reports, &corner.name)).expect("summary");
+        assert_eq!(summary.generator, generator(open::SUMMARY_WHAT), "{}", summary.path.display());
+        let mut faults = 0;
+        for name in CELLS {
+            let cell = &setup.cells[name];
+            let vectors = 1usize << cell.inputs().len();
+            for transistor in &cell.transistors {
+                let rows: Vec<&open::SummaryRow> =
+                    summary.rows.iter().map(|(_, row)| row).filter(|row| row.cell == name && row.device == transistor.name).collect();
+                assert_eq!(rows.len(), 1, "{name} {} at {}", transistor.name, corner.name);
+                assert_eq!(rows[0].pairs, vectors * (vectors - 1));
+                faults += 1;
+            }
+        }
+        assert_eq!(summary.rows.len(), faults);
+
+        let sample = open::read_holds(&open::sample_path(&reports, &corner.name)).expect("sample");
+        assert_eq!(sample.generator, generator(open::SAMPLE_WHAT), "{}", sample.path.display());
+        let rows: Vec<open::HoldRow> = sample.rows.into_iter().map(|(_, row)| row).collect();
+        let outputs: BTreeMap<String, Vec<String>> =
+            setup.cells.values().map(|cell| (cell.name.clone(), cell.outputs().iter().map(|pin| pin.to_string()).collect())).collect();
+        open::check_sample(&corner.name, &rows, &outputs).expect("sample serves the rerun");
+        for name in CELLS {
+            let count = rows.iter().filter(|row| row.cell == name).count();
+            let limit = if name == fixed_cell { 5 } else { 4 };
+            assert!(count <= limit, "{name} has {count} sample rows at {}", corner.name);
+        }
+        let fixed = rows.iter().any(|row| {
+            (row.cell.as_str(), row.device.as_str(), row.v1.as_str(), row.v2.as_str(), row.net.as_str())
+                == (fixed_cell, fixed_device, fixed_v1, fixed_v2, fixed_net)
+        });
+        println!("{}: {} faults, {} sample rows, {} detected", corner.name, faults, rows.len(), summary.rows.iter().filter(|(_, row)| row.detected).count());
+        assert!(fixed, "{} lacks the sg13g2_nor3_2 MN0 row", corner.name);
+    }
+}
