@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any code was written, in three passes that probed it with small ngspice, Yosys and ABC runs (findings R1 to R14), and then read once more without simulation (S1 to S3). This table keeps what each finding means for the project today: the case that failed, how serious it was, what was changed, and the test or run that now covers it. A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
+The architecture was reviewed before any code was written, in three passes that probed it with small ngspice, Yosys and ABC runs (findings R1 to R14), then read once more without simulation (S1 to S3), and the next steps were probed once more (T1 to T6). This table keeps what each finding means for the project today: the case that failed, how serious it was, what was changed, and the test or run that now covers it. A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -25,13 +25,13 @@ The architecture was reviewed before any code was written, in three passes that 
    * - R3
      - A 100-period holding horizon leaves every holding time without a number.
      - Serious
-     - 10 ms horizon; a net that settles short of a threshold is reported with its level; the hold check fails when its sample holds no finite time.
-     - Not built: stuck-open and its hold check (``plan:stuck_open``).
+     - 10 ms horizon. A net that ends short of a level is reported with its level at 10 ms, as settled (it moves by less than 1% of VDD over the last millisecond) or still moving. Each corner's hold sample must hold a finite discharge, a finite charge and an internal net, or ``sharq stuck open`` fails.
+     - The full run of ``sharq stuck open`` (run of commit de01eff on 8 cores, 58,828 runs in 24 min 09 s): of 4493 to 4529 hold rows a corner, 633 (1.2 V) to 508 (0.6 V) cross both levels, the rest are reported settled or still moving with their level at 10 ms, and every corner's sample passed its check. ``holding_time_counts_from_the_midpoint_and_ends_at_the_horizon``, ``a_level_just_short_of_a_threshold_settles_short_or_runs_beyond``, ``a_sample_without_a_finite_discharge_charge_or_internal_net_fails``, ``a_sample_file_without_a_finite_charge_fails_the_corner`` and ``the_published_summaries_and_samples_are_whole_and_serve_the_rerun``. The independent hold check in signoff is not built yet (``plan:stuck_open``).
    * - R4
      - Detection that looks only at a floating output misses faults in internal stages (sg13g2_nand2b_1 MN0 and MP1).
      - Serious
-     - A pair detects a fault when the output is on the wrong side of VDD/2 one period after v2; holding times are taken on the floating net, internal or not.
-     - Not built (``plan:stuck_open``, ``plan:coverage``).
+     - A pair detects a fault when the output is on the wrong side of VDD/2 one clock period after the inputs' 50% crossing; holding times are taken on every net that the fault leaves floating, internal or not.
+     - ``nand2b_mn0_and_mp1_are_detected_with_their_pairs`` at 1.2 V (MN0 by A_N=0 B=1 → A_N=1 B=1, MP1 by A_N=1 B=1 → A_N=0 B=1, each with the output within 1 mV of the wrong rail). The full run (run of commit de01eff on 8 cores, 58,828 runs in 24 min 09 s) detects all 46 faults of the six cells at every corner. The coverage report is not built (``plan:coverage``).
    * - R5
      - Yosys's default ABC mapping crashes on a library of the six cells.
      - Serious
@@ -45,8 +45,8 @@ The architecture was reviewed before any code was written, in three passes that 
    * - R7
      - Tying a stuck-open gate off keeps the channel's leakage and halves a holding time.
      - Serious
-     - The fault moves the source onto a private node.
-     - Not built (``plan:stuck_open``).
+     - The fault moves the source terminal onto a private node (``open_MN0``) and keeps the gate and drain.
+     - ``a_cut_source_touches_only_its_own_device``, ``every_cut_source_of_the_six_cells_touches_only_its_own_device`` (46 devices: the private node is one terminal of one line, and every other terminal and line is unchanged) and ``refuses_to_cut_an_unknown_device``. The hold check in signoff, which would catch a gate tied off instead, is not built (``plan:stuck_open``).
    * - R8
      - Bilinear interpolation on the kit's index misses the direct run by up to 6.8%, and the decks' simulator settings were open.
      - Serious
@@ -56,7 +56,7 @@ The architecture was reviewed before any code was written, in three passes that 
      - The full run took about 60 minutes on 8 cores.
      - Minor
      - All pairs of one stuck-open fault run in one ngspice process.
-     - Not built (``plan:stuck_open``, ``plan:bench``).
+     - Stuck-open: the full run of ``sharq stuck open`` batches every pair of a fault that starts from the operating point in one process, and took 24 min 09 s on 8 cores for 58,828 runs (0.19 CPU-s a run at the 10 µs graded hold step, against the plan's 0.12 s a pair). ``make bench``, which would time the whole run, is not built (``plan:bench``).
    * - R10
      - Planted faults that rerun the whole critical-charge sample put CI about 5 minutes over budget.
      - Minor
@@ -75,13 +75,13 @@ The architecture was reviewed before any code was written, in three passes that 
    * - R13
      - The stuck-open input slew came from a Liberty grid built later.
      - Minor
-     - A fixed 18.6 ps slew.
-     - Not built (``plan:stuck_open``).
+     - A fixed 18.6 ps 20–80% slew (a 31 ps ramp from 100 ps, 50% at 115.5 ps).
+     - ``the_ramp_lasts_31_ps_and_crosses_half_at_115_5_ps``; every deck of the full run.
    * - R14
      - At 0.6 V, VDD − \|Vtp\| lies below VDD/2, so the threshold-based holding time is the longer one.
      - Minor
-     - No test or report assumes which threshold comes first.
-     - Not built (``plan:stuck_open``).
+     - No test or report assumes which level comes first. Each holding time is measured on its own, from the last crossing of its level.
+     - ``either_threshold_may_come_first`` (a discharge and a charge at 1.2 V and 0.6 V, each with the threshold reached before and after VDD/2).
    * - S1
      - sg13g2_nand2b_1 with the NMOS next to Y on and the one below it off: Y is 1 and collects charge, but an off-device rule lists only the stack net.
      - Serious
@@ -90,8 +90,8 @@ The architecture was reviewed before any code was written, in three passes that 
    * - S2
      - sg13g2_a221oi_1 with the A1 PMOS stuck open, 01000 → 01100: Y floats at both vectors, so the answer depends on vectors before the pair.
      - Serious
-     - Such a pair runs from both held levels and detects only if both runs detect.
-     - Not built (``plan:stuck_open``).
+     - A pair whose first vector already leaves a net floating runs twice, with the floating nets set to VDD and to 0 by ``.ic``, and detects only if both runs detect.
+     - ``a221oi_a1_pmos_cut_misses_01000_to_01100_from_both_held_levels`` (held high, Y keeps 1.31 V and misses the fault; held low, Y is at 0.18 V and shows it; the pair counts as not detecting), ``a_pair_from_held_levels_detects_only_when_both_runs_do`` and ``a_plan_cuts_nand2b_mn0_and_runs_every_ordered_pair``.
    * - S3
      - Energy, leakage, pin capacitance, threshold and stuck-on figures had no independent check; subtracting only the stored ½CV² counts 216 fJ a cycle at 0.1 pF and 1.2 V instead of 144 fJ.
      - Serious
@@ -102,13 +102,28 @@ The architecture was reviewed before any code was written, in three passes that 
      - Minor
      - A search starts from C·VDD of the struck net, computed from the netlist alone, and never from another job's result.
      - ``a_run_killed_part_way_resumes_to_the_published_file`` (one job, then two, byte-equal to the rows published from an 8-job run); ``make sample`` at one job and at eight, both byte-equal to ``reports/`` (``reports/bench.md``); the ``rebuilt`` check of ``signoff run``.
+   * - T2
+     - A per-cell holding-time sample cannot be met: sg13g2_inv_8 never crosses a threshold with MN0 cut (Y still at 1.194 V after 10 ms at 1.2 V), and sg13g2_nor3_2 with MN0 cut settles at 0.660 V.
+     - Serious
+     - The sample is chosen per corner across the library by a written rule (``doc/method.md``), and a corner's sample must hold a finite discharge, a finite charge and an internal net, or ``sharq stuck open`` fails and writes no sample.
+     - ``the_sample_picks_the_shortest_discharge_charge_and_internal_net_in_either_order``, ``the_sample_passes_over_times_within_the_clock_period``, ``a_sample_without_a_finite_discharge_charge_or_internal_net_fails``, and the published samples of the full run (20, 19, 17 and 17 rows at 1.2, 1.0, 0.8 and 0.6 V, each with a finite discharge, a finite charge and an internal net). The rerun bench and its ``[[spec]]`` rows are not built (``plan:stuck_open``).
    * - T3
      - A maximum-gm extrapolation as the second threshold method: on W = 1 µm, L = 0.13 µm, \|Vds\| = 50 mV at tt it gives 0.5476 V and 0.4705 V against 0.4532 V and 0.4507 V by constant current, 94 to 119 mV apart, so a 100 mV bound fails correct code or passes a wrong threshold.
      - Serious
      - ``sharq vth`` checks each threshold by a separate operating-point run of the same device at \|Vgs\| equal to the reported value and \|Vds\| = 50 mV, whose drain current must be 100 nA × W/L within 10%. No gm extrapolation is computed.
      - ``a_threshold_50_mv_off_fails_the_check`` (both devices, 50 mV above and below, −69% to +160%), ``a_factor_of_two_on_the_current_fails_the_check_and_names_device_and_process``, ``the_check_passes_just_inside_ten_percent_and_fails_just_past_it_on_both_sides``, ``the_criterion_for_one_micron_by_0p13_is_769_23_na``, and ``thresholds_at_tt_25c_lie_between_0p3_and_0p6_v_and_pass_their_check`` (+0.050% and +0.018%).
+   * - T4
+     - The 50 µs hold step was not validated: 2.2% off a 5 µs one on sg13g2_nor3_2, MN0 cut, 000 → 100 at 1.2 V.
+     - Minor
+     - A convergence study on the hold sample (``sharq stuck converge``) fixes the hold step at 10 µs. A uniform step alone still moved a holding time of about 12 µs by 0.77% when halved from 2.5 µs, so the step is also graded, held to a share hold step / 100 µs of the time since the edge over the first 100 µs.
+     - The study in ``doc/method.md`` (``sharq stuck converge`` on the published samples of commit de01eff: halving 10 µs moves no time by more than 0.262%), and ``the_graded_step_keeps_its_share_of_the_time_since_the_edge``.
    * - T5
      - The four corners share tt at 25 C, so a threshold measured a corner repeats one number four times, and an n/p exchange (0.4532 against 0.4507 V) cannot be caught at tt.
      - Minor
      - One measurement for each distinct (process, temperature) among the selected corners, reported once with the corners it serves. Each row names its device, and the reader refuses a process and temperature without both devices. The exchange stays uncaught at tt.
      - ``the_four_locked_corners_take_one_measurement``, ``corners_that_differ_in_temperature_take_two_measurements``, ``the_command_writes_one_measurement_for_the_corners_it_serves``, and ``a_file_cut_after_the_nmos_row_is_incomplete``.
+   * - T6
+     - Both held levels double some stuck-open pairs, which no budget counted.
+     - Minor
+     - ``sharq stuck open`` counts the pairs that run from both held levels and prints the count with the extra runs.
+     - The full run (run of commit de01eff on 8 cores, 58,828 runs in 24 min 09 s): 3583 of the 11,124 pairs a corner run from both held levels, 14,332 extra runs over four corners, counted in the run's 58,828 runs and its time.

@@ -467,9 +467,9 @@ pub const FIXED_SAMPLE: (&str, &str, &str, &str, &str) = ("sg13g2_nor3_2", "MN0"
 /// At most four, in file order: the discharge and the charge with the shortest time longer
 /// than the clock period, the internal net with the shortest such time among the rest, and
 /// the first remaining row that does not cross one of its levels. A row is ranked by the
-/// earlier of its two times. Shorter times are passed over because such a net is pulled to
-/// its new level by charge sharing as the inputs switch, so it tests no leakage. The row of
-/// `FIXED_SAMPLE` is added where the cell has it.
+/// earlier of its two times. Times within one clock period are passed over, because such a
+/// net has lost its wrong level before the next edge, mostly by charge sharing as the inputs
+/// switch, so it tests no leakage. The row of `FIXED_SAMPLE` is added where the cell has it.
 pub fn sample_of_cell<'a>(rows: &'a [HoldRow], outputs: &[&str], period_s: f64) -> Vec<&'a HoldRow> {
     let mut picked: Vec<usize> = Vec::new();
     let pick = |picked: &mut Vec<usize>, found: Option<usize>| {

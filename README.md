@@ -1,6 +1,6 @@
 # SHARQ
 
-SHARQ (Single-event Hit And Robustness Qualifier) tells a low-voltage design team which sg13g2_stdcell combinational cells it can trust as the supply is lowered, and why. It injects single-event transients, modelled as a double-exponential current, into the kit's transistor netlists, runs ngspice in batch mode, reads every result from `.measure` lines, and ranks the cells by the least charge that flips an inverter chain behind them. Stuck-open and stuck-on faults and an NLDM Liberty library follow in later steps (see `signoff/pending`).
+SHARQ (Single-event Hit And Robustness Qualifier) tells a low-voltage design team which sg13g2_stdcell combinational cells it can trust as the supply is lowered, and why. It injects single-event transients, modelled as a double-exponential current, into the kit's transistor netlists, runs ngspice in batch mode, reads every result from `.measure` lines, and ranks the cells by the least charge that flips an inverter chain behind them. It also cuts each transistor of a cell open in turn, runs every ordered pair of input vectors, and reports which pairs expose the fault and how long a floating net holds a wrong level. Stuck-on faults and an NLDM Liberty library follow in later steps (see `signoff/pending`).
 
 The method is that of *Permanent and single event transient faults reliability evaluation EDA tool* (Sections 2 and 3), repeated on the IHP sg13g2 kit. The user guide and the method are in `doc/method.md`.
 
@@ -28,7 +28,7 @@ Run the tests, the fixed sample and the sign-off, as CI does:
 make check
 ```
 
-`make all` writes `build/results/set_CORNER.csv`, `build/results/nodes_check.md` and `build/results/thresholds.csv`. `make check` builds, runs `cargo test`, reruns the fixed sample (sg13g2_nand2b_1 and sg13g2_xor2_1 at the four corners) into copies of the published results in `build/results`, runs `signoff run signoff/sharq.toml` and prints the pending list. `make publish` copies the results of `make all` into `reports/` (with `reports/thresholds.csv`), writes `reports/ranking.md` and draws `reports/qcrit_vs_supply.svg`.
+`make all` writes `build/results/set_CORNER.csv`, `build/results/nodes_check.md`, `build/results/thresholds.csv` and the stuck-open files of each corner. `make check` builds, runs `cargo test`, reruns the fixed sample (sg13g2_nand2b_1 and sg13g2_xor2_1 at the four corners, and the stuck-open faults of sg13g2_nand2b_1) into copies of the published results in `build/results`, runs `signoff run signoff/sharq.toml` and prints the pending list. `make publish` copies the results of `make all` into `reports/` (with `reports/thresholds.csv`, `reports/stuck_open_CORNER.csv` and `reports/hold_sample_CORNER.csv`), writes `reports/ranking.md` and draws `reports/qcrit_vs_supply.svg`.
 
 The program itself:
 
@@ -42,8 +42,10 @@ The program itself:
 | `sharq rank [--results DIR] [--out FILE]` | Ranks the cells at each supply from `DIR/set_CORNER.csv` (default `reports`) into `ranking.md` beside them. A corner without a file is named and left out |
 | `sharq plot [--results DIR] [--out FILE]` | Draws the least critical charge of each cell against supply, with the critical LET on the right axis, into `reports/qcrit_vs_supply.svg` |
 | `sharq replay --cell CELL [--corner C]` | Replays published critical charges in fresh decks; signoff runs it as a bench |
+| `sharq stuck open [--cell CELL] [--corner C] [--out DIR] [--hold-step S]` | Cuts the source of every device of each cell in turn and runs every ordered pair of distinct input vectors to a 10 ms horizon. Writes which pairs detect each fault and the holding times of the nets it leaves floating (default `build/results`), with a summary a corner and the sample of hold rows for the independent rerun. A pair whose first vector already leaves a net floating runs from both held levels |
+| `sharq stuck converge [--results DIR] [--corner C]` | Reruns the published hold sample at a ladder of halved hold steps and prints how far each holding time moves; fails when halving the default step moves one by more than 0.5% |
 | `sharq vth [--corner C] [--out FILE]` | Measures \|Vtn\| and \|Vtp\| of sg13_lv_nmos and sg13_lv_pmos by constant current (100 nA × W/L) once for each process and temperature of the corners, checks each by an operating point at the reported threshold (within 10%), and writes `thresholds.csv` (default `build/results/thresholds.csv`) |
 
 `--jobs N` sets the number of ngspice runs in parallel (one a core by default). `make all`, `make sample` and `make fault-run` pass `JOBS` on as `--jobs` (`make all JOBS=3`) and `make signoff` as `-j`, and without it they take `OMP_NUM_THREADS`, which signoff sets to the cores it grants a build (one for a planted fault).
 
-Counts (`--jobs`, `--batch`, `--depth`) must be at least 1, and `--period` and `--collection-um` must be positive and finite. A wrong value is refused before the kit is read or any ngspice runs. If `PDK` names another kit, sharq says so on stderr and uses ihp-sg13g2.
+Counts (`--jobs`, `--batch`, `--depth`, `--halvings`) must be at least 1, `--period`, `--collection-um` and `--coarsest` must be positive and finite, and `--hold-step` must be positive and at most 100 µs. A wrong value is refused before the kit is read or any ngspice runs. If `PDK` names another kit, sharq says so on stderr and uses ihp-sg13g2.

@@ -1,6 +1,6 @@
 # SHARQ user guide and method
 
-SHARQ measures how much collected charge it takes to upset each sensitive node of an sg13g2_stdcell combinational cell, at the nominal supply and at three lower ones, and ranks the cells by their weakest node. It follows *Permanent and single event transient faults reliability evaluation EDA tool* (Section 2.2 for transient faults), on the IHP sg13g2 kit with ngspice 45.
+SHARQ measures how much collected charge it takes to upset each sensitive node of an sg13g2_stdcell combinational cell, at the nominal supply and at three lower ones, and ranks the cells by their weakest node. It also cuts each transistor open in turn, finds the input sequences that expose the fault, and measures how long a floating net holds a wrong level. It follows *Permanent and single event transient faults reliability evaluation EDA tool* (Section 2.2 for transient faults, Sections 2.1 and 3 for permanent faults), on the IHP sg13g2 kit with ngspice 45.
 
 ## The testbench
 
@@ -53,10 +53,12 @@ A run stops as soon as the chain output passes VDD/2, because nothing after that
 
 | Command | What it does |
 |---|---|
-| `make all` | Searches every sensitive node of the six cells at the four corners into `build/results/`, after the level check and the threshold voltages |
+| `make all` | Searches every sensitive node of the six cells at the four corners into `build/results/`, after the level check and the threshold voltages, then runs the stuck-open faults |
 | `make check` | What CI runs: build, tests, the fixed sample and `signoff run signoff/sharq.toml`, then prints `signoff/pending` |
-| `make sample` | The fixed sample: sg13g2_nand2b_1 and sg13g2_xor2_1 searched again at the four corners into copies of `reports/set_CORNER.csv`, so that signoff's `[[rebuilt]]` check finds the copies equal to `reports/` only where the sample reproduces |
+| `make sample` | The fixed sample: sg13g2_nand2b_1 and sg13g2_xor2_1 searched again at the four corners into copies of `reports/set_CORNER.csv`, so that signoff's `[[rebuilt]]` check finds the copies equal to `reports/` only where the sample reproduces. sg13g2_nand2b_1 is also run again for stuck-open faults into copies of `reports/stuck_open_CORNER.csv` and `reports/hold_sample_CORNER.csv` |
 | `make publish` | Copies the results of `make all` into `reports/`, writes `reports/ranking.md` and draws `reports/qcrit_vs_supply.svg` |
+| `sharq stuck open --cell CELL --corner C` | Stuck-open faults of one cell at one corner; rows of other cells already in the files are kept |
+| `sharq stuck converge` | The convergence study of the hold step on the published hold sample (`--results`, `--corner`, `--coarsest` and `--halvings` choose others) |
 | `sharq vth` | Measures the threshold voltages into `build/results/thresholds.csv` (`--corner` and `--out` choose others) |
 | `sharq set --cell CELL --corner C` | One cell at one corner; rows of other cells already in the results file are kept |
 | `sharq cells`, `sharq corners` | What `--cell` and `--corner` can choose |
@@ -130,6 +132,155 @@ The committed `reports/thresholds.csv` comes from a run of `sharq vth` on 2026-1
 |---|---|---|---|
 | sg13_lv_nmos | 0.4532 V | 769.62 nA | +0.050% |
 | sg13_lv_pmos | 0.4507 V | 769.37 nA | +0.018% |
+
+## Stuck-open faults
+
+A stuck-open transistor cannot conduct at all (Section 3 of the reference paper). `sharq stuck open` injects this fault into one device of a cell at a time, on every device of the six cells, and runs every ordered pair (v1, v2) of distinct input vectors at each corner. That is n(n − 1) pairs with n = 2^inputs, so 992 pairs for each device of sg13g2_a221oi_1 and 11,124 pairs a corner over the six cells. A pair exposes the fault when the cell output, one clock period after the inputs switch from v1 to v2, lies on the other side of VDD/2 from the fault-free output. Where the fault leaves a net floating with a wrong level, the run also gives the time for which that net holds it.
+
+### The fault
+
+The device's source terminal (the third node of its netlist line) is moved onto a private node of its own, `open_MN0` for MN0. Its gate and drain stay where they were, so the device still loads its nets with its gate and drain junction, but its channel connects the drain to nothing. `Cell::with_source_cut` makes the faulty copy and refuses a device that the cell does not have. Tying the gate to the off rail instead is not used, because the channel's subthreshold current then stays, and a probe showed it to shorten a holding time of sg13g2_nand2b_1 by a factor of 2.4.
+
+### The testbench
+
+The faulty cell is emitted flat, as for the critical charge, and its output drives one sg13g2_inv_1.
+
+| Item | Setting |
+|---|---|
+| Inputs | PWL sources that hold v1, then ramp to v2 from 100 ps to 131 ps (an 18.6 ps 20–80% slew, the kit's smallest index), so they cross 50% at 115.5 ps. Only the inputs that differ between v1 and v2 move |
+| Start | The operating point at v1 |
+| Horizon | 10 ms, with the run ending 10 ns later so that every measure at 10 ms has a time point |
+| Time step | The input edges are breakpoints. The step is at most the hold step, 10 µs (`--hold-step`, fixed below). Over the first 100 µs after the input's 50% crossing it is also held to a share hold step / 100 µs (10%) of the time since that crossing, from 10 ns on, by the breakpoints of a PWL source that drives nothing |
+| Integration | The trapezoidal rule with `.option xmu=0.45` |
+| Processes | All pairs of one fault that start from the operating point run in one ngspice process, a `.control` block with `alterparam` of the input levels, `reset` and `tran` for each pair |
+
+The slight damping of the trapezoidal rule is needed. Undamped, ngspice stopped with "Timestep too small" on a floating output (sg13g2_nand2b_1, MP0 cut, A_N=0 B=1 → A_N=0 B=0 at 1.2 V, 460 µs after the edge with a uniform 5 µs step). Gear's method does not stop there, but in a probe of the same deck it moved the time to |Vtn| by 0.95% between 5 µs and 2.5 µs, against 0.04% for the damped rule.
+
+The graded step is needed for short holding times. With a uniform step alone, the time of sg13g2_mux2_1 (MP4 cut, net5) to |Vtn| at 1.0 V, about 12 µs, moved by 0.77% when the step was halved from 2.5 µs, because only a few steps fall before the crossing (see The hold step).
+
+Every run of a process prints its own sentinel (the supply at the last time point) and its end time. A run whose sentinel is missing, that ends before the horizon, or whose log says "Timestep too small" or "aborted", fails the whole job. A crossing measure that finds no crossing must be named as failed in the log, otherwise the job fails too. The decks are written to `build/runs/stuck_open/CORNER/CELL/DEVICE/`, with one folder a process (`op` and `held_NN`).
+
+### Pairs that start from a held level
+
+Where the fault already leaves a net floating at v1, the level of that net at v2 depends on the vectors that came before the pair, and the operating point at v1 gives only the level that leakage reaches after unlimited time. Such a pair runs twice, once with the floating nets set to VDD and once with them set to 0 (`.ic`, released when the transient starts). It detects the fault only when both runs detect it. A net counts when it floats at v1 in the faulty cell, whatever level its floating gate nets hold, and the fault-free cell drives it at v1. Nets that also float in the fault-free cell, such as a stack node between two off devices, start from the operating point. Because `.ic` cannot change inside a loop, the pairs of one fault whose v1 floats the same nets run in a process of their own, with both levels.
+
+For example, sg13g2_a221oi_1 with MP0 (the PMOS gated by A1) cut floats Y, net1 and net3 at 01000 (A1 A2 B1 B2 C1). For 01000 → 01100 at 1.2 V, the run held high keeps Y at 1.31 V one clock period after the edge, on the side of the fault-free 1, and misses the fault. The run held low keeps Y at 0.18 V and detects it. The pair counts as not detecting (test `a221oi_a1_pmos_cut_misses_01000_to_01100_from_both_held_levels`).
+
+### Detection
+
+A run detects the fault when the cell output at 115.5 ps + T lies on the other side of VDD/2 from the fault-free output at v2, which is the operating point of the fault-free cell at v2. T is the corner's clock period, the window of the critical-charge search (see the table under Critical charge). It is measured once a run from the chain delay behind sg13g2_inv_1 at depth 4, at the corner and at 1.2 V. A fault is detected when at least one pair detects it.
+
+### Holding times
+
+The nets watched at v2 are those that the fault leaves floating there: they float in the faulty cell whatever level its floating gate nets hold, and the fault-free cell drives them. The output and internal nets count alike, such as net2 of sg13g2_nand2b_1 with MN0 cut. A hold row is written for a watched net whose level at the input's 50% crossing (`held_v`) lies on the other side of VDD/2 from its fault-free level at v2. A net held high where the fault-free level is low discharges, and one held low where it is high charges.
+
+Each hold row carries two holding times, counted from the input's 50% crossing:
+
+| Level | Discharge | Charge |
+|---|---|---|
+| VDD/2 | `half_s` | `half_s` |
+| Threshold (`threshold_v`) | VDD − \|Vtp\| | \|Vtn\| |
+
+The thresholds are measured by `stuck::vth` in the same run, once for tt at 25 °C (see Threshold voltages), so the discharge thresholds are 0.7493 V, 0.5493 V, 0.3493 V and 0.1493 V at 1.2, 1.0, 0.8 and 0.6 V, and the charge threshold is 0.4532 V. At 1.2 V and 1.0 V a net passes its threshold before VDD/2, and at 0.8 V and 0.6 V after it, so no level is taken to come first.
+
+A holding time ends where the net passes the level for good. The time is that of the last crossing before 10 ms (`WHEN ... CROSS=LAST`), and it counts only when the net lies past the level at 10 ms. A coupling dip that crosses the level and recovers is therefore no crossing. sg13g2_nand2b_1 with MN0 cut shows one at 1.2 V (A_N=1 B=0 → A_N=1 B=1, held high): net2 dips below 0.7493 V as B rises and Y falls, then holds 1.10 V for the rest of the horizon. An early trial that took the first crossing reported a holding time of 148 ps for it. A net that already lies past the level at the 50% crossing and stays there holds it for no time (0 s). Each time has a status:
+
+| Status | Rule | Time |
+|---|---|---|
+| `crossed` | The net lies past the level at 10 ms | Seconds from 115.5 ps |
+| `settles_short` | The net lies on its held side at 10 ms and moves by less than 1% of VDD between 9 ms and 10 ms | Empty, and `end_v` gives the settled level |
+| `beyond_horizon` | The net lies on its held side at 10 ms and still moves by 1% of VDD or more between 9 ms and 10 ms | Empty |
+
+A net that ends past the level without a measured crossing from its held side is refused, and the job fails.
+
+Some internal nets lose their level within picoseconds. These are stack nodes that float at v1 without the fault, so they start at the leakage level of the operating point, and at v2 a device that turns on connects them to the floating output. Charge sharing then pulls them to the output's level as the inputs switch. An example is net1 of sg13g2_nand2b_1 with MP0 cut, A_N=1 B=0 → A_N=0 B=0 at 1.2 V, which crosses VDD/2 64.4 ps after the input. These times are reported as measured, and they are often the shortest of a fault.
+
+Note that ngspice 45 mishandles `FROM` in a WHEN measure: with it, `CROSS=LAST` misses a crossing, and `CROSS=1` interpolates a crossing from the wrong interval (123.2 ps where the time points give 127.7 ps). The crossing measures therefore use `TO` alone.
+
+### The hold step
+
+The hold step was fixed by `sharq stuck converge`, which reruns every row of the four published hold samples at a ladder of hold steps and compares each holding time with the one at half the step. A time that crosses at one step and not at the other counts as a failure. Halving the chosen step must move no holding time of the sample by more than 0.5%.
+
+| Hold step | Halved to | Times compared | Largest change | Where |
+|---|---|---|---|---|
+| 40 µs | 20 µs | 80 | 1.581% | sg13g2_nand2b_1 MP2, A_N=0 B=1 → A_N=1 B=1, Y to the threshold at 0.8 V |
+| 20 µs | 10 µs | 80 | 0.834% | sg13g2_xor2_1 MP2, A=0 B=0 → A=0 B=1, net3 to VDD/2 at 0.6 V |
+| 10 µs | 5 µs | 80 | 0.262% | sg13g2_xor2_1 MP2, A=0 B=0 → A=0 B=1, net3 to VDD/2 at 0.6 V |
+| 5 µs | 2.5 µs | 80 | 0.320% | sg13g2_xor2_1 MP4, A=0 B=0 → A=1 B=0, X to the threshold at 1.2 V (36.5 ns) |
+| 2.5 µs | 1.25 µs | 80 | 0.048% | sg13g2_xor2_1 MP4, A=0 B=0 → A=1 B=0, X to VDD/2 at 1.2 V |
+
+The table comes from `sharq stuck converge --results build/results` on the samples of the full run below, with the code of commit de01eff (73 rows, 80 finite times). The default hold step is 10 µs. Before the grading was added, a full run at a uniform 2.5 µs step picked the same sample rows, and its study moved a time by more than 0.5% at every halving from 40 µs to 1.25 µs (0.77% from 2.5 µs to 1.25 µs, on sg13g2_mux2_1 MP4 net5 at 1.0 V). That run took 64 min 48 s on 8 cores, and its code was not committed. On sg13g2_nor3_2 with MN0 cut, 000 → 100 at 1.2 V, the time of Y to VDD − |Vtp| is 185.8 µs at 10 µs, where the plan's uniform 50 µs step gave 181.5 µs.
+
+### Files
+
+`sharq stuck open` writes four files for each corner into `--out` (default `build/results`). Each file starts with a generator line that names the hold step, the grading and the horizon. A run of some cells keeps the rows of the other cells already in a file, and refuses a file whose rows of other cells were made with other settings. Every file is written through a temporary file and a rename. A file that does not parse, or whose times contradict their statuses, is refused with its file and line before any simulation starts.
+
+| File | Rows |
+|---|---|
+| `stuck_open_pairs_CORNER.csv` | One for each run of a pair: `cell,device,v1,v2,start,output_v,fault_free_v,detects`. `start` is `op`, or `high` and `low` for the two runs from held levels |
+| `stuck_open_hold_CORNER.csv` | One for each hold row: `cell,device,v1,v2,start,net,direction,held_v,fault_free_v,threshold_v,half_s,threshold_s,end_v,half_status,threshold_status` |
+| `stuck_open_CORNER.csv` | One for each fault: `cell,device,pairs,detecting_pairs,detected,first_detecting_pair,shortest_half_s,shortest_half_pair,shortest_threshold_s,shortest_threshold_pair` |
+| `hold_sample_CORNER.csv` | The hold rows that the independent rerun replays, with the columns of the hold file |
+
+Vectors are written as `A_N=0 B=1`, and a pair as `v1 -> v2`, with ` (high)` or ` (low)` for a run from a held level. Levels are in volts to the microvolt, times in seconds to six significant digits, and an empty field means none. `make publish` copies the summaries and samples into `reports/`. The pairs and hold files stay in `build/results`.
+
+The sample is chosen for each cell at each corner by a fixed rule, so that the rerun gets leakage-governed times wherever the library has them:
+
+1. The discharge with the shortest time longer than the corner's clock period. A row is ranked by the earlier of its two times, and ties go to the first row in the file.
+2. The charge chosen the same way.
+3. The internal net with the shortest such time among the remaining rows.
+4. The first remaining row with a level that it does not cross.
+5. For sg13g2_nor3_2, the row of MN0 cut, A=0 B=0 C=0 → A=1 B=0 C=0, on Y, at every corner.
+
+Times within one clock period are passed over, because such a net has lost its wrong level before the next edge. Across the library, each corner's sample must hold a finite discharge, a finite charge and an internal net. Otherwise `sharq stuck open` fails and writes no sample for that corner. A cell alone cannot always meet this rule (sg13g2_inv_8 crosses no level at any corner, and sg13g2_nand2b_1 has no finite discharge at 0.8 V and 0.6 V).
+
+### Results
+
+The committed `reports/stuck_open_CORNER.csv` and `reports/hold_sample_CORNER.csv` come from one run of `sharq stuck open --out build/results` with the code of commit de01eff, on 8 cores: 58,828 runs in 24 min 09 s, 11,217 CPU-seconds in all (0.19 s a run). Other engineers' jobs shared the machine during the run. 3583 of the 11,124 pairs of a corner run from both held levels, which adds 14,332 runs over the four corners:
+
+| Cell | Pairs a corner | From held levels |
+|---|---|---|
+| sg13g2_a221oi_1 | 9920 | 3069 |
+| sg13g2_mux2_1 | 672 | 336 |
+| sg13g2_nor3_2 | 336 | 98 |
+| sg13g2_xor2_1 | 120 | 48 |
+| sg13g2_nand2b_1 | 72 | 30 |
+| sg13g2_inv_8 | 4 | 2 |
+
+Every stuck-open fault of the six cells is detected at every corner. The detecting pairs hardly change with the supply:
+
+| Cell | Faults detected | Detecting pairs, 1.2 V | 1.0 V | 0.8 V | 0.6 V |
+|---|---|---|---|---|---|
+| sg13g2_a221oi_1 | 10 of 10 | 678 of 9920 | 678 | 681 | 683 |
+| sg13g2_mux2_1 | 12 of 12 | 108 of 672 | 108 | 108 | 108 |
+| sg13g2_xor2_1 | 10 of 10 | 22 of 120 | 22 | 22 | 22 |
+| sg13g2_nor3_2 | 6 of 6 | 24 of 336 | 24 | 24 | 24 |
+| sg13g2_nand2b_1 | 6 of 6 | 12 of 72 | 12 | 12 | 12 |
+| sg13g2_inv_8 | 2 of 2 | 2 of 4 | 2 | 2 | 2 |
+
+The shortest holding time of each cell, to VDD/2 and to the threshold, is that of the summaries, over all faults and hold rows (– where no row crosses):
+
+| Cell | 1.2 V | 1.0 V | 0.8 V | 0.6 V |
+|---|---|---|---|---|
+| sg13g2_a221oi_1 | 15.4 ps / 0.1 ps | 19.7 ps / 5.5 ps | 30.4 ps / 39.9 ps | 85.8 ps / 4.9 µs |
+| sg13g2_mux2_1 | 13.5 µs / 9.3 µs | 13.3 µs / 11.7 µs | 12.6 µs / 14.8 µs | 11.3 µs / 18.9 µs |
+| sg13g2_xor2_1 | 37.7 ps / 18.2 ps | 87.8 ps / 49.3 ps | 513 ps / 2.76 ns | 6.57 ns / – |
+| sg13g2_nor3_2 | – / 0.8 ps | – / – | – / – | – / – |
+| sg13g2_nand2b_1 | 64.4 ps / 43.2 ps | 110 ps / 85.1 ps | 359 ps / 1.85 ns | 4.84 ns / 977 ns |
+| sg13g2_inv_8 | – / – | – / – | – / – | – / – |
+
+Most of these are the charge-sharing times described above, which grow from picoseconds at 1.2 V to nanoseconds at 0.6 V as the devices that share the charge weaken. The times that leakage sets are those longer than one clock period:
+
+| Cell | 1.2 V | 1.0 V | 0.8 V | 0.6 V |
+|---|---|---|---|---|
+| sg13g2_a221oi_1 | 6.7 µs / 1.28 ns | 4.1 µs / 1.97 ns | 2.0 µs / 11.8 µs | 11.2 ns / 4.9 µs |
+| sg13g2_mux2_1 | 13.5 µs / 9.3 µs | 13.3 µs / 11.7 µs | 12.6 µs / 14.8 µs | 11.3 µs / 18.9 µs |
+| sg13g2_xor2_1 | 229.5 µs / 36.5 ns | 180.3 µs / 67.0 µs | 138.3 µs / 359.2 µs | 95.5 µs / – |
+| sg13g2_nor3_2 | – / 185.8 µs | – / – | – / – | – / – |
+| sg13g2_nand2b_1 | 154.1 µs / 76.1 µs | 147.9 µs / 108.3 µs | 135.8 µs / 203.4 µs | 115.0 µs / 977 ns |
+| sg13g2_inv_8 | – / – | – / – | – / – | – / – |
+
+A few rows of this table are still nanosecond charge-sharing events just longer than the period (sg13g2_a221oi_1 at 1.2, 1.0 and 0.6 V). The leakage-governed times to VDD/2 fall as the supply drops, by 1.2 to 2.4 times from 1.2 V to 0.6 V (sg13g2_mux2_1 13.5 to 11.3 µs, sg13g2_nand2b_1 154.1 to 115.0 µs, sg13g2_xor2_1 229.5 to 95.5 µs). The times to the threshold grow instead, because the threshold moves away from the held level as VDD − |Vtp| and |Vtn| approach and pass VDD/2 (sg13g2_mux2_1 9.3 to 18.9 µs, sg13g2_nand2b_1 76.1 µs at 1.2 V to 203.4 µs at 0.8 V). Below 0.8 V, several nets settle short of the threshold and give no time. sg13g2_nor3_2 with MN0 cut settles at 0.660, 0.586, 0.512 and 0.435 V, so it crosses VDD − |Vtp| at 1.2 V only. sg13g2_inv_8 crosses nothing: with MN0 cut, Y still holds 1.194 V after 10 ms at 1.2 V. Its two faults are detected by the output alone.
 
 ## Checks
 
