@@ -325,3 +325,5 @@ The doubled length of MP0 in sg13g2_inv_8 was chosen from a run of `sharq set --
 | Unit and run tests | 18 s | 50 s |
 | Fixed sample | 31 s | 87 s |
 | `signoff run` | 43 s | 111 s |
+
+The stuck-open faults of sg13g2_nand2b_1 at the four corners (408 runs) added to the fixed sample take 9 s on 8 cores and 33 s on 2 cores (`taskset -c 0,1`) with the code of commit de01eff, and both give files byte-equal to `reports/`. The tests in `tests/stuck_open.rs` take 9.7 s on 2 cores. The whole `make check` was not timed again, because `signoff run` was not run for this step.
