@@ -4,7 +4,7 @@
 
 | Path | Contents |
 |---|---|
-| `src/` | One module a responsibility: `kit`, `netlist`, `cell`, `logic`, `nodes`, `strike`, `deck`, `run`, `set`, `rank`, `plot`, `replay`, and `stuck` for the permanent faults (so far `stuck::vth`, the threshold voltages); `main.rs` holds the commands |
+| `src/` | One module a responsibility: `kit`, `netlist`, `cell`, `logic`, `nodes`, `strike`, `deck`, `run`, `set`, `rank`, `plot`, `replay`, and `stuck` for the permanent faults (so far `stuck::vth`, the threshold voltages, and `stuck::open`, the stuck-open faults); `main.rs` holds the commands |
 | `templates/` | SPICE deck templates with `{name}` fields (`{{` and `}}` are SPICE braces), embedded in the binary |
 | `reports/` | Committed results of the fixed sample, each with its generator in a header line or named in the Makefile |
 | `signoff/` | `sharq.toml`, the locked `sharq.limits.toml` (a copy of the shared lock, never edited here) and `pending` |
