@@ -14,12 +14,14 @@ unexport JOBS
 
 .PHONY: all build test sample publish signoff pending check fault-run fault-stuck-on clean
 
-# Main job: the six cells at the four corners, and the threshold voltages of the devices
+# Main job: the six cells at the four corners, the threshold voltages of the devices
+# and the stuck-open faults
 all: build
 	$(SHARQ) $(SHARQ_JOBS) nodes --check build/results/nodes_check.md
 	$(SHARQ) $(SHARQ_JOBS) vth --out build/results/thresholds.csv
 	$(SHARQ) $(SHARQ_JOBS) set --out build/results
 	$(SHARQ) $(SHARQ_JOBS) stuck on --out build/results
+	$(SHARQ) $(SHARQ_JOBS) stuck open --out build/results
 
 build:
 	cargo build --release --locked
@@ -27,22 +29,28 @@ build:
 test: build
 	cargo test --release --locked
 
-# Fixed sample: two cells searched again, and one cell's stuck-on faults run again,
-# into copies of the published results, so that the rebuilt files equal reports/
-# only where the sample reproduces
+# Fixed sample: two cells searched again, and sg13g2_nand2b_1 run again for stuck-on
+# and stuck-open faults, into copies of the published results, so that the rebuilt
+# files equal reports/ only where the sample reproduces. Stuck-on and stuck-open run
+# every selected fault again, so they need no --fresh.
 sample: build
 	$(SHARQ) $(SHARQ_JOBS) nodes --check build/results/nodes_check.md
 	rm -f build/results/set_*.csv build/results/stuck_on_*.csv
 	for corner in $(CORNERS); do cp reports/set_$$corner.csv reports/stuck_on_$$corner.csv build/results/; done
 	$(SHARQ) $(SHARQ_JOBS) set --fresh $(SAMPLE_CELLS) --out build/results
 	$(SHARQ) $(SHARQ_JOBS) stuck on $(STUCK_SAMPLE_CELLS) --out build/results
+	rm -f build/results/stuck_open_*.csv build/results/hold_sample_*.csv
+	for corner in $(CORNERS); do cp reports/stuck_open_$$corner.csv reports/hold_sample_$$corner.csv build/results/; done
+	$(SHARQ) $(SHARQ_JOBS) stuck open $(STUCK_SAMPLE_CELLS) --out build/results
 	$(SHARQ) $(SHARQ_JOBS) vth --out build/results/thresholds.csv
 
-# Copy the results of make all into reports/, rank, plot and count coverage
+# Copy the results of make all into reports/, rank, plot and count coverage. The
+# stuck-open pairs and hold files stay in build/results.
 publish:
 	cp build/results/nodes_check.md reports/nodes_check.md
 	cp build/results/thresholds.csv reports/thresholds.csv
 	for corner in $(CORNERS); do cp build/results/set_$$corner.csv build/results/stuck_on_$$corner.csv reports/; done
+	for corner in $(CORNERS); do cp build/results/stuck_open_$$corner.csv build/results/hold_sample_$$corner.csv reports/; done
 	$(SHARQ) rank --results reports --out reports/ranking.md
 	$(SHARQ) plot --results reports --out reports/qcrit_vs_supply.svg
 	$(SHARQ) coverage --results reports --out reports/coverage.md

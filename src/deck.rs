@@ -77,7 +77,7 @@ mod tests {
 
     #[test]
     fn every_template_has_a_title_line() {
-        for template in [OP_LEVELS, SET_STRIKE, CHAIN_DELAY, STUCK_ON] {
+        for template in [OP_LEVELS, SET_STRIKE, CHAIN_DELAY, STUCK_ON, crate::stuck::open::TEMPLATE] {
             let title = template.lines().next().unwrap();
             assert!(!title.starts_with('.') && !title.is_empty(), "{title}");
         }

@@ -2,4 +2,5 @@
 
 pub mod coverage;
 pub mod on;
+pub mod open;
 pub mod vth;
