@@ -12,7 +12,7 @@ JOBS ?= $(OMP_NUM_THREADS)
 SHARQ_JOBS := $(if $(JOBS),--jobs $(JOBS))
 unexport JOBS
 
-.PHONY: all build test sample publish signoff pending check fault-run fault-stuck-on clean
+.PHONY: all build test sample publish signoff pending check fault-run fault-stuck-on fault-stuck-open clean
 
 # Main job: the six cells at the four corners, the threshold voltages of the devices
 # and the stuck-open faults
@@ -74,6 +74,10 @@ check:
 # Rerun one cell's stuck-on faults at one corner into reports/, for a planted fault's build
 fault-stuck-on: build
 	$(SHARQ) $(SHARQ_JOBS) stuck on --cell $(CELL) --corner $(CORNER) --out reports
+
+# Rerun one cell's stuck-open faults at one corner into reports/, for a planted fault's build
+fault-stuck-open: build
+	$(SHARQ) $(SHARQ_JOBS) stuck open --cell $(CELL) --corner $(CORNER) --out reports
 
 # Rerun one cell at one corner into reports/, for a planted fault's build
 fault-run: build

@@ -857,8 +857,26 @@ fn coverage_command(args: CoverageArgs) -> Result<()> {
         columns.push((corner.name.clone(), coverages));
     }
 
+    // Stuck-open summaries of every corner
+    let mut open_columns = Vec::new();
+    for corner in &context.corners {
+        let path = args.results.join(format!("stuck_open_{}.csv", corner.name));
+        if !path.exists() {
+            bail!("{} is missing; run sharq stuck open for {} first", path.display(), corner.name);
+        }
+        let table = open::read_summary(&path)?;
+        let mut coverages = Vec::new();
+        for cell in &cells {
+            let own: Vec<&open::SummaryRow> = table.rows.iter().map(|(_, row)| row).filter(|row| row.cell == cell.name).collect();
+            let found = coverage::open_coverage(cell, &own).with_context(|| format!("{} is refused", path.display()))?;
+            println!("{} at {}: {} stuck-open faults, {} detected", cell.name, corner.name, found.faults, found.detected);
+            coverages.push(found);
+        }
+        open_columns.push((corner.name.clone(), coverages));
+    }
+
     // Write the report
-    let text = coverage::report(&args.results.display().to_string(), &columns)?;
+    let text = coverage::report(&args.results.display().to_string(), &columns, &open_columns)?;
     if let Some(parent) = out.parent() {
         fs::create_dir_all(parent)?;
     }

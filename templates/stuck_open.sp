@@ -10,9 +10,10 @@ vss VSS 0 0
 {load_lines}
 * graded time step
 {grid}{initial}
-* Damp the trapezoidal rule slightly. Undamped, it stops with "Timestep too small" on a
-* floating output with microsecond steps, and Gear's method converges at first order only.
-.option xmu=0.45
+* Gear's method, because the trapezoidal rule rings about a slow leakage ramp and the last
+* crossing of a level can then fall on a ring. Tight tolerances, because a net that charge
+* sharing leaves a few millivolts short of a level crosses it at a time those millivolts set.
+.option method=gear reltol=1e-5 vntol=1e-8 abstol=1e-14
 .control
 set num_threads=1
 {blocks}

@@ -123,7 +123,7 @@ fn a_time_without_its_crossing_fails_with_file_and_line() {
 #[test]
 fn a_truncated_file_fails_with_file_and_line() {
     let message = read_error("truncated.csv");
-    assert!(message.contains("truncated.csv line 5: 8 fields, expected 15"));
+    assert!(message.contains("truncated.csv line 5: 8 fields, expected 16"), "{message}");
 }
 
 #[test]
@@ -191,14 +191,20 @@ fn the_deck_holds_both_copies_the_edge_and_a_held_level_where_asked() {
     assert!(deck.contains("vin1 in_b 0 'vdd'"));
     assert!(deck.contains("xfaulty out_faulty in_a_n in_b vdd 0 sg13g2_nand2b_1_open_mn0"));
     assert!(deck.contains("xclean out_clean in_a_n in_b vdd 0 sg13g2_nand2b_1"));
-    assert!(deck.contains("meas tran t_threshold_fall when v(xfaulty.net2)=7.493000e-1 fall=1"));
+    assert!(deck.contains("meas tran t_discharge when v(xfaulty.net2)=7.493000e-1 cross=last to=1e-2"));
     assert!(!deck.contains(".ic"));
     row.start = Start::High;
+    row.held_nets = vec!["net2".to_string()];
     let deck = hold::deck(&setup, &cell, &load, &row, thresholds, hold::MAX_STEP).unwrap();
     assert!(deck.contains(".ic v(xfaulty.net2)=1.200000"));
     row.start = Start::Low;
     let deck = hold::deck(&setup, &cell, &load, &row, thresholds, hold::MAX_STEP).unwrap();
     assert!(deck.contains(".ic v(xfaulty.net2)=0"));
+
+    // Every held net starts at the level, not only the watched one
+    row.held_nets = vec!["net1".to_string(), "net2".to_string()];
+    let deck = hold::deck(&setup, &cell, &load, &row, thresholds, hold::MAX_STEP).unwrap();
+    assert!(deck.contains(".ic v(xfaulty.net1)=0 v(xfaulty.net2)=0"), "{deck}");
 }
 
 // Runs

@@ -197,12 +197,23 @@ fn coverage_of_nand2b_at_four_corners_and_refusals() {
     let output = sharq(&work, &["stuck", "on", "--cell", "sg13g2_nand2b_1", "--out", "results"]);
     assert!(output.status.success());
 
+    // Take the published stuck-open summaries beside the new stuck-on files
+    let corners = ["typ_1p20V_25C", "typ_1p00V_25C", "typ_0p80V_25C", "typ_0p60V_25C"];
+    let reports = Path::new(env!("CARGO_MANIFEST_DIR")).join("reports");
+    for corner in corners {
+        let name = format!("stuck_open_{corner}.csv");
+        fs::copy(reports.join(&name), work.join("results").join(&name)).unwrap();
+    }
+
     // Count the faults of every corner
     let output = sharq(&work, &["coverage", "--results", "results"]);
     assert!(output.status.success());
     let text = fs::read_to_string(work.join("results/coverage.md")).unwrap();
-    assert!(text.contains("Stuck-open faults are not built yet"), "{text}");
-    for corner in ["typ_1p20V_25C", "typ_1p00V_25C", "typ_0p80V_25C", "typ_0p60V_25C"] {
+    assert!(text.contains("## Stuck-open coverage"), "{text}");
+    for corner in corners {
+        assert!(text.contains(&format!("| sg13g2_nand2b_1 | {corner} | 6 | 6 (100.0%) | 12 of 72 | none |")), "{corner}: {text}");
+    }
+    for corner in corners {
         assert!(text.contains(&format!("| sg13g2_nand2b_1 | {corner} | 6 |")), "{corner}: {text}");
     }
     assert!(text.contains("| sg13g2_nand2b_1 | typ_1p20V_25C | 6 | 3 (50.0%) | 6 (100.0%) |"), "{text}");
@@ -217,6 +228,15 @@ fn coverage_of_nand2b_at_four_corners_and_refusals() {
     let message = String::from_utf8_lossy(&output.stderr);
     assert!(!output.status.success() && !work.join("cut.md").exists());
     assert!(message.contains("stuck_on_typ_0p80V_25C.csv is refused: sg13g2_nand2b_1 lacks the row MP1 at A_N=1 B=0"), "{message}");
+
+    // Refuse a missing stuck-open summary
+    fs::write(&path, &full).unwrap();
+    let open = work.join("results/stuck_open_typ_0p60V_25C.csv");
+    fs::remove_file(&open).unwrap();
+    let output = sharq(&work, &["coverage", "--results", "results", "--out", "cut.md"]);
+    let message = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success() && !work.join("cut.md").exists());
+    assert!(message.contains("stuck_open_typ_0p60V_25C.csv is missing"), "{message}");
 
     // Refuse a missing corner
     fs::remove_file(&path).unwrap();

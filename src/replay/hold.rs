@@ -13,12 +13,13 @@ use super::{CHAIN_CELL, NMOS, PMOS, Setup, Subckt, check_subckt, cut_subckt, for
 use crate::run::{self, Job, Outcome};
 
 /// Columns of `reports/hold_sample_CORNER.csv`, in order.
-pub const HEADER: [&str; 15] = [
+pub const HEADER: [&str; 16] = [
     "cell",
     "device",
     "v1",
     "v2",
     "start",
+    "held_nets",
     "net",
     "direction",
     "held_v",
@@ -42,6 +43,14 @@ pub const HORIZON: f64 = 10e-3;
 /// Maximum step of the hold phase, a 12000th of the horizon (0.833 µs). It differs from the
 /// product's step on purpose.
 pub const MAX_STEP: f64 = HORIZON / 12000.0;
+
+/// Breakpoints of the rerun's own: every half picosecond across the input ramp, then a
+/// geometric grid that grows by 4% a point until 100 µs after the edge. Coupling during the
+/// ramp sets the level that a floating net starts its hold phase from, and a coarse step
+/// there moves every later time.
+pub const RAMP_GRID: f64 = 0.5e-12;
+pub const GRID_GROWTH: f64 = 1.04;
+pub const GRID_UNTIL: f64 = 100e-6;
 
 /// Bounds: times within 5% or 2 ps, levels within 5% of the supply, thresholds within 1%.
 pub const TIME_SHARE: f64 = 0.05;
@@ -111,6 +120,8 @@ pub struct HoldRow {
     pub v1: Vec<bool>,
     pub v2: Vec<bool>,
     pub start: Start,
+    /// Nets that start at VDD or 0 for a `high` or `low` row
+    pub held_nets: Vec<String>,
     pub net: String,
     pub direction: Direction,
     pub held_v: f64,
@@ -155,10 +166,10 @@ pub struct Measured {
     pub late_max_v: f64,
     pub end_v: f64,
     pub fault_free_v: f64,
-    pub half_rise: Option<f64>,
-    pub half_fall: Option<f64>,
-    pub threshold_rise: Option<f64>,
-    pub threshold_fall: Option<f64>,
+    /// Last crossings of VDD/2, VDD − |Vtp| and |Vtn| before the horizon, in either sense
+    pub half_last: Option<f64>,
+    pub discharge_last: Option<f64>,
+    pub charge_last: Option<f64>,
 }
 
 /// A rerun read in its own direction, with times from the input's 50% crossing.
@@ -270,22 +281,28 @@ fn parse_row(record: &csv::StringRecord, subckt: Option<&Subckt>) -> Result<Hold
         "low" => Start::Low,
         other => bail!("start must be op, high or low, not {other:?}"),
     };
-    let net = field(5).to_string();
-    if !subckt.nets().contains(&net) || is_rail(&net) || inputs.contains(&net) {
-        bail!("net {net:?} is not an output or internal net of {}", subckt.name);
+    let held_nets: Vec<String> = field(5).split_whitespace().map(str::to_string).collect();
+    if (start == Start::Op) != held_nets.is_empty() {
+        bail!("held_nets must be empty exactly for a row that starts from the operating point");
     }
-    let direction = match field(6) {
+    let net = field(6).to_string();
+    for name in held_nets.iter().chain([&net]) {
+        if !subckt.nets().contains(name) || is_rail(name) || inputs.contains(name) {
+            bail!("net {name:?} is not an output or internal net of {}", subckt.name);
+        }
+    }
+    let direction = match field(7) {
         "discharge" => Direction::Discharge,
         "charge" => Direction::Charge,
         other => bail!("direction must be discharge or charge, not {other:?}"),
     };
 
     // A time is given exactly when its level is crossed
-    let half_s = time(10)?;
-    let threshold_s = time(11)?;
-    let half_status = status(13)?;
-    let threshold_status = status(14)?;
-    for (index, value, reach) in [(10, half_s, half_status), (11, threshold_s, threshold_status)] {
+    let half_s = time(11)?;
+    let threshold_s = time(12)?;
+    let half_status = status(14)?;
+    let threshold_status = status(15)?;
+    for (index, value, reach) in [(11, half_s, half_status), (12, threshold_s, threshold_status)] {
         if value.is_some() != (reach == Status::Crossed) {
             bail!("{} is {} for a {reach} row", HEADER[index], if value.is_some() { "given" } else { "empty" });
         }
@@ -298,14 +315,15 @@ fn parse_row(record: &csv::StringRecord, subckt: Option<&Subckt>) -> Result<Hold
         v1,
         v2,
         start,
+        held_nets,
         net,
         direction,
-        held_v: number(7)?,
-        fault_free_v: number(8)?,
-        threshold_v: number(9)?,
+        held_v: number(8)?,
+        fault_free_v: number(9)?,
+        threshold_v: number(10)?,
         half_s,
         threshold_s,
-        end_v: number(12)?,
+        end_v: number(13)?,
         half_status,
         threshold_status,
     })
@@ -461,14 +479,25 @@ pub fn deck(setup: &Setup, subckt: &Subckt, load: &Subckt, row: &HoldRow, thresh
         format!("xload_clean load_clean out_clean vdd 0 {CHAIN_CELL}"),
     ];
 
-    // Held level given at the start, for a net that already floats at v1
+    // Held levels given at the start, for the nets that already float at v1
     let node = deck_net(subckt, &row.net, "faulty");
     let clean_node = deck_net(subckt, &row.net, "clean");
-    let initial = match row.start {
-        Start::Op => String::new(),
-        Start::High => format!(".ic v({node})={vdd:.6}\n"),
-        Start::Low => format!(".ic v({node})=0\n"),
+    let start_level = match row.start {
+        Start::Op => None,
+        Start::High => Some(format!("{vdd:.6}")),
+        Start::Low => Some("0".to_string()),
     };
+    let initial = match start_level {
+        None => String::new(),
+        Some(level) => {
+            let nodes: Vec<String> = row.held_nets.iter().map(|name| format!("v({})={level}", deck_net(subckt, name, "faulty"))).collect();
+            format!(".ic {}\n", nodes.join(" "))
+        }
+    };
+
+    // Breakpoints of a source that drives nothing
+    let points: Vec<String> = grid().iter().map(|time| format!("{time:.6e} 0")).collect();
+    let grid_source = format!("vgrid hold_grid 0 pwl(0 0 {})\nrgrid hold_grid 0 1meg", points.join(" "));
 
     let half = vdd / 2.0;
     let discharge = thresholds.level(Direction::Discharge, vdd);
@@ -484,13 +513,16 @@ pub fn deck(setup: &Setup, subckt: &Subckt, load: &Subckt, row: &HoldRow, thresh
          {clean}\n\n{faulty}\n\n{load_text}\n\n\
          * Supply and inputs\n\
          vsupply vdd 0 'vdd'\n\
-         {sources}\n\n\
+         {sources}\n\
+         {grid_source}\n\n\
          {instances}\n\
          {initial}\n\
          .control\n\
          set num_threads=1\n\
-         * Gear, because trapezoidal integration rings on the slow leakage ramp at a microsecond step.\n\
-         option method=gear\n\
+         * Gear, because trapezoidal integration rings on the slow leakage ramp at a microsecond step,\n\
+         * and tight tolerances, because a net left millivolts short of a level crosses it at a time\n\
+         * that those millivolts set.\n\
+         option method=gear reltol=1e-5 vntol=1e-8 abstol=1e-14\n\
          tran 1p {stop:.6e} 0 {step:.6e}\n\
          meas tran supply_level find v(vdd) at={EDGE_MIDDLE:e}\n\
          meas tran held_level find v({node}) at={EDGE_MIDDLE:e}\n\
@@ -498,10 +530,9 @@ pub fn deck(setup: &Setup, subckt: &Subckt, load: &Subckt, row: &HoldRow, thresh
          meas tran late_max max v({node}) from={late:e} to={HORIZON:e}\n\
          meas tran end_level find v({node}) at={HORIZON:e}\n\
          meas tran free_level find v({clean_node}) at={HORIZON:e}\n\
-         meas tran t_half_fall when v({node})={half:.6e} fall=1 td={EDGE_MIDDLE:e}\n\
-         meas tran t_half_rise when v({node})={half:.6e} rise=1 td={EDGE_MIDDLE:e}\n\
-         meas tran t_threshold_fall when v({node})={discharge:.6e} fall=1 td={EDGE_MIDDLE:e}\n\
-         meas tran t_threshold_rise when v({node})={charge:.6e} rise=1 td={EDGE_MIDDLE:e}\n\
+         meas tran t_half when v({node})={half:.6e} cross=last to={HORIZON:e}\n\
+         meas tran t_discharge when v({node})={discharge:.6e} cross=last to={HORIZON:e}\n\
+         meas tran t_charge when v({node})={charge:.6e} cross=last to={HORIZON:e}\n\
          .endc\n\
          .end\n",
         cell = subckt.name,
@@ -516,8 +547,20 @@ pub fn deck(setup: &Setup, subckt: &Subckt, load: &Subckt, row: &HoldRow, thresh
     ))
 }
 
-/// Crossing measures that fail when the level is never reached.
-const CROSSINGS: [&str; 2] = ["t_half_", "t_threshold_"];
+/// Crossing measures that fail when the level is never crossed.
+const CROSSINGS: [&str; 3] = ["t_half", "t_discharge", "t_charge"];
+
+/// The rerun's breakpoints, in seconds.
+pub fn grid() -> Vec<f64> {
+    let steps = (EDGE_RAMP / RAMP_GRID).round() as usize;
+    let mut times: Vec<f64> = (1..steps).map(|step| EDGE_START + step as f64 * EDGE_RAMP / steps as f64).collect();
+    let mut time = EDGE_START + EDGE_RAMP + RAMP_GRID;
+    while time < EDGE_MIDDLE + GRID_UNTIL {
+        times.push(time);
+        time = EDGE_MIDDLE + (time - EDGE_MIDDLE) * GRID_GROWTH;
+    }
+    times
+}
 
 /// Read the measures of a rerun deck.
 pub fn read_measured(outcome: &Outcome, vdd: f64) -> Result<Measured> {
@@ -532,10 +575,9 @@ pub fn read_measured(outcome: &Outcome, vdd: f64) -> Result<Measured> {
         late_max_v: outcome.get("late_max")?,
         end_v: outcome.get("end_level")?,
         fault_free_v: outcome.get("free_level")?,
-        half_rise: crossing("t_half_rise"),
-        half_fall: crossing("t_half_fall"),
-        threshold_rise: crossing("t_threshold_rise"),
-        threshold_fall: crossing("t_threshold_fall"),
+        half_last: crossing("t_half"),
+        discharge_last: crossing("t_discharge"),
+        charge_last: crossing("t_charge"),
     })
 }
 
@@ -548,24 +590,28 @@ pub fn rerun_row(setup: &Setup, subckt: &Subckt, load: &Subckt, row: &HoldRow, t
 
 impl Rerun {
     /// Read a rerun in the direction of its own held level.
+    ///
+    /// A level counts as reached when the net lies past it at the horizon, at the last crossing
+    /// before the horizon, or at once when the net was past it already at the input's 50%
+    /// crossing. A net that returns across the level before the horizon has not reached it.
     pub fn new(measured: &Measured, thresholds: Thresholds, vdd: f64) -> Rerun {
         let direction = if measured.held_v >= vdd / 2.0 { Direction::Discharge } else { Direction::Charge };
         let threshold_v = thresholds.level(direction, vdd);
-        let (half, threshold) = match direction {
-            Direction::Discharge => (measured.half_fall, measured.threshold_fall),
-            Direction::Charge => (measured.half_rise, measured.threshold_rise),
+        let last_threshold = match direction {
+            Direction::Discharge => measured.discharge_last,
+            Direction::Charge => measured.charge_last,
         };
-
-        // A level already passed at the input's 50% crossing is reached at once
-        let passed = |level: f64| match direction {
-            Direction::Discharge => measured.held_v <= level,
-            Direction::Charge => measured.held_v >= level,
+        let past = |value: f64, level: f64| match direction {
+            Direction::Discharge => value <= level,
+            Direction::Charge => value >= level,
         };
-        let since_edge = |time: Option<f64>, level: f64| {
-            if passed(level) {
-                Some(0.0)
-            } else {
-                time.filter(|time| *time <= HORIZON).map(|time| time - EDGE_MIDDLE)
+        let reached = |last: Option<f64>, level: f64| {
+            if !past(measured.end_v, level) {
+                return None;
+            }
+            match last {
+                Some(time) if time > EDGE_MIDDLE => Some(time - EDGE_MIDDLE),
+                _ => Some(0.0),
             }
         };
         Rerun {
@@ -575,8 +621,8 @@ impl Rerun {
             fault_free_v: measured.fault_free_v,
             late_swing_v: measured.late_max_v - measured.late_min_v,
             threshold_v,
-            half_s: since_edge(half, vdd / 2.0),
-            threshold_s: since_edge(threshold, threshold_v),
+            half_s: reached(measured.half_last, vdd / 2.0),
+            threshold_s: reached(last_threshold, threshold_v),
         }
     }
 
@@ -784,6 +830,7 @@ mod tests {
             v1: vec![false, true],
             v2: vec![false, false],
             start: Start::Op,
+            held_nets: Vec::new(),
             net: "Y".into(),
             direction: Direction::Charge,
             held_v: -0.06,
@@ -956,36 +1003,53 @@ mod tests {
     }
 
     #[test]
-    fn the_rerun_reads_its_own_direction_and_drops_crossings_past_the_horizon() {
+    fn the_rerun_reads_its_own_direction_and_takes_the_last_crossing_of_a_level_it_ends_past() {
         let measured = Measured {
             held_v: 1.19,
             late_min_v: 0.3,
             late_max_v: 0.31,
-            end_v: 0.3,
+            end_v: 0.65,
             fault_free_v: 0.0,
-            half_rise: Some(2e-6),
-            half_fall: Some(HORIZON - 1e-9),
-            threshold_rise: None,
-            threshold_fall: Some(HORIZON + 1e-9),
+            half_last: Some(2e-6),
+            discharge_last: Some(HORIZON - 1e-9),
+            charge_last: None,
         };
+
+        // Held high, it ends below the discharge threshold but above VDD/2 after a dip
         let rerun = Rerun::new(&measured, THRESHOLDS, VDD);
         assert_eq!(rerun.direction, Direction::Discharge);
-        assert!((rerun.half_s.unwrap() - (HORIZON - 1e-9 - EDGE_MIDDLE)).abs() < 1e-15);
-        assert_eq!(rerun.threshold_s, None);
-        assert_eq!(rerun.status(rerun.threshold_s, VDD), Status::SettlesShort);
+        assert!((rerun.threshold_s.unwrap() - (HORIZON - 1e-9 - EDGE_MIDDLE)).abs() < 1e-15);
+        assert_eq!(rerun.half_s, None);
+        assert_eq!(rerun.status(rerun.half_s, VDD), Status::SettlesShort);
         assert!((rerun.threshold_v - 0.7493).abs() < 1e-12);
 
-        // Held low, the rising crossings count
-        let low = Measured { held_v: 0.01, ..measured.clone() };
+        // Held low and ending above |Vtn|, the last crossing counts
+        let low = Measured { held_v: 0.01, end_v: 0.86, charge_last: Some(9.1e-5), half_last: Some(1.8e-4), ..measured.clone() };
         let rerun = Rerun::new(&low, THRESHOLDS, VDD);
         assert_eq!(rerun.direction, Direction::Charge);
-        assert!((rerun.half_s.unwrap() - (2e-6 - EDGE_MIDDLE)).abs() < 1e-15);
-        assert_eq!(rerun.threshold_s, None);
+        assert!((rerun.half_s.unwrap() - (1.8e-4 - EDGE_MIDDLE)).abs() < 1e-15);
+        assert!((rerun.threshold_s.unwrap() - (9.1e-5 - EDGE_MIDDLE)).abs() < 1e-15);
 
-        // A threshold already passed at the edge is reached at once
-        let past = Measured { held_v: 0.7, ..measured };
+        // A level passed already at the edge, with no later crossing, is reached at once
+        let past = Measured { held_v: 0.7, end_v: 0.2, discharge_last: Some(100e-12), ..measured };
         let rerun = Rerun::new(&past, THRESHOLDS, VDD);
         assert_eq!(rerun.threshold_s, Some(0.0));
+    }
+
+    #[test]
+    fn the_grid_resolves_the_ramp_and_grows_by_its_share() {
+        let times = grid();
+        let ramp_end = EDGE_START + EDGE_RAMP;
+        for pair in times.windows(2) {
+            assert!(pair[1] > pair[0]);
+            if pair[1] <= ramp_end {
+                assert!(pair[1] - pair[0] <= RAMP_GRID * (1.0 + 1e-9));
+            } else if pair[0] > ramp_end {
+                assert!(pair[1] - pair[0] <= (GRID_GROWTH - 1.0) * (pair[0] - EDGE_MIDDLE) * (1.0 + 1e-9) + RAMP_GRID);
+            }
+        }
+        assert!(*times.last().unwrap() < EDGE_MIDDLE + GRID_UNTIL);
+        println!("{} breakpoints", times.len());
     }
 
     #[test]

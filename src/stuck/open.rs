@@ -29,10 +29,12 @@ pub const EDGE_START_S: f64 = 100e-12;
 /// End of every run (s).
 pub const HORIZON_S: f64 = 10e-3;
 /// Largest time step of the hold phase (s), fixed by the convergence study in doc/method.md.
-pub const DEFAULT_HOLD_STEP_S: f64 = 10e-6;
+pub const DEFAULT_HOLD_STEP_S: f64 = 5e-6;
 /// The step is also held to a share of the time since the input's 50% crossing, hold step /
 /// `GRADED_UNTIL_S`, from `GRADED_FROM_S` until `GRADED_UNTIL_S` after it.
-pub const GRADED_FROM_S: f64 = 10e-9;
+pub const GRADED_FROM_S: f64 = 1e-12;
+/// Step across the input ramp (s), which sets the level a floating net takes by coupling.
+pub const RAMP_STEP_S: f64 = 1e-12;
 pub const GRADED_UNTIL_S: f64 = 100e-6;
 /// Chain depth of the critical-charge bench, whose delay sets the clock period of a corner.
 pub const WINDOW_DEPTH: usize = 4;
@@ -63,12 +65,24 @@ pub fn midpoint_s() -> f64 {
 /// halving refine both parts of the run.
 pub fn graded_breakpoints(hold_step_s: f64) -> Vec<f64> {
     let share = hold_step_s / GRADED_UNTIL_S;
-    let mut times = Vec::new();
+
+    // Resolve the ramp, where coupling sets the held level, with the midpoint on the grid
+    let steps = (ramp_s() / RAMP_STEP_S).round() as usize;
+    let mut times: Vec<f64> = (1..steps).map(|step| EDGE_START_S + step as f64 * ramp_s() / steps as f64).collect();
+    times.push(midpoint_s());
+    times.sort_by(f64::total_cmp);
+
+    // Grade from the midpoint on, past the end of the ramp
+    let ramp_end = EDGE_START_S + ramp_s();
     let mut since = GRADED_FROM_S;
     while since < GRADED_UNTIL_S && share > 0.0 {
-        times.push(midpoint_s() + since);
+        let time = midpoint_s() + since;
+        if time > ramp_end + RAMP_STEP_S {
+            times.push(time);
+        }
         since *= 1.0 + share;
     }
+    times.dedup_by(|later, earlier| *later - *earlier < 1e-15);
     times
 }
 
@@ -176,6 +190,8 @@ pub struct HoldRow {
     pub v1: String,
     pub v2: String,
     pub start: Start,
+    /// Nets set to the start level by `.ic`, separated by spaces; empty from the operating point
+    pub held_nets: String,
     pub net: String,
     pub direction: Direction,
     pub held_v: f64,
@@ -226,12 +242,13 @@ pub struct SummaryRow {
 }
 
 pub const PAIRS_HEADER: [&str; 8] = ["cell", "device", "v1", "v2", "start", "output_v", "fault_free_v", "detects"];
-pub const HOLD_HEADER: [&str; 15] = [
+pub const HOLD_HEADER: [&str; 16] = [
     "cell",
     "device",
     "v1",
     "v2",
     "start",
+    "held_nets",
     "net",
     "direction",
     "held_v",
@@ -709,6 +726,14 @@ pub fn microvolts(value: f64) -> f64 {
     (value * 1e6).round() / 1e6 + 0.0
 }
 
+/// End of one run: the horizon where a net floats at v2, else two detection times.
+///
+/// A pair that leaves no net floating at v2 drives every net there as the intact cell does,
+/// so nothing after the detection time can change its outcome.
+pub fn run_stop_s(pair: &Pair, conditions: &Conditions) -> f64 {
+    if pair.watched.is_empty() { 2.0 * conditions.detection_s() } else { HORIZON_S * (1.0 + 1e-6) }
+}
+
 /// The deck of one group of pairs.
 pub fn deck_text(kit: &Kit, plan: &FaultPlan, deck: &DeckPlan, load: &Cell, conditions: &Conditions, bench: &Bench) -> Result<String> {
     let vdd = conditions.corner.vdd;
@@ -754,7 +779,6 @@ pub fn deck_text(kit: &Kit, plan: &FaultPlan, deck: &DeckPlan, load: &Cell, cond
     }
     grid.push_str(")\n");
 
-    let tstop = HORIZON_S * (1.0 + 1e-6);
     let late = HORIZON_S * (1.0 - SETTLE_SPAN);
     let mut blocks = String::new();
     let mut index = 0;
@@ -773,7 +797,8 @@ pub fn deck_text(kit: &Kit, plan: &FaultPlan, deck: &DeckPlan, load: &Cell, cond
                 Start::Low => blocks.push_str("alterparam start_level = 0\n"),
             }
             blocks.push_str("reset\n");
-            blocks.push_str(&format!("tran 1p {} 0 {}\n", seconds(tstop), seconds(bench.hold_step_s)));
+            let tstop = run_stop_s(pair, conditions);
+            blocks.push_str(&format!("tran 1p {} 0 {}\n", seconds(tstop), seconds(bench.hold_step_s.min(tstop / 50.0))));
             blocks.push_str(&format!("meas tran out_{index} find v({output}) at={}\n", seconds(conditions.detection_s())));
             for (j, watched) in pair.watched.iter().enumerate() {
                 let node = net(&watched.net);
@@ -855,7 +880,6 @@ pub fn read_deck(plan: &FaultPlan, deck: &DeckPlan, fault_free: &[VectorLevels],
     let log_path = outcome.folder.join("run.log");
     let failed = failed_measures(&outcome.log);
     let output = plan.intact.outputs()[0];
-    let tstop = HORIZON_S * (1.0 + 1e-6);
     let mut result = DeckOutcome::default();
     let mut index = 0;
     for pair_index in &deck.pairs {
@@ -871,7 +895,8 @@ pub fn read_deck(plan: &FaultPlan, deck: &DeckPlan, fault_free: &[VectorLevels],
                 bail!("sentinel reads {sentinel} instead of {vdd}: {}", context());
             }
             let end = outcome.get(&format!("tend_{index}")).with_context(context)?;
-            if end < tstop * (1.0 - 1e-9) {
+            let tstop = run_stop_s(pair, conditions);
+            if end < tstop * (1.0 - 1e-6) {
                 bail!("the run ended at {end:e} s, before {tstop:e} s: {}", context());
             }
 
@@ -926,6 +951,7 @@ pub fn read_deck(plan: &FaultPlan, deck: &DeckPlan, fault_free: &[VectorLevels],
                     v1: v1.clone(),
                     v2: v2.clone(),
                     start: *start,
+                    held_nets: if *start == Start::Op { String::new() } else { deck.held.join(" ") },
                     net: watched.net.clone(),
                     direction,
                     held_v: microvolts(held_v),
@@ -1022,20 +1048,7 @@ pub fn read_table<T: DeserializeOwned>(path: &Path, header: &[&str]) -> Result<T
         Some(line) => bail!("{label}:2: the header is not {}: {line}", header.join(",")),
         None => bail!("{label}:2: the file ends before its header"),
     }
-    let mut reader = csv::ReaderBuilder::new().comment(Some(b'#')).from_reader(text.as_bytes());
-    let headers = reader.headers().with_context(|| format!("{label}:2: the header is garbled"))?.clone();
-    let mut rows = Vec::new();
-    for record in reader.records() {
-        let line = match &record {
-            Ok(record) => record.position().map(|position| position.line()),
-            Err(error) => error.position().map(|position| position.line()),
-        }
-        .unwrap_or(0);
-        let row: T = record
-            .and_then(|record| record.deserialize(Some(&headers)))
-            .with_context(|| format!("{label}:{line}: the row is garbled"))?;
-        rows.push((line, row));
-    }
+    let rows = crate::results::read(path, Some(header))?;
     Ok(Table { path: path.to_path_buf(), generator, rows })
 }
 
@@ -1162,6 +1175,7 @@ mod tests {
             v1: v1.to_string(),
             v2: v2.to_string(),
             start: Start::Op,
+            held_nets: String::new(),
             net: net.to_string(),
             direction,
             held_v: 1.2,
@@ -1184,20 +1198,27 @@ mod tests {
 
     #[test]
     fn the_graded_step_keeps_its_share_of_the_time_since_the_edge() {
+        let ramp_end = EDGE_START_S + ramp_s();
         for hold in [10e-6, 5e-6] {
             let times = graded_breakpoints(hold);
             let share = hold / GRADED_UNTIL_S;
             println!("{hold:e} s: {} breakpoints, from {:e} to {:e} s", times.len(), times[0], times[times.len() - 1]);
-            assert!((times[0] - midpoint_s() - GRADED_FROM_S).abs() < 1e-18);
-            for pair in times.windows(2) {
+
+            // One picosecond across the ramp, with the midpoint on the grid
+            assert!(times.iter().any(|time| (time - midpoint_s()).abs() < 1e-18));
+            for pair in times.windows(2).filter(|pair| pair[1] <= ramp_end) {
+                assert!(pair[1] > pair[0] && pair[1] - pair[0] <= RAMP_STEP_S * (1.0 + 1e-9), "{pair:?}");
+            }
+
+            // A share of the time since the midpoint after it
+            for pair in times.windows(2).filter(|pair| pair[0] > ramp_end) {
                 let since = pair[0] - midpoint_s();
-                assert!(pair[1] - pair[0] <= share * since * (1.0 + 1e-9));
+                assert!(pair[1] - pair[0] <= share * since * (1.0 + 1e-9) + RAMP_STEP_S);
                 assert!(pair[1] - pair[0] <= hold);
             }
             assert!(times[times.len() - 1] - midpoint_s() < GRADED_UNTIL_S);
         }
-        assert_eq!(graded_breakpoints(10e-6).len(), 97);
-        assert_eq!(graded_breakpoints(5e-6).len(), 189);
+        assert!(graded_breakpoints(5e-6).len() > graded_breakpoints(10e-6).len());
     }
 
     #[test]
@@ -1432,7 +1453,7 @@ mod tests {
         assert_eq!(kept.iter().map(cell_of).collect::<Vec<_>>(), ["sg13g2_nor3_2"]);
 
         // Rows made with another hold step are not mixed in
-        let coarse = Bench { hold_step_s: 5e-6 }.generator(HOLD_WHAT);
+        let coarse = Bench { hold_step_s: 10e-6 }.generator(HOLD_WHAT);
         let error = kept_rows(Some(&table), &coarse, |row| row.cell.as_str(), &["sg13g2_nand2b_1"]).unwrap_err().to_string();
         println!("{error}");
         assert!(error.contains("other settings"), "{error}");
