@@ -50,11 +50,11 @@ fn setup_1p2(cell: &str, results: PathBuf, folder: &str) -> Setup {
 }
 
 fn read_case(name: &str) -> hold::Sample {
-    hold::read_sample(&case(name), &kit_netlist()).unwrap()
+    hold::read_sample(&case(name), &[&kit_netlist()]).unwrap()
 }
 
 fn read_error(name: &str) -> String {
-    let message = error_text(hold::read_sample(&case(name), &kit_netlist()).unwrap_err());
+    let message = error_text(hold::read_sample(&case(name), &[&kit_netlist()]).unwrap_err());
     println!("{name}: {message}");
     message
 }
@@ -308,14 +308,20 @@ fn a_cell_without_rows_replays_none_and_runs_nothing() {
 }
 
 #[test]
-fn a_sample_naming_a_cell_absent_from_the_netlist_fails() {
-    let setup = setup_1p2("sg13g2_nand2b_1", case("complete.csv"), "hold_short_netlist");
+fn other_cells_come_from_the_kit_when_the_netlist_holds_one_cell() {
+    // Signoff's netlist holds only the bench's cell, as here
+    let setup = setup_1p2("sg13g2_xor2_1", case("complete.csv"), "hold_one_cell_netlist");
     let netlist = setup.out_dir.join("cells.spice");
-    fs::write(&netlist, format!("{}\n{}\n", kit_cell("sg13g2_nand2b_1").text, kit_cell("sg13g2_inv_1").text)).unwrap();
-    let setup = Setup { netlist, ..setup };
-    let message = error_text(hold::check(&setup).unwrap_err());
-    println!("short netlist: {message}");
-    assert!(message.contains("complete.csv line 5: subckt sg13g2_nor3_2 is absent from"));
+    fs::write(&netlist, format!("{}\n", kit_cell("sg13g2_xor2_1").text)).unwrap();
+    let summary = hold::check(&Setup { netlist: netlist.clone(), ..setup.clone() }).unwrap();
+    assert_eq!(summary.replayed, 0);
+    assert!(summary.sample_gaps.is_empty(), "{:?}", summary.sample_gaps);
+
+    // A cell in neither netlist fails with both names
+    let message = error_text(hold::check(&Setup { netlist: netlist.clone(), chain_netlist: netlist.clone(), ..setup }).unwrap_err());
+    println!("short netlists: {message}");
+    assert!(message.contains("complete.csv line 3: subckt sg13g2_nand2b_1 is absent from"), "{message}");
+    assert!(message.matches("cells.spice").count() == 2, "{message}");
 }
 
 #[test]
