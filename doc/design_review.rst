@@ -26,12 +26,12 @@ The architecture was reviewed before any code was written, in three passes that 
      - A 100-period holding horizon leaves every holding time without a number.
      - Serious
      - 10 ms horizon. A net that ends short of a level is reported with its level at 10 ms, as settled (it moves by less than 1% of VDD over the last millisecond) or still moving. Each corner's hold sample must hold a finite discharge, a finite charge and an internal net, or ``sharq stuck open`` fails.
-     - The full run of ``sharq stuck open`` (run of commit de01eff on 8 cores, 58,828 runs in 24 min 09 s): of 4493 to 4529 hold rows a corner, 633 (1.2 V) to 508 (0.6 V) cross both levels, the rest are reported settled or still moving with their level at 10 ms, and every corner's sample passed its check. ``holding_time_counts_from_the_midpoint_and_ends_at_the_horizon``, ``a_level_just_short_of_a_threshold_settles_short_or_runs_beyond``, ``a_sample_without_a_finite_discharge_charge_or_internal_net_fails``, ``a_sample_file_without_a_finite_charge_fails_the_corner`` and ``the_published_summaries_and_samples_are_whole_and_serve_the_rerun``. The independent hold check in signoff is not built yet (``plan:stuck_open``).
+     - The full run of ``sharq stuck open`` (run of commit 83ff90c on 8 cores, 58,828 runs in 31 min 55 s): of 4493 to 4523 hold rows a corner, 506 (0.6 V) to 775 (1.0 V) cross both levels, the rest are reported settled or still moving with their level at 10 ms, and every corner's sample passed its check. ``holding_time_counts_from_the_midpoint_and_ends_at_the_horizon``, ``a_level_just_short_of_a_threshold_settles_short_or_runs_beyond``, ``a_sample_without_a_finite_discharge_charge_or_internal_net_fails``, ``a_sample_file_without_a_finite_charge_fails_the_corner`` and ``the_published_summaries_and_samples_are_whole_and_serve_the_rerun``. The ``hold_*`` benches of ``signoff run`` rerun the 73 sample rows of the four corners apart from the product with no miss. Run outside signoff on the same files, the largest time difference is 0.69% (sg13g2_xor2_1 at 1.2 V).
    * - R4
      - Detection that looks only at a floating output misses faults in internal stages (sg13g2_nand2b_1 MN0 and MP1).
      - Serious
      - A pair detects a fault when the output is on the wrong side of VDD/2 one clock period after the inputs' 50% crossing; holding times are taken on every net that the fault leaves floating, internal or not.
-     - ``nand2b_mn0_and_mp1_are_detected_with_their_pairs`` at 1.2 V (MN0 by A_N=0 B=1 → A_N=1 B=1, MP1 by A_N=1 B=1 → A_N=0 B=1, each with the output within 1 mV of the wrong rail). The full run (run of commit de01eff on 8 cores, 58,828 runs in 24 min 09 s) detects all 46 faults of the six cells at every corner. The coverage report is not built (``plan:coverage``).
+     - ``nand2b_mn0_and_mp1_are_detected_with_their_pairs`` at 1.2 V (MN0 by A_N=0 B=1 → A_N=1 B=1, MP1 by A_N=1 B=1 → A_N=0 B=1, each with the output within 1 mV of the wrong rail). The full run (run of commit 83ff90c on 8 cores, 58,828 runs in 31 min 55 s) detects all 46 faults of the six cells at every corner, and ``reports/coverage.md`` counts them with their detecting pairs (``coverage_of_nand2b_at_four_corners_and_refusals``).
    * - R5
      - Yosys's default ABC mapping crashes on a library of the six cells.
      - Serious
@@ -46,7 +46,7 @@ The architecture was reviewed before any code was written, in three passes that 
      - Tying a stuck-open gate off keeps the channel's leakage and halves a holding time.
      - Serious
      - The fault moves the source terminal onto a private node (``open_MN0``) and keeps the gate and drain.
-     - ``a_cut_source_touches_only_its_own_device``, ``every_cut_source_of_the_six_cells_touches_only_its_own_device`` (46 devices: the private node is one terminal of one line, and every other terminal and line is unchanged) and ``refuses_to_cut_an_unknown_device``. The hold check in signoff, which would catch a gate tied off instead, is not built (``plan:stuck_open``).
+     - ``a_cut_source_touches_only_its_own_device``, ``every_cut_source_of_the_six_cells_touches_only_its_own_device`` (46 devices: the private node is one terminal of one line, and every other terminal and line is unchanged) and ``refuses_to_cut_an_unknown_device``. The planted ``stuck_open_gate_tied_off.patch`` ties the gate off instead, and the ``hold_nand2b_1`` bench of ``signoff run`` catches it.
    * - R8
      - Bilinear interpolation on the kit's index misses the direct run by up to 6.8%, and the decks' simulator settings were open.
      - Serious
@@ -56,7 +56,7 @@ The architecture was reviewed before any code was written, in three passes that 
      - The full run took about 60 minutes on 8 cores.
      - Minor
      - All pairs of one stuck-open fault run in one ngspice process.
-     - Stuck-open: the full run of ``sharq stuck open`` batches every pair of a fault that starts from the operating point in one process, and took 24 min 09 s on 8 cores for 58,828 runs (0.19 CPU-s a run at the 10 µs graded hold step, against the plan's 0.12 s a pair). ``make bench``, which would time the whole run, is not built (``plan:bench``).
+     - Stuck-open: the full run of ``sharq stuck open`` batches every pair of a fault that starts from the operating point in one process, and took 31 min 55 s on 8 cores for 58,828 runs (0.24 CPU-s a run at the 5 µs graded hold step with Gear integration and tight tolerances, against the plan's 0.12 s a pair). ``make bench``, which would time the whole run, is not built (``plan:bench``).
    * - R10
      - Planted faults that rerun the whole critical-charge sample put CI about 5 minutes over budget.
      - Minor
@@ -106,7 +106,7 @@ The architecture was reviewed before any code was written, in three passes that 
      - A per-cell holding-time sample cannot be met: sg13g2_inv_8 never crosses a threshold with MN0 cut (Y still at 1.194 V after 10 ms at 1.2 V), and sg13g2_nor3_2 with MN0 cut settles at 0.660 V.
      - Serious
      - The sample is chosen per corner across the library by a written rule (``doc/method.md``), and a corner's sample must hold a finite discharge, a finite charge and an internal net, or ``sharq stuck open`` fails and writes no sample. ``sharq replay --hold`` reads every row of ``reports/hold_sample_CORNER.csv`` against its own cell and prints ``sample_complete = 0`` unless the sample holds a finite discharge time, a finite charge time and an internal net. A row published as not crossing must not cross in the rerun, with the same status and its level at 10 ms within 5% of the supply. A cell without rows prints ``replayed = 0``.
-     - ``the_sample_picks_the_shortest_discharge_charge_and_internal_net_in_either_order``, ``the_sample_passes_over_times_within_the_clock_period``, ``a_sample_without_a_finite_discharge_charge_or_internal_net_fails``, and the published samples of the full run (20, 19, 17 and 17 rows at 1.2, 1.0, 0.8 and 0.6 V, each with a finite discharge, a finite charge and an internal net). The rerun bench and its ``[[spec]]`` rows are not built (``plan:stuck_open``). The rerun: ``the_sample_rule_fails_for_each_missing_kind`` (one case per kind), ``a_complete_sample_has_no_gap``, ``a_published_non_crossing_that_crosses_in_the_rerun_is_a_miss``, ``a_non_crossing_row_checks_its_end_level_and_status`` (levels 0.1 mV inside and past 5% of the supply, both sides), ``the_review_probe_of_nor3_2_passes_and_a_published_non_crossing_that_crosses_is_a_miss`` (sg13g2_nor3_2 MN0 with the review's values at 1.2 V passes, sg13g2_nand2b_1 MP0 published as settling at 0.40 V gives three misses) and ``a_cell_without_rows_replays_none_and_runs_nothing``. The hold benches at the four corners are not in ``signoff/sharq.toml`` yet, because the stuck-open sample is not published (``plan:stuck_open``).
+     - ``the_sample_picks_the_shortest_discharge_charge_and_internal_net_in_either_order``, ``the_sample_passes_over_times_within_the_clock_period``, ``a_sample_without_a_finite_discharge_charge_or_internal_net_fails``, and the published samples of the full run (20, 19, 17 and 17 rows at 1.2, 1.0, 0.8 and 0.6 V, each with a finite discharge, a finite charge and an internal net). The rerun: ``the_sample_rule_fails_for_each_missing_kind`` (one case per kind), ``a_complete_sample_has_no_gap``, ``a_published_non_crossing_that_crosses_in_the_rerun_is_a_miss``, ``a_non_crossing_row_checks_its_end_level_and_status`` (levels 0.1 mV inside and past 5% of the supply, both sides), ``the_review_probe_of_nor3_2_passes_and_a_published_non_crossing_that_crosses_is_a_miss`` (sg13g2_nor3_2 MN0 with the review's values at 1.2 V passes, sg13g2_nand2b_1 MP0 published as settling at 0.40 V gives three misses) ``a_cell_without_rows_replays_none_and_runs_nothing`` and ``other_cells_come_from_the_kit_when_the_netlist_holds_one_cell``. The ``hold_*`` benches of ``signoff run`` judge every cell at the four corners, with ``sample_complete`` at least 1.
    * - T3
      - A maximum-gm extrapolation as the second threshold method: on W = 1 µm, L = 0.13 µm, \|Vds\| = 50 mV at tt it gives 0.5476 V and 0.4705 V against 0.4532 V and 0.4507 V by constant current, 94 to 119 mV apart, so a 100 mV bound fails correct code or passes a wrong threshold.
      - Serious
@@ -115,8 +115,8 @@ The architecture was reviewed before any code was written, in three passes that 
    * - T4
      - The 50 µs hold step was not validated: 2.2% off a 5 µs one on sg13g2_nor3_2, MN0 cut, 000 → 100 at 1.2 V.
      - Minor
-     - A convergence study on the hold sample (``sharq stuck converge``) fixes the hold step at 10 µs. A uniform step alone still moved a holding time of about 12 µs by 0.77% when halved from 2.5 µs, so the step is also graded, held to a share hold step / 100 µs of the time since the edge over the first 100 µs.
-     - The study in ``doc/method.md`` (``sharq stuck converge`` on the published samples of commit de01eff: halving 10 µs moves no time by more than 0.262%), and ``the_graded_step_keeps_its_share_of_the_time_since_the_edge``.
+     - A convergence study on the hold sample (``sharq stuck converge``) fixes the hold step at 5 µs. A uniform step alone still moved a holding time of about 12 µs by 0.77% when halved from 2.5 µs, so the step is also graded, held to a share hold step / 100 µs of the time since the edge over the first 100 µs.
+     - The study in ``doc/method.md`` (``sharq stuck converge`` on the published samples of commit 83ff90c: halving 5 µs moves no time by more than 0.362%, and halving 10 µs moves one by 0.534%), and ``the_graded_step_keeps_its_share_of_the_time_since_the_edge``.
    * - T5
      - The four corners share tt at 25 C, so a threshold measured a corner repeats one number four times, and an n/p exchange (0.4532 against 0.4507 V) cannot be caught at tt.
      - Minor
@@ -126,4 +126,4 @@ The architecture was reviewed before any code was written, in three passes that 
      - Both held levels double some stuck-open pairs, which no budget counted.
      - Minor
      - ``sharq stuck open`` counts the pairs that run from both held levels and prints the count with the extra runs.
-     - The full run (run of commit de01eff on 8 cores, 58,828 runs in 24 min 09 s): 3583 of the 11,124 pairs a corner run from both held levels, 14,332 extra runs over four corners, counted in the run's 58,828 runs and its time.
+     - The full run (run of commit 83ff90c on 8 cores, 58,828 runs in 31 min 55 s): 3583 of the 11,124 pairs a corner run from both held levels, 14,332 extra runs over four corners, counted in the run's 58,828 runs and its time.

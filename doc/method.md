@@ -201,12 +201,12 @@ The faulty cell is emitted flat, as for the critical charge, and its output driv
 |---|---|
 | Inputs | PWL sources that hold v1, then ramp to v2 from 100 ps to 131 ps (an 18.6 ps 20–80% slew, the kit's smallest index), so they cross 50% at 115.5 ps. Only the inputs that differ between v1 and v2 move |
 | Start | The operating point at v1 |
-| Horizon | 10 ms, with the run ending 10 ns later so that every measure at 10 ms has a time point |
-| Time step | The input edges are breakpoints. The step is at most the hold step, 10 µs (`--hold-step`, fixed below). Over the first 100 µs after the input's 50% crossing it is also held to a share hold step / 100 µs (10%) of the time since that crossing, from 10 ns on, by the breakpoints of a PWL source that drives nothing |
-| Integration | The trapezoidal rule with `.option xmu=0.45` |
+| Horizon | 10 ms, with the run ending 10 ns later so that every measure at 10 ms has a time point. A pair that leaves no net floating at v2 stops at twice the detection time instead, because the intact part of the cell then drives every net and nothing later can change the detection |
+| Time step | A breakpoint every picosecond across the input ramp, with one at the 50% crossing, because the coupling of the edge sets the level a floating net starts its hold from. After the ramp the step is at most the hold step, 5 µs (`--hold-step`, fixed below), and over the first 100 µs after the input's 50% crossing it is also held to a share hold step / 100 µs (5%) of the time since that crossing, by the breakpoints of a PWL source that drives nothing |
+| Integration | Gear's method with `reltol=1e-5`, `vntol=1e-8` and `abstol=1e-14` |
 | Processes | All pairs of one fault that start from the operating point run in one ngspice process, a `.control` block with `alterparam` of the input levels, `reset` and `tran` for each pair |
 
-The slight damping of the trapezoidal rule is needed. Undamped, ngspice stopped with "Timestep too small" on a floating output (sg13g2_nand2b_1, MP0 cut, A_N=0 B=1 → A_N=0 B=0 at 1.2 V, 460 µs after the edge with a uniform 5 µs step). Gear's method does not stop there, but in a probe of the same deck it moved the time to |Vtn| by 0.95% between 5 µs and 2.5 µs, against 0.04% for the damped rule.
+The trapezoidal rule rings about a slow leakage ramp, and the last crossing of a level, which a holding time takes, can then fall on a ring: sg13g2_xor2_1 with MP4 cut (A=0 B=0 → A=1 B=0, X to |Vtn| at 1.2 V) gave 1.98, 1.91, 1.87 and 1.90 µs at hold steps of 10, 5, 2.5 and 1.25 µs with `xmu=0.45`. The tolerances are tight because charge sharing can leave a net a few millivolts short of a level, from where leakage moves it on by about 2 mV a microsecond. With the default `reltol=1e-3` the level carried an error of about 0.1 mV, and the time of the same row came out 2.7% apart between two decks of the same circuit. `abstol` stays at 1e-14, because at 1e-15 a short run of sg13g2_a221oi_1 with MP2 cut (A1=0 A2=1 B1=1 B2=1 C1=1 → A1=1 A2=0 B1=1 B2=0 C1=1, 1.2 V), where three inputs switch at once, stopped with "Timestep too small". The ramp grid is needed for the same reason: with ngspice's own step control across the edge, net3 of sg13g2_xor2_1 (MP2 cut, A=0 B=0 → A=0 B=1) started its hold at 0.127 V instead of the 0.182 V that a 0.1 ps step gives, and every time of the row moved by about 6%.
 
 The graded step is needed for short holding times. With a uniform step alone, the time of sg13g2_mux2_1 (MP4 cut, net5) to |Vtn| at 1.0 V, about 12 µs, moved by 0.77% when the step was halved from 2.5 µs, because only a few steps fall before the crossing (see The hold step).
 
@@ -245,7 +245,7 @@ A holding time ends where the net passes the level for good. The time is that of
 
 A net that ends past the level without a measured crossing from its held side is refused, and the job fails.
 
-Some internal nets lose their level within picoseconds. These are stack nodes that float at v1 without the fault, so they start at the leakage level of the operating point, and at v2 a device that turns on connects them to the floating output. Charge sharing then pulls them to the output's level as the inputs switch. An example is net1 of sg13g2_nand2b_1 with MP0 cut, A_N=1 B=0 → A_N=0 B=0 at 1.2 V, which crosses VDD/2 64.4 ps after the input. These times are reported as measured, and they are often the shortest of a fault.
+Some internal nets lose their level within picoseconds. These are stack nodes that float at v1 without the fault, so they start at the leakage level of the operating point, and at v2 a device that turns on connects them to the floating output. Charge sharing then pulls them to the output's level as the inputs switch. An example is net1 of sg13g2_nand2b_1 with MP0 cut, A_N=1 B=0 → A_N=0 B=0 at 1.2 V, which crosses VDD/2 59.7 ps after the input. These times are reported as measured, and they are often the shortest of a fault.
 
 Note that ngspice 45 mishandles `FROM` in a WHEN measure: with it, `CROSS=LAST` misses a crossing, and `CROSS=1` interpolates a crossing from the wrong interval (123.2 ps where the time points give 127.7 ps). The crossing measures therefore use `TO` alone.
 
@@ -255,13 +255,13 @@ The hold step was fixed by `sharq stuck converge`, which reruns every row of the
 
 | Hold step | Halved to | Times compared | Largest change | Where |
 |---|---|---|---|---|
-| 40 µs | 20 µs | 80 | 1.581% | sg13g2_nand2b_1 MP2, A_N=0 B=1 → A_N=1 B=1, Y to the threshold at 0.8 V |
-| 20 µs | 10 µs | 80 | 0.834% | sg13g2_xor2_1 MP2, A=0 B=0 → A=0 B=1, net3 to VDD/2 at 0.6 V |
-| 10 µs | 5 µs | 80 | 0.262% | sg13g2_xor2_1 MP2, A=0 B=0 → A=0 B=1, net3 to VDD/2 at 0.6 V |
-| 5 µs | 2.5 µs | 80 | 0.320% | sg13g2_xor2_1 MP4, A=0 B=0 → A=1 B=0, X to the threshold at 1.2 V (36.5 ns) |
-| 2.5 µs | 1.25 µs | 80 | 0.048% | sg13g2_xor2_1 MP4, A=0 B=0 → A=1 B=0, X to VDD/2 at 1.2 V |
+| 40 µs | 20 µs | 80 | 6.903% | sg13g2_xor2_1 MP4, A=0 B=0 → A=1 B=0, X to the threshold at 1.2 V |
+| 20 µs | 10 µs | 80 | 0.780% | the same time |
+| 10 µs | 5 µs | 80 | 0.534% | the same time |
+| 5 µs | 2.5 µs | 80 | 0.362% | the same time (1.963 µs, then 1.956 µs) |
+| 2.5 µs | 1.25 µs | 80 | 0.171% | the same time |
 
-The table comes from `sharq stuck converge --results build/results` on the samples of the full run below, with the code of commit de01eff (73 rows, 80 finite times). The default hold step is 10 µs. Before the grading was added, a full run at a uniform 2.5 µs step picked the same sample rows, and its study moved a time by more than 0.5% at every halving from 40 µs to 1.25 µs (0.77% from 2.5 µs to 1.25 µs, on sg13g2_mux2_1 MP4 net5 at 1.0 V). That run took 64 min 48 s on 8 cores, and its code was not committed. On sg13g2_nor3_2 with MN0 cut, 000 → 100 at 1.2 V, the time of Y to VDD − |Vtp| is 185.8 µs at 10 µs, where the plan's uniform 50 µs step gave 181.5 µs.
+The table comes from `sharq stuck converge --results build/results_open` on the samples of the full run below, with the code of commit 83ff90c (73 rows, 80 finite times, 62 s on 8 cores). Halving 10 µs moves this time by 0.534%, so the default hold step is 5 µs. The time is that of X of sg13g2_xor2_1 creeping the last 2.5 mV to |Vtn| after charge sharing, at about 2 mV a microsecond, which makes it the time of the sample most sensitive to the step. Before the grading was added, a full run at a uniform 2.5 µs step moved a time by 0.77% when the step was halved to 1.25 µs (sg13g2_mux2_1 MP4 net5 at 1.0 V). That run took 64 min 48 s on 8 cores, and its code was not committed. On sg13g2_nor3_2 with MN0 cut, 000 → 100 at 1.2 V, the time of Y to VDD − |Vtp| is 185.2 µs at 5 µs, where the plan's uniform 50 µs step gave 181.5 µs.
 
 ### Files
 
@@ -270,7 +270,7 @@ The table comes from `sharq stuck converge --results build/results` on the sampl
 | File | Rows |
 |---|---|
 | `stuck_open_pairs_CORNER.csv` | One for each run of a pair: `cell,device,v1,v2,start,output_v,fault_free_v,detects`. `start` is `op`, or `high` and `low` for the two runs from held levels |
-| `stuck_open_hold_CORNER.csv` | One for each hold row: `cell,device,v1,v2,start,net,direction,held_v,fault_free_v,threshold_v,half_s,threshold_s,end_v,half_status,threshold_status` |
+| `stuck_open_hold_CORNER.csv` | One for each hold row: `cell,device,v1,v2,start,held_nets,net,direction,held_v,fault_free_v,threshold_v,half_s,threshold_s,end_v,half_status,threshold_status`. `held_nets` names the nets that a run from a held level starts at VDD or 0, separated by spaces, and is empty for a run from the operating point |
 | `stuck_open_CORNER.csv` | One for each fault: `cell,device,pairs,detecting_pairs,detected,first_detecting_pair,shortest_half_s,shortest_half_pair,shortest_threshold_s,shortest_threshold_pair` |
 | `hold_sample_CORNER.csv` | The hold rows that the independent rerun replays, with the columns of the hold file |
 
@@ -288,7 +288,7 @@ Times within one clock period are passed over, because such a net has lost its w
 
 ### Results
 
-The committed `reports/stuck_open_CORNER.csv` and `reports/hold_sample_CORNER.csv` come from one run of `sharq stuck open --out build/results` with the code of commit de01eff, on 8 cores: 58,828 runs in 24 min 09 s, 11,217 CPU-seconds in all (0.19 s a run). Other engineers' jobs shared the machine during the run. 3583 of the 11,124 pairs of a corner run from both held levels, which adds 14,332 runs over the four corners:
+The committed `reports/stuck_open_CORNER.csv` and `reports/hold_sample_CORNER.csv` come from one run of `sharq stuck open --out build/results_open` with the code of commit 83ff90c, on 8 cores: 58,828 runs in 31 min 55 s, 14,291 CPU-seconds in all (0.24 s a run). Other engineers' jobs shared the machine during the run. 3583 of the 11,124 pairs of a corner run from both held levels, which adds 14,332 runs over the four corners:
 
 | Cell | Pairs a corner | From held levels |
 |---|---|---|
@@ -314,25 +314,27 @@ The shortest holding time of each cell, to VDD/2 and to the threshold, is that o
 
 | Cell | 1.2 V | 1.0 V | 0.8 V | 0.6 V |
 |---|---|---|---|---|
-| sg13g2_a221oi_1 | 15.4 ps / 0.1 ps | 19.7 ps / 5.5 ps | 30.4 ps / 39.9 ps | 85.8 ps / 4.9 µs |
+| sg13g2_a221oi_1 | 15.7 ps / 0 ps | 19.9 ps / 5.4 ps | 30.8 ps / 39.2 ps | 85.9 ps / 4.8 µs |
 | sg13g2_mux2_1 | 13.5 µs / 9.3 µs | 13.3 µs / 11.7 µs | 12.6 µs / 14.8 µs | 11.3 µs / 18.9 µs |
-| sg13g2_xor2_1 | 37.7 ps / 18.2 ps | 87.8 ps / 49.3 ps | 513 ps / 2.76 ns | 6.57 ns / – |
-| sg13g2_nor3_2 | – / 0.8 ps | – / – | – / – | – / – |
-| sg13g2_nand2b_1 | 64.4 ps / 43.2 ps | 110 ps / 85.1 ps | 359 ps / 1.85 ns | 4.84 ns / 977 ns |
+| sg13g2_xor2_1 | 36.8 ps / 17.7 ps | 90.6 ps / 49.3 ps | 532 ps / 2.73 ns | 6.48 ns / – |
+| sg13g2_nor3_2 | – / 0.7 ps | – / – | – / – | – / – |
+| sg13g2_nand2b_1 | 59.7 ps / 41.9 ps | 109 ps / 80.3 ps | 444 ps / 1.94 ns | 4.75 ns / 973 ns |
 | sg13g2_inv_8 | – / – | – / – | – / – | – / – |
 
 Most of these are the charge-sharing times described above, which grow from picoseconds at 1.2 V to nanoseconds at 0.6 V as the devices that share the charge weaken. The times that leakage sets are those longer than one clock period:
 
 | Cell | 1.2 V | 1.0 V | 0.8 V | 0.6 V |
 |---|---|---|---|---|
-| sg13g2_a221oi_1 | 6.7 µs / 1.28 ns | 4.1 µs / 1.97 ns | 2.0 µs / 11.8 µs | 11.2 ns / 4.9 µs |
+| sg13g2_a221oi_1 | 6.7 µs / 1.25 ns | 4.1 µs / 1.91 ns | 2.0 µs / 11.8 µs | 11.8 ns / 4.8 µs |
 | sg13g2_mux2_1 | 13.5 µs / 9.3 µs | 13.3 µs / 11.7 µs | 12.6 µs / 14.8 µs | 11.3 µs / 18.9 µs |
-| sg13g2_xor2_1 | 229.5 µs / 36.5 ns | 180.3 µs / 67.0 µs | 138.3 µs / 359.2 µs | 95.5 µs / – |
-| sg13g2_nor3_2 | – / 185.8 µs | – / – | – / – | – / – |
-| sg13g2_nand2b_1 | 154.1 µs / 76.1 µs | 147.9 µs / 108.3 µs | 135.8 µs / 203.4 µs | 115.0 µs / 977 ns |
+| sg13g2_xor2_1 | 231.0 µs / 2.0 µs | 181.3 µs / 68.1 µs | 138.9 µs / 359.5 µs | 96.5 µs / – |
+| sg13g2_nor3_2 | – / 185.2 µs | – / – | – / – | – / – |
+| sg13g2_nand2b_1 | 153.9 µs / 76.1 µs | 147.8 µs / 108.2 µs | 135.6 µs / 203.2 µs | 114.1 µs / 973 ns |
 | sg13g2_inv_8 | – / – | – / – | – / – | – / – |
 
-A few rows of this table are still nanosecond charge-sharing events just longer than the period (sg13g2_a221oi_1 at 1.2, 1.0 and 0.6 V). The leakage-governed times to VDD/2 fall as the supply drops, by 1.2 to 2.4 times from 1.2 V to 0.6 V (sg13g2_mux2_1 13.5 to 11.3 µs, sg13g2_nand2b_1 154.1 to 115.0 µs, sg13g2_xor2_1 229.5 to 95.5 µs). The times to the threshold grow instead, because the threshold moves away from the held level as VDD − |Vtp| and |Vtn| approach and pass VDD/2 (sg13g2_mux2_1 9.3 to 18.9 µs, sg13g2_nand2b_1 76.1 µs at 1.2 V to 203.4 µs at 0.8 V). Below 0.8 V, several nets settle short of the threshold and give no time. sg13g2_nor3_2 with MN0 cut settles at 0.660, 0.586, 0.512 and 0.435 V, so it crosses VDD − |Vtp| at 1.2 V only. sg13g2_inv_8 crosses nothing: with MN0 cut, Y still holds 1.194 V after 10 ms at 1.2 V. Its two faults are detected by the output alone.
+A few rows of this table are still nanosecond charge-sharing events just longer than the period (sg13g2_a221oi_1 at 1.2, 1.0 and 0.6 V). The 2.0 µs of sg13g2_xor2_1 at 1.2 V is the creep of X over its last 2.5 mV to |Vtn| described under The hold step. The leakage-governed times to VDD/2 fall as the supply drops, by 1.2 to 2.4 times from 1.2 V to 0.6 V (sg13g2_mux2_1 13.5 to 11.3 µs, sg13g2_nand2b_1 153.9 to 114.1 µs, sg13g2_xor2_1 231.0 to 96.5 µs). The times to the threshold grow instead, because the threshold moves away from the held level as VDD − |Vtp| and |Vtn| approach and pass VDD/2 (sg13g2_mux2_1 9.3 to 18.9 µs, sg13g2_nand2b_1 76.1 µs at 1.2 V to 203.2 µs at 0.8 V). Below 0.8 V, several nets settle short of the threshold and give no time. sg13g2_nor3_2 with MN0 cut settles at 0.660, 0.586, 0.512 and 0.435 V, so it crosses VDD − |Vtp| at 1.2 V only. sg13g2_inv_8 crosses nothing: with MN0 cut, Y still holds 1.194 V after 10 ms at 1.2 V. Its two faults are detected by the output alone.
+
+The hold files hold 4493, 4514, 4520 and 4523 rows at 1.2, 1.0, 0.8 and 0.6 V, of which 633, 775, 633 and 506 cross both levels. The samples hold 20, 19, 17 and 17 rows.
 
 ## Checks
 
@@ -357,19 +359,11 @@ The stuck-on results get a second simulation of their own, `sharq replay --stuck
 
 ### Independent holding-time rerun
 
-`sharq replay --hold --cell CELL` reruns the rows of one cell from the stuck-open holding-time sample, `reports/hold_sample_CORNER.csv`, in decks that are written apart from the stuck-open code. Every row gets a deck of its own. The cell's subcircuit is cut verbatim from the netlist (`$SIGNOFF_NETLIST` inside signoff, the kit's SPICE netlist outside), and a renamed copy has the source token of the named device replaced by the private node `hold_open_source`, which no other line of the cell holds. This faulty copy and an untouched copy are driven by the same inputs, and each output is loaded by one sg13g2_inv_1 cut from the kit's netlist. The inputs hold v1 and ramp to v2 from 100 ps over 31 ps (an 18.6 ps 20–80% slew), so the 50% crossing of the input lies at 115.5 ps, which the ramp also sets as a breakpoint. The transient starts from the operating point at v1 and runs to the 10 ms horizon. For a row that starts `high` or `low`, the floating net is set to VDD or 0 with `.ic`.
+`sharq replay --hold --cell CELL` reruns the rows of one cell from the stuck-open holding-time sample, `reports/hold_sample_CORNER.csv`, in decks that are written apart from the stuck-open code. Every row gets a deck of its own. The cell's subcircuit is cut verbatim from the netlist (`$SIGNOFF_NETLIST` inside signoff, the kit's SPICE netlist outside), and a renamed copy has the source token of the named device replaced by the private node `hold_open_source`, which no other line of the cell holds. This faulty copy and an untouched copy are driven by the same inputs, and each output is loaded by one sg13g2_inv_1 cut from the kit's netlist. The inputs hold v1 and ramp to v2 from 100 ps over 31 ps (an 18.6 ps 20–80% slew), so the 50% crossing of the input lies at 115.5 ps, which the ramp also sets as a breakpoint. The transient starts from the operating point at v1 and runs to the 10 ms horizon. For a row that starts `high` or `low`, the nets that the row's `held_nets` names are set to VDD or 0 with `.ic`.
 
-The rerun measures its own thresholds. A DC sweep of one sg13_lv_nmos and one sg13_lv_pmos (W = 1 µm, L = 0.13 µm, |Vds| = 50 mV) in 0.5 mV steps gives |Vth| where |Id| reaches 100 nA × W/L. The hold phase runs with Gear integration and a maximum step of 0.833 µs (the horizon over 12000), to avoid the ringing that trapezoidal integration shows on the slow leakage ramp at steps of a microsecond. Halving the step moves the holding times of two rows by at most 0.15%, in the test `halving_the_step_moves_the_study_rows_by_under_half_a_percent` of `tests/hold.rs`, run at 1.2 V on commit fe5c4bf:
+The rerun measures its own thresholds. A DC sweep of one sg13_lv_nmos and one sg13_lv_pmos (W = 1 µm, L = 0.13 µm, |Vds| = 50 mV) in 0.5 mV steps gives |Vth| where |Id| reaches 100 nA × W/L. The hold phase runs with Gear integration, `reltol=1e-5`, `vntol=1e-8` and `abstol=1e-14`, a maximum step of 0.833 µs (the horizon over 12000), and a grid of its own: a breakpoint every 0.5 ps across the input ramp, then points that lie 4% further from the input's 50% crossing each until 100 µs after it. These settings differ from those of `sharq stuck open` on purpose. On sg13g2_xor2_1 with MP4 cut (A=0 B=0 → A=1 B=0, X to |Vtn| at 1.2 V), where charge sharing leaves X 2.5 mV short of the level, the rerun's time moved by less than 0.001% when its maximum step was cut to 20 ns and 5 ns.
 
-| Row | Level | 0.833 µs step | 0.417 µs step | Change |
-|---|---|---|---|---|
-| sg13g2_nand2b_1, MP0 cut, A_N=0 B=1 to A_N=0 B=0, Y | VDD/2 | 180.35 µs | 180.46 µs | 0.065% |
-| sg13g2_nand2b_1, MP0 cut, A_N=0 B=1 to A_N=0 B=0, Y | \|Vtn\| | 90.49 µs | 90.62 µs | 0.149% |
-| sg13g2_nor3_2, MN0 cut, A=0 B=0 C=0 to A=1 B=0 C=0, Y | VDD − \|Vtp\| | 184.85 µs | 185.09 µs | 0.129% |
-
-In the tests of the same commit, the first row reaches VDD/2 0.25% before the 180.8 µs that the design review probed (R7), and the last row settles at 0.660 V, as in finding T2.
-
-The direction of a row follows the level of the rerun at 115.5 ps: a net at or above VDD/2 discharges, and one below it charges. Times are taken from 115.5 ps to VDD/2 and to the rerun's own threshold in that direction, VDD − |Vtp| for a discharge and |Vtn| for a charge. A level that is already passed at 115.5 ps is reached at a time of zero. A level that is not crossed by 10 ms is `settles_short` when the net moves by less than 1% of VDD over the last millisecond, and `beyond_horizon` when it moves more. Each row is then judged:
+The direction of a row follows the level of the rerun at 115.5 ps: a net at or above VDD/2 discharges, and one below it charges. Times are taken from 115.5 ps to VDD/2 and to the rerun's own threshold in that direction, VDD − |Vtp| for a discharge and |Vtn| for a charge. As in the stuck-open results, a level counts as reached only when the net lies past it at 10 ms, and its time is that of the last crossing before 10 ms, or zero when the net was past it already at 115.5 ps. A level that is not crossed by 10 ms is `settles_short` when the net moves by less than 1% of VDD over the last millisecond, and `beyond_horizon` when it moves more. Each row is then judged:
 
 | Check | Bound |
 |---|---|
@@ -381,7 +375,7 @@ The direction of a row follows the level of the rerun at 115.5 ps: a net at or a
 
 A row that cannot be rerun (an ngspice error, a missing measure, or a supply other than the corner's) fails the command, so it never counts as a pass. A sample that does not parse fails with the file and line.
 
-Some cells publish no finite time at some corners. With MN0 cut, sg13g2_inv_8 still holds 1.194 V at 10 ms and sg13g2_nor3_2 settles short of VDD/2 (design review T2). For this reason the sample is chosen per corner across the library, and every run reads all rows of the file, each against its own cell's subcircuit from the same netlist. The sample is complete only when it holds a row with a finite discharge time, a row with a finite charge time and a row on an internal net. A cell without rows in the file prints `replayed = 0` and runs no simulation.
+Some cells publish no finite time at some corners. With MN0 cut, sg13g2_inv_8 still holds 1.194 V at 10 ms and sg13g2_nor3_2 settles short of VDD/2 (design review T2). For this reason the sample is chosen per corner across the library, and every run reads all rows of the file, each against its own cell's subcircuit. Signoff's netlist holds only the bench's cell, so the subcircuits of the other cells, whose rows count only for the sample rule, come from the kit's netlist. The sample is complete only when it holds a row with a finite discharge time, a row with a finite charge time and a row on an internal net. A cell without rows in the file prints `replayed = 0` and runs no simulation.
 
 | Figure | Meaning |
 |---|---|
@@ -390,7 +384,7 @@ Some cells publish no finite time at some corners. With MN0 cut, sg13g2_inv_8 st
 | `sample_complete` | 1 when the whole sample holds a finite discharge, a finite charge and an internal net, else 0 |
 | `worst_time_error_pct` | The largest difference of a published finite time, in percent of the rerun's time (taken as 2 ps at least). It is left out, with a note on stderr, when the cell publishes no finite time |
 
-In signoff the rerun runs as one bench a cell at every corner, whose rows want no miss, at least as many replayed rows as the cell publishes in the sample, and `sample_complete` equal to 1. The benches join `signoff/sharq.toml` together with the first published sample.
+In signoff the rerun runs as one bench a cell at every corner, whose rows want no miss, at least as many replayed rows as the cell publishes in the sample, and `sample_complete` equal to 1.
 
 ## Planted faults
 
@@ -405,8 +399,12 @@ Each planted fault is a patch in `tests/faults/`, applied by signoff to a copy o
 | `worst_is_maximum.patch` | The unit test that feeds unequal charges in both orders |
 | `stuck_on_gate_off_rail.patch` | The stuck-on rerun of sg13g2_nand2b_1 at 1.2 V (its supply current) |
 | `stuck_on_limit_from_least.patch` | The unit test of the current limit with unequal fault-free currents in both orders |
+| `stuck_open_gate_tied_off.patch` | The holding-time rerun of sg13g2_nand2b_1 at 1.2 V, after `make fault-stuck-open` rebuilds its rows of the sample with the gate of the device tied to its off rail |
+| `stuck_open_thresholds_exchanged.patch` | The holding-time rerun of sg13g2_nand2b_1 at 1.2 V, whose `threshold_v` check finds a discharge timed to \|Vtn\| and a charge to VDD − \|Vtp\| |
 
 The doubled length of MP0 in sg13g2_inv_8 was chosen from a run of `sharq set --cell sg13g2_inv_8 --corner typ_1p20V_25C` with the patch applied, on a copy of commit 7e96a9e: the n-strike on Y at A=0, which MP0 restores, fell from 490.87 fC to 256.24 fC, 48% against a replay margin of 3%. The p-strike at A=1, which MP0 does not restore, stayed at 621.62 fC.
+
+In the signoff run of commit 3cc27b3, the gate tied off gave 7 misses and the exchanged thresholds 5, both in the rerun of sg13g2_nand2b_1 at 1.2 V.
 
 Besides the signoff entries above, each stuck-on patch breaks unit tests of `cargo test --release --locked --lib stuck`: `stuck_on_gate_off_rail.patch` fails `cell::tests::stuck_on_ties_the_gate_to_its_on_rail` and three run tests of `tests/stuck_on.rs`, among them the divider check, and `stuck_on_limit_from_least.patch` fails five unit tests of `stuck::on` and `stuck::coverage`, among them `the_limit_is_ten_times_the_largest_fault_free_current_in_either_order`.
 
