@@ -61,7 +61,7 @@ The architecture was reviewed before any code was written, in three passes that 
      - Planted faults that rerun the whole critical-charge sample put CI about 5 minutes over budget.
      - Minor
      - Each fault's build reruns one cell at one corner (``make fault-run``).
-     - The ``faults`` step of ``signoff run`` in CI: seven entries in 36 s on 8 cores (run of 2026-12-22 on commit 7e96a9e).
+     - The ``faults`` step of ``signoff run`` in CI: eleven entries in 105 s on 8 cores and 287 s on 2 cores (runs of 2026-12-23 on commit a035cbf).
    * - R11
      - The plan said that including the whole kit netlist costs 3 s a run; the 3 s came from a 1 ps step.
      - Minor

@@ -410,13 +410,14 @@ Besides the signoff entries above, each stuck-on patch breaks unit tests of `car
 
 ## Run times
 
-`make check` on a clean clone with an empty HOME (commit 7e96a9e, 2026-12-22):
+`make check` on a clean clone with an empty HOME (commit a035cbf, 2026-12-23):
 
 | Step | 8 cores | 2 cores (`taskset -c 0,1`) |
 |---|---|---|
-| Build | 15 s | 33 s |
-| Unit and run tests | 18 s | 50 s |
-| Fixed sample | 31 s | 87 s |
-| `signoff run` | 43 s | 111 s |
+| Build | 21 s | 53 s |
+| Unit and run tests | 66 s | 127 s |
+| Fixed sample | 48 s | 189 s |
+| `signoff run` | 190 s | 635 s |
+| Whole run | 5 min 25 s | 16 min 44 s |
 
-The stuck-open faults of sg13g2_nand2b_1 at the four corners (408 runs) added to the fixed sample take 9 s on 8 cores and 33 s on 2 cores (`taskset -c 0,1`) with the code of commit de01eff, and both give files byte-equal to `reports/`. The tests in `tests/stuck_open.rs` take 9.7 s on 2 cores. The whole `make check` was not timed again, because `signoff run` was not run for this step.
+Other engineers' jobs shared the 8 cores during the first run. In the second, `signoff run` spent 348 s on its 54 `[[spec]]` items and 287 s on the 11 planted faults.
