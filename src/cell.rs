@@ -10,6 +10,16 @@ use crate::netlist::{Device, Library, Subckt};
 pub const VDD: &str = "VDD";
 pub const VSS: &str = "VSS";
 
+/// The six combinational cells of the study.
+pub const STUDY_CELLS: [&str; 6] = [
+    "sg13g2_a221oi_1",
+    "sg13g2_mux2_1",
+    "sg13g2_xor2_1",
+    "sg13g2_nor3_2",
+    "sg13g2_nand2b_1",
+    "sg13g2_inv_8",
+];
+
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Direction {
     Input,

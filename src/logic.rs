@@ -78,16 +78,7 @@ pub fn evaluate(cell: &Cell, vector: &Vector) -> Result<BTreeMap<String, Level>>
     let groups = channel_groups(cell);
     let mut pending: Vec<&BTreeSet<String>> = groups.iter().collect();
     while !pending.is_empty() {
-        let ready = pending.iter().position(|group| {
-            cell.transistors
-                .iter()
-                .filter(|t| touches(group, t.diffusions()))
-                .all(|t| levels.contains_key(&t.gate))
-        });
-        let Some(index) = ready else {
-            let stuck: Vec<_> = pending.iter().flat_map(|group| group.iter().cloned()).collect();
-            bail!("{}: nets {} wait on each other (a loop of gates)", cell.name, stuck.join(" "));
-        };
+        let index = next_ready(cell, &pending, &levels)?;
         let group = pending.remove(index);
         let solved = solve_group(cell, group, &levels)?;
         levels.extend(solved);
@@ -116,16 +107,7 @@ fn settle_held(
     found: &mut Vec<BTreeMap<String, Level>>,
 ) -> Result<()> {
     while !pending.is_empty() {
-        let ready = pending.iter().position(|group| {
-            cell.transistors
-                .iter()
-                .filter(|t| touches(group, t.diffusions()))
-                .all(|t| levels.contains_key(&t.gate))
-        });
-        let Some(index) = ready else {
-            let stuck: Vec<_> = pending.iter().flat_map(|group| group.iter().cloned()).collect();
-            bail!("{}: nets {} wait on each other (a loop of gates)", cell.name, stuck.join(" "));
-        };
+        let index = next_ready(cell, &pending, &levels)?;
 
         // Branch on a floating gate whose held level is not chosen yet
         let group = pending[index];
@@ -153,6 +135,21 @@ fn settle_held(
     }
     found.push(levels);
     Ok(())
+}
+
+/// The first pending group whose gates all have levels.
+fn next_ready(cell: &Cell, pending: &[&BTreeSet<String>], levels: &BTreeMap<String, Level>) -> Result<usize> {
+    let ready = pending.iter().position(|group| {
+        cell.transistors
+            .iter()
+            .filter(|t| touches(group, t.diffusions()))
+            .all(|t| levels.contains_key(&t.gate))
+    });
+    let Some(index) = ready else {
+        let stuck: Vec<_> = pending.iter().flat_map(|group| group.iter().cloned()).collect();
+        bail!("{}: nets {} wait on each other (a loop of gates)", cell.name, stuck.join(" "));
+    };
+    Ok(index)
 }
 
 /// Rails and inputs at a vector.

@@ -12,7 +12,7 @@ use clap::{Args, Parser, Subcommand};
 use indicatif::{ProgressBar, ProgressStyle};
 use rayon::prelude::*;
 
-use sharq::cell::Cell;
+use sharq::cell::{Cell, STUDY_CELLS};
 use sharq::kit::{self, Corner, Kit};
 use sharq::netlist::{Library, read_library};
 use sharq::nodes::{self, VectorLevels};
@@ -20,16 +20,6 @@ use sharq::set::{self, Bench, Limits};
 use sharq::stuck::open::{self, FaultPlan};
 use sharq::stuck::{coverage, on, vth};
 use sharq::{rank, replay, run, strike};
-
-/// The six combinational cells of the study.
-const DEFAULT_CELLS: [&str; 6] = [
-    "sg13g2_a221oi_1",
-    "sg13g2_mux2_1",
-    "sg13g2_xor2_1",
-    "sg13g2_nor3_2",
-    "sg13g2_nand2b_1",
-    "sg13g2_inv_8",
-];
 
 #[derive(Parser)]
 #[command(
@@ -299,7 +289,7 @@ impl Study {
 
     fn cells(&self, names: &[String]) -> Result<Vec<Cell>> {
         if names.is_empty() {
-            return DEFAULT_CELLS.iter().map(|name| self.cell(name)).collect();
+            return STUDY_CELLS.iter().map(|name| self.cell(name)).collect();
         }
         names.iter().map(|name| self.cell(name)).collect()
     }
@@ -339,7 +329,7 @@ fn measure_all(context: &Study, cells: &[Cell], corners: &[Corner]) -> Result<BT
 }
 
 fn cells_command() -> Result<()> {
-    for name in DEFAULT_CELLS {
+    for name in STUDY_CELLS {
         println!("{name}");
     }
     Ok(())

@@ -4,6 +4,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
+use serde::Serialize;
 use serde::de::DeserializeOwned;
 
 /// Rows of a CSV results file, each with its line in the file; lines starting with # are comments.
@@ -59,6 +60,18 @@ pub fn write_atomic(path: &Path, contents: &[u8]) -> Result<()> {
     fs::write(&partial, contents).with_context(|| format!("cannot write {}", partial.display()))?;
     fs::rename(&partial, path).with_context(|| format!("cannot rename {} to {}", partial.display(), path.display()))?;
     Ok(())
+}
+
+/// Write a title line and the rows under their header, through `write_atomic`.
+pub fn write_rows<T: Serialize>(path: &Path, title: &str, rows: impl IntoIterator<Item = T>) -> Result<()> {
+    let mut text = format!("{title}\n").into_bytes();
+    let mut writer = csv::Writer::from_writer(&mut text);
+    for row in rows {
+        writer.serialize(row)?;
+    }
+    writer.flush()?;
+    drop(writer);
+    write_atomic(path, &text)
 }
 
 #[cfg(test)]

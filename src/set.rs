@@ -573,14 +573,7 @@ impl ResultsFile {
 
     /// Write through a temporary file and a rename, so a stopped run never leaves half a file.
     pub fn write(&self) -> Result<()> {
-        let mut text = format!("{RESULTS_TITLE}\n").into_bytes();
-        let mut writer = csv::Writer::from_writer(&mut text);
-        for row in self.rows.values() {
-            writer.serialize(row)?;
-        }
-        writer.flush()?;
-        drop(writer);
-        results::write_atomic(&self.path, &text)
+        results::write_rows(&self.path, RESULTS_TITLE, self.rows.values())
     }
 }
 

@@ -3,19 +3,10 @@
 use std::path::Path;
 
 use rayon::prelude::*;
-use sharq::cell::Cell;
+use sharq::cell::{Cell, STUDY_CELLS};
 use sharq::kit::{self, Kit};
 use sharq::netlist::read_library;
 use sharq::{nodes, rank, set};
-
-const CELLS: [&str; 6] = [
-    "sg13g2_a221oi_1",
-    "sg13g2_mux2_1",
-    "sg13g2_xor2_1",
-    "sg13g2_nor3_2",
-    "sg13g2_nand2b_1",
-    "sg13g2_inv_8",
-];
 
 #[test]
 fn every_published_cell_holds_exactly_the_rows_that_sharq_nodes_lists() {
@@ -23,7 +14,7 @@ fn every_published_cell_holds_exactly_the_rows_that_sharq_nodes_lists() {
     let header = kit::read_liberty_header(&kit.liberty_typ()).expect("header");
     let cdl = read_library(&kit.cdl()).expect("cdl");
     let spice = read_library(&kit.spice()).expect("spice");
-    let cells: Vec<Cell> = CELLS.iter().map(|name| Cell::load(&cdl, &spice, name).expect("cell")).collect();
+    let cells: Vec<Cell> = STUDY_CELLS.iter().map(|name| Cell::load(&cdl, &spice, name).expect("cell")).collect();
     let corners = kit::default_corners(&header);
     let reports = Path::new(env!("CARGO_MANIFEST_DIR")).join("reports");
 

@@ -3,21 +3,12 @@
 use std::path::PathBuf;
 
 use rayon::prelude::*;
-use sharq::cell::Cell;
+use sharq::cell::{Cell, STUDY_CELLS};
 use sharq::kit::{self, Corner, Kit};
 use sharq::netlist::read_library;
 use sharq::nodes::{self, Polarity, Sensitive};
 use sharq::set::{self, Oracle, SpiceOracle};
 use sharq::strike;
-
-const CELLS: [&str; 6] = [
-    "sg13g2_a221oi_1",
-    "sg13g2_mux2_1",
-    "sg13g2_xor2_1",
-    "sg13g2_nor3_2",
-    "sg13g2_nand2b_1",
-    "sg13g2_inv_8",
-];
 
 struct Fixture {
     kit: Kit,
@@ -31,7 +22,7 @@ fn fixture() -> Fixture {
     let header = kit::read_liberty_header(&kit.liberty_typ()).expect("header");
     let cdl = read_library(&kit.cdl()).expect("cdl");
     let spice = read_library(&kit.spice()).expect("spice");
-    let cells = CELLS.iter().map(|name| Cell::load(&cdl, &spice, name).expect("cell")).collect();
+    let cells = STUDY_CELLS.iter().map(|name| Cell::load(&cdl, &spice, name).expect("cell")).collect();
     let chain = Cell::load(&cdl, &spice, set::CHAIN_CELL).expect("chain");
     Fixture {
         corners: kit::default_corners(&header),

@@ -3,20 +3,11 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use sharq::cell::{Cell, Channel, flat_net, open_node};
+use sharq::cell::{Cell, Channel, STUDY_CELLS, flat_net, open_node};
 use sharq::kit::{self, Corner, Kit};
 use sharq::netlist::read_library;
 use sharq::nodes;
 use sharq::stuck::open::{self, Bench, Start};
-
-const CELLS: [&str; 6] = [
-    "sg13g2_a221oi_1",
-    "sg13g2_mux2_1",
-    "sg13g2_xor2_1",
-    "sg13g2_nor3_2",
-    "sg13g2_nand2b_1",
-    "sg13g2_inv_8",
-];
 
 struct Setup {
     kit: Kit,
@@ -29,7 +20,7 @@ fn setup() -> Setup {
     let header = kit::read_liberty_header(&kit.liberty_typ()).expect("header");
     let cdl = read_library(&kit.cdl()).expect("cdl");
     let spice = read_library(&kit.spice()).expect("spice");
-    let cells = CELLS
+    let cells = STUDY_CELLS
         .iter()
         .chain(&[open::LOAD_CELL])
         .map(|name| (name.to_string(), Cell::load(&cdl, &spice, name).expect("cell")))
@@ -70,7 +61,7 @@ fn run_pairs(setup: &Setup, cell: &str, device: &str, keep: &dyn Fn(&str, &str) 
 fn every_cut_source_of_the_six_cells_touches_only_its_own_device() {
     let setup = setup();
     let mut checked = 0;
-    for name in CELLS {
+    for name in STUDY_CELLS {
         let cell = &setup.cells[name];
         let net = |net: &str| flat_net("dut", net);
         let intact: Vec<Vec<String>> = cell.emit("dut", &net).lines().map(|line| line.split_whitespace().map(str::to_string).collect()).collect();
@@ -249,7 +240,7 @@ fn the_published_summaries_and_samples_are_whole_and_serve_the_rerun() {
         let summary = open::read_summary(&open::summary_path(&reports, &corner.name)).expect("summary");
         assert_eq!(summary.generator, generator(open::SUMMARY_WHAT), "{}", summary.path.display());
         let mut faults = 0;
-        for name in CELLS {
+        for name in STUDY_CELLS {
             let cell = &setup.cells[name];
             let vectors = 1usize << cell.inputs().len();
             for transistor in &cell.transistors {
@@ -268,7 +259,7 @@ fn the_published_summaries_and_samples_are_whole_and_serve_the_rerun() {
         let outputs: BTreeMap<String, Vec<String>> =
             setup.cells.values().map(|cell| (cell.name.clone(), cell.outputs().iter().map(|pin| pin.to_string()).collect())).collect();
         open::check_sample(&corner.name, &rows, &outputs).expect("sample serves the rerun");
-        for name in CELLS {
+        for name in STUDY_CELLS {
             let count = rows.iter().filter(|row| row.cell == name).count();
             let limit = if name == fixed_cell { 5 } else { 4 };
             assert!(count <= limit, "{name} has {count} sample rows at {}", corner.name);

@@ -3,7 +3,6 @@
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt;
 use std::fs;
-use std::io::Write;
 use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
@@ -1119,24 +1118,7 @@ pub fn read_summary(path: &Path) -> Result<Table<SummaryRow>> {
 
 /// Write rows through a temporary file and a rename.
 pub fn write_table<T: Serialize>(path: &Path, generator: &str, rows: &[T]) -> Result<()> {
-    if let Some(parent) = path.parent() {
-        if !parent.as_os_str().is_empty() {
-            fs::create_dir_all(parent).with_context(|| format!("cannot create {}", parent.display()))?;
-        }
-    }
-    let mut partial = path.as_os_str().to_owned();
-    partial.push(".partial");
-    let partial = PathBuf::from(partial);
-    let mut file = fs::File::create(&partial).with_context(|| format!("cannot write {}", partial.display()))?;
-    writeln!(file, "{generator}")?;
-    let mut writer = csv::Writer::from_writer(file);
-    for row in rows {
-        writer.serialize(row)?;
-    }
-    writer.flush()?;
-    drop(writer);
-    fs::rename(&partial, path).with_context(|| format!("cannot rename {} to {}", partial.display(), path.display()))?;
-    Ok(())
+    crate::results::write_rows(path, generator, rows)
 }
 
 /// Rows of other cells already in a file, which a run of some cells keeps.

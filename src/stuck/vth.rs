@@ -3,8 +3,7 @@
 use std::collections::BTreeMap;
 use std::fmt;
 use std::fs;
-use std::io::Write;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
@@ -440,24 +439,7 @@ pub fn rows(published: &[Published]) -> Vec<Row> {
 
 /// Write thresholds.csv through a temporary file and a rename.
 pub fn write_thresholds(path: &Path, published: &[Published]) -> Result<()> {
-    if let Some(parent) = path.parent() {
-        if !parent.as_os_str().is_empty() {
-            fs::create_dir_all(parent).with_context(|| format!("cannot create {}", parent.display()))?;
-        }
-    }
-    let mut partial = path.as_os_str().to_owned();
-    partial.push(".partial");
-    let partial = PathBuf::from(partial);
-    let mut file = fs::File::create(&partial).with_context(|| format!("cannot write {}", partial.display()))?;
-    writeln!(file, "{GENERATOR}")?;
-    let mut writer = csv::Writer::from_writer(file);
-    for row in rows(published) {
-        writer.serialize(row)?;
-    }
-    writer.flush()?;
-    drop(writer);
-    fs::rename(&partial, path).with_context(|| format!("cannot rename {} to {}", partial.display(), path.display()))?;
-    Ok(())
+    crate::results::write_rows(path, GENERATOR, rows(published))
 }
 
 /// Read thresholds.csv, refusing a garbled or incomplete file with its file and line.
