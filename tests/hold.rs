@@ -228,7 +228,7 @@ fn nand2b_1_with_the_source_of_mp0_cut_charges_y_in_about_181_us() {
     assert_eq!((row.device.as_str(), row.net.as_str()), ("MP0", "Y"));
     let thresholds = hold::measure_thresholds(&setup).unwrap();
     let measured = hold::rerun_row(&setup, &kit_cell("sg13g2_nand2b_1"), &kit_cell("sg13g2_inv_1"), row, thresholds, hold::MAX_STEP, &setup.out_dir.join("row")).unwrap();
-    let rerun = Rerun::new(&measured, thresholds, 1.2);
+    let rerun = Rerun::new(&measured, thresholds, 1.2).unwrap();
     assert_eq!(rerun.direction, Direction::Charge);
     assert!(rerun.fault_free_v > 1.19);
     let half = rerun.half_s.expect("Y reaches VDD/2");
@@ -253,7 +253,7 @@ fn halving_the_step_moves_the_study_rows_by_under_half_a_percent() {
         let subckt = kit_cell(cell);
         let run = |step: f64, name: &str| {
             let measured = hold::rerun_row(&setup, &subckt, &load, row, thresholds, step, &setup.out_dir.join(format!("{cell}_{name}"))).unwrap();
-            Rerun::new(&measured, thresholds, 1.2)
+            Rerun::new(&measured, thresholds, 1.2).unwrap()
         };
         let full = run(hold::MAX_STEP, "full");
         let half = run(hold::MAX_STEP / 2.0, "half");

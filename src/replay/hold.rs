@@ -601,7 +601,9 @@ impl Rerun {
     /// A level counts as reached when the net lies past it at the horizon, at the last crossing
     /// before the horizon, or at once when the net was past it already at the input's 50%
     /// crossing. A net that returns across the level before the horizon has not reached it.
-    pub fn new(measured: &Measured, thresholds: Thresholds, vdd: f64) -> Rerun {
+    /// A net that ends past a level it did not pass at the edge, with no crossing after the
+    /// edge, is refused.
+    pub fn new(measured: &Measured, thresholds: Thresholds, vdd: f64) -> Result<Rerun> {
         let direction = if measured.held_v >= vdd / 2.0 { Direction::Discharge } else { Direction::Charge };
         let threshold_v = thresholds.level(direction, vdd);
         let last_threshold = match direction {
@@ -612,25 +614,30 @@ impl Rerun {
             Direction::Discharge => value <= level,
             Direction::Charge => value >= level,
         };
-        let reached = |last: Option<f64>, level: f64| {
+        let reached = |last: Option<f64>, level: f64| -> Result<Option<f64>> {
             if !past(measured.end_v, level) {
-                return None;
+                return Ok(None);
             }
             match last {
-                Some(time) if time > EDGE_MIDDLE => Some(time - EDGE_MIDDLE),
-                _ => Some(0.0),
+                Some(time) if time > EDGE_MIDDLE => Ok(Some(time - EDGE_MIDDLE)),
+                _ if past(measured.held_v, level) => Ok(Some(0.0)),
+                _ => bail!(
+                    "the net moves from {:.6} V to {:.6} V across {level:.6} V with no crossing measured after the edge",
+                    measured.held_v,
+                    measured.end_v
+                ),
             }
         };
-        Rerun {
+        Ok(Rerun {
             direction,
             held_v: measured.held_v,
             end_v: measured.end_v,
             fault_free_v: measured.fault_free_v,
             late_swing_v: measured.late_max_v - measured.late_min_v,
             threshold_v,
-            half_s: reached(measured.half_last, vdd / 2.0),
-            threshold_s: reached(last_threshold, threshold_v),
-        }
+            half_s: reached(measured.half_last, vdd / 2.0)?,
+            threshold_s: reached(last_threshold, threshold_v)?,
+        })
     }
 
     /// Crossed, or else settled or still moving at the horizon.
@@ -771,7 +778,7 @@ pub fn check(setup: &Setup) -> Result<Summary> {
             let clock = Instant::now();
             let folder = setup.out_dir.join(format!("hold_{}_line{}", setup.cell, row.line));
             let measured = rerun_row(setup, &subckt, &load, row, thresholds, MAX_STEP, &folder).with_context(|| format!("{} line {}", setup.results.display(), row.line))?;
-            let rerun = Rerun::new(&measured, thresholds, setup.vdd);
+            let rerun = Rerun::new(&measured, thresholds, setup.vdd).with_context(|| format!("{} line {}", setup.results.display(), row.line))?;
             eprintln!(
                 "hold: line {}: {} {} to {}, {} {}, half {}, threshold {}, end {:.4} V, {:.1} s",
                 row.line,
@@ -1024,7 +1031,7 @@ mod tests {
         };
 
         // Held high, it ends below the discharge threshold but above VDD/2 after a dip
-        let rerun = Rerun::new(&measured, THRESHOLDS, VDD);
+        let rerun = Rerun::new(&measured, THRESHOLDS, VDD).unwrap();
         assert_eq!(rerun.direction, Direction::Discharge);
         assert!((rerun.threshold_s.unwrap() - (HORIZON - 1e-9 - EDGE_MIDDLE)).abs() < 1e-15);
         assert_eq!(rerun.half_s, None);
@@ -1033,15 +1040,21 @@ mod tests {
 
         // Held low and ending above |Vtn|, the last crossing counts
         let low = Measured { held_v: 0.01, end_v: 0.86, charge_last: Some(9.1e-5), half_last: Some(1.8e-4), ..measured.clone() };
-        let rerun = Rerun::new(&low, THRESHOLDS, VDD);
+        let rerun = Rerun::new(&low, THRESHOLDS, VDD).unwrap();
         assert_eq!(rerun.direction, Direction::Charge);
         assert!((rerun.half_s.unwrap() - (1.8e-4 - EDGE_MIDDLE)).abs() < 1e-15);
         assert!((rerun.threshold_s.unwrap() - (9.1e-5 - EDGE_MIDDLE)).abs() < 1e-15);
 
         // A level passed already at the edge, with no later crossing, is reached at once
-        let past = Measured { held_v: 0.7, end_v: 0.2, discharge_last: Some(100e-12), ..measured };
-        let rerun = Rerun::new(&past, THRESHOLDS, VDD);
+        let past = Measured { held_v: 0.7, end_v: 0.2, discharge_last: Some(100e-12), ..measured.clone() };
+        let rerun = Rerun::new(&past, THRESHOLDS, VDD).unwrap();
         assert_eq!(rerun.threshold_s, Some(0.0));
+
+        // Ending past a level without a crossing after the edge is refused, not read as zero
+        let missing = Measured { end_v: 0.2, half_last: None, ..measured };
+        let message = format!("{:#}", Rerun::new(&missing, THRESHOLDS, VDD).unwrap_err());
+        println!("{message}");
+        assert!(message.contains("no crossing measured after the edge"), "{message}");
     }
 
     #[test]
