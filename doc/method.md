@@ -206,7 +206,7 @@ The faulty cell is emitted flat, as for the critical charge, and its output driv
 | Integration | Gear's method with `reltol=1e-5`, `vntol=1e-8` and `abstol=1e-14` |
 | Processes | All pairs of one fault that start from the operating point run in one ngspice process, a `.control` block with `alterparam` of the input levels, `reset` and `tran` for each pair |
 
-The trapezoidal rule rings about a slow leakage ramp, and the last crossing of a level, which a holding time takes, can then fall on a ring: sg13g2_xor2_1 with MP4 cut (A=0 B=0 → A=1 B=0, X to |Vtn| at 1.2 V) gave 1.98, 1.91, 1.87 and 1.90 µs at hold steps of 10, 5, 2.5 and 1.25 µs with `xmu=0.45`. The tolerances are tight because charge sharing can leave a net a few millivolts short of a level, from where leakage moves it on by about 2 mV a microsecond. With the default `reltol=1e-3` the level carried an error of about 0.1 mV, and the time of the same row came out 2.7% apart between two decks of the same circuit. `abstol` stays at 1e-14, because at 1e-15 a short run of sg13g2_a221oi_1 with MP2 cut (A1=0 A2=1 B1=1 B2=1 C1=1 → A1=1 A2=0 B1=1 B2=0 C1=1, 1.2 V), where three inputs switch at once, stopped with "Timestep too small". The ramp grid is needed for the same reason: with ngspice's own step control across the edge, net3 of sg13g2_xor2_1 (MP2 cut, A=0 B=0 → A=0 B=1) started its hold at 0.127 V instead of the 0.182 V that a 0.1 ps step gives, and every time of the row moved by about 6%.
+The trapezoidal rule rings about a slow leakage ramp, and the last crossing of a level, which a holding time takes, can then fall on a ring: sg13g2_xor2_1 with MP4 cut (A=0 B=0 → A=1 B=0, X to |Vtn| at 1.2 V) gave 1.98, 1.91, 1.87 and 1.90 µs at hold steps of 10, 5, 2.5 and 1.25 µs with `xmu=0.45`. The tolerances are tight because charge sharing can leave a net a few millivolts short of a level, from where leakage moves it on by about 2 mV a microsecond. With the default `reltol=1e-3` the level carried an error of about 0.1 mV, and the time of the same row came out 2.7% apart between two decks of the same circuit. `abstol` stays at 1e-14, because at 1e-15 a short run of sg13g2_a221oi_1 with MP2 cut (A1=0 A2=1 B1=1 B2=1 C1=1 → A1=1 A2=0 B1=1 B2=0 C1=1, 1.2 V), where three inputs switch at once, stopped with "Timestep too small". The ramp grid is needed for the same reason: with ngspice's own step control across the edge, net3 of sg13g2_xor2_1 (MP2 cut, A=0 B=0 → A=0 B=1) started its hold at 0.127 V instead of the 0.182 V that a 0.1 ps step gives, and every time of the row moved by about 6%. The figures of this paragraph come from probes made while these settings were chosen, on code between commits de01eff and 83ff90c that was not committed.
 
 The graded step is needed for short holding times. With a uniform step alone, the time of sg13g2_mux2_1 (MP4 cut, net5) to |Vtn| at 1.0 V, about 12 µs, moved by 0.77% when the step was halved from 2.5 µs, because only a few steps fall before the crossing (see The hold step).
 
@@ -361,7 +361,7 @@ The stuck-on results get a second simulation of their own, `sharq replay --stuck
 
 `sharq replay --hold --cell CELL` reruns the rows of one cell from the stuck-open holding-time sample, `reports/hold_sample_CORNER.csv`, in decks that are written apart from the stuck-open code. Every row gets a deck of its own. The cell's subcircuit is cut verbatim from the netlist (`$SIGNOFF_NETLIST` inside signoff, the kit's SPICE netlist outside), and a renamed copy has the source token of the named device replaced by the private node `hold_open_source`, which no other line of the cell holds. This faulty copy and an untouched copy are driven by the same inputs, and each output is loaded by one sg13g2_inv_1 cut from the kit's netlist. The inputs hold v1 and ramp to v2 from 100 ps over 31 ps (an 18.6 ps 20–80% slew), so the 50% crossing of the input lies at 115.5 ps, which the ramp also sets as a breakpoint. The transient starts from the operating point at v1 and runs to the 10 ms horizon. For a row that starts `high` or `low`, the nets that the row's `held_nets` names are set to VDD or 0 with `.ic`.
 
-The rerun measures its own thresholds. A DC sweep of one sg13_lv_nmos and one sg13_lv_pmos (W = 1 µm, L = 0.13 µm, |Vds| = 50 mV) in 0.5 mV steps gives |Vth| where |Id| reaches 100 nA × W/L. The hold phase runs with Gear integration, `reltol=1e-5`, `vntol=1e-8` and `abstol=1e-14`, a maximum step of 0.833 µs (the horizon over 12000), and a grid of its own: a breakpoint every 0.5 ps across the input ramp, then points that lie 4% further from the input's 50% crossing each until 100 µs after it. These settings differ from those of `sharq stuck open` on purpose. On sg13g2_xor2_1 with MP4 cut (A=0 B=0 → A=1 B=0, X to |Vtn| at 1.2 V), where charge sharing leaves X 2.5 mV short of the level, the rerun's time moved by less than 0.001% when its maximum step was cut to 20 ns and 5 ns.
+The rerun measures its own thresholds. A DC sweep of one sg13_lv_nmos and one sg13_lv_pmos (W = 1 µm, L = 0.13 µm, |Vds| = 50 mV) in 0.5 mV steps gives |Vth| where |Id| reaches 100 nA × W/L. The hold phase runs with Gear integration, `reltol=1e-5`, `vntol=1e-8` and `abstol=1e-14`, a maximum step of 0.833 µs (the horizon over 12000), and a grid of its own: a breakpoint every 0.5 ps across the input ramp, then points that lie 4% further from the input's 50% crossing each until 100 µs after it. These settings differ from those of `sharq stuck open` on purpose. On sg13g2_xor2_1 with MP4 cut (A=0 B=0 → A=1 B=0, X to |Vtn| at 1.2 V), where charge sharing leaves X 2.5 mV short of the level, the rerun's time moved by less than 0.001% when its maximum step was cut to 20 ns and 5 ns, in a probe on uncommitted code between commits de01eff and 83ff90c.
 
 The direction of a row follows the level of the rerun at 115.5 ps: a net at or above VDD/2 discharges, and one below it charges. Times are taken from 115.5 ps to VDD/2 and to the rerun's own threshold in that direction, VDD − |Vtp| for a discharge and |Vtn| for a charge. As in the stuck-open results, a level counts as reached only when the net lies past it at 10 ms, and its time is that of the last crossing before 10 ms, or zero when the net was past it already at 115.5 ps. A level that is not crossed by 10 ms is `settles_short` when the net moves by less than 1% of VDD over the last millisecond, and `beyond_horizon` when it moves more. Each row is then judged:
 
