@@ -56,7 +56,7 @@ The architecture was reviewed before any code was written, in three passes that 
      - The full run took about 60 minutes on 8 cores.
      - Minor
      - All pairs of one stuck-open fault run in one ngspice process.
-     - Stuck-open: the full run of ``sharq stuck open`` batches every pair of a fault that starts from the operating point in one process, and took 31 min 55 s on 8 cores for 58,828 runs (0.24 CPU-s a run at the 5 µs graded hold step with Gear integration and tight tolerances, against the plan's 0.12 s a pair). ``make bench``, which would time the whole run, is not built (``plan:bench``).
+     - Stuck-open: the full run of ``sharq stuck open`` batches every pair of a fault that starts from the operating point in one process, and took 31 min 55 s on 8 cores for 58,828 runs (0.24 CPU-s a run at the 5 µs graded hold step with Gear integration and tight tolerances, against the plan's 0.12 s a pair). ``make bench``, which would time the whole run, is not built (``plan:bench``), and the full run misses its goal of 30 minutes on 8 cores (``goal:full_run``).
    * - R10
      - Planted faults that rerun the whole critical-charge sample put CI about 5 minutes over budget.
      - Minor
