@@ -14,3 +14,4 @@ pub mod run;
 pub mod set;
 pub mod strike;
 pub mod stuck;
+pub mod study;

@@ -1,19 +1,25 @@
 //! Critical-charge search
 
 use std::collections::BTreeMap;
+use std::io::IsTerminal;
 use std::path::{Path, PathBuf};
+use std::sync::Mutex;
+use std::time::Instant;
 
 use anyhow::{Context, Result, bail};
+use indicatif::ProgressBar;
+use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
 
 use crate::cell::{Cell, flat_net};
 use crate::deck;
-use crate::kit::{Corner, Kit};
+use crate::kit::{self, Corner, Kit};
 use crate::logic::{self, Level, Vector};
-use crate::nodes::{Polarity, Sensitive, VectorLevels};
+use crate::nodes::{self, Polarity, Sensitive, VectorLevels};
 use crate::results;
 use crate::run::{self, Job};
 use crate::strike;
+use crate::study::{Study, duration, measure_all, progress, runs_folder};
 
 /// Clock window at the nominal corner (ns).
 pub const NOMINAL_PERIOD_NS: f64 = 1.0;
@@ -592,6 +598,219 @@ pub fn by_cell(rows: &[SetRow]) -> BTreeMap<&str, Vec<&SetRow>> {
         cells.entry(&row.cell).or_default().push(row);
     }
     cells
+}
+
+/// Settings of `sharq set`.
+pub struct SetOptions {
+    pub cells: Vec<String>,
+    pub corners: Vec<String>,
+    pub depth: usize,
+    pub period: Option<f64>,
+    pub collection_um: f64,
+    pub batch: usize,
+    pub out: PathBuf,
+    pub fresh: bool,
+}
+
+pub fn set_command(args: SetOptions) -> Result<()> {
+    let context = Study::open()?;
+    let cells = context.cells(&args.cells)?;
+    let corners = kit::select_corners(&context.corners, &args.corners)?;
+
+    // Read the results files before any simulation, so a garbled one stops the run at once
+    let mut files = BTreeMap::new();
+    for corner in &corners {
+        let path = args.out.join(format!("set_{}.csv", corner.name));
+        files.insert(corner.name.clone(), ResultsFile::open(&path)?);
+    }
+    let chain = context.cell(CHAIN_CELL)?;
+    let nominal = context.corners[0].clone();
+    let bench = Bench {
+        depth: args.depth,
+        period_ns: args.period,
+        collection_um: args.collection_um,
+        limits: Limits { batch: args.batch, ..Limits::default() },
+    };
+
+    // Chain delay behind the fixed driver, once per corner and at the nominal one
+    let mut delay_corners = corners.clone();
+    if !delay_corners.contains(&nominal) {
+        delay_corners.push(nominal.clone());
+    }
+    let delays: Result<Vec<_>> = delay_corners
+        .par_iter()
+        .map(|corner| {
+            let folder = runs_folder(&["delay", &corner.name]);
+            let delay = driven_chain_delay(&context.kit, &chain, corner, bench.depth, &folder)?;
+            Ok((corner.name.clone(), delay))
+        })
+        .collect();
+    let delays: BTreeMap<String, f64> = delays?.into_iter().collect();
+    let mut windows = BTreeMap::new();
+    for corner in &corners {
+        let here = delays[&corner.name];
+        let window = window_ns(bench.period_ns, here, delays[&nominal.name]).with_context(|| format!("at {}", corner.name))?;
+        eprintln!("{}: chain delay {:.1} ps behind {}, window {:.4} ns", corner.name, here * 1e12, DRIVER_CELL, window);
+        windows.insert(corner.name.clone(), window);
+    }
+
+    // Sensitive nodes from the operating point
+    let measured = measure_all(&context, &cells, &corners)?;
+    let mut tasks = Vec::new();
+    for corner in &corners {
+        for cell in &cells {
+            let key = (cell.name.clone(), corner.name.clone());
+            for (index, levels) in measured[&key].iter().enumerate() {
+                for node in nodes::sensitive(cell, levels, corner.vdd)? {
+                    let folder = runs_folder(&["set", &corner.name, &cell.name, &format!("v{index:02}_{}_{}", node.net, node.polarity)]);
+                    tasks.push(Task {
+                        kit: &context.kit,
+                        cell,
+                        chain: &chain,
+                        corner,
+                        levels,
+                        node,
+                        window_ns: windows[&corner.name],
+                        folder,
+                    });
+                }
+            }
+        }
+    }
+
+    // Keep finished rows made with the same settings and drop every other row of these cells
+    let mut pending = Vec::new();
+    let mut kept = 0;
+    for corner in &corners {
+        let file = files.get_mut(&corner.name).expect("file of every corner");
+        let here: Vec<&Task> = tasks.iter().filter(|task| task.corner == corner).collect();
+        let wanted: BTreeMap<RowKey, &Task> = here.iter().map(|task| (task.key(), *task)).collect();
+        let before = file.rows.len();
+        file.rows.retain(|key, row| {
+            if !cells.iter().any(|cell| cell.name == key.0) {
+                return true;
+            }
+            !args.fresh && wanted.get(key).is_some_and(|task| same_settings(row, &bench, task.window_ns))
+        });
+        let dropped = before - file.rows.len();
+        if dropped > 0 {
+            eprintln!("{}: {dropped} rows dropped, to be searched again", file.path.display());
+            file.write()?;
+        }
+        for task in here {
+            if file.rows.contains_key(&task.key()) {
+                kept += 1;
+            } else {
+                pending.push(task);
+            }
+        }
+    }
+    if kept > 0 {
+        eprintln!("{kept} searches already in the results with the same settings, skipped");
+    }
+
+    // Searches, each written as soon as it finishes
+    let files: BTreeMap<String, Mutex<ResultsFile>> = files.into_iter().map(|(name, file)| (name, Mutex::new(file))).collect();
+    let report = Progress::new(&pending);
+    let outcome: Result<()> = pending.par_iter().try_for_each(|task| {
+        let started = Instant::now();
+        let searched = run_task(task, &bench)?;
+        {
+            let mut file = files[&task.corner.name].lock().expect("results lock");
+            file.rows.insert(row_key(&searched.row), searched.row);
+            file.write()?;
+        }
+        report.finished(task, searched.runs, started.elapsed().as_secs_f64());
+        Ok(())
+    });
+    report.close();
+    outcome?;
+    report.summary(kept);
+    for file in files.values() {
+        let file = file.lock().expect("results lock");
+        println!("{} rows in {}", file.rows.len(), file.path.display());
+    }
+    Ok(())
+}
+
+/// Progress of the searches: a bar on a terminal, plain lines elsewhere.
+struct Progress {
+    total: usize,
+    started: Instant,
+    bar: Option<ProgressBar>,
+    state: Mutex<ProgressState>,
+}
+
+#[derive(Default)]
+struct ProgressState {
+    done: usize,
+    runs: usize,
+    seconds: f64,
+    left: BTreeMap<(String, String), usize>,
+}
+
+impl Progress {
+    fn new(tasks: &[&Task]) -> Progress {
+        let mut state = ProgressState::default();
+        for task in tasks {
+            *state.left.entry((task.cell.name.clone(), task.corner.name.clone())).or_default() += 1;
+        }
+        let bar = std::io::stderr().is_terminal().then(|| progress(tasks.len(), "critical charge"));
+        Progress { total: tasks.len(), started: Instant::now(), bar, state: Mutex::new(state) }
+    }
+
+    fn say(&self, line: String) {
+        match &self.bar {
+            Some(bar) => bar.println(line),
+            None => eprintln!("{line}"),
+        }
+    }
+
+    fn finished(&self, task: &Task, runs: usize, seconds: f64) {
+        let mut state = self.state.lock().expect("progress lock");
+        state.done += 1;
+        state.runs += runs;
+        state.seconds += seconds;
+        let key = (task.cell.name.clone(), task.corner.name.clone());
+        let left = state.left.get_mut(&key).expect("counted task");
+        *left -= 1;
+        let cell_done = *left == 0;
+        let done = state.done;
+        drop(state);
+
+        if let Some(bar) = &self.bar {
+            bar.inc(1);
+        }
+        let elapsed = self.started.elapsed().as_secs_f64();
+        let remaining = elapsed / done as f64 * (self.total - done) as f64;
+        if cell_done {
+            self.say(format!("set: {} at {} finished; {done} of {} searches done, about {} left", key.0, key.1, self.total, duration(remaining)));
+        } else if done % 20 == 0 && self.bar.is_none() {
+            self.say(format!("set: {done} of {} searches done, about {} left", self.total, duration(remaining)));
+        }
+    }
+
+    fn close(&self) {
+        if let Some(bar) = &self.bar {
+            bar.finish();
+        }
+    }
+
+    fn summary(&self, kept: usize) {
+        let state = self.state.lock().expect("progress lock");
+        if state.done == 0 {
+            eprintln!("set: nothing left to search, {kept} rows kept from earlier runs");
+            return;
+        }
+        let count = state.done as f64;
+        eprintln!(
+            "set: {} searches in {}, {kept} kept from earlier runs; {:.1} strike runs and {:.2} s of wall time a search",
+            state.done,
+            duration(self.started.elapsed().as_secs_f64()),
+            state.runs as f64 / count,
+            state.seconds / count
+        );
+    }
 }
 
 #[cfg(test)]

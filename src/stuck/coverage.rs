@@ -2,13 +2,16 @@
 
 use std::collections::BTreeMap;
 use std::fmt::Write;
+use std::fs;
+use std::path::PathBuf;
 
-use anyhow::{Result, bail};
+use anyhow::{Context, Result, bail};
 
 use crate::cell::Cell;
 use crate::logic;
 use crate::stuck::on::{self, Flag, StuckOnRow};
-use crate::stuck::open::SummaryRow;
+use crate::stuck::open::{self, SummaryRow};
+use crate::study::Study;
 
 /// Stuck-on coverage of one cell at one corner.
 #[derive(Debug, Clone, PartialEq)]
@@ -263,6 +266,79 @@ pub fn report(results: &str, corners: &[(String, Vec<Coverage>)], open: &[(Strin
         writeln!(text, "| All {} cells | {corner} | {faults} | {} | | |", coverages.len(), share(detected, faults))?;
     }
     Ok(text)
+}
+
+/// Settings of `sharq coverage`.
+pub struct CoverageOptions {
+    pub results: PathBuf,
+    pub out: Option<PathBuf>,
+}
+
+pub fn coverage_command(args: CoverageOptions) -> Result<()> {
+    let context = Study::open()?;
+    let out = args.out.unwrap_or_else(|| args.results.join("coverage.md"));
+
+    // Read every corner; a missing file stops the report
+    let mut files = Vec::new();
+    for corner in &context.corners {
+        let path = args.results.join(format!("stuck_on_{}.csv", corner.name));
+        if !path.exists() {
+            bail!("{} is missing; run sharq stuck on for {} first", path.display(), corner.name);
+        }
+        let rows = on::read_rows(&path)?;
+        files.push((corner, path, rows));
+    }
+    let mut names: Vec<String> = files.iter().flat_map(|(_, _, rows)| rows.iter().map(|row| row.cell.clone())).collect();
+    names.sort();
+    names.dedup();
+    if names.is_empty() {
+        bail!("{} holds no stuck-on results", args.results.display());
+    }
+    let cells = context.cells(&names)?;
+
+    // Check each cell of each file, then count
+    let mut columns = Vec::new();
+    for (corner, path, rows) in &files {
+        let mut coverages = Vec::new();
+        for cell in &cells {
+            let own: Vec<&on::StuckOnRow> = rows.iter().filter(|row| row.cell == cell.name).collect();
+            check_cell(cell, corner.vdd, &own).with_context(|| format!("{} is refused", path.display()))?;
+            let found = coverage(cell, &own);
+            println!(
+                "{} at {}: {} faults, {} detected by logic, {} by current",
+                cell.name, corner.name, found.faults, found.by_logic, found.by_current
+            );
+            coverages.push(found);
+        }
+        columns.push((corner.name.clone(), coverages));
+    }
+
+    // Stuck-open summaries of every corner
+    let mut open_columns = Vec::new();
+    for corner in &context.corners {
+        let path = args.results.join(format!("stuck_open_{}.csv", corner.name));
+        if !path.exists() {
+            bail!("{} is missing; run sharq stuck open for {} first", path.display(), corner.name);
+        }
+        let table = open::read_summary(&path)?;
+        let mut coverages = Vec::new();
+        for cell in &cells {
+            let own: Vec<&open::SummaryRow> = table.rows.iter().map(|(_, row)| row).filter(|row| row.cell == cell.name).collect();
+            let found = open_coverage(cell, &own).with_context(|| format!("{} is refused", path.display()))?;
+            println!("{} at {}: {} stuck-open faults, {} detected", cell.name, corner.name, found.faults, found.detected);
+            coverages.push(found);
+        }
+        open_columns.push((corner.name.clone(), coverages));
+    }
+
+    // Write the report
+    let text = report(&args.results.display().to_string(), &columns, &open_columns)?;
+    if let Some(parent) = out.parent() {
+        fs::create_dir_all(parent)?;
+    }
+    fs::write(&out, text).with_context(|| format!("cannot write {}", out.display()))?;
+    println!("coverage of {} cells at {} corners written to {}", cells.len(), columns.len(), out.display());
+    Ok(())
 }
 
 #[cfg(test)]

@@ -3,4 +3,5 @@
 pub mod coverage;
 pub mod on;
 pub mod open;
+pub mod open_run;
 pub mod vth;

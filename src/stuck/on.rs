@@ -3,6 +3,8 @@
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
+use std::sync::Mutex;
+use std::time::Instant;
 
 use anyhow::{Context, Result, bail};
 use rayon::prelude::*;
@@ -10,10 +12,11 @@ use serde::{Deserialize, Serialize};
 
 use crate::cell::{Cell, flat_net};
 use crate::deck;
-use crate::kit::{Corner, Kit};
+use crate::kit::{self, Corner, Kit};
 use crate::logic;
 use crate::results;
 use crate::run::{self, Job};
+use crate::study::{Study, duration, runs_folder};
 
 /// First line of every results file.
 pub const RESULTS_TITLE: &str =
@@ -300,6 +303,61 @@ impl ResultsFile {
         drop(writer);
         results::write_atomic(&self.path, &text)
     }
+}
+
+/// Settings of `sharq stuck on`.
+pub struct StuckOnOptions {
+    pub cells: Vec<String>,
+    pub corners: Vec<String>,
+    pub out: PathBuf,
+}
+
+pub fn stuck_on_command(args: StuckOnOptions) -> Result<()> {
+    let context = Study::open()?;
+    let cells = context.cells(&args.cells)?;
+    let corners = kit::select_corners(&context.corners, &args.corners)?;
+
+    // Read the results files before any simulation, so a garbled one stops the run at once
+    let mut files = BTreeMap::new();
+    for corner in &corners {
+        let path = args.out.join(format!("stuck_on_{}.csv", corner.name));
+        files.insert(corner.name.clone(), Mutex::new(ResultsFile::open(&path)?));
+    }
+
+    // Run every cell at every corner and write its rows as soon as they are in
+    let pairs: Vec<(&Corner, &Cell)> = corners.iter().flat_map(|corner| cells.iter().map(move |cell| (corner, cell))).collect();
+    let faults: usize = cells.iter().map(|cell| cell.transistors.len()).sum::<usize>() * corners.len();
+    eprintln!("stuck on: {} cells at {} corners, {faults} faults", cells.len(), corners.len());
+    let started = Instant::now();
+    let done = Mutex::new(0usize);
+    pairs.par_iter().try_for_each(|(corner, cell)| -> Result<()> {
+        let folder = runs_folder(&["stuck_on", &corner.name, &cell.name]);
+        let rows = run_cell(&context.kit, cell, corner, &folder)?;
+        let by_logic = rows.iter().filter(|row| row.logic.is_yes()).count();
+        let by_current = rows.iter().filter(|row| row.current.is_yes()).count();
+        let count = rows.len();
+        {
+            let mut file = files[&corner.name].lock().expect("results lock");
+            file.replace(&cell.name, rows);
+            file.write()?;
+        }
+        let mut done = done.lock().expect("progress lock");
+        *done += 1;
+        eprintln!(
+            "stuck on: {} at {} finished, {count} rows, {by_logic} detect by logic and {by_current} by current; {} of {} done after {}",
+            cell.name,
+            corner.name,
+            *done,
+            pairs.len(),
+            duration(started.elapsed().as_secs_f64())
+        );
+        Ok(())
+    })?;
+    for file in files.values() {
+        let file = file.lock().expect("results lock");
+        println!("{} rows in {}", file.row_count(), file.path.display());
+    }
+    Ok(())
 }
 
 #[cfg(test)]

@@ -3,14 +3,16 @@
 use std::collections::BTreeMap;
 use std::fmt;
 use std::fs;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
+use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
 
 use crate::deck;
-use crate::kit::{Corner, Kit};
+use crate::kit::{self, Corner, Kit};
 use crate::run::{self, Job};
+use crate::study::{Study, runs_folder};
 
 /// Gate sweeps of both devices.
 pub const SWEEP: &str = include_str!("../../templates/vth_sweep.sp");
@@ -616,6 +618,52 @@ fn check_row(row: &Row, bench: &Bench) -> Result<Device> {
 fn round(value: f64, digits: i32) -> f64 {
     let scale = 10f64.powi(digits);
     (value * scale).round() / scale
+}
+
+/// Settings of `sharq vth`.
+pub struct VthOptions {
+    pub corners: Vec<String>,
+    pub out: PathBuf,
+}
+
+pub fn vth_command(args: VthOptions) -> Result<()> {
+    let kit = Kit::from_env()?;
+    let corners = kit::select_corners(&Study::corners_of(&kit)?, &args.corners)?;
+    let groups = group_corners(&corners);
+    let bench = Bench::default();
+    eprintln!(
+        "vth: {} corners, {} measurement(s) of W = {} µm, L = {} µm, |Vds| = {} V at {:.2} nA",
+        corners.len(),
+        groups.len(),
+        bench.w_um,
+        bench.l_um,
+        bench.vds_v,
+        bench.criterion_na()
+    );
+    let measured: Result<Vec<Published>> = groups
+        .par_iter()
+        .map(|group| {
+            let folder = runs_folder(&["vth", &folder_name(&group.process, group.temp_c)]);
+            let thresholds = measure(&kit, &group.process, group.temp_c, &folder)?;
+            for device in Device::BOTH {
+                let m = thresholds.device(device);
+                eprintln!(
+                    "vth: {device} at {} and {} °C: |Vth| = {:.4} V; check {:.2} nA ({:+.3}%) in {}",
+                    group.process,
+                    group.temp_c,
+                    m.vth_v,
+                    m.check_id_na,
+                    m.check_error_pct,
+                    folder.display()
+                );
+            }
+            Ok(Published { thresholds, corners: group.corners.clone() })
+        })
+        .collect();
+    let published = measured?;
+    write_thresholds(&args.out, &published)?;
+    println!("{} rows written to {}", 2 * published.len(), args.out.display());
+    Ok(())
 }
 
 #[cfg(test)]
