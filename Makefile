@@ -14,14 +14,15 @@ unexport JOBS
 
 .PHONY: all build test sample publish signoff pending check fault-run fault-stuck-on fault-stuck-open clean
 
-# Main job: the six cells at the four corners, the threshold voltages of the devices
-# and the stuck-open faults
+# Main job: the six cells at the four corners, the threshold voltages of the devices,
+# the stuck-open faults, and the Liberty at the nominal supply with the charges just searched
 all: build
 	$(SHARQ) $(SHARQ_JOBS) nodes --check build/results/nodes_check.md
 	$(SHARQ) $(SHARQ_JOBS) vth --out build/results/thresholds.csv
 	$(SHARQ) $(SHARQ_JOBS) set --out build/results
 	$(SHARQ) $(SHARQ_JOBS) stuck on --out build/results
 	$(SHARQ) $(SHARQ_JOBS) stuck open --out build/results
+	$(SHARQ) $(SHARQ_JOBS) liberty --results build/results --out build/lib
 
 build:
 	cargo build --release --locked

@@ -3,6 +3,7 @@
 pub mod cell;
 pub mod deck;
 pub mod kit;
+pub mod liberty;
 pub mod logic;
 pub mod netlist;
 pub mod nodes;

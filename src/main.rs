@@ -4,6 +4,7 @@ use std::path::PathBuf;
 
 use clap::{Args, Parser, Subcommand};
 
+use sharq::liberty::{self, LibertyOptions};
 use sharq::nodes::{self, NodesOptions};
 use sharq::plot::{self, PlotOptions};
 use sharq::rank::{self, RankOptions};
@@ -20,7 +21,7 @@ use sharq::{run, strike, study};
 #[command(
     name = "sharq",
     version,
-    about = "Critical charges of single-event transients, stuck-on and stuck-open faults in the combinational cells of sg13g2_stdcell, with replay, ranking, plot, coverage and holding times, and the threshold voltages of the kit's low-voltage devices"
+    about = "Critical charges of single-event transients, stuck-on and stuck-open faults in the combinational cells of sg13g2_stdcell, with replay, ranking, plot, coverage and holding times, the threshold voltages of the kit's low-voltage devices, and NLDM Liberty of the cells at the nominal supply with their critical charges"
 )]
 struct Cli {
     /// Parallel ngspice runs, at least 1 (default: one a core)
@@ -52,6 +53,64 @@ enum Command {
     Stuck(StuckArgs),
     /// Write the fault coverage of each cell and corner from published results
     Coverage(CoverageArgs),
+    /// Characterise NLDM Liberty of the cells: one fragment a cell, merged into the corner's library
+    Liberty(LibertyArgs),
+}
+
+#[derive(Args)]
+#[command(args_conflicts_with_subcommands = true)]
+struct LibertyArgs {
+    #[command(subcommand)]
+    command: Option<LibertyCommand>,
+    /// Cells (default: the six of the study)
+    #[arg(long = "cell")]
+    cells: Vec<String>,
+    /// Corners (default: typ_1p20V_25C, the only one whose grid is built)
+    #[arg(long = "corner")]
+    corners: Vec<String>,
+    /// Folder of cells/CORNER/CELL.lib and the merged libraries
+    #[arg(long, default_value = "build/lib")]
+    out: PathBuf,
+    /// Folder holding set_CORNER.csv, whose critical charges go on the output pins
+    #[arg(long, default_value = "reports")]
+    results: PathBuf,
+    /// Characterise every cell again instead of keeping fragments made with the same settings
+    #[arg(long)]
+    fresh: bool,
+}
+
+#[derive(Subcommand)]
+enum LibertyCommand {
+    /// Join the fragments of each corner into one library beside them
+    Merge(MergeArgs),
+    /// Run the start grid at the decks' settings and at half the step with tighter tolerances, and print how far each entry moves
+    Converge(LibertyConvergeArgs),
+}
+
+#[derive(Args)]
+struct MergeArgs {
+    /// Folder of cells/CORNER/CELL.lib
+    #[arg(long, default_value = "build/lib")]
+    out: PathBuf,
+    /// Corners (default: typ_1p20V_25C)
+    #[arg(long = "corner")]
+    corners: Vec<String>,
+}
+
+#[derive(Args)]
+struct LibertyConvergeArgs {
+    /// Cells (default: the six of the study)
+    #[arg(long = "cell")]
+    cells: Vec<String>,
+    /// Corners (default: typ_1p20V_25C)
+    #[arg(long = "corner")]
+    corners: Vec<String>,
+}
+
+impl LibertyArgs {
+    fn options(self) -> LibertyOptions {
+        LibertyOptions { cells: self.cells, corners: self.corners, out: self.out, results: self.results, fresh: self.fresh }
+    }
 }
 
 #[derive(Args)]
@@ -326,6 +385,11 @@ fn main() {
             StuckCommand::Converge(args) => open_run::converge_command(args.options()),
         },
         Command::Coverage(args) => coverage::coverage_command(args.options()),
+        Command::Liberty(args) => match args.command {
+            Some(LibertyCommand::Merge(merge)) => liberty::merge_command(&merge.out, &merge.corners),
+            Some(LibertyCommand::Converge(converge)) => liberty::converge_command(&converge.cells, &converge.corners),
+            None => liberty::liberty_command(args.options()),
+        },
     };
     if let Err(error) = result {
         eprintln!("sharq: {error:#}");
@@ -388,7 +452,8 @@ mod tests {
         let about = Cli::command().get_about().map(|about| about.to_string()).unwrap_or_default();
         println!("{about}");
         assert!(about.contains("single-event transients") && about.contains("stuck-on") && about.contains("stuck-open"), "{about}");
-        assert!(!about.to_lowercase().contains("liberty"), "{about}");
+        assert!(about.contains("Liberty of the cells at the nominal supply"), "{about}");
+        assert!(!about.contains("energy") && !about.contains("power"), "{about}");
     }
 
     #[test]

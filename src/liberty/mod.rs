@@ -1,0 +1,741 @@
+//! NLDM Liberty of the study's cells
+
+pub mod arcs;
+pub mod bench;
+pub mod function;
+pub mod grid;
+pub mod writer;
+
+use std::collections::BTreeMap;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::sync::Mutex;
+use std::time::Instant;
+
+use anyhow::{Context, Result, bail};
+use rayon::prelude::*;
+
+use crate::cell::{Cell, STUDY_CELLS};
+use crate::kit::{self, Corner};
+use crate::logic::{self, Level};
+use crate::rank;
+use crate::results;
+use crate::set::{self, SetRow};
+use crate::study::{Study, duration, measure_all, runs_folder};
+
+use arcs::{Arc, Edge, Sense};
+use bench::{ArcEdge, ChargeRun, Settings, Thresholds};
+use grid::{Figures, Limits, Point, Refined, Table, Tolerance};
+use writer::{CellModel, InputPin, OutputPin, TimingGroup, Units, WeakSpot};
+
+/// Points of each axis of the start grid.
+pub const START_POINTS: usize = 7;
+
+/// Ends of the kit's index at typ_1p20V_25C: input slew (s), and output load (F) of a cell of drive 1.
+pub const NOMINAL_SLEWS: (f64, f64) = (18.6e-12, 2.5074e-9);
+pub const NOMINAL_LOADS: (f64, f64) = (1e-15, 300e-15);
+
+/// A midpoint whose interpolation misses its direct run by more than this gets grid points.
+pub const REFINEMENT: Tolerance = Tolerance { pct: 2.0, abs: 1e-12 };
+
+/// Counts that end a refinement that does not converge.
+pub const REFINEMENT_LIMITS: Limits = Limits { rounds: 6, axis_points: 20 };
+
+/// Largest change of an entry that the convergence study accepts (%).
+pub const CONVERGENCE_PCT: f64 = 0.5;
+
+/// The library's name before its corner.
+pub const LIBRARY_PREFIX: &str = "sharq_sg13g2";
+
+/// Commit that the binary was built from, as `git describe` gave it.
+pub const COMMIT: &str = env!("SHARQ_COMMIT");
+
+/// The drive strength that a kit cell's name ends in (`_2` is 2).
+pub fn drive_strength(cell: &str) -> Result<f64> {
+    let suffix = cell.rsplit('_').next().unwrap_or_default();
+    match suffix.parse::<u32>() {
+        Ok(drive) if drive >= 1 => Ok(drive as f64),
+        _ => bail!("{cell} does not end in a drive strength"),
+    }
+}
+
+pub fn library_name(corner: &str) -> String {
+    format!("{LIBRARY_PREFIX}_{corner}")
+}
+
+pub fn fragment_path(out: &Path, corner: &str, cell: &str) -> PathBuf {
+    out.join("cells").join(corner).join(format!("{cell}.lib"))
+}
+
+pub fn library_path(out: &Path, corner: &str) -> PathBuf {
+    out.join(format!("{}.lib", library_name(corner)))
+}
+
+/// The start grid of a cell at the nominal corner.
+pub fn start_grid(cell: &str) -> Result<(Vec<f64>, Vec<f64>)> {
+    let drive = drive_strength(cell)?;
+    Ok((
+        grid::geometric(NOMINAL_SLEWS.0, NOMINAL_SLEWS.1, START_POINTS),
+        grid::geometric(NOMINAL_LOADS.0, NOMINAL_LOADS.1 * drive, START_POINTS),
+    ))
+}
+
+/// Refuse a corner whose grid is not defined yet.
+pub fn check_corner(corner: &Corner, nominal: &Corner) -> Result<()> {
+    if corner.name != nominal.name {
+        bail!("the Liberty grid of {} is not built yet; sharq liberty characterises {} only", corner.name, nominal.name);
+    }
+    Ok(())
+}
+
+/// The output levels of a cell at every vector, as truth tables.
+pub fn truth_tables(cell: &Cell) -> Result<Vec<(String, Vec<bool>)>> {
+    let table = logic::truth_table(cell)?;
+    let inputs = cell.inputs();
+    cell.outputs()
+        .iter()
+        .enumerate()
+        .map(|(index, output)| {
+            let bits = table
+                .iter()
+                .map(|(vector, levels)| match levels[index] {
+                    Level::One => Ok(true),
+                    Level::Zero => Ok(false),
+                    level => bail!("{}: {output} is {level} at {}", cell.name, vector.label(&inputs)),
+                })
+                .collect::<Result<Vec<bool>>>()?;
+            Ok((output.to_string(), bits))
+        })
+        .collect()
+}
+
+/// The weak spot of a cell's rows: the least critical charge, from the ranking's own choice.
+pub fn weak_spot(rows: &[&SetRow]) -> Option<WeakSpot> {
+    let row = rank::worst_spot(rows)?;
+    Some(WeakSpot {
+        qcrit_fc: row.qcrit_fc.expect("the worst spot has a charge"),
+        let_crit: row.let_crit.expect("a row with a charge has a LET"),
+        node: row.node.clone(),
+        vector: row.vector.clone(),
+    })
+}
+
+/// A short hash of a file's bytes, so a fragment can tell which results it was made from.
+fn fingerprint(bytes: &[u8]) -> String {
+    let mut hash: u64 = 0xcbf2_9ce4_8422_2325;
+    for byte in bytes {
+        hash ^= u64::from(*byte);
+        hash = hash.wrapping_mul(0x0100_0000_01b3);
+    }
+    format!("{hash:016x}")
+}
+
+/// Everything that fixes a fragment's numbers, written into it.
+pub fn settings_line(settings: &Settings, results: &Path, results_bytes: &[u8]) -> String {
+    format!(
+        "settings: start grid {START_POINTS}x{START_POINTS} from {:e} s and {:e} F x drive, midpoints within {}% or {:e} s, at most {} rounds and {} points an axis; {}; critical charges from {} ({})",
+        NOMINAL_SLEWS.0,
+        NOMINAL_LOADS.0,
+        REFINEMENT.pct,
+        REFINEMENT.abs,
+        REFINEMENT_LIMITS.rounds,
+        REFINEMENT_LIMITS.axis_points,
+        settings.describe(),
+        results.display(),
+        fingerprint(results_bytes)
+    )
+}
+
+/// One table group of an arc: the edges of every side state that move the output one way.
+struct Group<'a> {
+    arc: &'a Arc,
+    output_edge: Edge,
+    edges: Vec<(usize, Edge)>,
+}
+
+/// How one table group ended, for the report.
+#[derive(Debug, Clone)]
+pub struct GroupReport {
+    pub pin: String,
+    pub output: String,
+    pub output_edge: Edge,
+    pub edges: usize,
+    pub slews: usize,
+    pub loads: usize,
+    pub added_slews: Vec<f64>,
+    pub added_loads: Vec<f64>,
+    pub rounds: usize,
+    pub runs: usize,
+    pub midpoints: usize,
+    pub worst: Option<grid::Miss>,
+}
+
+/// What a cell's characterisation measured besides its tables.
+#[derive(Debug, Clone)]
+pub struct CellReport {
+    pub cell: String,
+    pub groups: Vec<GroupReport>,
+    /// (arc, side states, default sense)
+    pub arcs: Vec<(String, Vec<String>, Sense)>,
+    pub seconds: f64,
+}
+
+fn arc_edge<'a>(cell: &'a Cell, arc: &Arc, state: usize, input_edge: Edge) -> ArcEdge<'a> {
+    let inputs = cell.inputs();
+    let side_state = &arc.states[state];
+    ArcEdge {
+        cell,
+        pin: inputs[arc.pin].to_string(),
+        input_edge,
+        output: arc.output.clone(),
+        output_edge: side_state.sense.output_edge(input_edge),
+        side: side_state.term.iter().map(|(input, level)| (inputs[*input].to_string(), *level)).collect(),
+        state_label: side_state.label(&inputs),
+    }
+}
+
+fn group_folder(root: &Path, cell: &Cell, group: &Group) -> PathBuf {
+    root.join(format!("{}_to_{}_{}", cell.inputs()[group.arc.pin], group.arc.output, group.output_edge))
+}
+
+/// Refine one group's grid, running its edges in parallel each round.
+#[allow(clippy::too_many_arguments)]
+fn refine_group(study: &Study, cell: &Cell, corner: &Corner, group: &Group, thresholds: &Thresholds, settings: &Settings, start: &(Vec<f64>, Vec<f64>), folder: &Path) -> Result<Refined> {
+    let mut round = 0;
+    grid::refine(group.edges.len(), &start.0, &start.1, REFINEMENT, REFINEMENT_LIMITS, &mut |needed| {
+        round += 1;
+        group
+            .edges
+            .par_iter()
+            .zip(needed)
+            .map(|((state, input_edge), points)| {
+                let edge = arc_edge(cell, group.arc, *state, *input_edge);
+                let place = folder.join(format!("state{state}_{input_edge}")).join(format!("round{round}"));
+                bench::run_arc(&study.kit, corner, &edge, thresholds, points, settings, &place)
+                    .with_context(|| format!("{} {} {input_edge} at {}", cell.name, edge.pin, edge.state_label))
+            })
+            .collect()
+    })
+    .with_context(|| format!("{} {} to {} {}", cell.name, cell.inputs()[group.arc.pin], group.arc.output, group.output_edge))
+}
+
+fn table_from(refined: &Refined, value: &dyn Fn(usize, usize) -> f64) -> Table {
+    Table {
+        slews: refined.slews.clone(),
+        loads: refined.loads.clone(),
+        values: (0..refined.slews.len()).map(|i| (0..refined.loads.len()).map(|j| value(i, j)).collect()).collect(),
+    }
+}
+
+/// Delay and transition tables of one edge of a group, or of its slowest entries.
+fn tables(refined: &Refined, edge: Option<usize>) -> (Table, Table) {
+    let at = |i: usize, j: usize| -> Figures {
+        match edge {
+            Some(edge) => refined.figures[edge][i][j],
+            None => grid::slowest(&refined.figures.iter().map(|figures| figures[i][j]).collect::<Vec<_>>()),
+        }
+    };
+    (table_from(refined, &|i, j| at(i, j).delay), table_from(refined, &|i, j| at(i, j).transition))
+}
+
+/// Capacitance of every input: rise and fall, each the mean over every level of the other inputs.
+fn input_capacitances(study: &Study, cell: &Cell, corner: &Corner, thresholds: &Thresholds, slew: f64, load: f64, folder: &Path) -> Result<Vec<(String, f64, f64)>> {
+    let inputs = cell.inputs();
+    let tables = truth_tables(cell)?;
+    inputs
+        .par_iter()
+        .enumerate()
+        .map(|(pin_index, pin)| {
+            let bench = bench::cell_charge_bench(cell, pin, slew, load);
+            let others: Vec<usize> = (0..inputs.len()).filter(|input| *input != pin_index).collect();
+            let mut runs = Vec::new();
+            for side in 0..1usize << others.len() {
+                let levels: Vec<(usize, bool)> = others.iter().enumerate().map(|(k, input)| (*input, side >> (others.len() - 1 - k) & 1 == 1)).collect();
+                for edge in Edge::BOTH {
+                    // The vector after the edge, whose outputs the window must end on
+                    let mut index = if edge == Edge::Rise { 1 << (inputs.len() - 1 - pin_index) } else { 0 };
+                    for (input, high) in &levels {
+                        if *high {
+                            index |= 1 << (inputs.len() - 1 - input);
+                        }
+                    }
+                    runs.push(ChargeRun {
+                        side: levels.iter().map(|(input, high)| (inputs[*input].to_string(), *high)).collect(),
+                        edge,
+                        settled: tables.iter().map(|(output, table)| (output.clone(), table[index])).collect(),
+                    });
+                }
+            }
+            let found = bench::run_charges(&study.kit, corner, &bench, thresholds, &runs, &folder.join(format!("capacitance_{pin}")))?;
+            let mean = |edge: Edge| {
+                let values: Vec<f64> = runs.iter().zip(&found).filter(|(run, _)| run.edge == edge).map(|(_, value)| *value).collect();
+                values.iter().sum::<f64>() / values.len() as f64
+            };
+            Ok((pin.to_string(), mean(Edge::Rise), mean(Edge::Fall)))
+        })
+        .collect()
+}
+
+/// Leakage power of the cell at every input state (W), from every source, with the state's `when`.
+pub fn leakage(study: &Study, cell: &Cell, corner: &Corner, folder: &Path) -> Result<Vec<(String, f64)>> {
+    let powers = bench::run_leakage(&study.kit, corner, cell, &folder.join("leakage"))?;
+    let inputs = cell.inputs();
+    Ok(logic::all_vectors(cell)
+        .iter()
+        .zip(powers)
+        .map(|(vector, power)| {
+            let term = vector.bits.iter().enumerate().map(|(input, bit)| (input, *bit)).collect();
+            (function::when_text(&inputs, &term), power)
+        })
+        .collect())
+}
+
+/// Characterise one cell at one corner.
+#[allow(clippy::too_many_arguments)]
+pub fn characterise(study: &Study, cell: &Cell, corner: &Corner, thresholds: &Thresholds, settings: &Settings, area: f64, spot: Option<WeakSpot>, folder: &Path) -> Result<(CellModel, CellReport)> {
+    let started = Instant::now();
+    let inputs = cell.inputs();
+    let start = start_grid(&cell.name)?;
+
+    // Functions and arcs from the truth table
+    let mut functions = Vec::new();
+    let mut all_arcs = Vec::new();
+    for (output, table) in truth_tables(cell)? {
+        let text = function::from_truth_table(&inputs, &table)?;
+        if function::truth_table_of(&text, &inputs)? != table {
+            bail!("{}: the function {text} of {output} does not read back as its truth table", cell.name);
+        }
+        for arc in arcs::arcs_of(&inputs, &output, &table)? {
+            arcs::check_conditions(&inputs, &arc)?;
+            all_arcs.push(arc);
+        }
+        functions.push((output, text));
+    }
+    let groups: Vec<Group> = all_arcs
+        .iter()
+        .flat_map(|arc| Edge::BOTH.into_iter().map(move |output_edge| Group { arc, output_edge, edges: arc.edges_to(output_edge) }))
+        .collect();
+
+    // Tables of every group, capacitance and leakage, in parallel
+    let (refined, (capacitances, leakage)) = rayon::join(
+        || -> Result<Vec<Refined>> {
+            groups
+                .par_iter()
+                .map(|group| {
+                    let refined = refine_group(study, cell, corner, group, thresholds, settings, &start, &group_folder(folder, cell, group))?;
+                    eprintln!(
+                        "liberty: {} {} to {} {}: {} edges, {}x{} grid after {} rounds ({} runs)",
+                        cell.name,
+                        inputs[group.arc.pin],
+                        group.arc.output,
+                        group.output_edge,
+                        group.edges.len(),
+                        refined.slews.len(),
+                        refined.loads.len(),
+                        refined.rounds,
+                        refined.runs
+                    );
+                    Ok(refined)
+                })
+                .collect()
+        },
+        || {
+            rayon::join(
+                || input_capacitances(study, cell, corner, thresholds, start.0[0], start.1[0], folder),
+                || leakage(study, cell, corner, folder),
+            )
+        },
+    );
+    let refined = refined?;
+    let capacitances = capacitances?;
+    let leakage = leakage?;
+
+    // Timing groups: one a side state with its condition, then the default of the slowest state
+    let mut outputs = Vec::new();
+    for (output, text) in &functions {
+        let mut timing = Vec::new();
+        for (arc_index, arc) in all_arcs.iter().enumerate().filter(|(_, arc)| &arc.output == output) {
+            let of_arc: Vec<(usize, &Group)> = groups.iter().enumerate().filter(|(_, group)| std::ptr::eq(group.arc, &all_arcs[arc_index])).collect();
+            let tables_of = |output_edge: Edge, state: Option<usize>| -> Option<(Table, Table)> {
+                let (index, group) = of_arc.iter().find(|(_, group)| group.output_edge == output_edge)?;
+                match state {
+                    Some(state) => {
+                        let edge = group.edges.iter().position(|(s, _)| *s == state)?;
+                        Some(tables(&refined[*index], Some(edge)))
+                    }
+                    None => Some(tables(&refined[*index], None)),
+                }
+            };
+            for (state_index, state) in arc.states.iter().enumerate() {
+                if state.term.is_empty() {
+                    continue;
+                }
+                timing.push(TimingGroup {
+                    related_pin: inputs[arc.pin].to_string(),
+                    sense: state.sense,
+                    condition: Some((function::when_text(&inputs, &state.term), function::sdf_text(&inputs, &state.term))),
+                    rise: tables_of(Edge::Rise, Some(state_index)),
+                    fall: tables_of(Edge::Fall, Some(state_index)),
+                });
+            }
+            timing.push(TimingGroup {
+                related_pin: inputs[arc.pin].to_string(),
+                sense: arc.default_sense(),
+                condition: None,
+                rise: tables_of(Edge::Rise, None),
+                fall: tables_of(Edge::Fall, None),
+            });
+        }
+        outputs.push(OutputPin {
+            name: output.clone(),
+            function: text.clone(),
+            max_capacitance: *start.1.last().expect("loads"),
+            weak_spot: spot.clone(),
+            timing,
+        });
+    }
+    let model = CellModel {
+        name: cell.name.clone(),
+        area,
+        leakage,
+        inputs: capacitances
+            .into_iter()
+            .map(|(name, rise, fall)| InputPin { name, rise_capacitance: rise, fall_capacitance: fall, max_transition: *start.0.last().expect("slews") })
+            .collect(),
+        outputs,
+    };
+
+    // Report of each group
+    let report = CellReport {
+        cell: cell.name.clone(),
+        groups: groups
+            .iter()
+            .zip(&refined)
+            .map(|(group, refined)| GroupReport {
+                pin: inputs[group.arc.pin].to_string(),
+                output: group.arc.output.clone(),
+                output_edge: group.output_edge,
+                edges: group.edges.len(),
+                slews: refined.slews.len(),
+                loads: refined.loads.len(),
+                added_slews: refined.added_slews.clone(),
+                added_loads: refined.added_loads.clone(),
+                rounds: refined.rounds,
+                runs: refined.runs,
+                midpoints: refined.midpoints,
+                worst: refined.worst.clone(),
+            })
+            .collect(),
+        arcs: all_arcs
+            .iter()
+            .map(|arc| (format!("{} to {}", inputs[arc.pin], arc.output), arc.states.iter().map(|s| s.label(&inputs)).collect(), arc.default_sense()))
+            .collect(),
+        seconds: started.elapsed().as_secs_f64(),
+    };
+    Ok((model, report))
+}
+
+/// The settings line that a fragment holds, if it holds one.
+fn recorded_settings(path: &Path) -> Option<String> {
+    let text = fs::read_to_string(path).ok()?;
+    let fragment = writer::split_fragment(&text, &path.display().to_string()).ok()?;
+    fragment.comments.into_iter().find(|line| line.starts_with("settings: "))
+}
+
+/// What `sharq liberty` is asked to do.
+#[derive(Debug, Clone)]
+pub struct LibertyOptions {
+    pub cells: Vec<String>,
+    pub corners: Vec<String>,
+    pub out: PathBuf,
+    pub results: PathBuf,
+    pub fresh: bool,
+}
+
+/// The corners to characterise: the nominal one unless others are named, and those refused for now.
+fn liberty_corners(study: &Study, names: &[String]) -> Result<Vec<Corner>> {
+    let nominal = &study.corners[0];
+    let corners = if names.is_empty() { vec![nominal.clone()] } else { kit::select_corners(&study.corners, names)? };
+    for corner in &corners {
+        check_corner(corner, nominal)?;
+    }
+    Ok(corners)
+}
+
+/// Weak spots of every cell at a corner, from a results file that holds every listed row.
+fn weak_spots(study: &Study, cells: &[Cell], corner: &Corner, path: &Path) -> Result<BTreeMap<String, WeakSpot>> {
+    let rows = set::read_rows(path)?;
+    let measured = measure_all(study, cells, std::slice::from_ref(corner))?;
+    let grouped = set::by_cell(&rows);
+    let mut spots = BTreeMap::new();
+    for cell in cells {
+        let listed = rank::listed_entries(cell, &measured[&(cell.name.clone(), corner.name.clone())], corner.vdd)?;
+        let found = grouped.get(cell.name.as_str()).cloned().unwrap_or_default();
+        rank::check_complete(&cell.name, &listed, &found).with_context(|| format!("{} is incomplete", path.display()))?;
+        let spot = weak_spot(&found).with_context(|| format!("{}: {} has no critical charge", path.display(), cell.name))?;
+        spots.insert(cell.name.clone(), spot);
+    }
+    Ok(spots)
+}
+
+pub fn liberty_command(options: LibertyOptions) -> Result<()> {
+    let started = Instant::now();
+    let study = Study::open()?;
+    let corners = liberty_corners(&study, &options.corners)?;
+    let cells = study.cells(&options.cells)?;
+    let header = kit::read_liberty_header(&study.kit.liberty_typ())?;
+    let thresholds = Thresholds::of(&header)?;
+    let units = Units::of(&header)?;
+    let areas = kit::read_lef_areas(&study.kit.lef())?;
+    let settings = Settings::DEFAULT;
+
+    for corner in &corners {
+        // Critical charges first, so that an incomplete results file stops the run at once
+        let results = options.results.join(format!("set_{}.csv", corner.name));
+        let results_bytes = fs::read(&results).with_context(|| format!("cannot read {}", results.display()))?;
+        let spots = weak_spots(&study, &cells, corner, &results)?;
+        let settings_text = settings_line(&settings, &results, &results_bytes);
+        let header_text = writer::header_text(&library_name(&corner.name), &header);
+
+        // Cells whose fragment was made with these settings are kept
+        let mut pending = Vec::new();
+        for cell in &cells {
+            let path = fragment_path(&options.out, &corner.name, &cell.name);
+            if !options.fresh && recorded_settings(&path).as_deref() == Some(settings_text.as_str()) {
+                eprintln!("liberty: {} kept, made with the same settings", path.display());
+            } else {
+                pending.push(cell);
+            }
+        }
+
+        // Each fragment is written as soon as its cell is done
+        let reports = Mutex::new(Vec::new());
+        pending.par_iter().try_for_each(|cell| -> Result<()> {
+            let area = *areas.get(&cell.name).with_context(|| format!("{} has no MACRO {}", study.kit.lef().display(), cell.name))?;
+            let folder = runs_folder(&["liberty", &corner.name, &cell.name]);
+            let (model, report) = characterise(&study, cell, corner, &thresholds, &settings, area, spots.get(&cell.name).cloned(), &folder)?;
+            let comments = vec![
+                format!("Generated by sharq liberty {} from commit {COMMIT}; do not edit.", env!("CARGO_PKG_VERSION")),
+                format!("{} at {} ({}, {} V, {} C), from the kit's SPICE netlist with the models of cornerMOSlv.lib.", cell.name, corner.name, corner.process, corner.vdd, corner.temp),
+                settings_text.clone(),
+            ];
+            let text = writer::fragment_text(&comments, &header_text, &writer::cell_text(&model, &units)?);
+            let path = fragment_path(&options.out, &corner.name, &cell.name);
+            results::write_atomic(&path, text.as_bytes())?;
+            eprintln!("liberty: {} written in {}", path.display(), duration(report.seconds));
+            reports.lock().expect("report lock").push(report);
+            Ok(())
+        })?;
+
+        let mut reports = reports.into_inner().expect("report lock");
+        reports.sort_by_key(|report| STUDY_CELLS.iter().position(|name| *name == report.cell).unwrap_or(usize::MAX));
+        for report in &reports {
+            print_report(report);
+        }
+        merge_corner(&options.out, &corner.name)?;
+    }
+    eprintln!("liberty: {} cells at {} corner(s) in {}", cells.len(), corners.len(), duration(started.elapsed().as_secs_f64()));
+    Ok(())
+}
+
+fn print_report(report: &CellReport) {
+    println!("{} ({} s)", report.cell, report.seconds.round());
+    for (arc, states, sense) in &report.arcs {
+        println!("  {arc}: {} side state(s) {}; default {}", states.len(), states.join(", "), sense.liberty());
+    }
+    for group in &report.groups {
+        let worst = group.worst.as_ref().map_or("none".to_string(), |w| format!("{} {:+.2}% at ({:e} s, {:e} F), {:.2} of its bound", w.what, w.error_pct(), w.point.slew, w.point.load, w.share));
+        println!(
+            "  {} to {} {}: {} edge(s), {}x{} grid, slews added {:?}, loads added {:?}, {} rounds, {} runs, {} midpoint figures, worst {}",
+            group.pin, group.output, group.output_edge, group.edges, group.slews, group.loads, group.added_slews, group.added_loads, group.rounds, group.runs, group.midpoints, worst
+        );
+    }
+}
+
+/// Join the fragments of a corner into its library, in the study's order.
+pub fn merge_corner(out: &Path, corner: &str) -> Result<PathBuf> {
+    let mut fragments = Vec::new();
+    let mut absent = Vec::new();
+    for name in STUDY_CELLS {
+        let path = fragment_path(out, corner, name);
+        if !path.exists() {
+            absent.push(name);
+            continue;
+        }
+        let text = fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+        let fragment = writer::split_fragment(&text, &path.display().to_string())?;
+        if fragment.cell_name != name {
+            bail!("{} holds cell {}", path.display(), fragment.cell_name);
+        }
+        fragments.push(fragment);
+    }
+    if fragments.is_empty() {
+        bail!("{} holds no fragment of the study's cells", out.join("cells").join(corner).display());
+    }
+    let settings: Vec<&String> = fragments.iter().filter_map(|f| f.comments.iter().find(|line| line.starts_with("settings: "))).collect();
+    if settings.len() != fragments.len() || settings.iter().any(|line| *line != settings[0]) {
+        bail!("the fragments of {corner} were not all made with the same settings; rerun sharq liberty with --fresh");
+    }
+    let names: Vec<&str> = fragments.iter().map(|f| f.cell_name.as_str()).collect();
+    let comments = vec![
+        format!("Generated by sharq liberty merge {} from commit {COMMIT}; do not edit.", env!("CARGO_PKG_VERSION")),
+        format!("Cells, from the fragments in cells/{corner}: {}.", names.join(", ")),
+        settings[0].clone(),
+    ];
+    let text = writer::merge(&comments, &fragments)?;
+    let path = library_path(out, corner);
+    results::write_atomic(&path, text.as_bytes())?;
+    if absent.is_empty() {
+        println!("{} cells merged into {}", names.len(), path.display());
+    } else {
+        println!("{} cells merged into {}; no fragment of {}", names.len(), path.display(), absent.join(", "));
+    }
+    Ok(path)
+}
+
+pub fn merge_command(out: &Path, corners: &[String]) -> Result<()> {
+    let study = Study::open()?;
+    for corner in liberty_corners(&study, corners)? {
+        merge_corner(out, &corner.name)?;
+    }
+    Ok(())
+}
+
+/// Compare every entry of the start grid and its midpoints at the default settings and at half the step with tolerances a tenth as wide.
+pub fn converge_command(cells: &[String], corners: &[String]) -> Result<()> {
+    let study = Study::open()?;
+    let corners = liberty_corners(&study, corners)?;
+    let cells = study.cells(cells)?;
+    let header = kit::read_liberty_header(&study.kit.liberty_typ())?;
+    let thresholds = Thresholds::of(&header)?;
+    let coarse = Settings::DEFAULT;
+    let fine = coarse.finer();
+    eprintln!("liberty converge: {} against {}", coarse.describe(), fine.describe());
+
+    let mut worst_all: Option<(f64, String)> = None;
+    let mut compared_all = 0;
+    println!("| Cell | Entries compared | Largest change | Where |");
+    println!("|---|---|---|---|");
+    for corner in &corners {
+        for cell in &cells {
+            let inputs = cell.inputs();
+            let (slews, loads) = start_grid(&cell.name)?;
+            let mut points = Vec::new();
+            for slew in &slews {
+                for load in &loads {
+                    points.push(Point { slew: *slew, load: *load });
+                }
+            }
+            for i in 0..slews.len() - 1 {
+                for j in 0..loads.len() - 1 {
+                    points.push(Point { slew: grid::midpoint(slews[i], slews[i + 1]), load: grid::midpoint(loads[j], loads[j + 1]) });
+                }
+            }
+            let mut edges = Vec::new();
+            for (output, table) in truth_tables(cell)? {
+                for arc in arcs::arcs_of(&inputs, &output, &table)? {
+                    for state in 0..arc.states.len() {
+                        for input_edge in Edge::BOTH {
+                            edges.push((arc.clone(), state, input_edge));
+                        }
+                    }
+                }
+            }
+            let runs: Vec<(String, Vec<Figures>, Vec<Figures>)> = edges
+                .par_iter()
+                .map(|(arc, state, input_edge)| {
+                    let edge = arc_edge(cell, arc, *state, *input_edge);
+                    let name = format!("{}_{}_state{state}", edge.pin, input_edge);
+                    let folder = runs_folder(&["liberty_converge", &corner.name, &cell.name, &name]);
+                    let (a, b) = rayon::join(
+                        || bench::run_arc(&study.kit, corner, &edge, &thresholds, &points, &coarse, &folder.join("default")),
+                        || bench::run_arc(&study.kit, corner, &edge, &thresholds, &points, &fine, &folder.join("finer")),
+                    );
+                    Ok((format!("{} {input_edge} at {}", edge.pin, edge.state_label), a?, b?))
+                })
+                .collect::<Result<Vec<_>>>()?;
+            let mut worst: Option<(f64, String)> = None;
+            let mut compared = 0;
+            for (place, a, b) in &runs {
+                for ((point, x), y) in points.iter().zip(a).zip(b) {
+                    for (what, value, reference) in [("delay", x.delay, y.delay), ("transition", x.transition, y.transition)] {
+                        compared += 1;
+                        let change = (value - reference).abs() / reference.abs() * 100.0;
+                        if worst.as_ref().is_none_or(|(largest, _)| change > *largest) {
+                            worst = Some((change, format!("{place}, {what} at ({:e} s, {:e} F): {value:e} s against {reference:e} s", point.slew, point.load)));
+                        }
+                    }
+                }
+            }
+            let (change, place) = worst.clone().expect("entries compared");
+            println!("| {} | {compared} | {change:.3}% | {place} |", cell.name);
+            compared_all += compared;
+            if worst_all.as_ref().is_none_or(|(largest, _)| change > *largest) {
+                worst_all = Some((change, format!("{} {place}", cell.name)));
+            }
+        }
+    }
+    let (change, place) = worst_all.context("no entry compared")?;
+    if change > CONVERGENCE_PCT {
+        bail!("halving the step and tightening the tolerances moves an entry by {change:.3}%, more than {CONVERGENCE_PCT}%: {place}");
+    }
+    println!("{compared_all} entries compared; halving the step and tightening the tolerances moves none by more than {CONVERGENCE_PCT}% (largest {change:.3}%, {place})");
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::set::Status;
+
+    fn row(node: &str, vector: &str, charge: Option<f64>) -> SetRow {
+        SetRow {
+            cell: "sg13g2_nand2b_1".to_string(),
+            vector: vector.to_string(),
+            node: node.to_string(),
+            polarity: "n".to_string(),
+            status: if charge.is_some() { Status::Ok } else { Status::Masked },
+            qcrit_fc: charge,
+            qlo_fc: charge.unwrap_or(5836.8) * 0.99,
+            let_crit: charge.map(|q| q / 21.6),
+            depth: 4,
+            window_ns: 1.0,
+            collection_um: 2.0,
+            search: "case".to_string(),
+            devices: String::new(),
+        }
+    }
+
+    #[test]
+    fn the_weak_spot_is_the_least_charge_in_either_order() {
+        let low = row("Y", "A_N=0 B=1", Some(49.78));
+        let high = row("net1", "A_N=0 B=0", Some(62.9));
+        let masked = row("net2", "A_N=1 B=0", None);
+        for rows in [vec![&low, &high, &masked], vec![&masked, &high, &low]] {
+            let spot = weak_spot(&rows).unwrap();
+            println!("{spot:?}");
+            assert_eq!(spot.qcrit_fc, 49.78);
+            assert_eq!(spot.node, "Y");
+            assert_eq!(spot.vector, "A_N=0 B=1");
+            assert!((spot.let_crit - 49.78 / 21.6).abs() < 1e-12);
+        }
+        assert!(weak_spot(&[&masked]).is_none());
+    }
+
+    #[test]
+    fn drive_strength_comes_from_the_name() {
+        assert_eq!(drive_strength("sg13g2_inv_8").unwrap(), 8.0);
+        assert_eq!(drive_strength("sg13g2_nor3_2").unwrap(), 2.0);
+        assert_eq!(drive_strength("sg13g2_a221oi_1").unwrap(), 1.0);
+        assert!(drive_strength("sg13g2_inv").is_err());
+        assert!(drive_strength("sg13g2_inv_0").is_err());
+        let (_, loads) = start_grid("sg13g2_inv_8").unwrap();
+        assert_eq!((loads[0], loads[6]), (1e-15, 2.4e-12));
+    }
+
+    #[test]
+    fn fingerprints_differ_for_one_changed_byte() {
+        assert_ne!(fingerprint(b"qcrit 49.78"), fingerprint(b"qcrit 49.79"));
+        assert_eq!(fingerprint(b"same"), fingerprint(b"same"));
+    }
+}
