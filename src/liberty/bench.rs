@@ -29,11 +29,13 @@ pub struct Settings {
     pub reltol: f64,
     pub abstol: f64,
     pub vntol: f64,
+    /// reltol of the coarse run, which only sizes the step of the measured one
+    pub coarse_reltol: f64,
 }
 
 impl Settings {
     /// Fixed by the convergence study of `sharq liberty converge`.
-    pub const DEFAULT: Settings = Settings { steps_per_transition: 50.0, reltol: 1e-4, abstol: 1e-12, vntol: 1e-6 };
+    pub const DEFAULT: Settings = Settings { steps_per_transition: 50.0, reltol: 1e-4, abstol: 1e-12, vntol: 1e-6, coarse_reltol: 1e-3 };
 
     /// Half the step and tolerances a tenth as wide, for the convergence study.
     pub fn finer(&self) -> Settings {
@@ -42,6 +44,7 @@ impl Settings {
             reltol: self.reltol / 10.0,
             abstol: self.abstol / 10.0,
             vntol: self.vntol / 10.0,
+            coarse_reltol: self.coarse_reltol,
         }
     }
 
@@ -51,7 +54,7 @@ impl Settings {
 
     /// The text that a fragment records, so that a rerun can tell whether it was made alike.
     pub fn describe(&self) -> String {
-        format!("gear, largest step = output transition / {}, {}", self.steps_per_transition, self.options())
+        format!("gear, largest step = output transition / {} (transition of a coarse run at reltol={:e}), {}", self.steps_per_transition, self.coarse_reltol, self.options())
     }
 }
 
@@ -150,12 +153,54 @@ fn side_sources(side: &[(String, bool)], vdd: f64) -> String {
     side.iter().map(|(pin, high)| format!("vin_{pin} {} 0 {}\n", flat_net("dut", pin), level(*high, vdd))).collect()
 }
 
-/// Run the points of one arc edge in one ngspice process and read their delays and transitions.
+/// A step that exceeds its measured transition over `steps_per_transition` by more than this
+/// share is too coarse, and the point runs again with a step from that transition.
+pub const STEP_SLACK: f64 = 1.5;
+
+/// Passes over an arc edge's points: the first sizes each step by a coarse run, later ones by the
+/// transition that the pass before measured.
+pub const STEP_PASSES: usize = 3;
+
+/// Run the points of one arc edge and read their delays and transitions.
+///
+/// A coarse run at a slow input and a small load can take steps longer than the output's whole
+/// edge and so overstate its transition many times (13 times on sg13g2_mux2_1 S at 2.5074 ns and
+/// 1.8 fF), which leaves the measured run too few steps across the edge. Such a point is run
+/// again with a step from the transition just measured, up to `STEP_PASSES` passes in all.
 #[allow(clippy::too_many_arguments)]
 pub fn run_arc(kit: &Kit, corner: &Corner, edge: &ArcEdge, thresholds: &Thresholds, points: &[Point], settings: &Settings, folder: &Path) -> Result<Vec<Figures>> {
-    if points.is_empty() {
-        return Ok(Vec::new());
+    let mut steps: Vec<Option<f64>> = vec![None; points.len()];
+    let mut found: Vec<Option<Figures>> = vec![None; points.len()];
+    for pass in 1..=STEP_PASSES {
+        let todo: Vec<usize> = (0..points.len()).filter(|k| found[*k].is_none()).collect();
+        if todo.is_empty() {
+            break;
+        }
+        let place = if pass == 1 { folder.to_path_buf() } else { folder.join(format!("pass{pass}")) };
+        let wanted: Vec<(Point, Option<f64>)> = todo.iter().map(|k| (points[*k], steps[*k])).collect();
+        let runs = run_arc_pass(kit, corner, edge, thresholds, &wanted, settings, &place)?;
+        for (k, (figures, step)) in todo.iter().zip(runs) {
+            let enough = figures.transition / settings.steps_per_transition;
+            if step <= STEP_SLACK * enough {
+                found[*k] = Some(figures);
+            } else {
+                steps[*k] = Some(enough);
+            }
+        }
     }
+    points
+        .iter()
+        .zip(&found)
+        .map(|(point, figures)| {
+            figures.with_context(|| format!("({:e} s, {:e} F) in {}: the step did not settle in {STEP_PASSES} passes", point.slew, point.load, folder.display()))
+        })
+        .collect()
+}
+
+/// One ngspice process over points, each with its step or with a coarse run to size it; gives
+/// the figures and the step that each point took.
+#[allow(clippy::too_many_arguments)]
+fn run_arc_pass(kit: &Kit, corner: &Corner, edge: &ArcEdge, thresholds: &Thresholds, points: &[(Point, Option<f64>)], settings: &Settings, folder: &Path) -> Result<Vec<(Figures, f64)>> {
     let vdd = corner.vdd;
     let input = flat_net("dut", &edge.pin);
     let output = flat_net("dut", &edge.output);
@@ -172,18 +217,17 @@ pub fn run_arc(kit: &Kit, corner: &Corner, edge: &ArcEdge, thresholds: &Threshol
     let output_half = thresholds.output(edge.output_edge) * vdd;
     let oedge = edge.output_edge.name();
     let iedge = edge.input_edge.name();
-
     let ramp_text = |point: &Point| {
         let end = EDGE_START + thresholds.ramp(edge.input_edge, point.slew);
         format!("0 {from} {EDGE_START:e} {from} {end:e} {to}")
     };
 
-    // Two runs a point: a coarse one that sizes the step from the output transition, then the
-    // measured one. The ramp and the load are altered in place, because a reset of the circuit
-    // costs as much as a run. An interrupted run leaves its progress line open, so each tran is
-    // followed by an echo before anything is measured.
+    // The ramp and the load are altered in place, because a reset of the circuit costs as much
+    // as a run. A coarse run at a loose reltol sizes the step where none is given. An
+    // interrupted run leaves its progress line open, so each tran is followed by an echo before
+    // anything is measured.
     let mut blocks = String::new();
-    for (k, point) in points.iter().enumerate() {
+    for (k, (point, step)) in points.iter().enumerate() {
         let ramp = thresholds.ramp(edge.input_edge, point.slew);
         let ramp_end = EDGE_START + ramp;
         let tstop = ramp_end + 50e-9;
@@ -198,14 +242,21 @@ pub fn run_arc(kit: &Kit, corner: &Corner, edge: &ArcEdge, thresholds: &Threshol
         writeln!(blocks, "* point {k}: slew {:e} s, load {:e} F", point.slew, point.load)?;
         writeln!(blocks, "alter @vin_{}[pwl] = [ {} ]", edge.pin, ramp_text(point))?;
         writeln!(blocks, "alter cload = {:e}", point.load)?;
-        writeln!(blocks, "{stop}")?;
-        writeln!(blocks, "tran {:e} {tstop:e}", ramp / 4.0)?;
-        writeln!(blocks, "echo")?;
-        writeln!(blocks, "{}", transition(&format!("coarse_{k}")))?;
-        writeln!(blocks, "let step_{k} = coarse_{k} / {}", settings.steps_per_transition)?;
-        writeln!(blocks, "set step = $&step_{k}")?;
-        writeln!(blocks, "destroy all")?;
-        writeln!(blocks, "delete all")?;
+        match step {
+            Some(step) => writeln!(blocks, "set step = {step:e}")?,
+            None => {
+                writeln!(blocks, "option reltol={:e}", settings.coarse_reltol)?;
+                writeln!(blocks, "{stop}")?;
+                writeln!(blocks, "tran {:e} {tstop:e}", ramp / 4.0)?;
+                writeln!(blocks, "echo")?;
+                writeln!(blocks, "{}", transition(&format!("coarse_{k}")))?;
+                writeln!(blocks, "let coarse_step_{k} = coarse_{k} / {}", settings.steps_per_transition)?;
+                writeln!(blocks, "set step = $&coarse_step_{k}")?;
+                writeln!(blocks, "destroy all")?;
+                writeln!(blocks, "delete all")?;
+            }
+        }
+        writeln!(blocks, "option reltol={:e}", settings.reltol)?;
         writeln!(blocks, "{stop}")?;
         writeln!(blocks, "tran $step {tstop:e} 0 $step")?;
         writeln!(blocks, "echo")?;
@@ -213,7 +264,8 @@ pub fn run_arc(kit: &Kit, corner: &Corner, edge: &ArcEdge, thresholds: &Threshol
         writeln!(blocks, "meas tran delay_{k} trig v({input}) val={input_half} {iedge}=1 targ v({output}) val={output_half} {oedge}=1")?;
         writeln!(blocks, "{}", transition(&format!("transition_{k}")))?;
         writeln!(blocks, "let end_{k} = time[length(time) - 1]")?;
-        writeln!(blocks, "print end_{k}")?;
+        writeln!(blocks, "let step_{k} = $step")?;
+        writeln!(blocks, "print end_{k} step_{k}")?;
         writeln!(blocks, "destroy all")?;
         writeln!(blocks, "delete all")?;
     }
@@ -229,8 +281,8 @@ pub fn run_arc(kit: &Kit, corner: &Corner, edge: &ArcEdge, thresholds: &Threshol
             ("corner", corner.name.clone()),
             ("models", kit.model_lines(corner)),
             ("vdd", format!("{vdd}")),
-            ("first_ramp", ramp_text(&points[0])),
-            ("first_load", format!("{:e}", points[0].load)),
+            ("first_ramp", ramp_text(&points[0].0)),
+            ("first_load", format!("{:e}", points[0].0.load)),
             ("sources", side_sources(&edge.side, vdd)),
             ("input_net", input),
             ("cell_lines", edge.cell.emit("dut", &|net| flat_net("dut", net))),
@@ -250,7 +302,7 @@ pub fn run_arc(kit: &Kit, corner: &Corner, edge: &ArcEdge, thresholds: &Threshol
     points
         .iter()
         .enumerate()
-        .map(|(k, point)| {
+        .map(|(k, (point, _))| {
             let place = || format!("point {k} ({:e} s, {:e} F) in {}", point.slew, point.load, log.display());
             let start = outcome.get(&format!("start_{k}"))?;
             if (start - start_level).abs() > 0.1 * vdd {
@@ -264,7 +316,11 @@ pub fn run_arc(kit: &Kit, corner: &Corner, edge: &ArcEdge, thresholds: &Threshol
             if figures.transition <= 0.0 {
                 bail!("{}: transition {:e} s is not positive", place(), figures.transition);
             }
-            Ok(figures)
+            let step = outcome.get(&format!("step_{k}"))?;
+            if step <= 0.0 {
+                bail!("{}: step {step:e} s is not positive", place());
+            }
+            Ok((figures, step))
         })
         .collect()
 }

@@ -612,10 +612,16 @@ pub fn converge_command(cells: &[String], corners: &[String]) -> Result<()> {
     let fine = coarse.finer();
     eprintln!("liberty converge: {} against {}", coarse.describe(), fine.describe());
 
-    let mut worst_all: Option<(f64, String)> = None;
-    let mut compared_all = 0;
-    println!("| Cell | Entries compared | Largest change | Where |");
-    println!("|---|---|---|---|");
+    // Every edge of every cell in one pool
+    struct Job<'a> {
+        corner: &'a Corner,
+        cell: &'a Cell,
+        arc: Arc,
+        state: usize,
+        input_edge: Edge,
+        points: Vec<Point>,
+    }
+    let mut jobs = Vec::new();
     for corner in &corners {
         for cell in &cells {
             let inputs = cell.inputs();
@@ -626,53 +632,65 @@ pub fn converge_command(cells: &[String], corners: &[String]) -> Result<()> {
                     points.push(Point { slew: *slew, load: *load });
                 }
             }
-            for i in 0..slews.len() - 1 {
-                for j in 0..loads.len() - 1 {
-                    points.push(Point { slew: grid::midpoint(slews[i], slews[i + 1]), load: grid::midpoint(loads[j], loads[j + 1]) });
-                }
-            }
-            let mut edges = Vec::new();
+            points.extend(grid::midpoints(&slews, &loads));
             for (output, table) in truth_tables(cell)? {
                 for arc in arcs::arcs_of(&inputs, &output, &table)? {
                     for state in 0..arc.states.len() {
                         for input_edge in Edge::BOTH {
-                            edges.push((arc.clone(), state, input_edge));
+                            jobs.push(Job { corner, cell, arc: arc.clone(), state, input_edge, points: points.clone() });
                         }
                     }
                 }
             }
-            let runs: Vec<(String, Vec<Figures>, Vec<Figures>)> = edges
-                .par_iter()
-                .map(|(arc, state, input_edge)| {
-                    let edge = arc_edge(cell, arc, *state, *input_edge);
-                    let name = format!("{}_{}_state{state}", edge.pin, input_edge);
-                    let folder = runs_folder(&["liberty_converge", &corner.name, &cell.name, &name]);
-                    let (a, b) = rayon::join(
-                        || bench::run_arc(&study.kit, corner, &edge, &thresholds, &points, &coarse, &folder.join("default")),
-                        || bench::run_arc(&study.kit, corner, &edge, &thresholds, &points, &fine, &folder.join("finer")),
-                    );
-                    Ok((format!("{} {input_edge} at {}", edge.pin, edge.state_label), a?, b?))
-                })
-                .collect::<Result<Vec<_>>>()?;
-            let mut worst: Option<(f64, String)> = None;
-            let mut compared = 0;
-            for (place, a, b) in &runs {
-                for ((point, x), y) in points.iter().zip(a).zip(b) {
-                    for (what, value, reference) in [("delay", x.delay, y.delay), ("transition", x.transition, y.transition)] {
-                        compared += 1;
-                        let change = (value - reference).abs() / reference.abs() * 100.0;
-                        if worst.as_ref().is_none_or(|(largest, _)| change > *largest) {
-                            worst = Some((change, format!("{place}, {what} at ({:e} s, {:e} F): {value:e} s against {reference:e} s", point.slew, point.load)));
-                        }
+        }
+    }
+    let runs: Vec<(String, String, Vec<Figures>, Vec<Figures>)> = jobs
+        .par_iter()
+        .map(|job| {
+            let edge = arc_edge(job.cell, &job.arc, job.state, job.input_edge);
+            let name = format!("{}_{}_state{}", edge.pin, job.input_edge, job.state);
+            let folder = runs_folder(&["liberty_converge", &job.corner.name, &job.cell.name, &name]);
+            let (a, b) = rayon::join(
+                || bench::run_arc(&study.kit, job.corner, &edge, &thresholds, &job.points, &coarse, &folder.join("default")),
+                || bench::run_arc(&study.kit, job.corner, &edge, &thresholds, &job.points, &fine, &folder.join("finer")),
+            );
+            Ok((format!("{} at {}", job.cell.name, job.corner.name), format!("{} {} at {}", edge.pin, job.input_edge, edge.state_label), a?, b?))
+        })
+        .collect::<Result<Vec<_>>>()?;
+
+    // The largest change of each cell, then of all
+    let mut worst_all: Option<(f64, String)> = None;
+    let mut compared_all = 0;
+    println!("| Cell | Entries compared | Largest change | Where |");
+    println!("|---|---|---|---|");
+    let mut labels: Vec<&String> = Vec::new();
+    for (cell, _, _, _) in &runs {
+        if !labels.contains(&cell) {
+            labels.push(cell);
+        }
+    }
+    for job_cell in labels {
+        let mut worst: Option<(f64, String)> = None;
+        let mut compared = 0;
+        for ((cell, place, a, b), job) in runs.iter().zip(&jobs) {
+            if cell != job_cell {
+                continue;
+            }
+            for ((point, x), y) in job.points.iter().zip(a).zip(b) {
+                for (what, value, reference) in [("delay", x.delay, y.delay), ("transition", x.transition, y.transition)] {
+                    compared += 1;
+                    let change = (value - reference).abs() / reference.abs() * 100.0;
+                    if worst.as_ref().is_none_or(|(largest, _)| change > *largest) {
+                        worst = Some((change, format!("{place}, {what} at ({:e} s, {:e} F): {value:e} s against {reference:e} s", point.slew, point.load)));
                     }
                 }
             }
-            let (change, place) = worst.clone().expect("entries compared");
-            println!("| {} | {compared} | {change:.3}% | {place} |", cell.name);
-            compared_all += compared;
-            if worst_all.as_ref().is_none_or(|(largest, _)| change > *largest) {
-                worst_all = Some((change, format!("{} {place}", cell.name)));
-            }
+        }
+        let (change, place) = worst.clone().context("no entry compared")?;
+        println!("| {job_cell} | {compared} | {change:.3}% | {place} |");
+        compared_all += compared;
+        if worst_all.as_ref().is_none_or(|(largest, _)| change > *largest) {
+            worst_all = Some((change, format!("{job_cell} {place}")));
         }
     }
     let (change, place) = worst_all.context("no entry compared")?;
