@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any code was written, in three passes that probed it with small ngspice, Yosys and ABC runs (findings R1 to R14), then read once more without simulation (S1 to S3), and the next steps were probed once more (T1 to T6). This table keeps what each finding means for the project today: the case that failed, how serious it was, what was changed, and the test or run that now covers it. A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
+The architecture was reviewed before any code was written, in three passes that probed it with small ngspice, Yosys and ABC runs (findings R1 to R14), then read once more without simulation (S1 to S3), the next steps were probed once more (T1 to T6), and the Liberty steps were probed with Yosys, OpenSTA, ngspice and signoff (U1 to U5). This table keeps what each finding means for the project today: the case that failed, how serious it was, what was changed, and the test or run that now covers it. A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +50,8 @@ The architecture was reviewed before any code was written, in three passes that 
    * - R8
      - Bilinear interpolation on the kit's index misses the direct run by up to 6.8%, and the decks' simulator settings were open.
      - Serious
-     - Midpoint refinement to 2% or 1 ps, and a convergence study of the decks' settings.
-     - Not built (``plan:liberty:*``).
+     - Every midpoint (of each slew interval at every load, of each load interval at every slew, and of each cell of the grid) is run, and a grid point is added wherever interpolation misses by more than 2% or 1 ps, until none does, for every side state and the default entries. The arc decks' settings are fixed by a convergence study.
+     - ``refinement_adds_points_around_a_known_bend_until_every_midpoint_meets_the_bound`` (a delay with a bend in its load axis: only loads are added, and every midpoint of the final grid meets the bound), ``refinement_that_cannot_meet_the_bound_fails_and_names_the_worst_midpoint`` and ``interpolates_off_the_grid_in_both_axes_and_in_the_last_interval``. The run of ``sharq liberty`` on commit d2c5f38 refined all 32 groups of the six cells from the 7×7 start grid to 8×8 to 16×15 points, with the worst midpoint at 1.00 of its bound. ``sharq liberty converge`` on the same commit: halving the step and tightening the tolerances moves none of 25,012 entries by more than 0.431% (``doc/method.md``). signoff's ``arcs`` check on that library, in a configuration that is not committed, passed 416 delay and slew entries on and between grid points, the worst 2.02% off. The library is not named in ``signoff/sharq.toml`` yet (``plan:liberty:typ_1p20V_25C``), so CI does not run that check.
    * - R9
      - The full run took about 60 minutes on 8 cores.
      - Minor
@@ -127,3 +127,28 @@ The architecture was reviewed before any code was written, in three passes that 
      - Minor
      - ``sharq stuck open`` counts the pairs that run from both held levels and prints the count with the extra runs.
      - The full run (run of commit 83ff90c on 8 cores, 58,828 runs in 31 min 55 s): 3583 of the 11,124 pairs a corner run from both held levels, 14,332 extra runs over four corners, counted in the run's 58,828 runs and its time.
+   * - U1
+     - Yosys's ``write_spice`` netlist of the mapped adder fits no kit subcircuit: signal pins only, in Yosys's order.
+     - Serious
+     - The path deck is to be written from the mapped Verilog, each instance connected by pin name against its kit subcircuit, with VDD and VSS added.
+     - Not built (``plan:paths``).
+   * - U2
+     - A fragment holding the cell group alone crashed OpenSTA 3.1.0 (exit 139) and gave Yosys 0 cells with exit 0.
+     - Serious
+     - Each fragment is a whole one-cell library under the corner's header, and ``sharq liberty merge`` joins the cell groups of fragments whose headers are equal.
+     - ``fragments_read_in_yosys_and_opensta_and_a_stopped_run_keeps_its_finished_cell`` (sg13g2_inv_8 and sg13g2_nand2b_1: Yosys imports one cell from each fragment and two from the merged library, and OpenSTA reads all three with no warning), ``a_fragment_splits_back_into_its_parts_and_a_garbled_one_is_refused``. signoff's ``liberty`` check read the merged library of the run of commit d2c5f38 with no complaint from OpenSTA, in a configuration that is not committed.
+   * - U3
+     - The full run cannot meet 30 minutes on 8 cores as planned.
+     - Minor
+     - The budget holds the measured figures, and the saving is to come from the hold phase.
+     - Not met (``goal:full_run``). The Liberty step adds 5 min 50 s on 8 cores (run of commit d2c5f38), past its own budget of 5 minutes (``goal:liberty_run``).
+   * - U4
+     - Timed paths were planned one step after the first library, so CI could pass with a library and the timed-path gate on the pending list.
+     - Serious
+     - Timed paths at typ_1p20V_25C come with the first published library.
+     - Not built. The library of this step is written under ``build/lib`` and not published (``plan:paths``, ``plan:liberty:typ_1p20V_25C``).
+   * - U5
+     - sg13g2_nand2b_1 is the library's only NAND2 equivalent; without it ABC stops.
+     - Serious
+     - The map step is to check for a NAND2 equivalent before calling ABC, and a corner whose sg13g2_nand2b_1 misses is left out whole.
+     - Not built (``plan:yosys_map``).

@@ -1,6 +1,6 @@
 # SHARQ user guide and method
 
-SHARQ measures how much collected charge it takes to upset each sensitive node of an sg13g2_stdcell combinational cell, at the nominal supply and at three lower ones, and ranks the cells by their weakest node. It also ties each transistor on in turn and reports which of these stuck-on faults the output level or the supply current reveals, and it cuts each transistor open in turn, finds the input sequences that expose the fault, and measures how long a floating net holds a wrong level. It follows *Permanent and single event transient faults reliability evaluation EDA tool* (Section 2.2 for transient faults, Sections 2.1 and 3 for permanent faults), on the IHP sg13g2 kit with ngspice 45.
+SHARQ measures how much collected charge it takes to upset each sensitive node of an sg13g2_stdcell combinational cell, at the nominal supply and at three lower ones, and ranks the cells by their weakest node. It also ties each transistor on in turn and reports which of these stuck-on faults the output level or the supply current reveals, and it cuts each transistor open in turn, finds the input sequences that expose the fault, and measures how long a floating net holds a wrong level. It also characterises an NLDM Liberty library of the six cells at the nominal supply, with each output's worst critical charge in it. It follows *Permanent and single event transient faults reliability evaluation EDA tool* (Section 2.2 for transient faults, Sections 2.1 and 3 for permanent faults), on the IHP sg13g2 kit with ngspice 45.
 
 ## The testbench
 
@@ -53,7 +53,7 @@ A run stops as soon as the chain output passes VDD/2, because nothing after that
 
 | Command | What it does |
 |---|---|
-| `make all` | Searches every sensitive node of the six cells at the four corners into `build/results/`, after the level check and the threshold voltages, then runs the stuck-on and the stuck-open faults |
+| `make all` | Searches every sensitive node of the six cells at the four corners into `build/results/`, after the level check and the threshold voltages, then runs the stuck-on and the stuck-open faults and characterises the Liberty at typ_1p20V_25C into `build/lib/` with the charges just searched |
 | `make check` | What CI runs: build, tests, the fixed sample and `signoff run signoff/sharq.toml`, then prints `signoff/pending` |
 | `make sample` | The fixed sample: sg13g2_nand2b_1 and sg13g2_xor2_1 searched again at the four corners into copies of `reports/set_CORNER.csv`, so that signoff's `[[rebuilt]]` check finds the copies equal to `reports/` only where the sample reproduces. The stuck-on and stuck-open faults of sg13g2_nand2b_1 are run again into copies of `reports/stuck_on_CORNER.csv`, `reports/stuck_open_CORNER.csv` and `reports/hold_sample_CORNER.csv` in the same way |
 | `make publish` | Copies the results of `make all` into `reports/`, writes `reports/ranking.md` and `reports/coverage.md`, and draws `reports/qcrit_vs_supply.svg` |
@@ -67,6 +67,9 @@ A run stops as soon as the chain output passes VDD/2, because nothing after that
 | `sharq rank` | Ranks the cells of `reports/set_CORNER.csv` into `ranking.md` beside them (`--results` and `--out` choose other paths) |
 | `sharq stuck on --cell CELL --corner C` | The stuck-on faults of one cell at one corner into `build/results/stuck_on_C.csv`; rows of other cells already in the file are kept |
 | `sharq coverage` | Counts the stuck-on faults detected in `reports/stuck_on_CORNER.csv` into `reports/coverage.md` |
+| `sharq liberty` | Characterises the six cells at typ_1p20V_25C into `build/lib/` (`--cell`, `--out`, `--results` and `--fresh` choose others) |
+| `sharq liberty merge` | Joins the fragments of `build/lib/cells/typ_1p20V_25C/` into the library again |
+| `sharq liberty converge` | The convergence study of the arc decks' settings |
 
 `--jobs N` limits the number of ngspice processes. Every run writes its deck, a copy of the kit's `.spiceinit` and `run.log` into its own folder under `build/runs/`.
 
@@ -336,6 +339,105 @@ A few rows of this table are still nanosecond charge-sharing events just longer 
 
 The hold files hold 4493, 4514, 4520 and 4523 rows at 1.2, 1.0, 0.8 and 0.6 V, of which 633, 775, 633 and 506 cross both levels. The samples hold 20, 19, 17 and 17 rows.
 
+## Liberty
+
+`sharq liberty` characterises an NLDM Liberty library of the six cells at typ_1p20V_25C, the only corner whose grid is defined so far. Every cell is emitted flat from the kit's CDL and SPICE netlists, as in the other testbenches, with the models of `cornerMOSlv.lib` at the corner. Each cell is written as a whole one-cell library (a fragment, `build/lib/cells/typ_1p20V_25C/CELL.lib`), because OpenSTA crashed on a bare cell group and Yosys read none of it (design review U2). `sharq liberty merge` joins the cell groups under the common header into `build/lib/sharq_sg13g2_typ_1p20V_25C.lib`, and `sharq liberty` does so at its end. The library is not committed or signed off yet, the lower supplies have none, and it has no energy tables (see `signoff/pending`).
+
+### Arcs
+
+The arcs come from each output's truth table, not from a list. For every input pin, each level of the other inputs at which the pin's two levels give different outputs is a side state. At that state `timing_sense` is positive when the output follows the pin and negative when it inverts it.
+
+| Cell | Side states | Binate pins |
+|---|---|---|
+| sg13g2_a221oi_1 | A1, A2, B1, B2: 3 each; C1: 9 | none |
+| sg13g2_mux2_1 | A0, A1, S: 2 each | S |
+| sg13g2_xor2_1 | A, B: 2 each | A, B |
+| sg13g2_nor3_2 | A, B, C: 1 each | none |
+| sg13g2_nand2b_1 | A_N, B: 1 each | none |
+| sg13g2_inv_8 | A: 1, with no side input | none |
+
+Each state with a side input gets a `timing()` group with `when` (such as `A2&!B1&!B2&!C1`) and `sdf_cond` (`(A2 == 1'b1 && B1 == 1'b0 && B2 == 1'b0 && C1 == 1'b0)`). Every pin also gets one default group without `when`, whose sense is `non_unate` where its states disagree. Each delay entry of the default group is the largest delay of the states at that point, and each transition entry the largest transition. Taking the transition of the state with the largest delay instead makes the table jump where two states' delays cross. In a run of uncommitted code before commit 205641b, sg13g2_mux2_1 A0 rising at 2.42 ns and 29 fF gave X transitions of 171.5 ps and 155.8 ps at delays 0.02 ps apart, and the refinement of that group could not converge. The 37 side states of the six cells make 74 arc edges, one for each state and input edge.
+
+### Tables
+
+`cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` are tables over input slew (`index_1`) and output load (`index_2`). The start grid has 7 points on each axis in equal ratios between the ends of the kit's index: input slew from 18.6 ps to 2.5074 ns, and load from 1 fF to 0.3 pF times the drive strength in the cell's name (0.6 pF for sg13g2_nor3_2, 2.4 pF for sg13g2_inv_8). Every index value is rounded to six significant digits before it is run, so each written index is exactly the point that was simulated.
+
+The testbench holds the side inputs at their levels, drives the pin with a straight ramp from 20 ps whose 20% to 80% time is the index slew (the full ramp lasts slew/0.6), and loads the output with a capacitor. The transient starts from the operating point and stops once the output has passed its far slew level by half the remaining swing. Delay is taken from the input's 50% crossing to the output's, and transition between the output's 20% and 80% crossings, the levels of the kit's header. All points of one arc edge run in one ngspice process, with the ramp and the load altered in place, because a reset of the circuit costs as much as a run.
+
+The grid of one arc and output edge is shared by all of its side states, so that the default group is taken entry by entry. Each round runs every grid point and every midpoint that has not been run yet: the midpoint of each slew interval at every load, of each load interval at every slew, and the centre of each cell of the grid. A midpoint misses when bilinear interpolation of the table lies more than 2% or 1 ps from its direct run, for any state or for the default entries. A slew interval's missed midpoint adds its slew to the axis, a load interval's adds its load, and a missed centre whose coordinates neither adds both. The rounds go on until no midpoint misses, for at most 6 rounds and 20 points an axis. A group that does not converge within these counts fails its cell, which then gets no fragment. The design review's probe of sg13g2_a221oi_1 on the kit's own index missed 5 of 72 centres by up to 6.8% (R8), and the start grid here misses in most intervals, so every group of the run below needed more points.
+
+| Cell | Grids after refinement (slews × loads) | Rounds | Points run | Worst midpoint |
+|---|---|---|---|---|
+| sg13g2_a221oi_1 | 11×8 to 13×12 | 2 to 3 | 21,006 | −1.99% (A2 to Y rise, delay at 1.457 ns and 31.1 fF) |
+| sg13g2_mux2_1 | 8×8 to 11×10 | 2 | 3,848 | −1.97% (S to X rise, delay at 352 ps and 4.6 fF) |
+| sg13g2_xor2_1 | 10×11 to 15×12 | 2 to 4 | 4,432 | +2.60%, 0.99 of its bound (B to X rise, transition at 68.7 ps and 1.8 fF) |
+| sg13g2_nor3_2 | 11×11 to 16×15 | 2 to 3 | 3,806 | −1.93% (B to Y fall, delay at 644 ps and 36.2 fF) |
+| sg13g2_nand2b_1 | 9×7 to 13×13 | 2 to 3 | 1,732 | −1.99% (B to Y rise, delay at 1.457 ns and 62.6 fF) |
+| sg13g2_inv_8 | 13×16 and 13×14 | 3 | 1,450 | −1.94% (A to Y fall, delay at 284 ps and 22.3 fF) |
+
+These figures are from the run of `sharq liberty` on commit d2c5f38 on 8 cores, which took 5 min 50 s (40.5 CPU-minutes) for 36,274 points, not counting the points of a second pass. `sharq liberty` prints the side states, grid, added points, rounds, runs and worst midpoint of every group.
+
+### Simulator settings
+
+The arc decks use Gear integration with `reltol=1e-4`, `abstol=1e-12` and `vntol=1e-6`. The largest time step of a point is its output transition over 50. The transition comes from a coarse run of the same point (a step of a quarter of the ramp, `reltol=1e-3`), which only sizes the step. At a slow input and a small load the coarse run can take steps longer than the output's whole edge. On sg13g2_mux2_1 S at 2.5074 ns and 1.8 fF it gave 377 ps for an edge of 27 ps, in the convergence study of uncommitted code between commits 205641b and d2c5f38. A point whose step exceeds 1.5 times its measured transition over 50 therefore runs again with a step from that transition, for at most three passes.
+
+These settings are fixed by a convergence study, `sharq liberty converge`. It runs the start grid and all of its midpoints (169 points) of every arc edge at the settings above and at half the step with tolerances a tenth as wide (transition over 100, `reltol=1e-5`, `abstol=1e-13`, `vntol=1e-7`), and fails when an entry moves by more than 0.5%. On commit d2c5f38 it compared 25,012 entries of the 74 arc edges in 5 min 18 s on 8 cores:
+
+| Cell | Entries | Largest change | Where |
+|---|---|---|---|
+| sg13g2_a221oi_1 | 14,196 | 0.374% | C1 rise at A1=0 A2=0 B1=0 B2=0, delay at 30.4 ps and 300 fF |
+| sg13g2_mux2_1 | 4,056 | 0.226% | A0 rise at A1=0 S=0, delay at 30.4 ps and 208 fF |
+| sg13g2_xor2_1 | 2,704 | 0.431% | A rise at B=0, delay at 95.4 ps and 208 fF |
+| sg13g2_nor3_2 | 2,028 | 0.314% | A rise at B=0 C=0, delay at 42.1 ps and 600 fF |
+| sg13g2_nand2b_1 | 1,352 | 0.291% | A_N rise at B=1, delay at 68.7 ps and 208 fF |
+| sg13g2_inv_8 | 676 | 0.221% | A rise, delay at 18.6 ps and 656 fF |
+
+Before the rerun of coarse steps was added, the same study moved the transition of sg13g2_mux2_1 S at 2.5074 ns and 1.8 fF by 5.4% (uncommitted code between commits 205641b and d2c5f38).
+
+### Pin capacitance and leakage
+
+`rise_capacitance` and `fall_capacitance` are the charge that the driver gives the pin, divided by the swing: the charge delivered on a rise and the charge returned on a fall. The pin is driven by a ramp of 18.6 ps (20% to 80%) with the output loaded by 1 fF. The charge is counted from the start of the ramp to 500 ps after its end, and every output must lie within 1% of the supply of its new level by then, so the charge of the output's swing through the gate-drain overlap is in it. Charge that floating internal nets draw later, through devices in weak inversion, is left out, because it does not load the driver's edge. On sg13g2_a221oi_1 B1 falling at A1=1 A2=1 B2=1 C1=0 it still moved by 1.1% between 1 ns and 2 ns after the ramp, in the same run of uncommitted code. Each value is the mean over every level of the other inputs, and `capacitance` is the mean of the two. A capacitance check of its own runs a known element in place of the pin, a B source that takes 3 fF on a rise and 5 fF on a fall, through the same measurement: it reads back 3.0000 fF and 5.0000 fF (`a_known_capacitance_reads_back_its_rise_and_fall_values`), so a factor of 2 and an exchange of rise and fall are both caught. That test runs one deck an edge, because ngspice's `ddt` in a B source reads zero in the second transient of a deck.
+
+`leakage_power` is the power that every source gives the cell at an operating point, for every input state, with a `when` that names every input. The inputs held high count too, because they feed the gate current of their devices, and so does the kit's leakage. On sg13g2_a221oi_1 with all inputs high, the supply alone gives 14 pW and the sources together 137 pW. `cell_leakage_power` is the mean over the states. A second reading takes the mean power of every source over a 1 µs transient at the least and the largest state of sg13g2_a221oi_1: 109.694 pW and 184.279 pW both ways, and the check wants 2% (`leakage_of_two_states_agrees_with_the_transient_average_of_the_power_of_every_source`). The two states differ by a factor of 1.68, so an exchange of their conditions fails it, as does a factor of 2.
+
+### Header and cell attributes
+
+The header repeats the kit's typ_1p20V_25C header as `kit` reads it: `delay_model`, `capacitive_load_unit`, the current, leakage, resistance, time and voltage units, every input, output and slew threshold, `slew_derate_from_library`, `nom_process`, `nom_temperature`, `nom_voltage` and the `operating_conditions` group that `default_operating_conditions` names. A test writes the header and reads it back equal to the kit's (`the_written_header_reads_back_as_the_kits`). The library is `sharq_sg13g2_typ_1p20V_25C`.
+
+Cell and pin names and directions are the kit's. Each output's `function` is the shorter of the least sum of products of its truth table and the complement of its complement's, in the kit's operators (`!((A1*A2)+(B1*B2)+C1)` for sg13g2_a221oi_1). A test holds every function to the same truth table as the kit's Liberty function (`functions_pins_directions_and_areas_are_the_kits`). `area` is the SIZE of the cell's MACRO in the kit's LEF. `max_transition` of each input is the largest slew of the grid (2.5074 ns), and `max_capacitance` of each output its largest load, so OpenSTA flags a use outside what was simulated. A fragment's first lines name `sharq liberty`, its version and the commit it was built from (with `-dirty` for uncommitted changes), the cell and corner, and a settings line that names every choice above and the critical-charge file with a hash of its bytes.
+
+### Critical charge
+
+Each output pin carries the cell's worst critical charge at the corner as four user attributes, defined at the top of the library:
+
+| Attribute | Type | Value |
+|---|---|---|
+| `sharq_qcrit_fc` | float | The least critical charge of the cell (fC) |
+| `sharq_let_crit` | float | Its critical LET (MeV·cm²/mg) |
+| `sharq_weak_node` | string | The node that holds it |
+| `sharq_weak_vector` | string | The input vector, such as `A1=0 A2=1 B1=0 B2=1 C1=0` |
+
+They come from `reports/set_typ_1p20V_25C.csv` (`--results` names another folder). The file is checked first as `sharq rank` checks it: a cell that lacks a row that `sharq nodes` lists, holds one it does not list or holds one twice is refused before any arc runs. The weak spot is chosen by the ranking's own rule, the least charge with ties to the first in name order, and a unit test feeds unequal charges in both orders (`the_weak_spot_is_the_least_charge_in_either_order`). OpenSTA and Yosys read the attributes without a warning but keep none of them.
+
+### Files
+
+Each fragment is written through a temporary file as soon as its cell is done, so a stopped run keeps every finished cell. A rerun keeps a fragment whose settings line equals the new run's and characterises the other cells, and `--fresh` characterises every cell again. A test stops a run after its first cell, reruns it, and finds the kept fragment byte-equal and both fragments and the merged library read by Yosys (one cell each, two merged) and by OpenSTA with no warning (`fragments_read_in_yosys_and_opensta_and_a_stopped_run_keeps_its_finished_cell`). Run folders lie under `build/runs/liberty/CORNER/CELL/`, one for each arc edge, round and pass, with `capacitance_PIN` and `leakage` beside them.
+
+### What signoff found on this library
+
+The library of the run above was judged by signoff's `liberty`, `arcs` and `reference` checks in a configuration that names it and is not committed (`signoff run --only liberty,arcs,reference`, signoff 1.6c, 7 s). OpenSTA read it with no complaint and Yosys read it. Pins, conditions and senses agreed for the six cells, and the only failures were the three lower corners, which have no library. `arcs` passed 453 of 453 items, among them 416 delay and slew entries on and between grid points:
+
+| Cell | Delay and slew entries | Worst error against ngspice |
+|---|---|---|
+| sg13g2_a221oi_1 | 208 | +2.02% (C1 to Y default, fall transition between points) |
+| sg13g2_mux2_1 | 72 | −1.96% (A0 to X at A1=0 S=0, rise transition between points) |
+| sg13g2_xor2_1 | 48 | −0.98% (B to X default, rise transition between points) |
+| sg13g2_nor3_2 | 48 | −0.97% (A to Y at B=0 C=0, fall transition between points) |
+| sg13g2_nand2b_1 | 32 | −0.80% (A_N to Y at B=1, rise transition between points) |
+| sg13g2_inv_8 | 8 | −1.11% (A to Y, fall delay between points) |
+
+Pin capacitances lay within the range of signoff's own charge over swing or at most 3.6% outside it (sg13g2_mux2_1 S: 5.595 fF against 5.392 to 5.4 fF), and the leakage states it sampled agreed with its sum over all sources to the digits printed. `reference` gave a median error of 3.81% against the kit's tables over 27,668 entries (3.79% for delays, 3.82% for slews), with sg13g2_inv_8 furthest at 7.81%.
+
 ## Checks
 
 `signoff run signoff/sharq.toml` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. It runs `sharq replay` as one bench a cell at every corner, with signoff's own header and netlist.
@@ -396,7 +498,7 @@ Each planted fault is a patch in `tests/faults/`, applied by signoff to a copy o
 | `qcoll_in_pc.patch` | The replay's LET check, and the unit test of 21.6 fC at LET 1 |
 | `polarity_inverted.patch` | The replay of sg13g2_nand2b_1 at 1.2 V |
 | `restoring_length_doubled.patch` | The replay of sg13g2_inv_8 at 1.2 V |
-| `worst_is_maximum.patch` | The unit test that feeds unequal charges in both orders |
+| `worst_is_maximum.patch` | The unit test of the ranking that feeds unequal charges in both orders, and the one of the Liberty's weak spot (`the_weak_spot_is_the_least_charge_in_either_order`), two entries |
 | `stuck_on_gate_off_rail.patch` | The stuck-on rerun of sg13g2_nand2b_1 at 1.2 V (its supply current) |
 | `stuck_on_limit_from_least.patch` | The unit test of the current limit with unequal fault-free currents in both orders |
 | `stuck_open_gate_tied_off.patch` | The holding-time rerun of sg13g2_nand2b_1 at 1.2 V, after `make fault-stuck-open` rebuilds its rows of the sample with the gate of the device tied to its off rail |
