@@ -601,6 +601,46 @@ pub fn merge_command(out: &Path, corners: &[String]) -> Result<()> {
     Ok(())
 }
 
+/// The largest change between two runs of the same points, and where it lies.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Change {
+    /// Percent of the finer run's value
+    pub pct: f64,
+    pub index: usize,
+    pub what: &'static str,
+    pub value: f64,
+    pub reference: f64,
+}
+
+/// The largest change of a delay or transition from `reference` runs to `runs` of the same
+/// points; a count that differs, or a figure that is not finite or a reference of zero, fails.
+pub fn largest_change(runs: &[Figures], reference: &[Figures]) -> Result<Option<Change>> {
+    if runs.len() != reference.len() {
+        bail!("{} figures against {} of the finer run", runs.len(), reference.len());
+    }
+    let mut worst: Option<Change> = None;
+    for (index, (x, y)) in runs.iter().zip(reference).enumerate() {
+        for (what, value, base) in [("delay", x.delay, y.delay), ("transition", x.transition, y.transition)] {
+            if !value.is_finite() || !base.is_finite() || base == 0.0 {
+                bail!("point {index}: the {what} {value:e} s against {base:e} s cannot be compared");
+            }
+            let pct = (value - base).abs() / base.abs() * 100.0;
+            if worst.as_ref().is_none_or(|w| pct > w.pct) {
+                worst = Some(Change { pct, index, what, value, reference: base });
+            }
+        }
+    }
+    Ok(worst)
+}
+
+/// Fail a change of an entry past the convergence bound.
+pub fn check_convergence(change_pct: f64) -> Result<()> {
+    if !change_pct.is_finite() || change_pct > CONVERGENCE_PCT {
+        bail!("halving the step and tightening the tolerances moves an entry by {change_pct:.3}%, more than {CONVERGENCE_PCT}%");
+    }
+    Ok(())
+}
+
 /// Compare every entry of the start grid and its midpoints at the default settings and at half the step with tolerances a tenth as wide.
 pub fn converge_command(cells: &[String], corners: &[String]) -> Result<()> {
     let study = Study::open()?;
@@ -676,14 +716,11 @@ pub fn converge_command(cells: &[String], corners: &[String]) -> Result<()> {
             if cell != job_cell {
                 continue;
             }
-            for ((point, x), y) in job.points.iter().zip(a).zip(b) {
-                for (what, value, reference) in [("delay", x.delay, y.delay), ("transition", x.transition, y.transition)] {
-                    compared += 1;
-                    let change = (value - reference).abs() / reference.abs() * 100.0;
-                    if worst.as_ref().is_none_or(|(largest, _)| change > *largest) {
-                        worst = Some((change, format!("{place}, {what} at ({:e} s, {:e} F): {value:e} s against {reference:e} s", point.slew, point.load)));
-                    }
-                }
+            compared += 2 * job.points.len();
+            let Some(found) = largest_change(a, b).with_context(|| format!("{job_cell} {place}"))? else { continue };
+            if worst.as_ref().is_none_or(|(largest, _)| found.pct > *largest) {
+                let point = job.points[found.index];
+                worst = Some((found.pct, format!("{place}, {} at ({:e} s, {:e} F): {:e} s against {:e} s", found.what, point.slew, point.load, found.value, found.reference)));
             }
         }
         let (change, place) = worst.clone().context("no entry compared")?;
@@ -694,9 +731,7 @@ pub fn converge_command(cells: &[String], corners: &[String]) -> Result<()> {
         }
     }
     let (change, place) = worst_all.context("no entry compared")?;
-    if change > CONVERGENCE_PCT {
-        bail!("halving the step and tightening the tolerances moves an entry by {change:.3}%, more than {CONVERGENCE_PCT}%: {place}");
-    }
+    check_convergence(change).with_context(|| place.clone())?;
     println!("{compared_all} entries compared; halving the step and tightening the tolerances moves none by more than {CONVERGENCE_PCT}% (largest {change:.3}%, {place})");
     Ok(())
 }
@@ -749,6 +784,41 @@ mod tests {
         assert!(drive_strength("sg13g2_inv_0").is_err());
         let (_, loads) = start_grid("sg13g2_inv_8").unwrap();
         assert_eq!((loads[0], loads[6]), (1e-15, 2.4e-12));
+    }
+
+    fn figures(delay: f64, transition: f64) -> Figures {
+        Figures { delay, transition }
+    }
+
+    #[test]
+    fn the_convergence_bound_holds_just_inside_and_fails_just_past() {
+        assert!(check_convergence(0.499).is_ok());
+        assert!(check_convergence(0.5).is_ok());
+        assert!(check_convergence(0.501).is_err());
+        assert!(check_convergence(f64::NAN).is_err());
+    }
+
+    #[test]
+    fn the_largest_change_is_found_in_either_order() {
+        let reference = [figures(100e-12, 50e-12), figures(200e-12, 80e-12)];
+        // 0.3% on the first delay, 0.45% on the second transition
+        let runs = [figures(100.3e-12, 50e-12), figures(200e-12, 80.36e-12)];
+        let found = largest_change(&runs, &reference).unwrap().unwrap();
+        println!("{found:?}");
+        assert_eq!((found.index, found.what), (1, "transition"));
+        assert!((found.pct - 0.45).abs() < 1e-9);
+        let swapped = largest_change(&[runs[1], runs[0]], &[reference[1], reference[0]]).unwrap().unwrap();
+        assert_eq!((swapped.index, swapped.what), (0, "transition"));
+        assert!((swapped.pct - 0.45).abs() < 1e-9);
+        assert!(largest_change(&[], &[]).unwrap().is_none());
+    }
+
+    #[test]
+    fn a_change_that_cannot_be_compared_fails() {
+        let reference = [figures(100e-12, 50e-12)];
+        assert!(largest_change(&[figures(f64::NAN, 50e-12)], &reference).is_err());
+        assert!(largest_change(&[figures(100e-12, 50e-12)], &[figures(0.0, 50e-12)]).is_err());
+        assert!(largest_change(&[figures(100e-12, 50e-12)], &[]).is_err());
     }
 
     #[test]
