@@ -512,14 +512,16 @@ Besides the signoff entries above, each stuck-on patch breaks unit tests of `car
 
 ## Run times
 
-`make check` on a clean clone with an empty HOME (commit a035cbf, 2026-12-23):
+`make check` on a clean clone with an empty HOME (commit a34a2d7, 2026-12-23):
 
 | Step | 8 cores | 2 cores (`taskset -c 0,1`) |
 |---|---|---|
-| Build | 21 s | 53 s |
-| Unit and run tests | 66 s | 127 s |
-| Fixed sample | 48 s | 189 s |
-| `signoff run` | 190 s | 635 s |
-| Whole run | 5 min 25 s | 16 min 44 s |
+| Build | 28 s | 67 s |
+| Unit and run tests | 169 s | 259 s |
+| Fixed sample | 64 s | 197 s |
+| `signoff run` | 209 s | 734 s |
+| Whole run | 7 min 50 s | 20 min 57 s |
 
-Other engineers' jobs shared the 8 cores during the first run. In the second, `signoff run` spent 348 s on its 54 `[[spec]]` items and 287 s on the 11 planted faults.
+The unit and run tests include those of the Liberty step, which characterise sg13g2_inv_8 and sg13g2_nand2b_1 once and stop and resume the run. In the second run, `signoff run` spent 349 s on its 54 `[[spec]]` items and 384 s on the 12 planted faults.
+
+The Liberty run of the six cells (`sharq liberty`, not part of `make check`) took 5 min 50 s on 8 cores on commit d2c5f38, and its convergence study 5 min 18 s.
