@@ -130,10 +130,10 @@ fn fingerprint(bytes: &[u8]) -> String {
     format!("{hash:016x}")
 }
 
-/// Everything that fixes a fragment's numbers, written into it.
+/// Everything that fixes a fragment's numbers, the commit of the code among them, written into it.
 pub fn settings_line(settings: &Settings, results: &Path, results_bytes: &[u8]) -> String {
     format!(
-        "settings: start grid {START_POINTS}x{START_POINTS} from {:e} s and {:e} F x drive, midpoints within {}% or {:e} s, at most {} rounds and {} points an axis; {}; critical charges from {} ({})",
+        "settings: commit {COMMIT}; start grid {START_POINTS}x{START_POINTS} from {:e} s and {:e} F x drive, midpoints within {}% or {:e} s, at most {} rounds and {} points an axis; {}; critical charges from {} ({})",
         NOMINAL_SLEWS.0,
         NOMINAL_LOADS.0,
         REFINEMENT.pct,
@@ -350,7 +350,7 @@ pub fn characterise(study: &Study, cell: &Cell, corner: &Corner, thresholds: &Th
     let capacitances = capacitances?;
     let leakage = leakage?;
 
-    // Timing groups: one a side state with its condition, then the default of the slowest state
+    // Timing groups: one a side state with its condition, then the default of the slowest entries
     let mut outputs = Vec::new();
     for (output, text) in &functions {
         let mut timing = Vec::new();
@@ -574,7 +574,7 @@ pub fn merge_corner(out: &Path, corner: &str) -> Result<PathBuf> {
     }
     let settings: Vec<&String> = fragments.iter().filter_map(|f| f.comments.iter().find(|line| line.starts_with("settings: "))).collect();
     if settings.len() != fragments.len() || settings.iter().any(|line| *line != settings[0]) {
-        bail!("the fragments of {corner} were not all made with the same settings; rerun sharq liberty with --fresh");
+        bail!("the fragments of {corner} were not all made with the same commit and settings; rerun sharq liberty with --fresh");
     }
     let names: Vec<&str> = fragments.iter().map(|f| f.cell_name.as_str()).collect();
     let comments = vec![
