@@ -20,6 +20,24 @@ pub const STUDY_CELLS: [&str; 6] = [
     "sg13g2_inv_8",
 ];
 
+/// The study's cells that `names` choose, each once, in the order given; all six where none is
+/// named. A name outside the study is refused with the list of the six.
+pub fn study_cells(names: &[String]) -> Result<Vec<String>> {
+    if names.is_empty() {
+        return Ok(STUDY_CELLS.iter().map(|name| name.to_string()).collect());
+    }
+    let mut chosen: Vec<String> = Vec::new();
+    for name in names {
+        if !STUDY_CELLS.contains(&name.as_str()) {
+            bail!("{name} is not a cell of the study, whose cells are {}", STUDY_CELLS.join(", "));
+        }
+        if !chosen.contains(name) {
+            chosen.push(name.clone());
+        }
+    }
+    Ok(chosen)
+}
+
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Direction {
     Input,

@@ -316,6 +316,33 @@ pub fn parse_liberty_header(text: &str, label: &str) -> Result<LibertyHeader> {
     })
 }
 
+/// The `cell_footprint` of every cell of a Liberty file.
+pub fn read_liberty_footprints(path: &Path) -> Result<BTreeMap<String, String>> {
+    let text = fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    parse_liberty_footprints(&text, &path.display().to_string())
+}
+
+pub fn parse_liberty_footprints(text: &str, label: &str) -> Result<BTreeMap<String, String>> {
+    let mut footprints = BTreeMap::new();
+    let mut current: Option<String> = None;
+    for (index, line) in text.lines().enumerate() {
+        let trimmed = line.trim();
+        if let Some(name) = trimmed.strip_prefix("cell (").and_then(|rest| rest.split(')').next()) {
+            current = Some(name.trim().trim_matches('"').to_string());
+        } else if let Some(value) = trimmed.strip_prefix("cell_footprint") {
+            let Some(cell) = current.take() else { bail!("{label}:{}: cell_footprint outside a cell", index + 1) };
+            let value = value.trim_start().strip_prefix(':').and_then(|value| value.trim().strip_suffix(';'));
+            let Some(value) = value.map(|value| value.trim().trim_matches('"')).filter(|value| !value.is_empty()) else {
+                bail!("{label}:{}: the cell_footprint of {cell} is garbled", index + 1);
+            };
+            if footprints.insert(cell.clone(), value.to_string()).is_some() {
+                bail!("{label}:{}: {cell} is given twice", index + 1);
+            }
+        }
+    }
+    Ok(footprints)
+}
+
 /// Cell areas (um2) from the SIZE of each MACRO of a LEF file.
 pub fn read_lef_areas(path: &Path) -> Result<BTreeMap<String, f64>> {
     let text = fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
@@ -499,5 +526,17 @@ mod tests {
         assert!(select_corners(&corners, &["typ_0p50V_25C".to_string()]).is_err());
         let picked = select_corners(&corners, &["typ_0p60V_25C".to_string()]).unwrap();
         assert_eq!(picked[0].vdd, 0.6);
+    }
+
+    #[test]
+    fn footprints_come_from_each_cell_and_a_garbled_one_is_refused() {
+        let text = "library (x) {\n  cell (sg13g2_inv_8) {\n    area : 18.144;\n    cell_footprint : \"inv\";\n  }\n  cell (\"sg13g2_xor2_1\") {\n    cell_footprint : xor2;\n  }\n}\n";
+        let footprints = parse_liberty_footprints(text, "case.lib").unwrap();
+        assert_eq!(footprints.get("sg13g2_inv_8").map(String::as_str), Some("inv"));
+        assert_eq!(footprints.get("sg13g2_xor2_1").map(String::as_str), Some("xor2"));
+        let error = parse_liberty_footprints(&text.replace("\"inv\";", "\"inv\""), "case.lib").unwrap_err().to_string();
+        assert!(error.contains("case.lib:4: the cell_footprint of sg13g2_inv_8 is garbled"), "{error}");
+        let error = parse_liberty_footprints("  cell_footprint : \"inv\";\n", "case.lib").unwrap_err().to_string();
+        assert!(error.contains("case.lib:1: cell_footprint outside a cell"), "{error}");
     }
 }

@@ -77,6 +77,12 @@ struct LibertyArgs {
     /// Characterise every cell again instead of keeping fragments made with the same settings
     #[arg(long)]
     fresh: bool,
+    /// Rounds of midpoint refinement before a table that still misses fails its cell
+    #[arg(long, default_value_t = liberty::REFINEMENT_LIMITS.rounds, value_parser = at_least_one, allow_negative_numbers = true)]
+    rounds: usize,
+    /// Points an axis of a table may grow to (at least the 7 of the start grid)
+    #[arg(long, default_value_t = liberty::REFINEMENT_LIMITS.axis_points, value_parser = at_least_one, allow_negative_numbers = true)]
+    axis_points: usize,
 }
 
 #[derive(Subcommand)]
@@ -109,7 +115,14 @@ struct LibertyConvergeArgs {
 
 impl LibertyArgs {
     fn options(self) -> LibertyOptions {
-        LibertyOptions { cells: self.cells, corners: self.corners, out: self.out, results: self.results, fresh: self.fresh }
+        LibertyOptions {
+            cells: self.cells,
+            corners: self.corners,
+            out: self.out,
+            results: self.results,
+            fresh: self.fresh,
+            limits: liberty::grid::Limits { rounds: self.rounds, axis_points: self.axis_points },
+        }
     }
 }
 

@@ -57,9 +57,15 @@ pub fn write_atomic(path: &Path, contents: &[u8]) -> Result<()> {
     let mut partial = path.as_os_str().to_owned();
     partial.push(".partial");
     let partial = PathBuf::from(partial);
-    fs::write(&partial, contents).with_context(|| format!("cannot write {}", partial.display()))?;
-    fs::rename(&partial, path).with_context(|| format!("cannot rename {} to {}", partial.display(), path.display()))?;
-    Ok(())
+    let written = fs::write(&partial, contents)
+        .with_context(|| format!("cannot write {}", partial.display()))
+        .and_then(|()| fs::rename(&partial, path).with_context(|| format!("cannot rename {} to {}", partial.display(), path.display())));
+
+    // Leave no partial file behind a failed write or rename
+    if written.is_err() && partial.exists() {
+        let _ = fs::remove_file(&partial);
+    }
+    written
 }
 
 /// Write a title line and the rows under their header, through `write_atomic`.

@@ -9,24 +9,23 @@ pub mod writer;
 use std::collections::BTreeMap;
 use std::fs;
 use std::path::{Path, PathBuf};
-use std::sync::Mutex;
 use std::time::Instant;
 
 use anyhow::{Context, Result, bail};
 use rayon::prelude::*;
 
-use crate::cell::{Cell, STUDY_CELLS};
+use crate::cell::{self, Cell, STUDY_CELLS};
 use crate::kit::{self, Corner};
 use crate::logic::{self, Level};
 use crate::rank;
 use crate::results;
-use crate::set::{self, SetRow};
+use crate::set::{self, SetRow, Status};
 use crate::study::{Study, duration, measure_all, runs_folder};
 
 use arcs::{Arc, Edge, Sense};
 use bench::{ArcEdge, ChargeRun, Settings, Thresholds};
 use grid::{Figures, Limits, Point, Refined, Table, Tolerance};
-use writer::{CellModel, InputPin, OutputPin, TimingGroup, Units, WeakSpot};
+use writer::{CellModel, Fragment, InputPin, OutputPin, TimingGroup, Units, WeakSpot};
 
 /// Points of each axis of the start grid.
 pub const START_POINTS: usize = 7;
@@ -131,19 +130,55 @@ fn fingerprint(bytes: &[u8]) -> String {
 }
 
 /// Everything that fixes a fragment's numbers, the commit of the code among them, written into it.
-pub fn settings_line(settings: &Settings, results: &Path, results_bytes: &[u8]) -> String {
+pub fn settings_line(settings: &Settings, limits: Limits, results_bytes: &[u8]) -> String {
     format!(
-        "settings: commit {COMMIT}; start grid {START_POINTS}x{START_POINTS} from {:e} s and {:e} F x drive, midpoints within {}% or {:e} s, at most {} rounds and {} points an axis; {}; critical charges from {} ({})",
+        "settings: commit {COMMIT}; start grid {START_POINTS}x{START_POINTS} from {:e} s and {:e} F x drive, midpoints within {}% or {:e} s, at most {} rounds and {} points an axis; {}; critical charges of a results file of hash {}",
         NOMINAL_SLEWS.0,
         NOMINAL_LOADS.0,
         REFINEMENT.pct,
         REFINEMENT.abs,
-        REFINEMENT_LIMITS.rounds,
-        REFINEMENT_LIMITS.axis_points,
+        limits.rounds,
+        limits.axis_points,
         settings.describe(),
-        results.display(),
         fingerprint(results_bytes)
     )
+}
+
+/// The settings line of a fragment, sealed with the hash of the fragment's body.
+pub fn sealed_settings(settings: &str, body: &str) -> String {
+    format!("{settings}; body {}", fingerprint(body.as_bytes()))
+}
+
+/// A fragment read back whole: its body matches the hash on its settings line, and that line
+/// names the binary's own commit.
+#[derive(Debug, Clone)]
+pub struct CheckedFragment {
+    pub fragment: Fragment,
+    /// The settings line without its hash
+    pub settings: String,
+}
+
+/// Read a fragment and refuse one that was edited, cut or made by other code.
+pub fn check_fragment(text: &str, label: &str) -> Result<CheckedFragment> {
+    let fragment = writer::split_fragment(text, label)?;
+    let line = fragment.comments.iter().find(|line| line.starts_with("settings: ")).with_context(|| format!("{label} has no settings line"))?;
+    let Some((settings, hash)) = line.rsplit_once("; body ") else {
+        bail!("{label}: the settings line carries no hash of the body");
+    };
+    if hash != fingerprint(fragment.body.as_bytes()) {
+        bail!("{label}: the body does not match the hash on its settings line, so it was changed after it was written");
+    }
+    let commit = settings.strip_prefix("settings: commit ").and_then(|rest| rest.split(';').next()).unwrap_or_default();
+    if commit != COMMIT {
+        bail!("{label} was made by commit {commit}, not by {COMMIT} of this binary");
+    }
+    Ok(CheckedFragment { settings: settings.to_string(), fragment })
+}
+
+/// Read and check the fragment at `path`.
+pub fn read_fragment(path: &Path) -> Result<CheckedFragment> {
+    let text = fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    check_fragment(&text, &path.display().to_string())
 }
 
 /// One table group of an arc: the edges of every side state that move the output one way.
@@ -200,9 +235,9 @@ fn group_folder(root: &Path, cell: &Cell, group: &Group) -> PathBuf {
 
 /// Refine one group's grid, running its edges in parallel each round.
 #[allow(clippy::too_many_arguments)]
-fn refine_group(study: &Study, cell: &Cell, corner: &Corner, group: &Group, thresholds: &Thresholds, settings: &Settings, start: &(Vec<f64>, Vec<f64>), folder: &Path) -> Result<Refined> {
+fn refine_group(study: &Study, cell: &Cell, corner: &Corner, group: &Group, thresholds: &Thresholds, settings: &Settings, limits: Limits, start: &(Vec<f64>, Vec<f64>), folder: &Path) -> Result<Refined> {
     let mut round = 0;
-    grid::refine(group.edges.len(), &start.0, &start.1, REFINEMENT, REFINEMENT_LIMITS, &mut |needed| {
+    grid::refine(group.edges.len(), &start.0, &start.1, REFINEMENT, limits, &mut |needed| {
         round += 1;
         group
             .edges
@@ -290,9 +325,19 @@ pub fn leakage(study: &Study, cell: &Cell, corner: &Corner, folder: &Path) -> Re
         .collect())
 }
 
+/// What the kit and the results give a cell's group besides its measurements.
+#[derive(Debug, Clone)]
+pub struct CellAttributes {
+    /// um2, from the LEF
+    pub area: f64,
+    pub footprint: String,
+    pub spot: Option<WeakSpot>,
+}
+
 /// Characterise one cell at one corner.
 #[allow(clippy::too_many_arguments)]
-pub fn characterise(study: &Study, cell: &Cell, corner: &Corner, thresholds: &Thresholds, settings: &Settings, area: f64, spot: Option<WeakSpot>, folder: &Path) -> Result<(CellModel, CellReport)> {
+pub fn characterise(study: &Study, cell: &Cell, corner: &Corner, thresholds: &Thresholds, settings: &Settings, limits: Limits, attributes: CellAttributes, folder: &Path) -> Result<(CellModel, CellReport)> {
+    let CellAttributes { area, footprint, spot } = attributes;
     let started = Instant::now();
     let inputs = cell.inputs();
     let start = start_grid(&cell.name)?;
@@ -322,7 +367,7 @@ pub fn characterise(study: &Study, cell: &Cell, corner: &Corner, thresholds: &Th
             groups
                 .par_iter()
                 .map(|group| {
-                    let refined = refine_group(study, cell, corner, group, thresholds, settings, &start, &group_folder(folder, cell, group))?;
+                    let refined = refine_group(study, cell, corner, group, thresholds, settings, limits, &start, &group_folder(folder, cell, group))?;
                     eprintln!(
                         "liberty: {} {} to {} {}: {} edges, {}x{} grid after {} rounds ({} runs)",
                         cell.name,
@@ -397,6 +442,7 @@ pub fn characterise(study: &Study, cell: &Cell, corner: &Corner, thresholds: &Th
     let model = CellModel {
         name: cell.name.clone(),
         area,
+        footprint,
         leakage,
         inputs: capacitances
             .into_iter()
@@ -435,13 +481,6 @@ pub fn characterise(study: &Study, cell: &Cell, corner: &Corner, thresholds: &Th
     Ok((model, report))
 }
 
-/// The settings line that a fragment holds, if it holds one.
-fn recorded_settings(path: &Path) -> Option<String> {
-    let text = fs::read_to_string(path).ok()?;
-    let fragment = writer::split_fragment(&text, &path.display().to_string()).ok()?;
-    fragment.comments.into_iter().find(|line| line.starts_with("settings: "))
-}
-
 /// What `sharq liberty` is asked to do.
 #[derive(Debug, Clone)]
 pub struct LibertyOptions {
@@ -450,21 +489,78 @@ pub struct LibertyOptions {
     pub out: PathBuf,
     pub results: PathBuf,
     pub fresh: bool,
+    pub limits: Limits,
 }
 
 /// The corners to characterise: the nominal one unless others are named, and those refused for now.
-fn liberty_corners(study: &Study, names: &[String]) -> Result<Vec<Corner>> {
-    let nominal = &study.corners[0];
-    let corners = if names.is_empty() { vec![nominal.clone()] } else { kit::select_corners(&study.corners, names)? };
-    for corner in &corners {
+fn liberty_corners(corners: &[Corner], names: &[String]) -> Result<Vec<Corner>> {
+    let nominal = &corners[0];
+    let chosen = if names.is_empty() { vec![nominal.clone()] } else { kit::select_corners(corners, names)? };
+    for corner in &chosen {
         check_corner(corner, nominal)?;
     }
-    Ok(corners)
+    Ok(chosen)
+}
+
+/// Refuse refinement limits that leave no room to refine the start grid.
+pub fn check_limits(limits: Limits) -> Result<()> {
+    if limits.rounds < 1 {
+        bail!("--rounds must be at least 1");
+    }
+    if limits.axis_points < START_POINTS {
+        bail!("--axis-points must be at least {START_POINTS}, the points of the start grid");
+    }
+    Ok(())
+}
+
+/// Make the output folder and prove that it takes a file, before any simulation.
+pub fn check_out(out: &Path) -> Result<()> {
+    if out.exists() && !out.is_dir() {
+        bail!("--out {} is not a folder", out.display());
+    }
+    fs::create_dir_all(out).with_context(|| format!("cannot make the --out folder {}", out.display()))?;
+    let probe = out.join(format!(".sharq_probe_{}", std::process::id()));
+    fs::write(&probe, b"").with_context(|| format!("cannot write into the --out folder {}", out.display()))?;
+    fs::remove_file(&probe).with_context(|| format!("cannot remove {}", probe.display()))?;
+    Ok(())
+}
+
+/// Rows of a results file whose charges a library may carry. Every ok row has a positive,
+/// finite critical charge and LET, no other row has either, and every row shares the chain
+/// depth, window and collection depth of the first.
+pub fn checked_rows(path: &Path) -> Result<Vec<SetRow>> {
+    let rows: Vec<(u64, SetRow)> = results::read(path, None)?;
+    let Some((_, first)) = rows.first() else { bail!("{} holds no row", path.display()) };
+    let positive = |value: Option<f64>| value.is_some_and(|value| value.is_finite() && value > 0.0);
+    let shown = |value: Option<f64>| value.map_or("empty".to_string(), |value| value.to_string());
+    for (line, row) in &rows {
+        let place = format!("{}:{line}: the row {} {} {} {}", path.display(), row.cell, row.vector, row.node, row.polarity);
+        if row.status == Status::Ok {
+            if !positive(row.qcrit_fc) {
+                bail!("{place} is ok with a critical charge of {} fC, not a positive number", shown(row.qcrit_fc));
+            }
+            if !positive(row.let_crit) {
+                bail!("{place} is ok with a critical LET of {}, not a positive number", shown(row.let_crit));
+            }
+        } else if row.qcrit_fc.is_some() || row.let_crit.is_some() {
+            bail!("{place} is {:?} but gives a critical charge or LET", row.status);
+        }
+        if row.depth != first.depth {
+            bail!("{place} is at chain depth {}, the file's first row at {}", row.depth, first.depth);
+        }
+        if row.window_ns != first.window_ns {
+            bail!("{place} has a window of {} ns, the file's first row {} ns", row.window_ns, first.window_ns);
+        }
+        if row.collection_um != first.collection_um {
+            bail!("{place} has a collection depth of {} um, the file's first row {} um", row.collection_um, first.collection_um);
+        }
+    }
+    Ok(rows.into_iter().map(|(_, row)| row).collect())
 }
 
 /// Weak spots of every cell at a corner, from a results file that holds every listed row.
 fn weak_spots(study: &Study, cells: &[Cell], corner: &Corner, path: &Path) -> Result<BTreeMap<String, WeakSpot>> {
-    let rows = set::read_rows(path)?;
+    let rows = checked_rows(path)?;
     let measured = measure_all(study, cells, std::slice::from_ref(corner))?;
     let grouped = set::by_cell(&rows);
     let mut spots = BTreeMap::new();
@@ -478,63 +574,128 @@ fn weak_spots(study: &Study, cells: &[Cell], corner: &Corner, path: &Path) -> Re
     Ok(spots)
 }
 
+/// Study cells whose fragment at `out` is missing, refused, or of other settings or header.
+fn stale_fragments(out: &Path, corner: &str, settings: &str, header: &str) -> Vec<&'static str> {
+    STUDY_CELLS
+        .iter()
+        .filter(|name| !read_fragment(&fragment_path(out, corner, name)).is_ok_and(|found| found.settings == settings && found.fragment.header == header))
+        .copied()
+        .collect()
+}
+
 pub fn liberty_command(options: LibertyOptions) -> Result<()> {
     let started = Instant::now();
+
+    // Refuse wrong options before the kit is read
+    let names = cell::study_cells(&options.cells)?;
+    check_limits(options.limits)?;
+    check_out(&options.out)?;
+
     let study = Study::open()?;
-    let corners = liberty_corners(&study, &options.corners)?;
-    let cells = study.cells(&options.cells)?;
+    let corners = liberty_corners(&study.corners, &options.corners)?;
+    let cells = study.cells(&names)?;
     let header = kit::read_liberty_header(&study.kit.liberty_typ())?;
     let thresholds = Thresholds::of(&header)?;
     let units = Units::of(&header)?;
     let areas = kit::read_lef_areas(&study.kit.lef())?;
+    let footprints = kit::read_liberty_footprints(&study.kit.liberty_typ())?;
     let settings = Settings::DEFAULT;
+    let mut failed = Vec::new();
 
     for corner in &corners {
-        // Critical charges first, so that an incomplete results file stops the run at once
+        // Critical charges first, so that a wrong results file stops the run at once
         let results = options.results.join(format!("set_{}.csv", corner.name));
         let results_bytes = fs::read(&results).with_context(|| format!("cannot read {}", results.display()))?;
         let spots = weak_spots(&study, &cells, corner, &results)?;
-        let settings_text = settings_line(&settings, &results, &results_bytes);
+        let settings_text = settings_line(&settings, options.limits, &results_bytes);
         let header_text = writer::header_text(&library_name(&corner.name), &header);
+        let folder = options.out.join("cells").join(&corner.name);
+        fs::create_dir_all(&folder).with_context(|| format!("cannot make {}", folder.display()))?;
 
-        // Cells whose fragment was made with these settings are kept
+        // Keep fragments of this binary, these settings and this header whose body is whole
         let mut pending = Vec::new();
         for cell in &cells {
             let path = fragment_path(&options.out, &corner.name, &cell.name);
-            if !options.fresh && recorded_settings(&path).as_deref() == Some(settings_text.as_str()) {
-                eprintln!("liberty: {} kept, made with the same settings", path.display());
-            } else {
+            if options.fresh || !path.exists() {
                 pending.push(cell);
+                continue;
+            }
+            match read_fragment(&path) {
+                Ok(found) if found.settings == settings_text && found.fragment.header == header_text => {
+                    eprintln!("liberty: {} kept, made with the same settings", path.display());
+                }
+                Ok(_) => {
+                    eprintln!("liberty: {} was made with other settings; characterising again", path.display());
+                    pending.push(cell);
+                }
+                Err(error) => {
+                    eprintln!("liberty: {error:#}; characterising again");
+                    pending.push(cell);
+                }
             }
         }
 
-        // Each fragment is written as soon as its cell is done
-        let reports = Mutex::new(Vec::new());
-        pending.par_iter().try_for_each(|cell| -> Result<()> {
-            let area = *areas.get(&cell.name).with_context(|| format!("{} has no MACRO {}", study.kit.lef().display(), cell.name))?;
-            let folder = runs_folder(&["liberty", &corner.name, &cell.name]);
-            let (model, report) = characterise(&study, cell, corner, &thresholds, &settings, area, spots.get(&cell.name).cloned(), &folder)?;
-            let comments = vec![
-                format!("Generated by sharq liberty {} from commit {COMMIT}; do not edit.", env!("CARGO_PKG_VERSION")),
-                format!("{} at {} ({}, {} V, {} C), from the kit's SPICE netlist with the models of cornerMOSlv.lib.", cell.name, corner.name, corner.process, corner.vdd, corner.temp),
-                settings_text.clone(),
-            ];
-            let text = writer::fragment_text(&comments, &header_text, &writer::cell_text(&model, &units)?);
-            let path = fragment_path(&options.out, &corner.name, &cell.name);
-            results::write_atomic(&path, text.as_bytes())?;
-            eprintln!("liberty: {} written in {}", path.display(), duration(report.seconds));
-            reports.lock().expect("report lock").push(report);
-            Ok(())
-        })?;
+        // Write each fragment as soon as its cell is done; a failed cell stops no other
+        let outcomes: Vec<(&Cell, Result<CellReport>)> = pending
+            .par_iter()
+            .map(|cell| {
+                let outcome = (|| -> Result<CellReport> {
+                    let area = *areas.get(&cell.name).with_context(|| format!("{} has no MACRO {}", study.kit.lef().display(), cell.name))?;
+                    let footprint = footprints.get(&cell.name).cloned().with_context(|| format!("{} gives {} no cell_footprint", study.kit.liberty_typ().display(), cell.name))?;
+                    let attributes = CellAttributes { area, footprint, spot: spots.get(&cell.name).cloned() };
+                    let runs = runs_folder(&["liberty", &corner.name, &cell.name]);
+                    let (model, report) = characterise(&study, cell, corner, &thresholds, &settings, options.limits, attributes, &runs)?;
+                    let body = writer::fragment_body(&header_text, &model, &units)?;
+                    let comments = vec![
+                        format!("Generated by sharq liberty {} from commit {COMMIT}; do not edit.", env!("CARGO_PKG_VERSION")),
+                        format!("{} at {} ({}, {} V, {} C), from the kit's SPICE netlist with the models of cornerMOSlv.lib.", cell.name, corner.name, corner.process, corner.vdd, corner.temp),
+                        sealed_settings(&settings_text, &body),
+                    ];
+                    let path = fragment_path(&options.out, &corner.name, &cell.name);
+                    results::write_atomic(&path, writer::fragment_text(&comments, &body).as_bytes())?;
+                    eprintln!("liberty: {} written in {}", path.display(), duration(report.seconds));
+                    Ok(report)
+                })();
+                (*cell, outcome)
+            })
+            .collect();
 
-        let mut reports = reports.into_inner().expect("report lock");
+        let mut reports = Vec::new();
+        let mut failures = Vec::new();
+        for (cell, outcome) in outcomes {
+            match outcome {
+                Ok(report) => reports.push(report),
+                Err(error) => failures.push((cell, format!("{error:#}"))),
+            }
+        }
         reports.sort_by_key(|report| STUDY_CELLS.iter().position(|name| *name == report.cell).unwrap_or(usize::MAX));
         for report in &reports {
             print_report(report);
         }
-        merge_corner(&options.out, &corner.name)?;
+
+        // Name each failed cell, and leave it no fragment of older settings
+        for (cell, reason) in &failures {
+            let path = fragment_path(&options.out, &corner.name, &cell.name);
+            if path.exists() {
+                fs::remove_file(&path).with_context(|| format!("cannot remove {}", path.display()))?;
+            }
+            eprintln!("liberty: {} failed at {} and has no fragment: {reason}", cell.name, corner.name);
+            failed.push(format!("{} at {}", cell.name, corner.name));
+        }
+
+        // Merge only a whole library
+        let library = library_path(&options.out, &corner.name);
+        let stale = stale_fragments(&options.out, &corner.name, &settings_text, &header_text);
+        if stale.is_empty() {
+            merge_corner(&options.out, &corner.name, &header_text)?;
+        } else {
+            println!("{} left unmerged: no fragment of {} made with these settings", library.display(), stale.join(", "));
+        }
     }
     eprintln!("liberty: {} cells at {} corner(s) in {}", cells.len(), corners.len(), duration(started.elapsed().as_secs_f64()));
+    if !failed.is_empty() {
+        bail!("{} failed (their reasons are above); every other cell was written", failed.join(", "));
+    }
     Ok(())
 }
 
@@ -552,51 +713,61 @@ fn print_report(report: &CellReport) {
     }
 }
 
-/// Join the fragments of a corner into its library, in the study's order.
-pub fn merge_corner(out: &Path, corner: &str) -> Result<PathBuf> {
+/// Join the fragments of a corner into its library, in the study's order. Every cell of the
+/// study must have a fragment of this binary, of one settings line and of `header`, whose body
+/// matches its hash.
+pub fn merge_corner(out: &Path, corner: &str, header: &str) -> Result<PathBuf> {
+    let folder = out.join("cells").join(corner);
+    let missing: Vec<&str> = STUDY_CELLS.iter().filter(|name| !fragment_path(out, corner, name).exists()).copied().collect();
+    if !missing.is_empty() {
+        bail!("{} has no fragment of {}; the library of {corner} is written only when every cell of the study has one", folder.display(), missing.join(", "));
+    }
+
+    // Check every fragment, and name each one refused
     let mut fragments = Vec::new();
-    let mut absent = Vec::new();
+    let mut refused = Vec::new();
     for name in STUDY_CELLS {
         let path = fragment_path(out, corner, name);
-        if !path.exists() {
-            absent.push(name);
-            continue;
+        let checked = read_fragment(&path).and_then(|found| {
+            if found.fragment.cell_name != name {
+                bail!("{} holds cell {}", path.display(), found.fragment.cell_name);
+            }
+            if found.fragment.header != header {
+                bail!("{}: the header differs from the one that this binary writes from the kit", path.display());
+            }
+            Ok(found)
+        });
+        match checked {
+            Ok(found) => fragments.push(found),
+            Err(error) => refused.push(format!("{error:#}")),
         }
-        let text = fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
-        let fragment = writer::split_fragment(&text, &path.display().to_string())?;
-        if fragment.cell_name != name {
-            bail!("{} holds cell {}", path.display(), fragment.cell_name);
-        }
-        fragments.push(fragment);
     }
-    if fragments.is_empty() {
-        bail!("{} holds no fragment of the study's cells", out.join("cells").join(corner).display());
+    if !refused.is_empty() {
+        bail!("refused fragments of {corner}:\n  {}", refused.join("\n  "));
     }
-    let settings: Vec<&String> = fragments.iter().filter_map(|f| f.comments.iter().find(|line| line.starts_with("settings: "))).collect();
-    if settings.len() != fragments.len() || settings.iter().any(|line| *line != settings[0]) {
-        bail!("the fragments of {corner} were not all made with the same commit and settings; rerun sharq liberty with --fresh");
+    let others: Vec<&str> = fragments.iter().filter(|found| found.settings != fragments[0].settings).map(|found| found.fragment.cell_name.as_str()).collect();
+    if !others.is_empty() {
+        bail!("the fragments of {} were made with other settings than that of {}; rerun sharq liberty", others.join(", "), fragments[0].fragment.cell_name);
     }
-    let names: Vec<&str> = fragments.iter().map(|f| f.cell_name.as_str()).collect();
+
+    let names: Vec<&str> = fragments.iter().map(|found| found.fragment.cell_name.as_str()).collect();
     let comments = vec![
         format!("Generated by sharq liberty merge {} from commit {COMMIT}; do not edit.", env!("CARGO_PKG_VERSION")),
         format!("Cells, from the fragments in cells/{corner}: {}.", names.join(", ")),
-        settings[0].clone(),
+        fragments[0].settings.clone(),
     ];
-    let text = writer::merge(&comments, &fragments)?;
+    let text = writer::merge(&comments, &fragments.iter().map(|found| found.fragment.clone()).collect::<Vec<Fragment>>())?;
     let path = library_path(out, corner);
     results::write_atomic(&path, text.as_bytes())?;
-    if absent.is_empty() {
-        println!("{} cells merged into {}", names.len(), path.display());
-    } else {
-        println!("{} cells merged into {}; no fragment of {}", names.len(), path.display(), absent.join(", "));
-    }
+    println!("{} cells merged into {}", names.len(), path.display());
     Ok(path)
 }
 
 pub fn merge_command(out: &Path, corners: &[String]) -> Result<()> {
-    let study = Study::open()?;
-    for corner in liberty_corners(&study, corners)? {
-        merge_corner(out, &corner.name)?;
+    let kit = kit::Kit::from_env()?;
+    let header = kit::read_liberty_header(&kit.liberty_typ())?;
+    for corner in liberty_corners(&Study::corners_of(&kit)?, corners)? {
+        merge_corner(out, &corner.name, &writer::header_text(&library_name(&corner.name), &header))?;
     }
     Ok(())
 }
@@ -644,7 +815,7 @@ pub fn check_convergence(change_pct: f64) -> Result<()> {
 /// Compare every entry of the start grid and its midpoints at the default settings and at half the step with tolerances a tenth as wide.
 pub fn converge_command(cells: &[String], corners: &[String]) -> Result<()> {
     let study = Study::open()?;
-    let corners = liberty_corners(&study, corners)?;
+    let corners = liberty_corners(&study.corners, corners)?;
     let cells = study.cells(cells)?;
     let header = kit::read_liberty_header(&study.kit.liberty_typ())?;
     let thresholds = Thresholds::of(&header)?;

@@ -1,5 +1,6 @@
-//! Liberty text: the corner's header, cell groups, fragments and the merged library
+//! Liberty text
 
+use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write as _;
 
 use anyhow::{Context, Result, bail};
@@ -12,8 +13,24 @@ use crate::liberty::grid::Table;
 pub const DEFINES: [(&str, &str); 4] =
     [("sharq_qcrit_fc", "float"), ("sharq_let_crit", "float"), ("sharq_weak_node", "string"), ("sharq_weak_vector", "string")];
 
-/// Template of every delay and transition table; each table carries its own index.
-pub const TEMPLATE: &str = "sharq_delay";
+/// Name of the delay and transition template of one table size.
+///
+/// Every table carries its own index, but ABC's reader takes the template's index size for
+/// each table and crashes where a template has no index, so each size gets its own template.
+pub fn template_name(slews: usize, loads: usize) -> String {
+    format!("delay_template_{slews}x{loads}")
+}
+
+/// A template group of one table size, with a placeholder index of 1 to N on each axis.
+pub fn template_text(slews: usize, loads: usize) -> String {
+    let index = |points: usize| (1..=points).map(|value| value.to_string()).collect::<Vec<_>>().join(", ");
+    format!(
+        "  lu_table_template ({}) {{\n    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n    index_1 (\"{}\");\n    index_2 (\"{}\");\n  }}\n",
+        template_name(slews, loads),
+        index(slews),
+        index(loads)
+    )
+}
 
 /// Units of the values written, from the header.
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -101,6 +118,8 @@ pub struct CellModel {
     pub name: String,
     /// um2
     pub area: f64,
+    /// The kit's footprint, within which repair steps may swap cells
+    pub footprint: String,
     /// `when` and supply power (W) of every input state
     pub leakage: Vec<(String, f64)>,
     pub inputs: Vec<InputPin>,
@@ -111,6 +130,19 @@ impl CellModel {
     /// The mean leakage of the input states (W).
     pub fn cell_leakage(&self) -> f64 {
         self.leakage.iter().map(|(_, power)| power).sum::<f64>() / self.leakage.len() as f64
+    }
+
+    /// The (slews, loads) size of every table of the cell.
+    pub fn table_sizes(&self) -> BTreeSet<(usize, usize)> {
+        let mut sizes = BTreeSet::new();
+        for group in self.outputs.iter().flat_map(|pin| &pin.timing) {
+            for (delay, transition) in group.rise.iter().chain(&group.fall) {
+                for table in [delay, transition] {
+                    sizes.insert((table.slews.len(), table.loads.len()));
+                }
+            }
+        }
+        sizes
     }
 }
 
@@ -137,10 +169,6 @@ pub fn header_text(library: &str, header: &LibertyHeader) -> String {
     for (name, kind) in DEFINES {
         writeln!(text, "  define ({name}, pin, {kind});").unwrap();
     }
-    writeln!(text, "  lu_table_template ({TEMPLATE}) {{").unwrap();
-    writeln!(text, "    variable_1 : input_net_transition;").unwrap();
-    writeln!(text, "    variable_2 : total_output_net_capacitance;").unwrap();
-    writeln!(text, "  }}").unwrap();
     text
 }
 
@@ -150,7 +178,7 @@ fn index_text(values: &[f64], scale: f64) -> String {
 
 fn table_text(text: &mut String, kind: &str, table: &Table, units: &Units) {
     let pad = "        ";
-    writeln!(text, "{pad}{kind} ({TEMPLATE}) {{").unwrap();
+    writeln!(text, "{pad}{kind} ({}) {{", template_name(table.slews.len(), table.loads.len())).unwrap();
     writeln!(text, "{pad}  index_1 (\"{}\");", index_text(&table.slews, units.time)).unwrap();
     writeln!(text, "{pad}  index_2 (\"{}\");", index_text(&table.loads, units.capacitance)).unwrap();
     writeln!(text, "{pad}  values ( \\").unwrap();
@@ -174,6 +202,7 @@ pub fn cell_text(cell: &CellModel, units: &Units) -> Result<String> {
     let mut text = String::new();
     writeln!(text, "  cell ({}) {{", cell.name)?;
     writeln!(text, "    area : {};", number(cell.area))?;
+    writeln!(text, "    cell_footprint : {};", string(&cell.footprint)?)?;
     writeln!(text, "    cell_leakage_power : {};", number(cell.cell_leakage() / units.leakage))?;
     for (when, power) in &cell.leakage {
         writeln!(text, "    leakage_power () {{")?;
@@ -226,23 +255,36 @@ pub fn cell_text(cell: &CellModel, units: &Units) -> Result<String> {
     Ok(text)
 }
 
-/// A whole one-cell library: comment lines, the header and the cell group.
-pub fn fragment_text(comments: &[String], header: &str, cell: &str) -> String {
+/// A whole one-cell library: comment lines, the header, the cell's templates and its group.
+pub fn fragment_text(comments: &[String], body: &str) -> String {
     let mut text = String::new();
     for line in comments {
         writeln!(text, "/* {line} */").unwrap();
     }
-    text.push_str(header);
-    text.push_str(cell);
-    text.push_str("}\n");
+    text.push_str(body);
     text
 }
 
-/// A fragment split into its comment lines, header and cell group.
+/// The library group of one cell, below the comment lines of its fragment.
+pub fn fragment_body(header: &str, cell: &CellModel, units: &Units) -> Result<String> {
+    let mut text = header.to_string();
+    for (slews, loads) in cell.table_sizes() {
+        text.push_str(&template_text(slews, loads));
+    }
+    text.push_str(&cell_text(cell, units)?);
+    text.push_str("}\n");
+    Ok(text)
+}
+
+/// A fragment split into its comment lines, header, templates and cell group.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Fragment {
     pub comments: Vec<String>,
+    /// Everything below the comment lines
+    pub body: String,
     pub header: String,
+    /// Template groups by name
+    pub templates: BTreeMap<String, String>,
     pub cell_name: String,
     pub cell: String,
 }
@@ -269,24 +311,39 @@ pub fn split_fragment(text: &str, label: &str) -> Result<Fragment> {
     if *last != "}" {
         bail!("{label}:{}: the library group does not close on the last line", last_number + 1);
     }
+    let join = |part: &[(usize, &str)]| part.iter().map(|(_, line)| format!("{line}\n")).collect::<String>();
+
+    // Templates stand between the header and the cell
+    let templates_at = rest[..*cell_at].iter().position(|(_, line)| line.starts_with("  lu_table_template (")).unwrap_or(*cell_at);
+    let mut templates = BTreeMap::new();
+    let mut at = templates_at;
+    while at < *cell_at {
+        let (number, line) = rest[at];
+        let Some(name) = line.strip_prefix("  lu_table_template (").and_then(|tail| tail.strip_suffix(") {")) else {
+            bail!("{label}:{}: expected a template group, found {line:?}", number + 1);
+        };
+        let Some(length) = rest[at..*cell_at].iter().position(|(_, line)| *line == "  }") else {
+            bail!("{label}:{}: the template {name} does not close", number + 1);
+        };
+        if templates.insert(name.to_string(), join(&rest[at..=at + length])).is_some() {
+            bail!("{label}:{}: the template {name} is given twice", number + 1);
+        }
+        at += length + 1;
+    }
+
     let cell_line = rest[*cell_at].1;
     let cell_name = cell_line.trim_start_matches("  cell (").split(')').next().unwrap_or_default().to_string();
-    let join = |part: &[(usize, &str)]| part.iter().map(|(_, line)| format!("{line}\n")).collect::<String>();
     let cell = join(&rest[*cell_at..rest.len() - 1]);
     if cell.matches('{').count() != cell.matches('}').count() {
         bail!("{label}: the braces of cell {cell_name} do not pair");
     }
-    Ok(Fragment { comments, header: join(&rest[..*cell_at]), cell_name, cell })
+    Ok(Fragment { comments, body: join(&rest), header: join(&rest[..templates_at]), templates, cell_name, cell })
 }
 
-/// The merged library of fragments that share one header.
+/// The merged library of fragments that share one header, with the templates of all.
 pub fn merge(comments: &[String], fragments: &[Fragment]) -> Result<String> {
     let Some(first) = fragments.first() else { bail!("no fragment to merge") };
-    let mut text = String::new();
-    for line in comments {
-        writeln!(text, "/* {line} */")?;
-    }
-    text.push_str(&first.header);
+    let mut templates: BTreeMap<&str, (&str, &str)> = BTreeMap::new();
     for fragment in fragments {
         if fragment.header != first.header {
             bail!("the header of {} differs from that of {}", fragment.cell_name, first.cell_name);
@@ -294,6 +351,25 @@ pub fn merge(comments: &[String], fragments: &[Fragment]) -> Result<String> {
         if fragments.iter().filter(|other| other.cell_name == fragment.cell_name).count() > 1 {
             bail!("{} is in two fragments", fragment.cell_name);
         }
+        for (name, text) in &fragment.templates {
+            match templates.get(name.as_str()) {
+                Some((held, owner)) if held != text => bail!("the template {name} of {} differs from that of {owner}", fragment.cell_name),
+                Some(_) => {}
+                None => {
+                    templates.insert(name, (text, &fragment.cell_name));
+                }
+            }
+        }
+    }
+    let mut text = String::new();
+    for line in comments {
+        writeln!(text, "/* {line} */")?;
+    }
+    text.push_str(&first.header);
+    for (template, _) in templates.values() {
+        text.push_str(template);
+    }
+    for fragment in fragments {
         text.push_str(&fragment.cell);
     }
     text.push_str("}\n");
@@ -318,9 +394,14 @@ mod tests {
 
     #[test]
     fn a_fragment_splits_back_into_its_parts_and_a_garbled_one_is_refused() {
-        let text = fragment_text(&["Generated by a test".to_string()], "library (x) {\n  time_unit : \"1ns\";\n", "  cell (a) {\n    area : 1;\n  }\n");
+        let header = "library (x) {\n  time_unit : \"1ns\";\n";
+        let body = format!("{header}{}  cell (a) {{\n    area : 1;\n  }}\n}}\n", template_text(2, 3));
+        let text = fragment_text(&["Generated by a test".to_string()], &body);
         let fragment = split_fragment(&text, "case.lib").unwrap();
         assert_eq!(fragment.comments, ["Generated by a test"]);
+        assert_eq!(fragment.body, body);
+        assert_eq!(fragment.header, header);
+        assert_eq!(fragment.templates.keys().collect::<Vec<_>>(), ["delay_template_2x3"]);
         assert_eq!(fragment.cell_name, "a");
         assert_eq!(fragment.cell, "  cell (a) {\n    area : 1;\n  }\n");
         assert!(split_fragment(&text.replace("}\n", ""), "case.lib").is_err());
@@ -328,14 +409,38 @@ mod tests {
         let two = text.replace("  cell (a) {\n    area : 1;\n  }\n", "  cell (a) {\n  }\n  cell (b) {\n  }\n");
         let error = split_fragment(&two, "case.lib").unwrap_err().to_string();
         assert!(error.contains("one cell group"), "{error}");
+        let open_template = text.replacen("    index_2 (\"1, 2, 3\");\n  }\n", "    index_2 (\"1, 2, 3\");\n", 1);
+        let error = split_fragment(&open_template, "case.lib").unwrap_err().to_string();
+        assert!(error.contains("does not close"), "{error}");
 
         // Merging refuses two headers and a cell given twice
         let other = split_fragment(&text.replace("1ns", "1ps"), "other.lib").unwrap();
         assert!(merge(&[], &[fragment.clone(), other]).is_err());
         assert!(merge(&[], &[fragment.clone(), fragment.clone()]).is_err());
         assert!(merge(&[], &[]).is_err());
-        let merged = merge(&["merged".to_string()], &[fragment]).unwrap();
-        assert!(merged.starts_with("/* merged */\nlibrary (x) {"), "{merged}");
+        let merged = merge(&["merged".to_string()], std::slice::from_ref(&fragment)).unwrap();
+        assert!(merged.starts_with("/* merged */\nlibrary (x) {\n  time_unit : \"1ns\";\n  lu_table_template (delay_template_2x3) {"), "{merged}");
+
+        // Templates of two cells are joined once each, and one name with two texts is refused
+        let second = |templates: &str| {
+            let body = format!("{header}{templates}  cell (b) {{\n    area : 2;\n  }}\n}}\n");
+            split_fragment(&fragment_text(&[], &body), "second.lib").unwrap()
+        };
+        let joined = merge(&[], &[fragment.clone(), second(&(template_text(2, 3) + &template_text(4, 4)))]).unwrap();
+        assert_eq!(joined.matches("lu_table_template (delay_template_2x3)").count(), 1, "{joined}");
+        assert_eq!(joined.matches("lu_table_template (delay_template_4x4)").count(), 1, "{joined}");
+        let clash = template_text(2, 3).replace("1, 2, 3", "1, 2, 4");
+        let error = merge(&[], &[fragment, second(&clash)]).unwrap_err().to_string();
+        assert!(error.contains("the template delay_template_2x3 of b differs from that of a"), "{error}");
+    }
+
+    #[test]
+    fn each_table_size_has_a_template_with_an_index_of_that_size() {
+        let text = template_text(13, 10);
+        println!("{text}");
+        assert!(text.starts_with("  lu_table_template (delay_template_13x10) {\n"));
+        assert!(text.contains("    index_1 (\"1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13\");\n"));
+        assert!(text.contains("    index_2 (\"1, 2, 3, 4, 5, 6, 7, 8, 9, 10\");\n"));
     }
 
     #[test]
