@@ -20,6 +20,9 @@ pub const LEAKAGE: &str = include_str!("../../templates/liberty_leakage.sp");
 /// Time at which every input edge starts (s).
 pub const EDGE_START: f64 = 20e-12;
 
+/// Time that an arc run is given after the input ramp to finish its output edge (s).
+pub const ARC_TAIL: f64 = 50e-9;
+
 /// Simulator settings of the arc decks.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Settings {
@@ -169,6 +172,25 @@ pub const STEP_PASSES: usize = 3;
 /// again with a step from the transition just measured, up to `STEP_PASSES` passes in all.
 #[allow(clippy::too_many_arguments)]
 pub fn run_arc(kit: &Kit, corner: &Corner, edge: &ArcEdge, thresholds: &Thresholds, points: &[Point], settings: &Settings, folder: &Path) -> Result<Vec<Figures>> {
+    settle_steps(points, settings, folder, &mut |pass, wanted| {
+        let place = if pass == 1 { folder.to_path_buf() } else { folder.join(format!("pass{pass}")) };
+        run_arc_pass(kit, corner, edge, thresholds, wanted, settings, &place)
+    })
+}
+
+/// Whether a run's step is fine enough for the transition that it measured.
+fn step_kept(step: f64, transition: f64, settings: &Settings) -> bool {
+    step <= STEP_SLACK * transition / settings.steps_per_transition
+}
+
+/// Run passes over the points until each one's step is kept, each pass with the points still
+/// open; `run_pass` gets the pass number and each point with its step, or None for a coarse run.
+fn settle_steps(
+    points: &[Point],
+    settings: &Settings,
+    folder: &Path,
+    run_pass: &mut dyn FnMut(usize, &[(Point, Option<f64>)]) -> Result<Vec<(Figures, f64)>>,
+) -> Result<Vec<Figures>> {
     let mut steps: Vec<Option<f64>> = vec![None; points.len()];
     let mut found: Vec<Option<Figures>> = vec![None; points.len()];
     for pass in 1..=STEP_PASSES {
@@ -176,15 +198,16 @@ pub fn run_arc(kit: &Kit, corner: &Corner, edge: &ArcEdge, thresholds: &Threshol
         if todo.is_empty() {
             break;
         }
-        let place = if pass == 1 { folder.to_path_buf() } else { folder.join(format!("pass{pass}")) };
         let wanted: Vec<(Point, Option<f64>)> = todo.iter().map(|k| (points[*k], steps[*k])).collect();
-        let runs = run_arc_pass(kit, corner, edge, thresholds, &wanted, settings, &place)?;
+        let runs = run_pass(pass, &wanted)?;
+        if runs.len() != todo.len() {
+            bail!("pass {pass} in {}: {} runs for {} points", folder.display(), runs.len(), todo.len());
+        }
         for (k, (figures, step)) in todo.iter().zip(runs) {
-            let enough = figures.transition / settings.steps_per_transition;
-            if step <= STEP_SLACK * enough {
+            if step_kept(step, figures.transition, settings) {
                 found[*k] = Some(figures);
             } else {
-                steps[*k] = Some(enough);
+                steps[*k] = Some(figures.transition / settings.steps_per_transition);
             }
         }
     }
@@ -215,8 +238,8 @@ fn run_arc_pass(kit: &Kit, corner: &Corner, edge: &ArcEdge, thresholds: &Thresho
     };
     let input_half = thresholds.input(edge.input_edge) * vdd;
     let output_half = thresholds.output(edge.output_edge) * vdd;
-    let oedge = edge.output_edge.name();
-    let iedge = edge.input_edge.name();
+    let output_edge = edge.output_edge.name();
+    let input_edge = edge.input_edge.name();
     let ramp_text = |point: &Point| {
         let end = EDGE_START + thresholds.ramp(edge.input_edge, point.slew);
         format!("0 {from} {EDGE_START:e} {from} {end:e} {to}")
@@ -230,11 +253,11 @@ fn run_arc_pass(kit: &Kit, corner: &Corner, edge: &ArcEdge, thresholds: &Thresho
     for (k, (point, step)) in points.iter().enumerate() {
         let ramp = thresholds.ramp(edge.input_edge, point.slew);
         let ramp_end = EDGE_START + ramp;
-        let tstop = ramp_end + 50e-9;
+        let tstop = ramp_end + ARC_TAIL;
         let stop = format!("stop when time > {ramp_end:e} when v({output}) {compare} {}", stop_level * vdd);
         let transition = |name: &str| {
             format!(
-                "meas tran {name} trig v({output}) val={} {oedge}=1 targ v({output}) val={} {oedge}=1",
+                "meas tran {name} trig v({output}) val={} {output_edge}=1 targ v({output}) val={} {output_edge}=1",
                 first * vdd,
                 second * vdd
             )
@@ -261,7 +284,7 @@ fn run_arc_pass(kit: &Kit, corner: &Corner, edge: &ArcEdge, thresholds: &Thresho
         writeln!(blocks, "tran $step {tstop:e} 0 $step")?;
         writeln!(blocks, "echo")?;
         writeln!(blocks, "meas tran start_{k} find v({output}) at=0")?;
-        writeln!(blocks, "meas tran delay_{k} trig v({input}) val={input_half} {iedge}=1 targ v({output}) val={output_half} {oedge}=1")?;
+        writeln!(blocks, "meas tran delay_{k} trig v({input}) val={input_half} {input_edge}=1 targ v({output}) val={output_half} {output_edge}=1")?;
         writeln!(blocks, "{}", transition(&format!("transition_{k}")))?;
         writeln!(blocks, "let end_{k} = time[length(time) - 1]")?;
         writeln!(blocks, "let step_{k} = $step")?;
@@ -273,9 +296,9 @@ fn run_arc_pass(kit: &Kit, corner: &Corner, edge: &ArcEdge, thresholds: &Thresho
         ARC,
         &deck::values([
             ("pin", edge.pin.clone()),
-            ("input_edge", iedge.to_string()),
+            ("input_edge", input_edge.to_string()),
             ("output", edge.output.clone()),
-            ("output_edge", oedge.to_string()),
+            ("output_edge", output_edge.to_string()),
             ("cell", edge.cell.name.clone()),
             ("state", edge.state_label.clone()),
             ("corner", corner.name.clone()),
@@ -293,36 +316,46 @@ fn run_arc_pass(kit: &Kit, corner: &Corner, edge: &ArcEdge, thresholds: &Thresho
     )?;
     let outcome = run::run_job(&Job { folder: folder.to_path_buf(), deck: text }, &kit.pdk_root, &[])?;
 
-    // Read each point, refusing one that did not start at its rail or did not finish its edge
+    // Read each point
     let log = outcome.folder.join("run.log");
-    let start_level = match edge.output_edge {
-        Edge::Rise => 0.0,
-        Edge::Fall => vdd,
-    };
     points
         .iter()
         .enumerate()
         .map(|(k, (point, _))| {
-            let place = || format!("point {k} ({:e} s, {:e} F) in {}", point.slew, point.load, log.display());
-            let start = outcome.get(&format!("start_{k}"))?;
-            if (start - start_level).abs() > 0.1 * vdd {
-                bail!("{}: the output starts at {start} V, not at {start_level} V", place());
-            }
-            let end = outcome.get(&format!("end_{k}"))?;
-            if end >= EDGE_START + thresholds.ramp(edge.input_edge, point.slew) + 50e-9 * (1.0 - 1e-6) {
-                bail!("{}: the output never finished its edge", place());
-            }
-            let figures = Figures { delay: outcome.get(&format!("delay_{k}"))?, transition: outcome.get(&format!("transition_{k}"))? };
-            if figures.transition <= 0.0 {
-                bail!("{}: transition {:e} s is not positive", place(), figures.transition);
-            }
-            let step = outcome.get(&format!("step_{k}"))?;
-            if step <= 0.0 {
-                bail!("{}: step {step:e} s is not positive", place());
-            }
-            Ok((figures, step))
+            let place = format!("point {k} ({:e} s, {:e} F) in {}", point.slew, point.load, log.display());
+            let ramp_end = EDGE_START + thresholds.ramp(edge.input_edge, point.slew);
+            read_point(&|name| outcome.get(name), k, edge.output_edge, vdd, ramp_end, &place)
         })
         .collect()
+}
+
+/// Read the figures and the step of point `k` from `measure`, refusing a run whose output did not
+/// start within 10% of the supply of its rail or that reached its stop time before the edge ended.
+fn read_point(measure: &dyn Fn(&str) -> Result<f64>, k: usize, output_edge: Edge, vdd: f64, ramp_end: f64, place: &str) -> Result<(Figures, f64)> {
+    let start_level = match output_edge {
+        Edge::Rise => 0.0,
+        Edge::Fall => vdd,
+    };
+    let start = measure(&format!("start_{k}"))?;
+    if (start - start_level).abs() > 0.1 * vdd {
+        bail!("{place}: the output starts at {start} V, not at {start_level} V");
+    }
+
+    // A run that never met its stop condition ends at tstop, give or take rounding
+    let end = measure(&format!("end_{k}"))?;
+    if end >= ramp_end + ARC_TAIL * (1.0 - 1e-6) {
+        bail!("{place}: the output never finished its edge");
+    }
+
+    let figures = Figures { delay: measure(&format!("delay_{k}"))?, transition: measure(&format!("transition_{k}"))? };
+    if figures.transition <= 0.0 {
+        bail!("{place}: transition {:e} s is not positive", figures.transition);
+    }
+    let step = measure(&format!("step_{k}"))?;
+    if step <= 0.0 {
+        bail!("{place}: step {step:e} s is not positive");
+    }
+    Ok((figures, step))
 }
 
 /// One run of the capacitance deck: the side levels, the edge of the driven pin, and the level
@@ -415,8 +448,8 @@ pub fn run_charges(kit: &Kit, corner: &Corner, bench: &ChargeBench, thresholds: 
         .map(|(k, run)| {
             for (index, (net, high)) in run.settled.iter().enumerate() {
                 let found = outcome.get(&format!("settled_{k}_{index}"))?;
-                let expected = if *high { vdd } else { 0.0 };
-                if (found - expected).abs() > 0.01 * vdd {
+                if !settled(found, *high, vdd) {
+                    let expected = if *high { vdd } else { 0.0 };
                     bail!("run {k} in {}: {net} is at {found} V, not within 1% of {expected} V, {CHARGE_WINDOW:e} s after the ramp", log.display());
                 }
             }
@@ -428,6 +461,12 @@ pub fn run_charges(kit: &Kit, corner: &Corner, bench: &ChargeBench, thresholds: 
             Ok(delivered / vdd)
         })
         .collect()
+}
+
+/// Whether an output at `found` V lies within 1% of the supply of the rail that it must hold.
+fn settled(found: f64, high: bool, vdd: f64) -> bool {
+    let expected = if high { vdd } else { 0.0 };
+    (found - expected).abs() <= 0.01 * vdd
 }
 
 /// The power that every source gives a cell (W), supply and inputs together, at each vector of
@@ -485,5 +524,233 @@ pub fn cell_charge_bench<'a>(cell: &'a Cell, pin: &'a str, slew: f64, load: f64)
         load_lines: cell.outputs().iter().map(|output| format!("cload_{output} {} 0 {load:e}\n", flat_net("dut", output))).collect(),
         side_pins: cell.inputs().iter().filter(|input| **input != pin).map(|input| input.to_string()).collect(),
         slew,
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use std::collections::BTreeMap;
+
+    use super::*;
+    use crate::kit::parse_liberty_header;
+
+    const HEADER: &str = include_str!("../../tests/cases/liberty/header.lib");
+
+    /// The case header with one attribute line replaced.
+    fn header_with(line: &str, replacement: &str) -> Result<LibertyHeader> {
+        assert!(HEADER.contains(line), "{line}");
+        parse_liberty_header(&HEADER.replacen(line, replacement, 1), "header.lib")
+    }
+
+    fn thresholds_with(line: &str, replacement: &str) -> Result<Thresholds> {
+        Thresholds::of(&header_with(line, replacement).expect("the header parses"))
+    }
+
+    #[test]
+    fn thresholds_of_the_kit_header_are_shares_of_the_supply() {
+        let thresholds = Thresholds::of(&parse_liberty_header(HEADER, "header.lib").unwrap()).unwrap();
+        println!("{thresholds:?}");
+        assert_eq!((thresholds.input_rise, thresholds.output_fall), (0.5, 0.5));
+        assert_eq!((thresholds.slew_lower_rise, thresholds.slew_upper_fall), (0.2, 0.8));
+    }
+
+    #[test]
+    fn thresholds_refuse_a_missing_garbled_or_out_of_range_attribute() {
+        // Missing: the parser keeps every attribute, so one is dropped from the parsed header
+        let mut header = parse_liberty_header(HEADER, "header.lib").unwrap();
+        header.attributes.retain(|(name, _)| name != "input_threshold_pct_fall");
+        let error = Thresholds::of(&header).unwrap_err().to_string();
+        println!("{error}");
+        assert!(error.contains("the header has no input_threshold_pct_fall"), "{error}");
+
+        // Not a number
+        let error = thresholds_with("input_threshold_pct_fall : 50;", "input_threshold_pct_fall : 5O;").unwrap_err().to_string();
+        println!("{error}");
+        assert!(error.contains("input_threshold_pct_fall is not a number"), "{error}");
+
+        // Just inside and just past each end of 0..100
+        assert!(thresholds_with("output_threshold_pct_fall : 50;", "output_threshold_pct_fall : 100;").is_ok());
+        assert!(thresholds_with("output_threshold_pct_fall : 50;", "output_threshold_pct_fall : 0;").is_ok());
+        for past in ["100.001", "-0.001"] {
+            let error = thresholds_with("output_threshold_pct_fall : 50;", &format!("output_threshold_pct_fall : {past};")).unwrap_err().to_string();
+            println!("{error}");
+            assert!(error.contains("not a percentage"), "{error}");
+        }
+    }
+
+    #[test]
+    fn slew_thresholds_out_of_order_are_refused_for_rise_and_for_fall() {
+        for edge in ["rise", "fall"] {
+            let line = format!("slew_upper_threshold_pct_{edge} : 80;");
+            let upper = |value: &str| format!("slew_upper_threshold_pct_{edge} : {value};");
+            assert!(thresholds_with(&line, &upper("20.01")).is_ok(), "{edge}");
+            for value in ["20", "19.99", "10"] {
+                let error = thresholds_with(&line, &upper(value)).unwrap_err().to_string();
+                println!("{edge} upper {value}: {error}");
+                assert!(error.contains("not in order"), "{error}");
+            }
+        }
+    }
+
+    #[test]
+    fn a_slew_derate_other_than_one_is_refused() {
+        assert!(thresholds_with("slew_derate_from_library : 1;", "slew_derate_from_library : 1.0;").is_ok());
+        for value in ["0.999", "1.001", "0.5", "one"] {
+            let error = thresholds_with("slew_derate_from_library : 1;", &format!("slew_derate_from_library : {value};")).unwrap_err().to_string();
+            println!("{value}: {error}");
+            assert!(error.contains("slew_derate_from_library is"), "{error}");
+        }
+    }
+
+    #[test]
+    fn a_step_just_under_its_slack_is_kept_and_one_just_over_is_not() {
+        let settings = Settings::DEFAULT;
+        // 100 ps over 50 steps is 2 ps a step, and 1.5 times that is 3 ps
+        let transition = 100e-12;
+        assert!(step_kept(2.999e-12, transition, &settings));
+        assert!(step_kept(2e-12, transition, &settings));
+        assert!(!step_kept(3.001e-12, transition, &settings));
+        assert!(!step_kept(30e-12, transition, &settings));
+        // The finer settings take twice the steps, so the same step no longer passes
+        assert!(!step_kept(2.999e-12, transition, &settings.finer()));
+        assert!(step_kept(1.499e-12, transition, &settings.finer()));
+    }
+
+    fn point(k: usize) -> Point {
+        Point { slew: 18.6e-12 * (k + 1) as f64, load: 1e-15 }
+    }
+
+    /// A pass runner whose points measure `transitions[k][pass - 1]`; a point's coarse run takes
+    /// `coarse[k]` and a later pass the step that it is given. Records each pass's points.
+    fn runner<'a>(coarse: &'a [f64], transitions: &'a [Vec<f64>], calls: &'a mut Vec<(usize, Vec<(Point, Option<f64>)>)>) -> impl FnMut(usize, &[(Point, Option<f64>)]) -> Result<Vec<(Figures, f64)>> + 'a {
+        move |pass, wanted| {
+            calls.push((pass, wanted.to_vec()));
+            Ok(wanted
+                .iter()
+                .map(|(point, step)| {
+                    let k = (0..coarse.len()).find(|k| *point == self::point(*k)).expect("a known point");
+                    let transition = transitions[k][pass - 1];
+                    (Figures { delay: transition / 2.0, transition }, step.unwrap_or(coarse[k]))
+                })
+                .collect())
+        }
+    }
+
+    #[test]
+    fn a_coarse_step_just_over_the_slack_runs_again_and_one_just_under_is_kept() {
+        let settings = Settings::DEFAULT;
+        let points = [point(0), point(1)];
+        // Both measure 100 ps; point 0's coarse step is just under 3 ps and point 1's just over
+        let coarse = [2.999e-12, 3.001e-12];
+        let transitions = [vec![100e-12, 99e-12, 99e-12], vec![100e-12, 99e-12, 99e-12]];
+        let mut calls = Vec::new();
+        let found = settle_steps(&points, &settings, Path::new("case"), &mut runner(&coarse, &transitions, &mut calls)).unwrap();
+        println!("{calls:?}");
+        assert_eq!(calls.len(), 2);
+        assert_eq!(calls[1], (2, vec![(points[1], Some(2e-12))]));
+        assert_eq!(found[0].transition, 100e-12);
+        assert_eq!(found[1].transition, 99e-12);
+    }
+
+    #[test]
+    fn a_point_that_settles_on_the_third_pass_is_kept_and_one_that_needs_a_fourth_fails() {
+        let settings = Settings::DEFAULT;
+        let points = [point(0), point(1)];
+        // Each pass's step is a fiftieth of the last transition; halving transitions never
+        // meet 1.5 times a fiftieth of themselves, and one that stays does
+        let coarse = [20e-12, 20e-12];
+        let transitions = [vec![400e-12, 200e-12, 200e-12], vec![400e-12, 200e-12, 100e-12]];
+        let mut calls = Vec::new();
+        let error = settle_steps(&points, &settings, Path::new("case"), &mut runner(&coarse, &transitions, &mut calls)).unwrap_err().to_string();
+        println!("{error}");
+        assert!(error.contains("(3.72e-11 s, 1e-15 F) in case: the step did not settle in 3 passes"), "{error}");
+        assert!(!error.contains("1.86e-11"), "{error}");
+        assert_eq!(calls.iter().map(|(pass, wanted)| (*pass, wanted.len())).collect::<Vec<_>>(), [(1, 2), (2, 2), (3, 2)]);
+        assert_eq!(calls[2].1, [(points[0], Some(4e-12)), (points[1], Some(4e-12))]);
+
+        // Without the point that needs a fourth pass, the other is kept from its third
+        let mut calls = Vec::new();
+        let found = settle_steps(&points[..1], &settings, Path::new("case"), &mut runner(&coarse[..1], &transitions[..1], &mut calls)).unwrap();
+        println!("{found:?}");
+        assert_eq!(calls.len(), 3);
+        assert_eq!(found, [Figures { delay: 100e-12, transition: 200e-12 }]);
+    }
+
+    #[test]
+    fn a_pass_that_returns_too_few_runs_fails() {
+        let error = settle_steps(&[point(0)], &Settings::DEFAULT, Path::new("case"), &mut |_, _| Ok(Vec::new())).unwrap_err().to_string();
+        assert!(error.contains("0 runs for 1 points"), "{error}");
+    }
+
+    fn measures(start: f64, end: f64) -> BTreeMap<String, f64> {
+        [("start_3", start), ("end_3", end), ("delay_3", 50e-12), ("transition_3", 80e-12), ("step_3", 1.6e-12)].into_iter().map(|(name, value)| (name.to_string(), value)).collect()
+    }
+
+    fn read(output_edge: Edge, start: f64, end: f64) -> Result<(Figures, f64)> {
+        let values = measures(start, end);
+        read_point(&|name| values.get(name).copied().with_context(|| format!("no {name}")), 3, output_edge, 1.2, 100e-12, "point 3")
+    }
+
+    #[test]
+    fn an_arc_run_that_starts_off_its_rail_is_refused_just_past_a_tenth_of_the_supply() {
+        let end = 1e-9;
+        // A rising output starts at 0 V and a falling one at 1.2 V, each allowed 0.12 V
+        for (edge, inside, past) in [(Edge::Rise, [0.119, -0.119], [0.121, -0.121]), (Edge::Fall, [1.081, 1.319], [1.079, 1.321])] {
+            for start in inside {
+                let (figures, step) = read(edge, start, end).unwrap();
+                assert_eq!((figures.delay, figures.transition, step), (50e-12, 80e-12, 1.6e-12));
+            }
+            for start in past {
+                let error = read(edge, start, end).unwrap_err().to_string();
+                println!("{edge} from {start} V: {error}");
+                assert!(error.starts_with("point 3: the output starts at"), "{error}");
+            }
+        }
+    }
+
+    #[test]
+    fn an_arc_run_that_reached_its_stop_time_is_refused() {
+        // The ramp ends at 100 ps, so tstop is 50.1 ns and the limit 50 fs before it
+        let tstop = 100e-12 + ARC_TAIL;
+        for edge in Edge::BOTH {
+            let start = if edge == Edge::Rise { 0.0 } else { 1.2 };
+            assert!(read(edge, start, tstop - 60e-15).is_ok(), "{edge}");
+            assert!(read(edge, start, 1e-9).is_ok(), "{edge}");
+            for end in [tstop - 40e-15, tstop] {
+                let error = read(edge, start, end).unwrap_err().to_string();
+                println!("{edge} ending at {end:e} s: {error}");
+                assert!(error.contains("never finished its edge"), "{error}");
+            }
+        }
+    }
+
+    #[test]
+    fn an_arc_run_with_a_missing_or_non_positive_figure_is_refused() {
+        let mut values = measures(0.0, 1e-9);
+        values.insert("transition_3".to_string(), 0.0);
+        let get = |values: &BTreeMap<String, f64>| read_point(&|name| values.get(name).copied().with_context(|| format!("no {name}")), 3, Edge::Rise, 1.2, 100e-12, "point 3");
+        assert!(get(&values).unwrap_err().to_string().contains("transition 0e0 s is not positive"));
+        values.insert("transition_3".to_string(), 80e-12);
+        values.insert("step_3".to_string(), -1e-12);
+        assert!(get(&values).unwrap_err().to_string().contains("is not positive"));
+        values.remove("delay_3");
+        assert!(get(&values).unwrap_err().to_string().contains("no delay_3"));
+    }
+
+    #[test]
+    fn an_output_settles_within_one_percent_of_its_rail() {
+        let vdd = 1.2;
+        // High: 0.5% off is kept, 1.5% off is refused, below and above the rail
+        assert!(settled(vdd * 0.995, true, vdd));
+        assert!(settled(vdd * 1.005, true, vdd));
+        assert!(!settled(vdd * 0.985, true, vdd));
+        assert!(!settled(vdd * 1.015, true, vdd));
+        // Low
+        assert!(settled(0.005 * vdd, false, vdd));
+        assert!(settled(-0.005 * vdd, false, vdd));
+        assert!(!settled(0.015 * vdd, false, vdd));
+        assert!(!settled(-0.015 * vdd, false, vdd));
+        // The wrong rail
+        assert!(!settled(vdd, false, vdd) && !settled(0.0, true, vdd));
     }
 }
