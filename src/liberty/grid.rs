@@ -1,4 +1,4 @@
-//! Table grids, bilinear interpolation and midpoint refinement
+//! Table grids and their refinement
 
 use std::collections::{BTreeMap, BTreeSet};
 
@@ -306,11 +306,11 @@ pub fn refine(
             let figures = (0..edges)
                 .map(|edge| slews.iter().map(|slew| loads.iter().map(|load| known[edge][&Point { slew: *slew, load: *load }.key()]).collect()).collect())
                 .collect();
-            let start_s: BTreeSet<u64> = start_slews.iter().map(|v| v.to_bits()).collect();
-            let start_l: BTreeSet<u64> = start_loads.iter().map(|v| v.to_bits()).collect();
+            let start_slew_bits: BTreeSet<u64> = start_slews.iter().map(|v| v.to_bits()).collect();
+            let start_load_bits: BTreeSet<u64> = start_loads.iter().map(|v| v.to_bits()).collect();
             return Ok(Refined {
-                added_slews: slews.iter().filter(|v| !start_s.contains(&v.to_bits())).copied().collect(),
-                added_loads: loads.iter().filter(|v| !start_l.contains(&v.to_bits())).copied().collect(),
+                added_slews: slews.iter().filter(|v| !start_slew_bits.contains(&v.to_bits())).copied().collect(),
+                added_loads: loads.iter().filter(|v| !start_load_bits.contains(&v.to_bits())).copied().collect(),
                 slews,
                 loads,
                 figures,
@@ -487,5 +487,73 @@ mod tests {
         let limits = Limits { rounds: 3, axis_points: 10 };
         let error = refine(1, &[1e-11, 1e-10], &[1e-15, 1e-14], tolerance, limits, &mut |_| Ok(vec![vec![]])).unwrap_err().to_string();
         assert!(error.contains("figures"), "{error}");
+    }
+
+    /// A delay that depends on one axis only: flat up to `bend` (fF, or ps on the slew axis) and a
+    /// parabola of `curvature` (s per unit squared) past it, so that each interval past the bend
+    /// misses its midpoint by curvature x width^2 / 4 wherever it lies.
+    fn parabola(point: Point, on_loads: bool, bend: f64, curvature: f64) -> Figures {
+        let x = if on_loads { point.load } else { point.slew * 1e-3 } / 1e-15;
+        let past = (x - bend).max(0.0);
+        Figures { delay: 100e-12 + curvature * past * past, transition: 50e-12 }
+    }
+
+    fn run_parabola(on_loads: bool, bend: f64, curvature: f64, axis: &[f64], limits: Limits, calls: &mut usize) -> Result<Refined> {
+        // Two points on the other axis; slews are in ps where loads are in fF
+        let fixed = [1e-15, 2e-15];
+        let (slews, loads): (Vec<f64>, Vec<f64>) =
+            if on_loads { (fixed.iter().map(|v| v * 1e3).collect(), axis.to_vec()) } else { (axis.iter().map(|v| v * 1e3).collect(), fixed.to_vec()) };
+        let tolerance = Tolerance { pct: 0.0, abs: 1e-12 };
+        refine(1, &slews, &loads, tolerance, limits, &mut |needed| {
+            *calls += 1;
+            Ok(needed.iter().map(|points| points.iter().map(|p| parabola(*p, on_loads, bend, curvature)).collect()).collect())
+        })
+    }
+
+    #[test]
+    fn a_refinement_that_needs_exactly_four_rounds_converges_in_four_and_fails_in_three() {
+        // Widths 1, 1/2 and 1/4 miss by 32, 8 and 2 ps against 1 ps allowed, and 1/8 by 0.5 ps
+        let curvature = 128e-12;
+        for on_loads in [true, false] {
+            let mut calls = 0;
+            let limits = Limits { rounds: 4, axis_points: 20 };
+            let refined = run_parabola(on_loads, 1.0, curvature, &[1e-15, 2e-15], limits, &mut calls).unwrap();
+            let added = if on_loads { &refined.added_loads } else { &refined.added_slews };
+            println!("on loads {on_loads}: {} rounds, {} calls, {} added, worst {:?}", refined.rounds, calls, added.len(), refined.worst);
+            assert_eq!((refined.rounds, calls, added.len()), (4, 4, 7));
+            assert!(refined.worst.as_ref().unwrap().share <= 0.5 + 1e-9);
+
+            let mut calls = 0;
+            let error = run_parabola(on_loads, 1.0, curvature, &[1e-15, 2e-15], Limits { rounds: 3, ..limits }, &mut calls).unwrap_err().to_string();
+            println!("{error}");
+            assert!(error.contains("midpoints still miss after 3 rounds"), "{error}");
+            assert_eq!(calls, 3);
+        }
+    }
+
+    #[test]
+    fn a_refinement_that_needs_exactly_twenty_points_an_axis_passes_and_one_that_needs_twenty_one_fails() {
+        // Eleven points 1 apart; each interval past the bend misses by 2 ps and its halves by 0.5 ps
+        let curvature = 8e-12;
+        let axis: Vec<f64> = (0..11).map(|k| (k + 1) as f64 * 1e-15).collect();
+        let limits = Limits { rounds: 6, axis_points: 20 };
+        for on_loads in [true, false] {
+            // A bend on the second point leaves nine intervals to halve, 20 points in all
+            let mut calls = 0;
+            let refined = run_parabola(on_loads, 2.0, curvature, &axis, limits, &mut calls).unwrap();
+            let (refined_axis, other) = if on_loads { (&refined.loads, &refined.slews) } else { (&refined.slews, &refined.loads) };
+            println!("on loads {on_loads}: {} points after {} rounds", refined_axis.len(), refined.rounds);
+            assert_eq!((refined_axis.len(), other.len(), refined.rounds), (20, 2, 2));
+
+            // A bend on the first point leaves ten, 21 points
+            let mut calls = 0;
+            let error = run_parabola(on_loads, 1.0, curvature, &axis, limits, &mut calls).unwrap_err().to_string();
+            println!("{error}");
+            assert!(error.contains("refinement needs more than 20 points on an axis; worst midpoint delay"), "{error}");
+            assert_eq!(calls, 1);
+            let mut calls = 0;
+            let refined = run_parabola(on_loads, 1.0, curvature, &axis, Limits { axis_points: 21, ..limits }, &mut calls).unwrap();
+            assert_eq!(if on_loads { refined.loads.len() } else { refined.slews.len() }, 21);
+        }
     }
 }
