@@ -351,4 +351,45 @@ mod tests {
         assert!(string("A1=0 A2=1").is_ok());
         assert!(string("a\"b").is_err());
     }
+
+    const HEADER: &str = include_str!("../../tests/cases/liberty/header.lib");
+
+    fn units_with(line: &str, replacement: &str) -> Result<Units> {
+        assert!(HEADER.contains(line), "{line}");
+        Units::of(&crate::kit::parse_liberty_header(&HEADER.replacen(line, replacement, 1), "header.lib").expect("the header parses"))
+    }
+
+    #[test]
+    fn units_of_the_kit_header_and_of_each_other_known_unit() {
+        let units = Units::of(&crate::kit::parse_liberty_header(HEADER, "header.lib").unwrap()).unwrap();
+        println!("{units:?}");
+        assert_eq!(units, Units { time: 1e-9, capacitance: 1e-12, leakage: 1e-12 });
+        assert_eq!(units_with("time_unit : \"1ns\";", "time_unit : \"1ps\";").unwrap().time, 1e-12);
+        assert_eq!(units_with("(1,pf)", "(1,ff)").unwrap().capacitance, 1e-15);
+        assert_eq!(units_with("\"1pW\"", "\"1nW\"").unwrap().leakage, 1e-9);
+        assert_eq!(units_with("\"1pW\"", "\"1uW\"").unwrap().leakage, 1e-6);
+    }
+
+    #[test]
+    fn units_refuse_a_missing_or_unknown_unit_and_a_load_unit_without_a_comma() {
+        // Missing: the parser keeps every attribute, so time_unit is dropped from the parsed header
+        let mut header = crate::kit::parse_liberty_header(HEADER, "header.lib").unwrap();
+        header.attributes.retain(|(name, _)| name != "time_unit");
+        let error = Units::of(&header).unwrap_err().to_string();
+        println!("{error}");
+        assert!(error.contains("no time_unit"), "{error}");
+
+        for (line, replacement, expected) in [
+            ("time_unit : \"1ns\";", "time_unit : \"1fs\";", "time_unit 1fs is no unit that sharq writes"),
+            ("time_unit : \"1ns\";", "time_unit : \"ns\";", "time_unit ns has no number"),
+            ("(1,pf)", "(1pf)", "capacitive_load_unit has no comma"),
+            ("(1,pf)", "(1,nf)", "capacitive_load_unit 1nf is no unit that sharq writes"),
+            ("\"1pW\"", "\"1mW\"", "leakage_power_unit 1mW is no unit that sharq writes"),
+            ("\"1pW\"", "\"1fW\"", "leakage_power_unit 1fW is no unit that sharq writes"),
+        ] {
+            let error = units_with(line, replacement).unwrap_err().to_string();
+            println!("{replacement}: {error}");
+            assert!(error.contains(expected), "{error}");
+        }
+    }
 }
