@@ -699,10 +699,9 @@ pub fn converge_command(cells: &[String], corners: &[String]) -> Result<()> {
         .collect::<Result<Vec<_>>>()?;
 
     // The largest change of each cell, then of all
-    let mut worst_all: Option<(f64, String)> = None;
+    let mut cell_changes = Vec::new();
     let mut compared_all = 0;
-    println!("| Cell | Entries compared | Largest change | Where |");
-    println!("|---|---|---|---|");
+    println!("{CONVERGE_HEADER}");
     let mut labels: Vec<&String> = Vec::new();
     for (cell, _, _, _) in &runs {
         if !labels.contains(&cell) {
@@ -710,7 +709,7 @@ pub fn converge_command(cells: &[String], corners: &[String]) -> Result<()> {
         }
     }
     for job_cell in labels {
-        let mut worst: Option<(f64, String)> = None;
+        let mut changes = Vec::new();
         let mut compared = 0;
         for ((cell, place, a, b), job) in runs.iter().zip(&jobs) {
             if cell != job_cell {
@@ -718,22 +717,41 @@ pub fn converge_command(cells: &[String], corners: &[String]) -> Result<()> {
             }
             compared += 2 * job.points.len();
             let Some(found) = largest_change(a, b).with_context(|| format!("{job_cell} {place}"))? else { continue };
-            if worst.as_ref().is_none_or(|(largest, _)| found.pct > *largest) {
-                let point = job.points[found.index];
-                worst = Some((found.pct, format!("{place}, {} at ({:e} s, {:e} F): {:e} s against {:e} s", found.what, point.slew, point.load, found.value, found.reference)));
-            }
+            let point = job.points[found.index];
+            changes.push((format!("{place}, {} at ({:e} s, {:e} F): {:e} s against {:e} s", found.what, point.slew, point.load, found.value, found.reference), found.pct));
         }
-        let (change, place) = worst.clone().context("no entry compared")?;
-        println!("| {job_cell} | {compared} | {change:.3}% | {place} |");
+        let (place, change) = largest_of(&changes).with_context(|| job_cell.clone())?;
+        println!("{}", converge_row(job_cell, compared, change, &place));
         compared_all += compared;
-        if worst_all.as_ref().is_none_or(|(largest, _)| change > *largest) {
-            worst_all = Some((change, format!("{job_cell} {place}")));
-        }
+        cell_changes.push((format!("{job_cell} {place}"), change));
     }
-    let (change, place) = worst_all.context("no entry compared")?;
+    let (place, change) = largest_of(&cell_changes)?;
     check_convergence(change).with_context(|| place.clone())?;
     println!("{compared_all} entries compared; halving the step and tightening the tolerances moves none by more than {CONVERGENCE_PCT}% (largest {change:.3}%, {place})");
     Ok(())
+}
+
+/// The largest of labelled changes (%) with its label, the first of equal ones; an empty list,
+/// or a change that is not a number, fails.
+pub fn largest_of(changes: &[(String, f64)]) -> Result<(String, f64)> {
+    let mut largest: Option<&(String, f64)> = None;
+    for change in changes {
+        if !change.1.is_finite() {
+            bail!("{}: the change {} is not a number", change.0, change.1);
+        }
+        if largest.is_none_or(|(_, pct)| change.1 > *pct) {
+            largest = Some(change);
+        }
+    }
+    largest.cloned().context("no entry compared")
+}
+
+/// Title and rule of the convergence table.
+pub const CONVERGE_HEADER: &str = "| Cell | Entries compared | Largest change | Where |\n|---|---|---|---|";
+
+/// One cell's row of the convergence table.
+pub fn converge_row(cell: &str, compared: usize, change_pct: f64, place: &str) -> String {
+    format!("| {cell} | {compared} | {change_pct:.3}% | {place} |")
 }
 
 #[cfg(test)]
@@ -825,5 +843,39 @@ mod tests {
     fn fingerprints_differ_for_one_changed_byte() {
         assert_ne!(fingerprint(b"qcrit 49.78"), fingerprint(b"qcrit 49.79"));
         assert_eq!(fingerprint(b"same"), fingerprint(b"same"));
+    }
+
+    #[test]
+    fn the_largest_labelled_change_is_picked_in_either_order_and_an_empty_list_fails() {
+        let small = ("A rise at B=1".to_string(), 0.12);
+        let large = ("B fall at A=0".to_string(), 0.31);
+        for changes in [vec![small.clone(), large.clone()], vec![large.clone(), small.clone()]] {
+            let picked = largest_of(&changes).unwrap();
+            println!("{changes:?}: {picked:?}");
+            assert_eq!(picked, large);
+        }
+        let even = ("A fall at B=1".to_string(), 0.31);
+        assert_eq!(largest_of(&[large.clone(), even.clone()]).unwrap(), large);
+        assert_eq!(largest_of(&[even.clone(), large.clone()]).unwrap(), even);
+        assert_eq!(largest_of(std::slice::from_ref(&small)).unwrap(), small);
+        let error = largest_of(&[]).unwrap_err().to_string();
+        assert!(error.contains("no entry compared"), "{error}");
+        assert!(largest_of(&[small, ("C rise".to_string(), f64::NAN)]).is_err());
+    }
+
+    #[test]
+    fn a_converge_row_puts_each_figure_under_its_heading() {
+        let row = converge_row("sg13g2_nand2b_1 at typ_1p20V_25C", 392, 0.04217, "B rise at A_N=0, delay at (1.86e-11 s, 1e-15 F)");
+        println!("{CONVERGE_HEADER}\n{row}");
+        assert_eq!(row, "| sg13g2_nand2b_1 at typ_1p20V_25C | 392 | 0.042% | B rise at A_N=0, delay at (1.86e-11 s, 1e-15 F) |");
+        let columns = |line: &str| -> Vec<String> { line.trim_matches('|').split(" | ").map(|cell| cell.trim().to_string()).collect() };
+        let headings = columns(CONVERGE_HEADER.lines().next().unwrap());
+        let values = columns(&row);
+        assert_eq!(headings.len(), values.len());
+        let under = |heading: &str| values[headings.iter().position(|h| h == heading).expect("a heading")].clone();
+        assert_eq!(under("Entries compared"), "392");
+        assert_eq!(under("Largest change"), "0.042%");
+        assert_eq!(under("Cell"), "sg13g2_nand2b_1 at typ_1p20V_25C");
+        assert_eq!(CONVERGE_HEADER.lines().nth(1).unwrap().matches("---").count(), headings.len());
     }
 }
