@@ -239,7 +239,7 @@ fn tables(refined: &Refined, edge: Option<usize>) -> (Table, Table) {
 }
 
 /// Capacitance of every input: rise and fall, each the mean over every level of the other inputs.
-fn input_capacitances(study: &Study, cell: &Cell, corner: &Corner, thresholds: &Thresholds, slew: f64, load: f64, folder: &Path) -> Result<Vec<(String, f64, f64)>> {
+pub fn input_capacitances(study: &Study, cell: &Cell, corner: &Corner, thresholds: &Thresholds, slew: f64, load: f64, folder: &Path) -> Result<Vec<(String, f64, f64)>> {
     let inputs = cell.inputs();
     let tables = truth_tables(cell)?;
     inputs
