@@ -178,6 +178,12 @@ pub fn run_arc(kit: &Kit, corner: &Corner, edge: &ArcEdge, thresholds: &Threshol
     })
 }
 
+/// Each point of a pass with its step, or None for a coarse run.
+type PassPoints = [(Point, Option<f64>)];
+
+/// The figures of each point of a pass and the step that it took.
+type PassRuns = Vec<(Figures, f64)>;
+
 /// Whether a run's step is fine enough for the transition that it measured.
 fn step_kept(step: f64, transition: f64, settings: &Settings) -> bool {
     step <= STEP_SLACK * transition / settings.steps_per_transition
@@ -189,7 +195,7 @@ fn settle_steps(
     points: &[Point],
     settings: &Settings,
     folder: &Path,
-    run_pass: &mut dyn FnMut(usize, &[(Point, Option<f64>)]) -> Result<Vec<(Figures, f64)>>,
+    run_pass: &mut dyn FnMut(usize, &PassPoints) -> Result<PassRuns>,
 ) -> Result<Vec<Figures>> {
     let mut steps: Vec<Option<f64>> = vec![None; points.len()];
     let mut found: Vec<Option<Figures>> = vec![None; points.len()];
@@ -223,7 +229,7 @@ fn settle_steps(
 /// One ngspice process over points, each with its step or with a coarse run to size it; gives
 /// the figures and the step that each point took.
 #[allow(clippy::too_many_arguments)]
-fn run_arc_pass(kit: &Kit, corner: &Corner, edge: &ArcEdge, thresholds: &Thresholds, points: &[(Point, Option<f64>)], settings: &Settings, folder: &Path) -> Result<Vec<(Figures, f64)>> {
+fn run_arc_pass(kit: &Kit, corner: &Corner, edge: &ArcEdge, thresholds: &Thresholds, points: &PassPoints, settings: &Settings, folder: &Path) -> Result<PassRuns> {
     let vdd = corner.vdd;
     let input = flat_net("dut", &edge.pin);
     let output = flat_net("dut", &edge.output);
@@ -620,9 +626,11 @@ mod tests {
         Point { slew: 18.6e-12 * (k + 1) as f64, load: 1e-15 }
     }
 
+    type Calls = Vec<(usize, Vec<(Point, Option<f64>)>)>;
+
     /// A pass runner whose points measure `transitions[k][pass - 1]`; a point's coarse run takes
     /// `coarse[k]` and a later pass the step that it is given. Records each pass's points.
-    fn runner<'a>(coarse: &'a [f64], transitions: &'a [Vec<f64>], calls: &'a mut Vec<(usize, Vec<(Point, Option<f64>)>)>) -> impl FnMut(usize, &[(Point, Option<f64>)]) -> Result<Vec<(Figures, f64)>> + 'a {
+    fn runner<'a>(coarse: &'a [f64], transitions: &'a [Vec<f64>], calls: &'a mut Calls) -> impl FnMut(usize, &PassPoints) -> Result<PassRuns> + 'a {
         move |pass, wanted| {
             calls.push((pass, wanted.to_vec()));
             Ok(wanted
