@@ -7,6 +7,7 @@ pub mod liberty;
 pub mod logic;
 pub mod netlist;
 pub mod nodes;
+pub mod operating_point;
 pub mod plot;
 pub mod rank;
 pub mod replay;

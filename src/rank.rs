@@ -10,7 +10,8 @@ use anyhow::{Context, Result, bail};
 
 use crate::cell::{Cell, Channel, Transistor, VDD, VSS};
 use crate::logic::{self, Vector, conducts};
-use crate::nodes::{self, Polarity, VectorLevels};
+use crate::nodes::{self, Polarity};
+use crate::operating_point::VectorLevels;
 use crate::set::{self, SetRow, Status, by_cell};
 use crate::study::{Study, measure_all};
 

@@ -10,7 +10,7 @@ use rayon::prelude::*;
 use crate::cell::{Cell, STUDY_CELLS};
 use crate::kit::{self, Corner, Kit};
 use crate::netlist::{Library, read_library};
-use crate::nodes::{self, VectorLevels};
+use crate::operating_point::{self, VectorLevels};
 
 /// The kit, its netlists and its corners.
 pub struct Study {
@@ -75,7 +75,7 @@ pub fn measure_all(context: &Study, cells: &[Cell], corners: &[Corner]) -> Resul
         .par_iter()
         .map(|(cell, corner)| {
             let folder = runs_folder(&["op", &corner.name, &cell.name]);
-            let levels = nodes::measure_levels(&context.kit, cell, corner, &folder)?;
+            let levels = operating_point::measure_levels(&context.kit, cell, corner, &folder)?;
             Ok(((cell.name.clone(), corner.name.clone()), levels))
         })
         .collect();

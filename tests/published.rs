@@ -6,7 +6,7 @@ use rayon::prelude::*;
 use sharq::cell::{Cell, STUDY_CELLS};
 use sharq::kit::{self, Kit};
 use sharq::netlist::read_library;
-use sharq::{nodes, rank, set};
+use sharq::{operating_point, rank, set};
 
 #[test]
 fn every_published_cell_holds_exactly_the_rows_that_sharq_nodes_lists() {
@@ -26,7 +26,7 @@ fn every_published_cell_holds_exactly_the_rows_that_sharq_nodes_lists() {
             let grouped = set::by_cell(&rows);
             let found = grouped.get(cell.name.as_str()).cloned().unwrap_or_default();
             let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("published").join(&corner.name).join(&cell.name);
-            let levels = nodes::measure_levels(&kit, cell, corner, &folder).expect("operating point");
+            let levels = operating_point::measure_levels(&kit, cell, corner, &folder).expect("operating point");
             let listed = rank::listed_entries(cell, &levels, corner.vdd).expect("node list");
             let verdict = match rank::check_complete(&cell.name, &listed, &found) {
                 Ok(()) => "equal".to_string(),

@@ -7,6 +7,7 @@ use sharq::cell::{Cell, STUDY_CELLS};
 use sharq::kit::{self, Corner, Kit};
 use sharq::netlist::read_library;
 use sharq::nodes::{self, Polarity, Sensitive};
+use sharq::operating_point;
 use sharq::set::{self, Oracle, SpiceOracle};
 use sharq::strike;
 
@@ -50,7 +51,7 @@ fn strike_output(fixture: &Fixture, cell: &Cell, corner: &Corner, charges: &[f64
         set::driven_chain_delay(&fixture.kit, &fixture.chain, nominal, 4, &folder(&[tag, &cell.name, &corner.name, "delay_nominal"]))?
     };
     let window = set::window_ns(None, here, there)?;
-    let levels = nodes::measure_levels(&fixture.kit, cell, corner, &folder(&[tag, &cell.name, &corner.name, "op"]))?;
+    let levels = operating_point::measure_levels(&fixture.kit, cell, corner, &folder(&[tag, &cell.name, &corner.name, "op"]))?;
     let vector_levels = &levels[0];
     let output = cell.outputs()[0];
     let high = vector_levels.is_high(output, corner.vdd)?;

@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 use sharq::cell::{Cell, Channel, STUDY_CELLS, flat_net, open_node};
 use sharq::kit::{self, Corner, Kit};
 use sharq::netlist::read_library;
-use sharq::nodes;
+use sharq::operating_point;
 use sharq::stuck::open::{self, Bench, Start};
 
 struct Setup {
@@ -47,7 +47,7 @@ fn run_pairs(setup: &Setup, cell: &str, device: &str, keep: &dyn Fn(&str, &str) 
     let load = &setup.cells[open::LOAD_CELL];
     let base = folder(&[&corner.name, cell, device]);
     let conditions = open::measure_conditions(&setup.kit, load, std::slice::from_ref(corner), corner, &base).expect("conditions");
-    let fault_free = nodes::measure_levels(&setup.kit, intact, corner, &base.join("fault_free")).expect("operating point");
+    let fault_free = operating_point::measure_levels(&setup.kit, intact, corner, &base.join("fault_free")).expect("operating point");
     let mut plan = open::plan_fault(intact, device).expect("plan");
     plan.retain(keep);
     println!("{cell} {device} at {}: {} pairs, {} runs, clock period {} ns", corner.name, plan.pairs.len(), plan.runs(), conditions[0].period_ns);

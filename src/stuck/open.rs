@@ -14,7 +14,7 @@ use crate::cell::{Cell, VDD, VSS, flat_net};
 use crate::deck;
 use crate::kit::{Corner, Kit};
 use crate::logic::{self, Level, Vector};
-use crate::nodes::VectorLevels;
+use crate::operating_point::VectorLevels;
 use crate::run::{self, Job};
 use crate::set;
 use crate::stuck::vth;

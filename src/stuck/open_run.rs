@@ -10,7 +10,7 @@ use rayon::prelude::*;
 
 use crate::cell::Cell;
 use crate::kit::{self, Corner};
-use crate::nodes::VectorLevels;
+use crate::operating_point::VectorLevels;
 use crate::set;
 use crate::stuck::open::{self, FaultPlan};
 use crate::study::{Study, duration, measure_all, runs_folder};
