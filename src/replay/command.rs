@@ -5,7 +5,7 @@ use std::path::PathBuf;
 
 use anyhow::{Result, bail};
 
-use crate::kit;
+use crate::kit::{self, Kit};
 use crate::replay::{Setup, hold, print_figures, replay, setup_from_signoff_env, stuck_on};
 use crate::study::{Study, runs_folder};
 
@@ -27,25 +27,26 @@ pub fn replay_command(args: ReplayOptions) -> Result<()> {
         }
         setup_from_signoff_env(&args.cell, args.results)?
     } else {
-        let context = Study::open()?;
+        // Read only the kit and its corners, because the replay parses the cell apart from the model it checks
+        let kit = Kit::from_env()?;
         let Some(name) = args.corner else {
             bail!("outside signoff, --corner names the corner to replay");
         };
-        let corner = kit::select_corners(&context.corners, &[name])?.remove(0);
+        let corner = kit::select_corners(&Study::corners_of(&kit)?, &[name])?.remove(0);
         let out_dir = runs_folder(&["replay", &corner.name, &args.cell]);
         fs::create_dir_all(&out_dir)?;
         let header = out_dir.join("header.spice");
-        fs::write(&header, format!("{}.param vdd={}\n", context.kit.model_lines(&corner), corner.vdd))?;
+        fs::write(&header, format!("{}.param vdd={}\n", kit.model_lines(&corner), corner.vdd))?;
         Setup {
             cell: args.cell.clone(),
             corner: corner.name.clone(),
             vdd: corner.vdd,
             header,
-            netlist: context.kit.spice(),
-            chain_netlist: context.kit.spice(),
+            netlist: kit.spice(),
+            chain_netlist: kit.spice(),
             results: args.results.unwrap_or_else(|| PathBuf::from(format!("reports/set_{}.csv", corner.name))),
             out_dir,
-            pdk_root: context.kit.pdk_root.clone(),
+            pdk_root: kit.pdk_root.clone(),
         }
     };
     if args.stuck_on {
