@@ -396,7 +396,7 @@ Before the rerun of coarse steps was added, the same study moved the transition 
 
 ### Pin capacitance and leakage
 
-`rise_capacitance` and `fall_capacitance` are the charge that the driver gives the pin, divided by the swing: the charge delivered on a rise and the charge returned on a fall. The pin is driven by a ramp of 18.6 ps (20% to 80%) with the output loaded by 1 fF. The charge is counted from the start of the ramp to 500 ps after its end, and every output must lie within 1% of the supply of its new level by then, so the charge of the output's swing through the gate-drain overlap is in it. Charge that floating internal nets draw later, through devices in weak inversion, is left out, because it does not load the driver's edge. On sg13g2_a221oi_1 B1 falling at A1=1 A2=1 B2=1 C1=0 it still moved by 1.1% between 1 ns and 2 ns after the ramp, in the same run of uncommitted code. Each value is the mean over every level of the other inputs, and `capacitance` is the mean of the two. A capacitance check of its own runs a known element in place of the pin, a B source that takes 3 fF on a rise and 5 fF on a fall, through the same measurement: it reads back 3.0000 fF and 5.0000 fF (`a_known_capacitance_reads_back_its_rise_and_fall_values`, run on commit d2c5f38), so a factor of 2 and an exchange of rise and fall are both caught. That test runs one deck an edge, because ngspice's `ddt` in a B source reads zero in the second transient of a deck.
+`rise_capacitance` and `fall_capacitance` are the charge that the driver gives the pin, divided by the swing: the charge delivered on a rise and the charge returned on a fall. The pin is driven by a ramp of 18.6 ps (20% to 80%) with the output loaded by 1 fF. The charge is counted from the start of the ramp to 500 ps after its end, and every output must lie within 1% of the supply of its new level by then, so the charge of the output's swing through the gate-drain overlap is in it. Charge that floating internal nets draw later, through devices in weak inversion, is left out, because it does not load the driver's edge. On sg13g2_a221oi_1 B1 falling at A1=1 A2=1 B2=1 C1=0 the charge over the swing is 2.263 fF at the end of the window, and it still falls by 1.2% from there to 1 ns after the ramp and by 1.1% from 1 ns to 2 ns (`tests/cases/liberty/capacitance_settling/a221oi_1_B1_fall.sp` of commit e15d721, run with ngspice-45). Each value is the mean over every level of the other inputs, and `capacitance` is the mean of the two. A capacitance check of its own runs a known element in place of the pin, a B source that takes 3 fF on a rise and 5 fF on a fall, through the same measurement: it reads back 3.0000 fF and 5.0000 fF (`a_known_capacitance_reads_back_its_rise_and_fall_values`, run on commit d2c5f38), so a factor of 2 and an exchange of rise and fall are both caught. That test runs one deck an edge, because ngspice's `ddt` in a B source reads zero in the second transient of a deck.
 
 `leakage_power` is the power that every source gives the cell at an operating point, for every input state, with a `when` that names every input. The inputs held high count too, because they feed the gate current of their devices, and so does the kit's leakage. On sg13g2_a221oi_1 with all inputs high, the supply alone gives 14 pW and the sources together 137 pW (signoff's `arcs` check on a library of uncommitted code before commit 205641b, which counted the supply alone). `cell_leakage_power` is the mean over the states. A second reading takes the mean power of every source over a 1 µs transient at the least and the largest state of sg13g2_a221oi_1: 109.694 pW and 184.279 pW both ways, and the check wants 2% (`leakage_of_two_states_agrees_with_the_transient_average_of_the_power_of_every_source`, run on commit d2c5f38). The two states differ by a factor of 1.68, so an exchange of their conditions fails it, as does a factor of 2.
 
