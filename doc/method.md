@@ -394,6 +394,27 @@ These settings are fixed by a convergence study, `sharq liberty converge`. It ru
 
 Before the rerun of coarse steps was added, the same study moved the transition of sg13g2_mux2_1 S at 2.5074 ns and 1.8 fF by 5.4% (uncommitted code between commits 205641b and d2c5f38).
 
+### Starting state
+
+Every point of a table starts from the operating point of its first vector, as NLDM characterisation of the kit's cells conventionally does. In a circuit the preceding edge of the same pin leaves the nets between series devices elsewhere, so an edge that follows it closely can be faster or slower than the table says. The spread was measured at ten points with decks of their own, which place the kit's subcircuits from `sg13g2_stdcell.spice` with the models, tolerances, ramps and thresholds of the arc decks. Each deck runs the point twice: from the operating point, with the ramp at 20 ps as in the arc decks, and after the opposite edge, with the measured ramp starting 1 ns after the opposite ramp ends. At 2.5074 ns and the largest load the gap is 4 ns, because the output of the opposite edge needs up to 3.0 ns there to come within 1% of its rail.
+
+| Point | Delay from the operating point | Delay after the opposite edge | Difference | Transition from the operating point | Transition after the opposite edge | Difference |
+|---|---|---|---|---|---|---|
+| sg13g2_a221oi_1 A1 fall at A2=1 B1=0 B2=0 C1=0, 18.6 ps, 1 fF | 83.43 ps | 74.48 ps | −10.73% | 47.63 ps | 47.66 ps | +0.07% |
+| the same, 2.5074 ns, 300 fF | 2935.39 ps | 2924.65 ps | −0.37% | 3061.50 ps | 3062.82 ps | +0.04% |
+| sg13g2_xor2_1 A fall at B=1, 560 ps, 2.3 fF | 171.51 ps | 166.11 ps | −3.15% | 110.89 ps | 115.40 ps | +4.07% |
+| the same, 2.5074 ns, 300 fF | 2569.96 ps | 2567.29 ps | −0.10% | 2491.04 ps | 2491.63 ps | +0.02% |
+| sg13g2_nand2b_1 B rise at A_N=0, 18.6 ps, 1 fF | 37.73 ps | 36.32 ps | −3.75% | 22.37 ps | 22.30 ps | −0.34% |
+| the same, 2.5074 ns, 300 fF | 2171.45 ps | 2170.52 ps | −0.04% | 1737.24 ps | 1737.58 ps | +0.02% |
+| sg13g2_nor3_2 A fall at B=0 C=0, 18.6 ps, 1 fF | 63.21 ps | 58.17 ps | −7.97% | 38.86 ps | 38.86 ps | +0.01% |
+| the same, 2.5074 ns, 600 fF | 3275.65 ps | 3270.72 ps | −0.15% | 3652.32 ps | 3652.68 ps | +0.01% |
+| sg13g2_mux2_1 S rise at A0=0 A1=1, 18.6 ps, 1 fF | 78.82 ps | 77.68 ps | −1.45% | 19.19 ps | 19.19 ps | −0.00% |
+| the same, 2.5074 ns, 300 fF | 1263.66 ps | 1263.62 ps | −0.00% | 1212.00 ps | 1212.04 ps | +0.00% |
+
+A fast edge into a stack moves most. After A1 rose, the nets between the series pull-up devices of sg13g2_a221oi_1 (net1 and net3) are still at 0.48 V and 0.47 V instead of the 0.22 V and 0.21 V of the operating point, so the output rises 10.7% sooner. The stack of sg13g2_nor3_2 behaves alike (0.44 V and 0.46 V against 0.19 V and 0.21 V). Transitions move by less than 0.4%, except the rise transition of sg13g2_xor2_1 at 560 ps and 2.3 fF, which is 4.1% longer. At the largest slew and load every figure moves by less than 0.4%. You should therefore allow up to about 11% on the delay of a fast edge that follows an edge of the same pin within 1 ns. The spread has no bound, and the library keeps the convention.
+
+These figures come from `cargo test --release --locked --test starting_state -- --nocapture` on commit 1f3cb92, which runs the decks of `tests/cases/liberty/starting_state/` and prints the table with the levels of the internal nets. The test fails when a deck does not run, a measure misses, or the output after the opposite edge starts more than 1% of the supply away from its operating point. Halving the step with tolerances a tenth as wide moved no figure by more than 0.02%, and the column from the operating point lies within 0.02% of the library's entries at 18.6 ps and 1 fF (run of `sharq liberty` on commit 81841d6).
+
 ### Pin capacitance and leakage
 
 `rise_capacitance` and `fall_capacitance` are the charge that the driver gives the pin, divided by the swing: the charge delivered on a rise and the charge returned on a fall. The pin is driven by a ramp of 18.6 ps (20% to 80%) with the output loaded by 1 fF. The charge is counted from the start of the ramp to 500 ps after its end, and every output must lie within 1% of the supply of its new level by then, so the charge of the output's swing through the gate-drain overlap is in it. Charge that floating internal nets draw later, through devices in weak inversion, is left out, because it does not load the driver's edge. On sg13g2_a221oi_1 B1 falling at A1=1 A2=1 B2=1 C1=0 it still moved by 1.1% between 1 ns and 2 ns after the ramp, in the same run of uncommitted code. Each value is the mean over every level of the other inputs, and `capacitance` is the mean of the two. A capacitance check of its own runs a known element in place of the pin, a B source that takes 3 fF on a rise and 5 fF on a fall, through the same measurement: it reads back 3.0000 fF and 5.0000 fF (`a_known_capacitance_reads_back_its_rise_and_fall_values`, run on commit d2c5f38), so a factor of 2 and an exchange of rise and fall are both caught. That test runs one deck an edge, because ngspice's `ddt` in a B source reads zero in the second transient of a deck.
@@ -422,6 +443,27 @@ They come from `reports/set_typ_1p20V_25C.csv` (`--results` names another folder
 ### Files
 
 Each fragment is written through a temporary file as soon as its cell is done, so a stopped run keeps every finished cell. A rerun keeps a fragment whose settings line equals the new run's, so one made by other code or settings is made again, and characterises the other cells, and `--fresh` characterises every cell again. A test stops a run after its first cell, reruns it, and finds the kept fragment byte-equal and both fragments and the merged library read by Yosys (one cell each, two merged) and by OpenSTA with no warning (`fragments_read_in_yosys_and_opensta_and_a_stopped_run_keeps_its_finished_cell`). Run folders lie under `build/runs/liberty/CORNER/CELL/`, one for each arc edge, round and pass, with `capacitance_PIN` and `leakage` beside them.
+
+### Default arcs in static timing
+
+The default group of a pin takes, entry by entry, the slowest of its side states (see Arcs), which signoff's `arcs` check asks for. At a binate pin the states differ in output edge, so for each output edge the default group holds the slower of two different input edges, and a path through the pin can be far slower in the default group than in the state it sensitises. OpenSTA times the default group beside the conditional ones, and takes the larger, unless default arcs are disabled. Where conditional arcs exist, set this before you time with the library:
+
+```
+set sta_cond_default_arcs_enabled 0
+```
+
+OpenSTA then times every state of the pin from its own conditional group, and a state that the side inputs cannot take drops out with its condition. A side input held constant by `set_case_analysis` already disables the default group whatever the variable says, because OpenSTA drops an unconditional arc when a conditional arc between the same pins is true. The variable matters where the side input is timed as well, as in an adder. A tool that reads only the default groups gets the slowest state of every binate pin, which is pessimistic but never optimistic.
+
+The test `opensta_without_default_arcs_agrees_with_ngspice_on_the_xor2_paths` times one sg13g2_xor2_1 driven at A with a 100 ps ramp (20% to 80%) and loaded with 5 fF, once with B free and once with B held by case analysis, each with default arcs on and off. It compares every path with its own ngspice deck of the same ramp, side level and load, run from the operating point, and fails when a delay without default arcs lies more than 5% from ngspice or a delay with them lies below the delay without.
+
+| Path | ngspice | Default arcs off | Default arcs on, B free |
+|---|---|---|---|
+| A rise to X rise (B=0) | 128.78 ps | 128.40 ps (−0.30%) | 128.40 ps (−0.30%) |
+| A rise to X fall (B=1) | 91.56 ps | 91.43 ps (−0.14%) | 129.67 ps (+41.63%) |
+| A fall to X fall (B=0) | 129.80 ps | 129.67 ps (−0.10%) | 129.67 ps (−0.10%) |
+| A fall to X rise (B=1) | 111.07 ps | 110.80 ps (−0.24%) | 128.40 ps (+15.60%) |
+
+At this point B=0 is the slower state for both output edges, so there the default group gives the same delay. At B=1 the default group gives the delay of B=0, and OpenSTA puts A rising to X falling 41.6% above ngspice. With default arcs off, and with either setting when B is held, every path lies within 0.3% of ngspice. The figures come from `cargo test --release --locked --test default_arcs -- --nocapture` on commit 1f3cb92 with OpenSTA 3.1.0, on the fragment of sg13g2_xor2_1 written by `sharq liberty` on commit 81841d6.
 
 ### What signoff found on this library
 
