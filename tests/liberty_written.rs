@@ -76,6 +76,7 @@ fn written_capacitance_and_leakage_read_back_as_the_bench_figures() {
     let model = CellModel {
         name: CELL.to_string(),
         area: kit::read_lef_areas(&study.kit.lef()).unwrap()[CELL],
+        footprint: kit::read_liberty_footprints(&study.kit.liberty_typ()).unwrap()[CELL].clone(),
         leakage: leakage.clone(),
         inputs: capacitances
             .iter()
