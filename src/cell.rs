@@ -390,6 +390,16 @@ pub mod tests_support {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn study_cells_are_chosen_once_each_and_others_refused_with_the_list() {
+        assert_eq!(study_cells(&[]).unwrap(), STUDY_CELLS);
+        let twice = ["sg13g2_inv_8".to_string(), "sg13g2_xor2_1".to_string(), "sg13g2_inv_8".to_string()];
+        assert_eq!(study_cells(&twice).unwrap(), ["sg13g2_inv_8", "sg13g2_xor2_1"]);
+        let error = study_cells(&["foo".to_string()]).unwrap_err().to_string();
+        assert!(error.starts_with("foo is not a cell of the study, whose cells are sg13g2_a221oi_1, sg13g2_mux2_1"), "{error}");
+        assert!(study_cells(&["sg13g2_nand2_1".to_string()]).is_err());
+    }
     use crate::netlist::parse_text;
     use std::path::PathBuf;
 

@@ -109,4 +109,16 @@ mod tests {
         assert!(error.contains("pairs.csv:4: the row is garbled"), "{error}");
         assert!(read::<Pair>(&path, None).is_err());
     }
+
+    #[test]
+    fn a_failed_rename_leaves_no_partial_file() {
+        let folder = std::env::temp_dir().join(format!("sharq_results_partial_{}", std::process::id()));
+        let target = folder.join("taken");
+        fs::create_dir_all(target.join("inside")).unwrap();
+        let error = format!("{:#}", write_atomic(&target, b"text").unwrap_err());
+        println!("{error}");
+        assert!(error.contains("cannot rename") && error.contains("taken.partial"), "{error}");
+        assert!(!folder.join("taken.partial").exists());
+        fs::remove_dir_all(&folder).unwrap();
+    }
 }

@@ -1,0 +1,5 @@
+// Half adder of the reference paper, written for the map tests
+module half_adder (input a, input b, output s, output c);
+  assign s = a ^ b;
+  assign c = a & b;
+endmodule
