@@ -152,3 +152,28 @@ The architecture was reviewed before any code was written, in three passes that 
      - Serious
      - The map step is to check for a NAND2 equivalent before calling ABC, and a corner whose sg13g2_nand2b_1 misses is left out whole.
      - Not built (``plan:yosys_map``).
+   * - W1
+     - ``lu_table_template`` without ``index_1`` and ``index_2``: ``yosys-abc read_lib`` crashed (exit 139) on every fragment and on the merged library, and ``abc -liberty`` then failed.
+     - Serious
+     - One template a table size (``delay_template_13x10``) with an index of that size; merge joins the templates of every fragment and refuses one name with two texts.
+     - ``every_committed_library_reads_in_abc_yosys_and_opensta_and_maps_the_half_adder`` (the six fragments and the merged library of ``lib/``, and the half adder mapped with ``abc -liberty ... -script +strash;map;topo``), ``each_table_size_has_a_template_with_an_index_of_that_size`` and ``a_fragment_splits_back_into_its_parts_and_a_garbled_one_is_refused``. The map onto a library of sg13g2_nand2b_1 and sg13g2_inv_8 alone is refused by ABC (``miss:abc_two_cell_map``).
+   * - W2
+     - A cell whose refinement could not converge stopped the run, and three other cells were never written.
+     - Serious
+     - Each cell's outcome is kept apart: a failed cell is named with its reason, loses any older fragment, and the run exits non-zero after the others are written.
+     - No run test yet (``miss:liberty_failed_cell_run``). The limits are options (``--rounds``, ``--axis-points``) and are refused below the start grid (``limits_below_the_start_grid_and_an_out_that_is_a_file_are_refused``).
+   * - W3
+     - Fragments were trusted as found: an edited ``cell_rise`` or ``time_unit`` merged with exit 0, fragments of another commit merged, and a library of five cells took the corner's name.
+     - Serious
+     - The settings line ends in a hash of the fragment's body and names the commit; a rerun and ``merge`` take only fragments of the binary's own commit whose hash holds and whose header is the kit's, and the library is written only when every cell of the study has one.
+     - ``a_fragment_that_was_edited_cut_or_made_by_other_code_is_refused``, ``a_rerun_keeps_only_a_whole_fragment_of_its_own_settings_and_header``, ``a_library_is_merged_only_from_a_whole_set_of_sound_fragments`` and ``fragments_read_in_yosys_and_opensta_and_a_stopped_run_keeps_its_finished_cell`` (a two-cell run leaves the library unmerged).
+   * - W4
+     - Every arc point starts from the operating point of its first vector. After the opposite edge, sg13g2_a221oi_1 A1 falling at A2=1 B1=B2=C1=0, 18.6 ps and 1 fF, takes 74.48 ps against 83.43 ps, because net1 and net3 start at 0.48 V instead of 0.22 V.
+     - Minor
+     - The convention is kept and stated in the guide with the spread at ten points: delays of fast edges up to −10.7%, transitions up to +4.1%, below 0.4% at the largest slew and load.
+     - ``each_point_from_the_operating_point_and_after_the_opposite_edge`` and ``a_measure_that_misses_and_an_output_that_has_not_settled_fail_their_deck``.
+   * - W5
+     - OpenSTA times the non_unate default group of sg13g2_xor2_1 beside the conditional groups: with B timed, A rising to X falling gives 129.67 ps against 91.56 ps from ngspice (+41.6%).
+     - Serious
+     - The slowest-state default is kept, and the guide tells you to set ``sta_cond_default_arcs_enabled 0`` where conditional arcs exist; case analysis on the side input already drops the default group.
+     - ``opensta_without_default_arcs_agrees_with_ngspice_on_the_xor2_paths`` (four paths within 0.3% of ngspice with default arcs off) and ``the_opensta_reader_refuses_a_warning_an_error_a_wrong_edge_and_a_missing_number``.

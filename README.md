@@ -11,7 +11,7 @@ The method is that of *Permanent and single event transient faults reliability e
 | Rust (cargo) | Builds `sharq` |
 | ngspice 45 | Every simulation; `PDK=ihp-sg13g2` is set for each run |
 | IHP sg13g2 kit under `$PDK_ROOT` | Cell netlists, Liberty header, LEF cell sizes, device models |
-| Yosys, OpenSTA (`sta`) | The tests read every written Liberty file with both |
+| Yosys, OpenSTA (`sta`), yosys-abc | The tests read every committed Liberty file under `lib/` with all three, and the fragments that they write with Yosys and OpenSTA |
 | `signoff` | The project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` |
 | make, patch | The build steps, and the planted faults of the sign-off |
 
