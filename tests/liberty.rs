@@ -302,7 +302,7 @@ fn fragments_read_in_yosys_and_opensta_and_a_stopped_run_keeps_its_finished_cell
     // nand2b: B is negative unate under A_N=0, A_N positive under B=1, and each has a default group
     assert!(text.contains("when : \"B\";\n        sdf_cond : \"(B == 1'b1)\";"), "no condition of A_N");
     assert!(text.contains("when : \"!A_N\";\n        sdf_cond : \"(A_N == 1'b0)\";"), "no condition of B");
-    assert_eq!(text.matches("timing () {").count(), 2 + 1, "timing groups");
+    assert_eq!(text.matches("timing () {").count(), 2 + 2, "timing groups");
 }
 
 #[test]
@@ -314,7 +314,7 @@ fn a_results_file_without_a_listed_row_is_refused_before_any_arc_runs() {
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(stderr.contains("set_typ_1p20V_25C.csv is incomplete") && stderr.contains("lacks the row (vector A_N=0 B=1, node Y, polarity p)"), "{stderr}");
     assert!(!work.join("build/runs/liberty").exists(), "an arc ran");
-    assert!(!work.join("lib").exists());
+    assert!(!work.join("lib/cells").exists(), "a fragment folder was made");
 }
 
 #[test]
@@ -328,7 +328,7 @@ fn a_missing_results_file_and_a_corner_without_a_grid_are_refused() {
     assert!(String::from_utf8_lossy(&output.stderr).contains("the Liberty grid of typ_0p60V_25C is not built yet"));
     let output = run(sharq_command(&work, &["liberty", "merge", "--out", "lib"]));
     assert!(!output.status.success());
-    assert!(String::from_utf8_lossy(&output.stderr).contains("holds no fragment"));
+    assert!(String::from_utf8_lossy(&output.stderr).contains("has no fragment of sg13g2_a221oi_1"));
     assert!(!work.join("build").exists(), "a run folder was made");
 }
 
