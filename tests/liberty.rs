@@ -383,3 +383,21 @@ fn every_committed_library_reads_in_abc_yosys_and_opensta_and_maps_the_half_adde
     assert!(!instances.is_empty(), "no cell mapped");
     assert!(instances.iter().all(|cell| STUDY_CELLS.contains(cell)), "{instances:?}");
 }
+
+#[test]
+fn a_cell_past_its_axis_limit_fails_alone_and_the_other_is_written() {
+    // sg13g2_nand2b_1 converges within 13 points an axis and sg13g2_inv_8 needs 16 (run of 81841d6)
+    let work = workspace("failed_cell");
+    let results = reports();
+    let arguments = ["--jobs", "2", "liberty", "--cell", "sg13g2_inv_8", "--cell", "sg13g2_nand2b_1", "--axis-points", "13", "--out", "lib", "--results", results.to_str().unwrap()];
+    let output = run(sharq_command(&work, &arguments));
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success(), "a run with a failed cell exited 0");
+    assert!(stderr.contains("liberty: sg13g2_inv_8 failed at typ_1p20V_25C and has no fragment: "), "{stderr}");
+    assert!(stderr.contains("sg13g2_inv_8 at typ_1p20V_25C failed (their reasons are above); every other cell was written"), "{stderr}");
+    assert!(!stderr.contains("sg13g2_nand2b_1 failed"), "{stderr}");
+    let written = work.join("lib/cells/typ_1p20V_25C/sg13g2_nand2b_1.lib");
+    assert_eq!(yosys_cells(&written), 1);
+    assert!(!work.join("lib/cells/typ_1p20V_25C/sg13g2_inv_8.lib").exists());
+    assert!(!work.join("lib/sharq_sg13g2_typ_1p20V_25C.lib").exists());
+}

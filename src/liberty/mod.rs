@@ -342,7 +342,7 @@ pub fn characterise(study: &Study, cell: &Cell, corner: &Corner, thresholds: &Th
     let inputs = cell.inputs();
     let start = start_grid(&cell.name)?;
 
-    // Functions and arcs from the truth table
+    // Derive functions and arcs from the truth table
     let mut functions = Vec::new();
     let mut all_arcs = Vec::new();
     for (output, table) in truth_tables(cell)? {
@@ -361,7 +361,7 @@ pub fn characterise(study: &Study, cell: &Cell, corner: &Corner, thresholds: &Th
         .flat_map(|arc| Edge::BOTH.into_iter().map(move |output_edge| Group { arc, output_edge, edges: arc.edges_to(output_edge) }))
         .collect();
 
-    // Tables of every group, capacitance and leakage, in parallel
+    // Run the tables of every group, the capacitances and the leakage in parallel
     let (refined, (capacitances, leakage)) = rayon::join(
         || -> Result<Vec<Refined>> {
             groups
@@ -395,7 +395,7 @@ pub fn characterise(study: &Study, cell: &Cell, corner: &Corner, thresholds: &Th
     let capacitances = capacitances?;
     let leakage = leakage?;
 
-    // Timing groups: one a side state with its condition, then the default of the slowest entries
+    // Build the timing groups: one a side state with its condition, then the default of the slowest entries
     let mut outputs = Vec::new();
     for (output, text) in &functions {
         let mut timing = Vec::new();
@@ -451,7 +451,7 @@ pub fn characterise(study: &Study, cell: &Cell, corner: &Corner, thresholds: &Th
         outputs,
     };
 
-    // Report of each group
+    // Report each group
     let report = CellReport {
         cell: cell.name.clone(),
         groups: groups
@@ -611,7 +611,7 @@ pub fn liberty_command(options: LibertyOptions) -> Result<()> {
     let mut failed = Vec::new();
 
     for corner in &corners {
-        // Critical charges first, so that a wrong results file stops the run at once
+        // Read the critical charges first, so that a wrong results file stops the run at once
         let results = options.results.join(format!("set_{}.csv", corner.name));
         let results_bytes = fs::read(&results).with_context(|| format!("cannot read {}", results.display()))?;
         let spots = weak_spots(&study, &cells, corner, &results)?;
@@ -825,7 +825,7 @@ pub fn converge_command(cells: &[String], corners: &[String]) -> Result<()> {
     let fine = coarse.finer();
     eprintln!("liberty converge: {} against {}", coarse.describe(), fine.describe());
 
-    // Every edge of every cell in one pool
+    // Run every edge of every cell in one pool
     struct Job<'a> {
         corner: &'a Corner,
         cell: &'a Cell,
@@ -871,7 +871,7 @@ pub fn converge_command(cells: &[String], corners: &[String]) -> Result<()> {
         })
         .collect::<Result<Vec<_>>>()?;
 
-    // The largest change of each cell, then of all
+    // Pick the largest change of each cell, then of all
     let mut cell_changes = Vec::new();
     let mut compared_all = 0;
     println!("{CONVERGE_HEADER}");

@@ -3,8 +3,8 @@ SHARQ settling of the input charge of B1 of sg13g2_a221oi_1 (typ_1p20V_25C)
 * templates/liberty_capacitance.sp, cut to its run of B1 falling at A1=1 A2=1 B2=1 C1=0 and
 * extended to 2 ns after the ramp, so that the charge is measured at the end of the 500 ps
 * window and 1 ns and 2 ns after the ramp. Run it with ngspice -b in a folder that holds a
-* copy of the kit's .spiceinit, with PDK_ROOT=/opt/pdk and PDK=ihp-sg13g2.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+* copy of the kit's .spiceinit, with PDK_ROOT set and PDK=ihp-sg13g2, whose sourcepath holds the models.
+.lib cornerMOSlv.lib mos_tt
 .temp 25
 
 vdd VDD 0 1.2

@@ -66,7 +66,7 @@ A run stops as soon as the chain output passes VDD/2, because nothing after that
 | `sharq replay --hold --cell CELL --corner C` | The independent rerun of the cell's rows in `reports/hold_sample_CORNER.csv`, outside signoff |
 | `sharq rank` | Ranks the cells of `reports/set_CORNER.csv` into `ranking.md` beside them (`--results` and `--out` choose other paths) |
 | `sharq stuck on --cell CELL --corner C` | The stuck-on faults of one cell at one corner into `build/results/stuck_on_C.csv`; rows of other cells already in the file are kept |
-| `sharq coverage` | Counts the stuck-on faults detected in `reports/stuck_on_CORNER.csv` into `reports/coverage.md` |
+| `sharq coverage` | Counts the stuck-on and stuck-open faults detected in `reports/stuck_on_CORNER.csv` and `reports/stuck_open_CORNER.csv` into `reports/coverage.md` |
 | `sharq liberty` | Characterises the six cells at typ_1p20V_25C into `build/lib/` (`--cell`, `--out`, `--results` and `--fresh` choose others) |
 | `sharq liberty merge` | Joins the fragments of `build/lib/cells/typ_1p20V_25C/` into the library again |
 | `sharq liberty converge` | The convergence study of the arc decks' settings |
@@ -115,7 +115,7 @@ The stuck-open holding times end at VDD − |Vtp| or |Vtn|, so SHARQ measures bo
 
 The thresholds depend on the process and the temperature only, so one measurement is made for each distinct pair among the selected corners and serves every corner that shares it. The four corners of the study are all tt at 25 °C and share one measurement.
 
-Every measurement is checked by a second ngspice run with a deck and folder of its own. It is an operating point of the same devices at |Vds| = 50 mV with |Vgs| at the reported threshold, and its drain current must lie within 10% of the criterion. Otherwise `sharq vth` fails, names the device and the process, and writes no file. A factor of 2 on the current fails this check, and so does a threshold 50 mV off, which at tt and 25 °C moves the check current by −69% to +160%. The check cannot catch an exchange of the two devices at tt, because |Vtn| and |Vtp| lie only 2.5 mV apart there. The maximum-gm extrapolation is not used as a second method, because on this testbench it lands 94 mV (NMOS) and 20 mV (PMOS) above the constant-current thresholds (design review T3).
+Every measurement is checked by a second ngspice run with a deck and folder of its own. It is an operating point of the same devices at |Vds| = 50 mV with |Vgs| at the reported threshold, and its drain current must lie within 10% of the criterion. Otherwise `sharq vth` fails, names the device and the process, and writes no file. A factor of 2 on the current fails this check, and so does a threshold 50 mV off, which at tt and 25 °C moves the check current by −69% and +160% (NMOS) and by −62% and +112% (PMOS), as `a_threshold_50_mv_off_fails_the_check` prints (run on commit 8c8635e). The check cannot catch an exchange of the two devices at tt, because |Vtn| and |Vtp| lie only 2.5 mV apart there. The maximum-gm extrapolation is not used as a second method, because on this testbench it lands 94 mV (NMOS) and 20 mV (PMOS) above the constant-current thresholds (design review T3).
 
 The sweep runs in `build/runs/vth/PROCESS_TEMPC/sweep/` and the check in `build/runs/vth/PROCESS_TEMPC/check/` (`tt_25C` for the study). `thresholds.csv` starts with its generator line and holds a row for each process, temperature and device:
 
@@ -167,7 +167,7 @@ Note that where the gate of an NMOS is on already, tying it to VDD moves its gat
 | `limit_ua` | Ten times the largest `fault_free_ua` of the cell at the corner |
 | `logic`, `current` | `yes` where the vector detects the fault by that rule, `no` otherwise |
 
-`sharq coverage` reads the files of the four corners and counts, for each cell and corner, the faults that at least one vector detects by logic and by current. It names every fault that a rule leaves undetected. A corner without a file is refused. A file is refused when it lacks a device or vector that a cell has (the message names the first missing row), holds a row twice or a row that the cell does not have, or holds a limit or a flag that disagrees with the rules. Stuck-open faults are not built yet, so `reports/coverage.md` has no stuck-open columns.
+`sharq coverage` reads the files of the four corners and counts, for each cell and corner, the faults that at least one vector detects by logic and by current. It names every fault that a rule leaves undetected. A corner without a file is refused. A file is refused when it lacks a device or vector that a cell has (the message names the first missing row), holds a row twice or a row that the cell does not have, or holds a limit or a flag that disagrees with the rules. The stuck-open faults are counted in a section of their own, by the pairs of vectors that detect them (see Stuck-open faults, Detection).
 
 The level of one contention row is compared with a hand calculation in `a_contention_level_matches_the_divider_of_its_two_paths`, where MP0 and the MN1 and MN2 stack of sg13g2_nand2b_1 (MN2 stuck on at A_N=0 B=0 and 1.2 V) are each run alone with their drain held at a probe voltage, the probe moves to the level of the divider of their two on-resistances until it settles, and the settled level (0.8527 V, from a first estimate of 0.697 V at VDD/2) must lie within 1% of the supply of `level_v` (0.8528 V), with the MP0 current there (147.47 µA) within 1% of `supply_ua` (147.43 µA).
 
@@ -291,7 +291,7 @@ Times within one clock period are passed over, because such a net has lost its w
 
 ### Results
 
-The committed `reports/stuck_open_CORNER.csv` and `reports/hold_sample_CORNER.csv` come from one run of `sharq stuck open --out build/results_open` with the code of commit 83ff90c, on 8 cores: 58,828 runs in 31 min 55 s, 14,291 CPU-seconds in all (0.24 s a run). Other engineers' jobs shared the machine during the run. 3583 of the 11,124 pairs of a corner run from both held levels, which adds 14,332 runs over the four corners:
+The committed `reports/stuck_open_CORNER.csv` and `reports/hold_sample_CORNER.csv` come from one run of `sharq stuck open --out build/results_open` with the code of commit 83ff90c, on 8 cores: 58,828 runs in 31 min 55 s, 14,291 CPU-seconds in all (0.24 s a run). Other runs shared the machine during it. 3583 of the 11,124 pairs of a corner run from both held levels, which adds 14,332 runs over the four corners:
 
 | Cell | Pairs a corner | From held levels |
 |---|---|---|
