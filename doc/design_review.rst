@@ -156,12 +156,12 @@ The architecture was reviewed before any code was written, in three passes that 
      - ``lu_table_template`` without ``index_1`` and ``index_2``: ``yosys-abc read_lib`` crashed (exit 139) on every fragment and on the merged library, and ``abc -liberty`` then failed.
      - Serious
      - One template a table size (``delay_template_13x10``) with an index of that size; merge joins the templates of every fragment and refuses one name with two texts.
-     - ``every_committed_library_reads_in_abc_yosys_and_opensta_and_maps_the_half_adder`` (the six fragments and the merged library of ``lib/``, and the half adder mapped with ``abc -liberty ... -script +strash;map;topo``), ``each_table_size_has_a_template_with_an_index_of_that_size`` and ``a_fragment_splits_back_into_its_parts_and_a_garbled_one_is_refused``. The map onto a library of sg13g2_nand2b_1 and sg13g2_inv_8 alone is refused by ABC (``miss:abc_two_cell_map``).
+     - ``every_committed_library_reads_in_abc_yosys_and_opensta_and_maps_the_half_adder`` (the six fragments and the merged library of ``lib/``, and the half adder mapped with ``abc -liberty ... -script +strash;map;topo``), ``each_table_size_has_a_template_with_an_index_of_that_size`` and ``a_fragment_splits_back_into_its_parts_and_a_garbled_one_is_refused``. The map onto a library of sg13g2_nand2b_1 and sg13g2_inv_8 alone is refused by ABC, which takes no library of fewer than three cell classes (``miss:abc_two_cell_map``).
    * - W2
      - A cell whose refinement could not converge stopped the run, and three other cells were never written.
      - Serious
      - Each cell's outcome is kept apart: a failed cell is named with its reason, loses any older fragment, and the run exits non-zero after the others are written.
-     - No run test yet (``miss:liberty_failed_cell_run``). The limits are options (``--rounds``, ``--axis-points``) and are refused below the start grid (``limits_below_the_start_grid_and_an_out_that_is_a_file_are_refused``).
+     - ``a_cell_past_its_axis_limit_fails_alone_and_the_other_is_written`` (with ``--axis-points 13`` sg13g2_inv_8 fails and sg13g2_nand2b_1 is written, exit non-zero, no merged library). The limits are options (``--rounds``, ``--axis-points``) and are refused below the start grid (``limits_below_the_start_grid_and_an_out_that_is_a_file_are_refused``).
    * - W3
      - Fragments were trusted as found: an edited ``cell_rise`` or ``time_unit`` merged with exit 0, fragments of another commit merged, and a library of five cells took the corner's name.
      - Serious

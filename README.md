@@ -1,6 +1,6 @@
 # SHARQ
 
-SHARQ (Single-event Hit And Robustness Qualifier) tells a low-voltage design team which sg13g2_stdcell combinational cells it can trust as the supply is lowered, and why. It injects single-event transients, modelled as a double-exponential current, into the kit's transistor netlists, runs ngspice in batch mode, reads every result from `.measure` lines, and ranks the cells by the least charge that flips an inverter chain behind them. It also ties each transistor on in turn (stuck-on faults) and reports which of these faults the output level or the supply current reveals, and cuts each transistor open in turn, runs every ordered pair of input vectors, and reports which pairs expose the fault and how long a floating net holds a wrong level. It characterises an NLDM Liberty library of the six cells at the nominal supply, with each output's worst critical charge as user attributes, into `build/lib/`. The library is not published or signed off yet, and the lower supplies have none (see `signoff/pending`).
+SHARQ (Single-event Hit And Robustness Qualifier) tells a low-voltage design team which sg13g2_stdcell combinational cells it can trust as the supply is lowered, and why. It injects single-event transients, modelled as a double-exponential current, into the kit's transistor netlists, runs ngspice in batch mode, reads every result from `.measure` lines, and ranks the cells by the least charge that flips an inverter chain behind them. It also ties each transistor on in turn (stuck-on faults) and reports which of these faults the output level or the supply current reveals, and cuts each transistor open in turn, runs every ordered pair of input vectors, and reports which pairs expose the fault and how long a floating net holds a wrong level. It characterises an NLDM Liberty library of the six cells at the nominal supply, with each output's worst critical charge as user attributes, into `build/lib/`. The library of a run of commit 5efb3a79d119 is committed under `lib/`, but signoff does not judge it yet, and the lower supplies have none (see `signoff/pending`).
 
 The method is that of *Permanent and single event transient faults reliability evaluation EDA tool* (Sections 2 and 3), repeated on the IHP sg13g2 kit. The user guide and the method are in `doc/method.md`.
 
@@ -48,8 +48,8 @@ The program itself:
 | `sharq replay --hold --cell CELL [--corner C]` | Reruns the cell's rows of the stuck-open holding-time sample (`reports/hold_sample_CORNER.csv`) with its own thresholds and time step, and checks that the sample holds a finite discharge, a finite charge and an internal net. Other cells' rows are read against the kit's netlist where the given netlist lacks them |
 | `sharq vth [--corner C] [--out FILE]` | Measures \|Vtn\| and \|Vtp\| of sg13_lv_nmos and sg13_lv_pmos by constant current (100 nA × W/L) once for each process and temperature of the corners, checks each by an operating point at the reported threshold (within 10%), and writes `thresholds.csv` (default `build/results/thresholds.csv`) |
 | `sharq stuck on [--cell CELL] [--corner C] [--out DIR]` | Ties the gate of each device to its on rail in turn and measures the output level and the supply current at every vector into `DIR/stuck_on_CORNER.csv` (default `build/results`). Rows of other cells already in the file are kept |
-| `sharq liberty [--cell CELL] [--corner C] [--out DIR] [--results DIR] [--fresh]` | Characterises NLDM Liberty at typ_1p20V_25C (the only corner whose grid is built): every arc and side state, delay and transition tables refined until interpolation meets the direct run, pin capacitance, leakage, and the worst critical charge of `DIR/set_CORNER.csv` (default `reports`) on each output. Writes one whole one-cell library a cell to `cells/CORNER/CELL.lib` under `--out` (default `build/lib`) as soon as the cell is done, keeps fragments made with the same settings unless `--fresh`, and merges them into `sharq_sg13g2_CORNER.lib` |
-| `sharq liberty merge [--out DIR] [--corner C]` | Joins the fragments of a corner into its library again |
+| `sharq liberty [--cell CELL] [--corner C] [--out DIR] [--results DIR] [--rounds N] [--axis-points N] [--fresh]` | Characterises NLDM Liberty at typ_1p20V_25C (the only corner whose grid is built): every arc and side state, delay and transition tables refined until interpolation meets the direct run, pin capacitance, leakage, and the worst critical charge of `DIR/set_CORNER.csv` (default `reports`) on each output. Writes one whole one-cell library a cell to `cells/CORNER/CELL.lib` under `--out` (default `build/lib`) as soon as the cell is done, keeps a fragment unless `--fresh` when this binary's commit made it with the same settings and its body still matches the hash on its settings line, and merges the fragments into `sharq_sg13g2_CORNER.lib` only when every cell of the study has one. A cell whose refinement needs more than `--rounds` (6) rounds or `--axis-points` (20) points an axis is named with its reason and gets no fragment, the other cells are written, and the run exits non-zero |
+| `sharq liberty merge [--out DIR] [--corner C]` | Joins the fragments of a corner into its library again, and refuses with their names any missing fragment or any made by another commit, edited after it was written, or with another header |
 | `sharq liberty converge [--cell CELL]` | Runs the start grid and its midpoints at the decks' settings and at half the step with tighter tolerances, and fails when an entry moves by more than 0.5% |
 | `sharq coverage [--results DIR] [--out FILE]` | Counts, for each cell and corner, the stuck-on faults that some vector detects by logic and by current and the stuck-open faults that some pair of vectors detects, from `DIR/stuck_on_CORNER.csv` and `DIR/stuck_open_CORNER.csv` (default `reports`) into `coverage.md` beside them |
 

@@ -341,7 +341,7 @@ The hold files hold 4493, 4514, 4520 and 4523 rows at 1.2, 1.0, 0.8 and 0.6 V, o
 
 ## Liberty
 
-`sharq liberty` characterises an NLDM Liberty library of the six cells at typ_1p20V_25C, the only corner whose grid is defined so far. Every cell is emitted flat from the kit's CDL and SPICE netlists, as in the other testbenches, with the models of `cornerMOSlv.lib` at the corner. Each cell is written as a whole one-cell library (a fragment, `build/lib/cells/typ_1p20V_25C/CELL.lib`), because OpenSTA crashed on a bare cell group and Yosys read none of it (design review U2). `sharq liberty merge` joins the cell groups under the common header into `build/lib/sharq_sg13g2_typ_1p20V_25C.lib`, and `sharq liberty` does so at its end. The library is not committed or signed off yet, the lower supplies have none, and it has no energy tables (see `signoff/pending`).
+`sharq liberty` characterises an NLDM Liberty library of the six cells at typ_1p20V_25C, the only corner whose grid is defined so far. Every cell is emitted flat from the kit's CDL and SPICE netlists, as in the other testbenches, with the models of `cornerMOSlv.lib` at the corner. Each cell is written as a whole one-cell library (a fragment, `build/lib/cells/typ_1p20V_25C/CELL.lib`), because OpenSTA crashed on a bare cell group and Yosys read none of it (design review U2). `sharq liberty merge` joins the cell groups under the common header into `build/lib/sharq_sg13g2_typ_1p20V_25C.lib`, and `sharq liberty` does so at its end. The library of a run of commit 5efb3a79d119 is committed under `lib/`, but signoff does not judge it yet, the lower supplies have none, and it has no energy tables (see `signoff/pending`).
 
 ### Arcs
 
@@ -417,15 +417,15 @@ These figures come from `cargo test --release --locked --test starting_state -- 
 
 ### Pin capacitance and leakage
 
-`rise_capacitance` and `fall_capacitance` are the charge that the driver gives the pin, divided by the swing: the charge delivered on a rise and the charge returned on a fall. The pin is driven by a ramp of 18.6 ps (20% to 80%) with the output loaded by 1 fF. The charge is counted from the start of the ramp to 500 ps after its end, and every output must lie within 1% of the supply of its new level by then, so the charge of the output's swing through the gate-drain overlap is in it. Charge that floating internal nets draw later, through devices in weak inversion, is left out, because it does not load the driver's edge. On sg13g2_a221oi_1 B1 falling at A1=1 A2=1 B2=1 C1=0 the charge over the swing is 2.263 fF at the end of the window, and it still falls by 1.2% from there to 1 ns after the ramp and by 1.1% from 1 ns to 2 ns (`tests/cases/liberty/capacitance_settling/a221oi_1_B1_fall.sp` of commit e15d721, run with ngspice-45). Each value is the mean over every level of the other inputs, and `capacitance` is the mean of the two. A capacitance check of its own runs a known element in place of the pin, a B source that takes 3 fF on a rise and 5 fF on a fall, through the same measurement: it reads back 3.0000 fF and 5.0000 fF (`a_known_capacitance_reads_back_its_rise_and_fall_values`, run on commit d2c5f38), so a factor of 2 and an exchange of rise and fall are both caught. That test runs one deck an edge, because ngspice's `ddt` in a B source reads zero in the second transient of a deck.
+`rise_capacitance` and `fall_capacitance` are the charge that the driver gives the pin, divided by the swing: the charge delivered on a rise and the charge returned on a fall. The pin is driven by a ramp of 18.6 ps (20% to 80%) with the output loaded by 1 fF. The charge is counted from the start of the ramp to 500 ps after its end, and every output must lie within 1% of the supply of its new level by then, so the charge of the output's swing through the gate-drain overlap is in it. Charge that floating internal nets draw later, through devices in weak inversion, is left out, because it does not load the driver's edge. On sg13g2_a221oi_1 B1 falling at A1=1 A2=1 B2=1 C1=0 the charge over the swing is 2.263 fF at the end of the window, and it still falls by 1.2% from there to 1 ns after the ramp and by 1.1% from 1 ns to 2 ns (`tests/cases/liberty/capacitance_settling/a221oi_1_B1_fall.sp` of commit 0b243ed, run with ngspice-45). Each value is the mean over every level of the other inputs, and `capacitance` is the mean of the two. A capacitance check of its own runs a known element in place of the pin, a B source that takes 3 fF on a rise and 5 fF on a fall, through the same measurement: it reads back 3.0000 fF and 5.0000 fF (`a_known_capacitance_reads_back_its_rise_and_fall_values`, run on commit d2c5f38), so a factor of 2 and an exchange of rise and fall are both caught. That test runs one deck an edge, because ngspice's `ddt` in a B source reads zero in the second transient of a deck.
 
 `leakage_power` is the power that every source gives the cell at an operating point, for every input state, with a `when` that names every input. The inputs held high count too, because they feed the gate current of their devices, and so does the kit's leakage. On sg13g2_a221oi_1 with all inputs high, the supply alone gives 14 pW and the sources together 137 pW (signoff's `arcs` check on a library of uncommitted code before commit 205641b, which counted the supply alone). `cell_leakage_power` is the mean over the states. A second reading takes the mean power of every source over a 1 µs transient at the least and the largest state of sg13g2_a221oi_1: 109.694 pW and 184.279 pW both ways, and the check wants 2% (`leakage_of_two_states_agrees_with_the_transient_average_of_the_power_of_every_source`, run on commit d2c5f38). The two states differ by a factor of 1.68, so an exchange of their conditions fails it, as does a factor of 2.
 
 ### Header and cell attributes
 
-The header repeats the kit's typ_1p20V_25C header as `kit` reads it: `delay_model`, `capacitive_load_unit`, the current, leakage, resistance, time and voltage units, every input, output and slew threshold, `slew_derate_from_library`, `nom_process`, `nom_temperature`, `nom_voltage` and the `operating_conditions` group that `default_operating_conditions` names. A test writes the header and reads it back equal to the kit's (`the_written_header_reads_back_as_the_kits`). The library is `sharq_sg13g2_typ_1p20V_25C`.
+The header repeats the kit's typ_1p20V_25C header as `kit` reads it: `delay_model`, `capacitive_load_unit`, the current, leakage, resistance, time and voltage units, every input, output and slew threshold, `slew_derate_from_library`, `nom_process`, `nom_temperature`, `nom_voltage` and the `operating_conditions` group that `default_operating_conditions` names. A test writes the header and reads it back equal to the kit's (`the_written_header_reads_back_as_the_kits`). The library is `sharq_sg13g2_typ_1p20V_25C`. Each table size gets its own `lu_table_template`, named by its size (`delay_template_13x10`) and indexed 1 to N on each axis, as the kit's library does. A single template without an index made `yosys-abc read_lib` crash and Yosys's `abc -liberty` stop (design review W1). Every committed fragment and the merged library are read by `yosys-abc read_lib`, Yosys and OpenSTA, and the half adder of the reference paper (`tests/cases/liberty/half_adder.v`) is mapped onto the merged library with `abc -liberty LIB -script +strash;map;topo`, with no generic gate left (`every_committed_library_reads_in_abc_yosys_and_opensta_and_maps_the_half_adder`). Yosys's `stat` after that map on commit 0b243ed counts two sg13g2_inv_8, one sg13g2_nand2b_1 and one sg13g2_xor2_1. ABC refuses a library of fewer than three cell classes, so it does not map onto sg13g2_nand2b_1 and sg13g2_inv_8 alone ("Library with only 2 cell classes cannot be used").
 
-Cell and pin names and directions are the kit's. Each output's `function` is the shorter of the least sum of products of its truth table and the complement of its complement's, in the kit's operators (`!((A1*A2)+(B1*B2)+C1)` for sg13g2_a221oi_1). A test holds every function to the same truth table as the kit's Liberty function (`functions_pins_directions_and_areas_are_the_kits`). `area` is the SIZE of the cell's MACRO in the kit's LEF. `max_transition` of each input is the largest slew of the grid (2.5074 ns), and `max_capacitance` of each output its largest load, so OpenSTA flags a use outside what was simulated. A fragment's first lines name `sharq liberty`, its version and the commit it was built from (with `-dirty` for uncommitted changes), the cell and corner, and a settings line that names the commit, every choice above and the critical-charge file with a hash of its bytes.
+Cell and pin names and directions are the kit's. Each output's `function` is the shorter of the least sum of products of its truth table and the complement of its complement's, in the kit's operators (`!((A1*A2)+(B1*B2)+C1)` for sg13g2_a221oi_1). A test holds every function to the same truth table as the kit's Liberty function (`functions_pins_directions_and_areas_are_the_kits`). `area` is the SIZE of the cell's MACRO in the kit's LEF. `cell_footprint` is the kit's footprint of the cell (such as `inv` for sg13g2_inv_8), because the repair steps of the OpenROAD flow of this kit swap cells only within a footprint. `max_transition` of each input is the largest slew of the grid (2.5074 ns), and `max_capacitance` of each output its largest load, so OpenSTA flags a use outside what was simulated. A fragment's first lines name `sharq liberty`, its version and the commit it was built from (with `-dirty` for uncommitted changes), the cell and corner, and a settings line that names the commit, every choice above and the critical-charge file with a hash of its bytes.
 
 ### Critical charge
 
@@ -442,7 +442,9 @@ They come from `reports/set_typ_1p20V_25C.csv` (`--results` names another folder
 
 ### Files
 
-Each fragment is written through a temporary file as soon as its cell is done, so a stopped run keeps every finished cell. A rerun keeps a fragment whose settings line equals the new run's, so one made by other code or settings is made again, and characterises the other cells, and `--fresh` characterises every cell again. A test stops a run after its first cell, reruns it, and finds the kept fragment byte-equal and both fragments and the merged library read by Yosys (one cell each, two merged) and by OpenSTA with no warning (`fragments_read_in_yosys_and_opensta_and_a_stopped_run_keeps_its_finished_cell`). Run folders lie under `build/runs/liberty/CORNER/CELL/`, one for each arc edge, round and pass, with `capacitance_PIN` and `leakage` beside them.
+Each fragment is written through a temporary file as soon as its cell is done, so a stopped run keeps every finished cell. Its settings line names the commit of the binary, the start grid, the refinement limits, the simulator settings and the hash of the critical-charge file, and ends with a hash of the fragment's body. A rerun keeps a fragment only when its settings line equals the new run's and the body still matches its hash, and characterises the other cells; `--fresh` characterises every cell again. A fragment edited after it was written, made by another commit or written under another header is named and made again. A test stops a run after its first cell, reruns it, and finds the kept fragment byte-equal and both fragments read by Yosys (one cell each) and by OpenSTA with no warning, and the corner's library left unmerged (`fragments_read_in_yosys_and_opensta_and_a_stopped_run_keeps_its_finished_cell`).
+
+A cell whose refinement still misses after `--rounds` rounds (6), or would need more than `--axis-points` points on an axis (20), fails alone. It is named with its worst midpoint at the end of the run, any older fragment of it is removed, the other cells are written, and the run exits non-zero. With `--axis-points 13`, sg13g2_nand2b_1 is written (at most 13 by 13 points) and sg13g2_inv_8 fails at A to Y rise, whose worst midpoint at 1.457 ns and 298 fF still lies 3.26% from its run (`a_cell_past_its_axis_limit_fails_alone_and_the_other_is_written`, run on commit 0b243ed). `sharq liberty merge`, and a run at its end, write the corner's library only when every cell of the study has a sound fragment. Otherwise the library is left unmerged and the missing or refused fragments are named. Run folders lie under `build/runs/liberty/CORNER/CELL/`, one for each arc edge, round and pass, with `capacitance_PIN` and `leakage` beside them.
 
 ### Default arcs in static timing
 
