@@ -365,7 +365,7 @@ fn every_committed_library_reads_in_abc_yosys_and_opensta_and_maps_the_half_adde
     opensta_reads(&merged, &work);
 
     // The half adder through ABC's mapper onto the six cells
-    let design = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/half_adder.v");
+    let design = Path::new(env!("CARGO_MANIFEST_DIR")).join("synth/half_adder.v");
     let script = format!(
         "read_verilog {}; synth -top half_adder; abc -liberty {} -script +strash;map;topo; opt_clean; stat; write_verilog -noattr {}",
         design.display(),

@@ -423,7 +423,7 @@ These figures come from `cargo test --release --locked --test starting_state -- 
 
 ### Header and cell attributes
 
-The header repeats the kit's typ_1p20V_25C header as `kit` reads it: `delay_model`, `capacitive_load_unit`, the current, leakage, resistance, time and voltage units, every input, output and slew threshold, `slew_derate_from_library`, `nom_process`, `nom_temperature`, `nom_voltage` and the `operating_conditions` group that `default_operating_conditions` names. A test writes the header and reads it back equal to the kit's (`the_written_header_reads_back_as_the_kits`). The library is `sharq_sg13g2_typ_1p20V_25C`. Each table size gets its own `lu_table_template`, named by its size (`delay_template_13x10`) and indexed 1 to N on each axis, as the kit's library does. A single template without an index made `yosys-abc read_lib` crash and Yosys's `abc -liberty` stop (design review W1). Every committed fragment and the merged library are read by `yosys-abc read_lib`, Yosys and OpenSTA, and the half adder of the reference paper (`tests/cases/liberty/half_adder.v`) is mapped onto the merged library with `abc -liberty LIB -script +strash;map;topo`, with no generic gate left (`every_committed_library_reads_in_abc_yosys_and_opensta_and_maps_the_half_adder`). Yosys's `stat` after that map on commit 0b243ed counts two sg13g2_inv_8, one sg13g2_nand2b_1 and one sg13g2_xor2_1. ABC refuses a library of fewer than three cell classes, so it does not map onto sg13g2_nand2b_1 and sg13g2_inv_8 alone ("Library with only 2 cell classes cannot be used").
+The header repeats the kit's typ_1p20V_25C header as `kit` reads it: `delay_model`, `capacitive_load_unit`, the current, leakage, resistance, time and voltage units, every input, output and slew threshold, `slew_derate_from_library`, `nom_process`, `nom_temperature`, `nom_voltage` and the `operating_conditions` group that `default_operating_conditions` names. A test writes the header and reads it back equal to the kit's (`the_written_header_reads_back_as_the_kits`). The library is `sharq_sg13g2_typ_1p20V_25C`. Each table size gets its own `lu_table_template`, named by its size (`delay_template_13x10`) and indexed 1 to N on each axis, as the kit's library does. A single template without an index made `yosys-abc read_lib` crash and Yosys's `abc -liberty` stop (design review W1). Every committed fragment and the merged library are read by `yosys-abc read_lib`, Yosys and OpenSTA, and the half adder of the reference paper (`synth/half_adder.v`) is mapped onto the merged library with `abc -liberty LIB -script +strash;map;topo`, with no generic gate left (`every_committed_library_reads_in_abc_yosys_and_opensta_and_maps_the_half_adder`). Yosys's `stat` after that map on commit 0b243ed counts two sg13g2_inv_8, one sg13g2_nand2b_1 and one sg13g2_xor2_1. ABC refuses a library of fewer than three cell classes, so it does not map onto sg13g2_nand2b_1 and sg13g2_inv_8 alone ("Library with only 2 cell classes cannot be used").
 
 Cell and pin names and directions are the kit's. Each output's `function` is the shorter of the least sum of products of its truth table and the complement of its complement's, in the kit's operators (`!((A1*A2)+(B1*B2)+C1)` for sg13g2_a221oi_1). A test holds every function to the same truth table as the kit's Liberty function (`functions_pins_directions_and_areas_are_the_kits`). `area` is the SIZE of the cell's MACRO in the kit's LEF. `cell_footprint` is the kit's footprint of the cell (such as `inv` for sg13g2_inv_8), because the repair steps of the OpenROAD flow of this kit swap cells only within a footprint. `max_transition` of each input is the largest slew of the grid (2.5074 ns), and `max_capacitance` of each output its largest load, so OpenSTA flags a use outside what was simulated. A fragment's first lines name `sharq liberty`, its version and the commit it was built from (with `-dirty` for uncommitted changes), the cell and corner, and a settings line that names the commit, every choice above and the critical-charge file with a hash of its bytes.
 
