@@ -3,6 +3,7 @@
 SHARQ := target/release/sharq
 SAMPLE_CELLS := --cell sg13g2_nand2b_1 --cell sg13g2_xor2_1
 STUCK_SAMPLE_CELLS := --cell sg13g2_nand2b_1
+LIBERTY_SAMPLE_CELLS := --cell sg13g2_inv_8 --cell sg13g2_xor2_1
 CORNERS := typ_1p20V_25C typ_1p00V_25C typ_0p80V_25C typ_0p60V_25C
 export PDK := ihp-sg13g2
 
@@ -12,7 +13,7 @@ JOBS ?= $(OMP_NUM_THREADS)
 SHARQ_JOBS := $(if $(JOBS),--jobs $(JOBS))
 unexport JOBS
 
-.PHONY: all build test sample publish signoff pending check fault-run fault-stuck-on fault-stuck-open clean
+.PHONY: all build test sample publish signoff pending check fault-run fault-stuck-on fault-stuck-open fault-liberty clean
 
 # Main job: the six cells at the four corners, the threshold voltages of the devices,
 # the stuck-open faults, and the Liberty at the nominal supply with the charges just searched
@@ -33,7 +34,8 @@ test: build
 # Fixed sample: two cells searched again, and sg13g2_nand2b_1 run again for stuck-on
 # and stuck-open faults, into copies of the published results, so that the rebuilt
 # files equal reports/ only where the sample reproduces. Stuck-on and stuck-open run
-# every selected fault again, so they need no --fresh.
+# every selected fault again, so they need no --fresh. The Liberty fragments of
+# sg13g2_inv_8 and sg13g2_xor2_1 are characterised again into build/lib.
 sample: build
 	$(SHARQ) $(SHARQ_JOBS) nodes --check build/results/nodes_check.md
 	rm -f build/results/set_*.csv build/results/stuck_on_*.csv
@@ -44,6 +46,7 @@ sample: build
 	for corner in $(CORNERS); do cp reports/stuck_open_$$corner.csv reports/hold_sample_$$corner.csv build/results/; done
 	$(SHARQ) $(SHARQ_JOBS) stuck open $(STUCK_SAMPLE_CELLS) --out build/results
 	$(SHARQ) $(SHARQ_JOBS) vth --out build/results/thresholds.csv
+	$(SHARQ) $(SHARQ_JOBS) liberty --fresh $(LIBERTY_SAMPLE_CELLS) --out build/lib
 
 # Copy the results of make all into reports/, rank, plot and count coverage. The
 # stuck-open pairs and hold files stay in build/results.
@@ -83,6 +86,12 @@ fault-stuck-open: build
 # Rerun one cell at one corner into reports/, for a planted fault's build
 fault-run: build
 	$(SHARQ) $(SHARQ_JOBS) set --fresh --cell $(CELL) --corner $(CORNER) --out reports
+
+# Rebuild one cell's Liberty at one corner and place its cell group in the committed
+# library, for a planted fault's build
+fault-liberty: build
+	$(SHARQ) $(SHARQ_JOBS) liberty --fresh --cell $(CELL) --corner $(CORNER) --out build/fault_lib
+	tclsh tests/faults/place_cell.tcl build/fault_lib/cells/$(CORNER)/$(CELL).lib lib/sharq_sg13g2_$(CORNER).lib
 
 clean:
 	rm -rf build
