@@ -12,7 +12,7 @@ JOBS ?= $(OMP_NUM_THREADS)
 SHARQ_JOBS := $(if $(JOBS),--jobs $(JOBS))
 unexport JOBS
 
-.PHONY: all build test sample publish signoff pending check fault-run fault-stuck-on fault-stuck-open clean
+.PHONY: all build test sample publish histogram signoff pending check fault-run fault-stuck-on fault-stuck-open clean
 
 # Main job: the six cells at the four corners, the threshold voltages of the devices,
 # the stuck-open faults, and the Liberty at the nominal supply with the charges just searched
@@ -55,6 +55,11 @@ publish:
 	$(SHARQ) rank --results reports --out reports/ranking.md
 	$(SHARQ) plot --results reports --out reports/qcrit_vs_supply.svg
 	$(SHARQ) coverage --results reports --out reports/coverage.md
+
+# Draw and tabulate the Liberty's errors against the kit's tables from the reference file
+# of the last signoff run (build/signoff/sharq/models/reference.typ_1p20V_25C.csv)
+histogram: build
+	$(SHARQ) histogram
 
 pending:
 	@echo "Open items (signoff/pending):"

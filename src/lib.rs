@@ -2,6 +2,7 @@
 
 pub mod cell;
 pub mod deck;
+pub mod histogram;
 pub mod kit;
 pub mod liberty;
 pub mod logic;

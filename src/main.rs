@@ -4,6 +4,7 @@ use std::path::PathBuf;
 
 use clap::{Args, Parser, Subcommand};
 
+use sharq::histogram::{self, HistogramOptions};
 use sharq::liberty::{self, LibertyOptions};
 use sharq::nodes::{self, NodesOptions};
 use sharq::plot::{self, PlotOptions};
@@ -47,6 +48,8 @@ enum Command {
     Replay(ReplayArgs),
     /// Draw the least critical charge of each cell against supply
     Plot(PlotArgs),
+    /// Draw and tabulate the errors of the Liberty against the kit's tables from signoff's reference file
+    Histogram(HistogramArgs),
     /// Measure |Vtn| and |Vtp| of sg13_lv_nmos and sg13_lv_pmos by constant current, with an operating-point check
     Vth(VthArgs),
     /// Permanent faults of single devices
@@ -362,6 +365,28 @@ impl PlotArgs {
 }
 
 #[derive(Args)]
+struct HistogramArgs {
+    /// Reference file of signoff (default: build/signoff/sharq/models/reference.CORNER.csv)
+    #[arg(long)]
+    reference: Option<PathBuf>,
+    /// Corner that names the reference file and the picture
+    #[arg(long, default_value = "typ_1p20V_25C")]
+    corner: String,
+    /// Signoff run that wrote the reference file, as the report names it (default: the file's path)
+    #[arg(long)]
+    run: Option<String>,
+    /// Folder of reference_CORNER.svg and reference.md
+    #[arg(long, default_value = "reports")]
+    out: PathBuf,
+}
+
+impl HistogramArgs {
+    fn options(self) -> HistogramOptions {
+        HistogramOptions { reference: self.reference, corner: self.corner, run: self.run, out: self.out }
+    }
+}
+
+#[derive(Args)]
 struct VthArgs {
     /// Corners (default: all four); corners of one process and temperature share one measurement
     #[arg(long = "corner")]
@@ -391,6 +416,7 @@ fn main() {
         Command::Rank(args) => rank::rank_command(args.options()),
         Command::Replay(args) => replay::replay_command(args.options()),
         Command::Plot(args) => plot::plot_command(args.options()),
+        Command::Histogram(args) => histogram::histogram_command(args.options()),
         Command::Vth(args) => vth::vth_command(args.options()),
         Command::Stuck(args) => match args.command {
             StuckCommand::On(args) => on::stuck_on_command(args.options()),

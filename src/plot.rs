@@ -24,7 +24,7 @@ const WIDTH: u32 = 800;
 const HEIGHT: u32 = 500;
 
 /// Okabe-Ito colors, which stay apart for readers with red-green color blindness.
-const COLORS: [RGBColor; 8] = [
+pub const COLORS: [RGBColor; 8] = [
     RGBColor(0, 114, 178),
     RGBColor(213, 94, 0),
     RGBColor(0, 158, 115),
