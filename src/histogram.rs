@@ -426,7 +426,7 @@ pub fn report(entries: &[Entry], corner: &str, input: &Path, run: &str, picture:
     writeln!(text)?;
     writeln!(
         text,
-        "The entries come from signoff's `reference` check ({run}), which compares every delay and slew entry of the library with the kit's table at the same index. Each error is (own \u{2212} kit)/kit in percent. The worst error is the one of largest magnitude, with its sign, and the median magnitude is the median of the errors without their signs. `{picture}` shows the errors in bins of {BIN_WIDTH}% from {} to {}, which hold all {} entries.",
+        "The entries come from signoff's `reference` check ({run}). It compares every delay and slew entry of the library with the kit's table at the same index. Each error is (own \u{2212} kit)/kit in percent. The worst error is the one of largest magnitude, with its sign, and the median magnitude is the median of the errors without their signs. `{picture}` shows the errors in bins of {BIN_WIDTH}% from {} to {}, which hold all {} entries.",
         signed_to(low, 0),
         signed_to(high, 0),
         thousands(entries.len())
