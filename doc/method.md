@@ -482,6 +482,8 @@ The library of the run above was judged by signoff's `liberty`, `arcs` and `refe
 
 Pin capacitances lay within the range of signoff's own charge over swing or at most 3.6% outside it (sg13g2_mux2_1 S: 5.595 fF against 5.392 to 5.4 fF), and the leakage states it sampled agreed with its sum over all sources to the digits printed. `reference` gave a median error of 3.81% against the kit's tables over 27,668 entries (3.79% for delays, 3.82% for slews), with sg13g2_inv_8 furthest at 7.81%.
 
+`sharq histogram` (`make histogram`) reads the file in which `reference` pairs every entry with the kit's (`build/signoff/sharq/models/reference.typ_1p20V_25C.csv`), draws the error (own − kit)/kit of the delay and slew entries in 1% bins into `reports/reference_typ_1p20V_25C.svg` with the median of each marked, and writes the median, median magnitude and worst of each cell and table kind into `reports/reference.md`. `--run` names the signoff run in the report. On a copy of that file from the signoff run above (`--only liberty,arcs,reference` on the library of commit 5efb3a79d119 under `lib/`), `sharq histogram` on commit d76e115 gives a median of −0.80% for delays and −1.79% for slews (−1.33% over all), so the library's entries lie slightly below the kit's. The median magnitudes are 3.79%, 3.82% and 3.81%, as `reference` printed them. The worst entries are both C1 to Y of sg13g2_a221oi_1 at `A1&!A2&B1&!B2` and index 0 0, +36.53% on the rise delay and +45.91% on the rise transition. The committed picture and report are a draft made from that copy.
+
 ## Checks
 
 `signoff run signoff/sharq.toml` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. It runs `sharq replay` as one bench a cell at every corner, with signoff's own header and netlist.
