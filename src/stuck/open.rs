@@ -1033,20 +1033,12 @@ pub struct Table<T> {
 }
 
 /// Read a file of this command, refusing a missing generator line or header and any garbled row with its file and line.
+///
+/// Comment lines above the generator line are notes and are passed over.
 pub fn read_table<T: DeserializeOwned>(path: &Path, header: &[&str]) -> Result<Table<T>> {
     let label = path.display().to_string();
     let text = fs::read_to_string(path).with_context(|| format!("cannot read {label}"))?;
-    let mut lines = text.lines();
-    let generator = match lines.next() {
-        Some(line) if line.starts_with(GENERATOR_START) => line.to_string(),
-        Some(_) => bail!("{label}:1: the first line is not the generator line of sharq stuck open"),
-        None => bail!("{label}:1: the file is empty"),
-    };
-    match lines.next() {
-        Some(line) if line == header.join(",") => {}
-        Some(line) => bail!("{label}:2: the header is not {}: {line}", header.join(",")),
-        None => bail!("{label}:2: the file ends before its header"),
-    }
+    let generator = crate::results::preamble(&label, &text, GENERATOR_START, header)?.generator;
     let rows = crate::results::read(path, Some(header))?;
     Ok(Table { path: path.to_path_buf(), generator, rows })
 }
@@ -1471,5 +1463,68 @@ mod tests {
         row.half_status = Status::Crossed;
         row.threshold_status = Status::Crossed;
         assert!(check_hold_row(&row).is_err());
+    }
+
+    /// A hold file of the given lines above two rows, and the reader's answer.
+    fn read_hold_text(name: &str, top: &[&str]) -> (String, Result<Table<HoldRow>>) {
+        let rows = vec![
+            hold("A_N=0 B=1 -> A_N=0 B=0", "Y", Direction::Charge, Some(1.80806e-4), Some(9.08132e-5)),
+            hold("A_N=1 B=0 -> A_N=0 B=0", "net2", Direction::Charge, None, None),
+        ];
+        let mut body = Vec::new();
+        let mut writer = csv::WriterBuilder::new().has_headers(false).from_writer(&mut body);
+        for row in &rows {
+            writer.serialize(row).unwrap();
+        }
+        writer.flush().unwrap();
+        drop(writer);
+        let text = format!("{}\n{}", top.join("\n"), String::from_utf8(body).unwrap());
+        let path = std::env::temp_dir().join(format!("sharq_stuck_open_{name}_{}.csv", std::process::id()));
+        fs::write(&path, &text).unwrap();
+        let read = read_holds(&path);
+        fs::remove_file(&path).unwrap();
+        println!("{text}");
+        (path.display().to_string(), read)
+    }
+
+    #[test]
+    fn a_note_above_the_generator_line_is_passed_over() {
+        let generator = Bench::default().generator(HOLD_WHAT);
+        let header = HOLD_HEADER.join(",");
+        let (_, read) = read_hold_text("note_above", &["# Test input: two rows", &generator, &header]);
+        let table = read.unwrap();
+        assert_eq!(table.generator, generator);
+        assert_eq!(table.rows.iter().map(|(line, _)| *line).collect::<Vec<_>>(), [4, 5]);
+
+        // Rows keep their own line numbers in a refusal
+        let (path, read) = read_hold_text("note_above_garbled", &["# Test input: two rows", "# with a second note", &generator, &header, "sg13g2_nand2b_1,MP0,x"]);
+        let error = format!("{:#}", read.unwrap_err());
+        println!("{error}");
+        assert!(error.contains(&format!("{path}:5: the row is garbled")), "{error}");
+    }
+
+    #[test]
+    fn a_note_without_the_generator_line_is_refused() {
+        let header = HOLD_HEADER.join(",");
+        let (path, read) = read_hold_text("note_alone", &["# Test input: two rows", &header]);
+        let error = format!("{:#}", read.unwrap_err());
+        println!("{error}");
+        assert!(error.contains(&format!("{path}:2: no generator line of sharq stuck open")), "{error}");
+
+        // Another command's generator line is no note
+        let (path, read) = read_hold_text("other_generator", &["# Test input: two rows", crate::stuck::vth::GENERATOR, &header]);
+        let error = format!("{:#}", read.unwrap_err());
+        println!("{error}");
+        assert!(error.contains(&format!("{path}:2: the generator line is not that of sharq stuck open")), "{error}");
+    }
+
+    #[test]
+    fn a_note_between_the_generator_line_and_the_header_is_refused() {
+        let generator = Bench::default().generator(HOLD_WHAT);
+        let header = HOLD_HEADER.join(",");
+        let (path, read) = read_hold_text("note_below", &[&generator, "# Test input: two rows", &header]);
+        let error = format!("{:#}", read.unwrap_err());
+        println!("{error}");
+        assert!(error.contains(&format!("{path}:2: the header is not {header}: # Test input")), "{error}");
     }
 }
