@@ -172,7 +172,7 @@ fn refused_summary(name: &str) -> String {
 fn reads_whole_hold_and_summary_files() {
     let holds = open::read_holds(&case("hold_good.csv")).unwrap();
     assert_eq!(holds.rows.len(), 4);
-    assert_eq!(holds.rows[0].0, 3);
+    assert_eq!(holds.rows[0].0, 4);
     assert_eq!(holds.rows[0].1.half_s, Some(0.000180806));
     assert_eq!(holds.rows[1].1.threshold_status, open::Status::SettlesShort);
     let summary = open::read_summary(&case("summary_good.csv")).unwrap();
@@ -183,13 +183,13 @@ fn reads_whole_hold_and_summary_files() {
 #[test]
 fn a_garbled_or_cut_hold_file_fails_with_file_and_line() {
     let message = refused_holds("hold_garbled.csv");
-    assert!(message.contains("tests/cases/stuck_open/hold_garbled.csv:5: the row is garbled"), "{message}");
+    assert!(message.contains("tests/cases/stuck_open/hold_garbled.csv:6: the row is garbled"), "{message}");
     let message = refused_holds("hold_truncated.csv");
-    assert!(message.contains("hold_truncated.csv:4"), "{message}");
+    assert!(message.contains("hold_truncated.csv:5"), "{message}");
     let message = refused_holds("hold_bad_direction.csv");
-    assert!(message.contains("hold_bad_direction.csv:3"), "{message}");
+    assert!(message.contains("hold_bad_direction.csv:4"), "{message}");
     let message = refused_holds("hold_time_without_crossing.csv");
-    assert!(message.contains("hold_time_without_crossing.csv:4: the row is refused") && message.contains("half_s"), "{message}");
+    assert!(message.contains("hold_time_without_crossing.csv:5: the row is refused") && message.contains("half_s"), "{message}");
 }
 
 #[test]
@@ -197,7 +197,7 @@ fn a_hold_file_without_its_generator_line_or_header_fails() {
     let message = refused_holds("hold_no_generator.csv");
     assert!(message.contains("hold_no_generator.csv:1"), "{message}");
     let message = refused_holds("hold_wrong_header.csv");
-    assert!(message.contains("hold_wrong_header.csv:2"), "{message}");
+    assert!(message.contains("hold_wrong_header.csv:3"), "{message}");
     let message = refused_holds("absent.csv");
     assert!(message.contains("cannot read") && message.contains("tests/cases/stuck_open/absent.csv"), "{message}");
 }
@@ -205,11 +205,11 @@ fn a_hold_file_without_its_generator_line_or_header_fails() {
 #[test]
 fn a_garbled_or_inconsistent_summary_fails_with_file_and_line() {
     let message = refused_summary("summary_garbled.csv");
-    assert!(message.contains("summary_garbled.csv:3: the row is garbled"), "{message}");
+    assert!(message.contains("summary_garbled.csv:4: the row is garbled"), "{message}");
     let message = refused_summary("summary_counts_disagree.csv");
-    assert!(message.contains("summary_counts_disagree.csv:4: the row is refused"), "{message}");
+    assert!(message.contains("summary_counts_disagree.csv:5: the row is refused"), "{message}");
     let message = refused_summary("summary_time_without_pair.csv");
-    assert!(message.contains("summary_time_without_pair.csv:4") && message.contains("shortest_half"), "{message}");
+    assert!(message.contains("summary_time_without_pair.csv:5") && message.contains("shortest_half"), "{message}");
     let message = refused_summary("summary_empty.csv");
     assert!(message.contains("summary_empty.csv:1"), "{message}");
     let message = refused_summary("absent.csv");

@@ -42,20 +42,20 @@ fn reads_a_whole_file() {
 #[test]
 fn a_garbled_number_fails_with_file_and_line() {
     let message = refused("garbled.csv");
-    assert!(message.contains("tests/cases/vth/garbled.csv:4"), "{message}");
+    assert!(message.contains("tests/cases/vth/garbled.csv:5"), "{message}");
     assert!(message.contains("garbled"), "{message}");
 }
 
 #[test]
 fn a_file_cut_inside_a_row_fails_with_file_and_line() {
     let message = refused("truncated.csv");
-    assert!(message.contains("tests/cases/vth/truncated.csv:4"), "{message}");
+    assert!(message.contains("tests/cases/vth/truncated.csv:5"), "{message}");
 }
 
 #[test]
 fn a_file_cut_after_the_nmos_row_is_incomplete() {
     let message = refused("no_pmos.csv");
-    assert!(message.contains("tests/cases/vth/no_pmos.csv:3"), "{message}");
+    assert!(message.contains("tests/cases/vth/no_pmos.csv:4"), "{message}");
     assert!(message.contains("no sg13_lv_pmos row"), "{message}");
     let message = refused("header_only.csv");
     assert!(message.contains("header_only.csv") && message.contains("no rows"), "{message}");
@@ -66,7 +66,7 @@ fn a_file_without_its_generator_line_or_with_a_failed_check_is_refused() {
     let message = refused("no_generator.csv");
     assert!(message.contains("no_generator.csv:1"), "{message}");
     let message = refused("check_off.csv");
-    assert!(message.contains("check_off.csv:4") && message.contains("10.501%"), "{message}");
+    assert!(message.contains("check_off.csv:5") && message.contains("10.501%"), "{message}");
 }
 
 #[test]
