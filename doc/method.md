@@ -130,7 +130,7 @@ The sweep runs in `build/runs/vth/PROCESS_TEMPC/sweep/` and the check in `build/
 | `check_error_pct` | Its deviation from `criterion_na`, in percent |
 | `corners` | The corners that the row serves, separated by spaces |
 
-A reader of this file (`stuck::vth::read_thresholds`) refuses a file without its generator line or header, a row that does not parse, a testbench or criterion other than the one above, a check past 10%, and a process and temperature that lack one of the two devices. Each message names the file and the line.
+A reader of this file (`stuck::vth::read_thresholds`) refuses a file without its generator line or header, a row that does not parse, a testbench or criterion other than the one above, a check past 10%, and a process and temperature that lack one of the two devices. Each message names the file and the line. Comment lines may stand above the generator line (a test input says what it holds there), but the header must follow the generator line directly.
 
 The committed `reports/thresholds.csv` comes from a run of `sharq vth` on 2026-12-22 with the code of commit 903e86f:
 
@@ -268,7 +268,7 @@ The table comes from `sharq stuck converge --results build/results_open` on the 
 
 ### Files
 
-`sharq stuck open` writes four files for each corner into `--out` (default `build/results`). Each file starts with a generator line that names the hold step, the grading and the horizon. A run of some cells keeps the rows of the other cells already in a file, and refuses a file whose rows of other cells were made with other settings. Every file is written through a temporary file and a rename. A file that does not parse, or whose times contradict their statuses, is refused with its file and line before any simulation starts.
+`sharq stuck open` writes four files for each corner into `--out` (default `build/results`). Each file starts with a generator line that names the hold step, the grading and the horizon. A run of some cells keeps the rows of the other cells already in a file, and refuses a file whose rows of other cells were made with other settings. Every file is written through a temporary file and a rename. A file that does not parse, or whose times contradict their statuses, is refused with its file and line before any simulation starts. As in `thresholds.csv`, comment lines may stand above the generator line but not between it and the header.
 
 | File | Rows |
 |---|---|
