@@ -932,6 +932,32 @@ mod tests {
     use super::*;
     use crate::set::Status;
 
+    #[test]
+    fn the_default_tables_take_the_slowest_state_at_each_entry() {
+        // Two edges, each slower at some entries, in both orders
+        let figures = |delay: f64, transition: f64| Figures { delay, transition };
+        let first = vec![vec![figures(1e-10, 4e-10), figures(3e-10, 2e-10)]];
+        let second = vec![vec![figures(2e-10, 3e-10), figures(1.5e-10, 5e-10)]];
+        for edges in [vec![first.clone(), second.clone()], vec![second, first]] {
+            let refined = grid::Refined {
+                slews: vec![1e-11],
+                loads: vec![1e-15, 2e-15],
+                figures: edges,
+                added_slews: Vec::new(),
+                added_loads: Vec::new(),
+                rounds: 1,
+                runs: 4,
+                midpoints: 0,
+                worst: None,
+            };
+            let (delay, transition) = tables(&refined, None);
+            assert_eq!(delay.values, vec![vec![2e-10, 3e-10]]);
+            assert_eq!(transition.values, vec![vec![4e-10, 5e-10]]);
+            let (delay, _) = tables(&refined, Some(1));
+            assert_eq!(delay.values[0], vec![refined.figures[1][0][0].delay, refined.figures[1][0][1].delay]);
+        }
+    }
+
     fn row(node: &str, vector: &str, charge: Option<f64>) -> SetRow {
         SetRow {
             cell: "sg13g2_nand2b_1".to_string(),
