@@ -194,7 +194,7 @@ A stuck-open transistor cannot conduct at all (Section 3 of the reference paper)
 
 ### The fault
 
-The device's source terminal (the third node of its netlist line) is moved onto a private node of its own, `open_MN0` for MN0. Its gate and drain stay where they were, so the device still loads its nets with its gate and drain junction, but its channel connects the drain to nothing. `Cell::with_source_cut` makes the faulty copy and refuses a device that the cell does not have. Tying the gate to the off rail instead is not used, because the channel's subthreshold current then stays, and a probe showed it to shorten a holding time of sg13g2_nand2b_1 by a factor of 2.4.
+The device's source terminal (the third node of its netlist line) is moved onto a private node of its own, `open_MN0` for MN0. Its gate and drain stay where they were, so the device still loads its nets with its gate and drain junction, but its channel connects the drain to nothing. `Cell::with_source_cut` makes the faulty copy and refuses a device that the cell does not have. Tying the gate to the off rail instead is not used, because the channel's subthreshold current then stays, and on sg13g2_nand2b_1 with MP0 (A_N=0 B=1 → A_N=0 B=0 at 1.2 V) it shortens the time of Y to VDD/2 by a factor of 2.38, from 180.4 µs to 75.7 µs (`tests/cases/stuck_open/figures/nand2b_1_MP0_cut_against_tie.sp` of commit f7ac1f7, run with ngspice-45).
 
 ### The testbench
 
@@ -238,7 +238,7 @@ Each hold row carries two holding times, counted from the input's 50% crossing:
 
 The thresholds are measured by `stuck::vth` in the same run, once for tt at 25 °C (see Threshold voltages), so the discharge thresholds are 0.7493 V, 0.5493 V, 0.3493 V and 0.1493 V at 1.2, 1.0, 0.8 and 0.6 V, and the charge threshold is 0.4532 V. At 1.2 V and 1.0 V a net passes its threshold before VDD/2, and at 0.8 V and 0.6 V after it, so no level is taken to come first.
 
-A holding time ends where the net passes the level for good. The time is that of the last crossing before 10 ms (`WHEN ... CROSS=LAST`), and it counts only when the net lies past the level at 10 ms. A coupling dip that crosses the level and recovers is therefore no crossing. sg13g2_nand2b_1 with MN0 cut shows one at 1.2 V (A_N=1 B=0 → A_N=1 B=1, held high): net2 dips below 0.7493 V as B rises and Y falls, then holds 1.10 V for the rest of the horizon. An early trial that took the first crossing reported a holding time of 148 ps for it. A net that already lies past the level at the 50% crossing and stays there holds it for no time (0 s). Each time has a status:
+A holding time ends where the net passes the level for good. The time is that of the last crossing before 10 ms (`WHEN ... CROSS=LAST`), and it counts only when the net lies past the level at 10 ms. A coupling dip that crosses the level and recovers is therefore no crossing. sg13g2_nand2b_1 with MN0 cut shows one at 1.2 V (A_N=1 B=0 → A_N=1 B=1, held high): net2 dips below 0.7493 V as B rises and Y falls, then holds 1.10 V for the rest of the horizon. Taking the first crossing would give it a holding time of 140.6 ps (`tests/cases/stuck_open/figures/nand2b_1_MN0_net2_dip.sp` of commit f7ac1f7, run with ngspice-45, which also measures the 1.10 V at 10 ms). A net that already lies past the level at the 50% crossing and stays there holds it for no time (0 s). Each time has a status:
 
 | Status | Rule | Time |
 |---|---|---|
@@ -250,7 +250,7 @@ A net that ends past the level without a measured crossing from its held side is
 
 Some internal nets lose their level within picoseconds. These are stack nodes that float at v1 without the fault, so they start at the leakage level of the operating point, and at v2 a device that turns on connects them to the floating output. Charge sharing then pulls them to the output's level as the inputs switch. An example is net1 of sg13g2_nand2b_1 with MP0 cut, A_N=1 B=0 → A_N=0 B=0 at 1.2 V, which crosses VDD/2 59.7 ps after the input. These times are reported as measured, and they are often the shortest of a fault.
 
-Note that ngspice 45 mishandles `FROM` in a WHEN measure: with it, `CROSS=LAST` misses a crossing, and `CROSS=1` interpolates a crossing from the wrong interval (123.2 ps where the time points give 127.7 ps). The crossing measures therefore use `TO` alone.
+Note that ngspice 45 mishandles `FROM` in a WHEN measure: with it, `CROSS=LAST` misses a crossing, and `CROSS=1` interpolates a crossing from the wrong interval (125.4 ps where the time points give 127.3 ps, on sg13g2_nand2b_1 with MN2 cut in `tests/cases/stuck_open/figures/nand2b_1_MN2_net1_from.sp` of commit f7ac1f7, run with ngspice-45). The crossing measures therefore use `TO` alone.
 
 ### The hold step
 
@@ -264,7 +264,7 @@ The hold step was fixed by `sharq stuck converge`, which reruns every row of the
 | 5 µs | 2.5 µs | 80 | 0.362% | the same time (1.963 µs, then 1.956 µs) |
 | 2.5 µs | 1.25 µs | 80 | 0.171% | the same time |
 
-The table comes from `sharq stuck converge --results build/results_open` on the samples of the full run below, with the code of commit 83ff90c (73 rows, 80 finite times, 62 s on 8 cores). Halving 10 µs moves this time by 0.534%, so the default hold step is 5 µs. The time is that of X of sg13g2_xor2_1 creeping the last 2.5 mV to |Vtn| after charge sharing, at about 2 mV a microsecond, which makes it the time of the sample most sensitive to the step. Before the grading was added, a full run at a uniform 2.5 µs step moved a time by 0.77% when the step was halved to 1.25 µs (sg13g2_mux2_1 MP4 net5 at 1.0 V). That run took 64 min 48 s on 8 cores, and its code was not committed. On sg13g2_nor3_2 with MN0 cut, 000 → 100 at 1.2 V, the time of Y to VDD − |Vtp| is 185.2 µs at 5 µs, where the plan's uniform 50 µs step gave 181.5 µs.
+The table comes from `sharq stuck converge --results build/results_open` on the samples of the full run below, with the code of commit 83ff90c (73 rows, 80 finite times, 62 s on 8 cores). Halving 10 µs moves this time by 0.534%, so the default hold step is 5 µs. The time is that of X of sg13g2_xor2_1 creeping the last 2.5 mV to |Vtn| after charge sharing, at about 2 mV a microsecond, which makes it the time of the sample most sensitive to the step. Before the grading was added, a full run at a uniform 2.5 µs step moved a time by 0.77% when the step was halved to 1.25 µs (sg13g2_mux2_1 MP4 net5 at 1.0 V). That run took 64 min 48 s on 8 cores, and its code was not committed. On sg13g2_nor3_2 with MN0 cut, 000 → 100 at 1.2 V, the time of Y to VDD − |Vtp| is 185.2 µs at 5 µs, where the plan's uniform 50 µs step gives 181.6 µs (`tests/cases/stuck_open/figures/nor3_2_MN0_Y_hold_5us.sp` and `tests/cases/stuck_open/figures/nor3_2_MN0_Y_hold_50us.sp` of commit f7ac1f7, run with ngspice-45).
 
 ### Files
 
