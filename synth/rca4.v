@@ -9,7 +9,7 @@ module rca4 (input [3:0] a, input [3:0] b, input ci, output [3:0] s, output co);
   assign carry[0] = ci;
   genvar i;
   generate
-    for (i = 0; i < 4; i = i + 1) begin : bit
+    for (i = 0; i < 4; i = i + 1) begin : stage
       full_adder adder (.a(a[i]), .b(b[i]), .ci(carry[i]), .s(s[i]), .co(carry[i + 1]));
     end
   endgenerate
