@@ -5,6 +5,7 @@ pub mod deck;
 pub mod kit;
 pub mod liberty;
 pub mod logic;
+pub mod map;
 pub mod netlist;
 pub mod nodes;
 pub mod operating_point;

@@ -5,6 +5,7 @@ use std::path::PathBuf;
 use clap::{Args, Parser, Subcommand};
 
 use sharq::liberty::{self, LibertyOptions};
+use sharq::map::{self, MapOptions};
 use sharq::nodes::{self, NodesOptions};
 use sharq::plot::{self, PlotOptions};
 use sharq::rank::{self, RankOptions};
@@ -21,7 +22,7 @@ use sharq::{run, strike, study};
 #[command(
     name = "sharq",
     version,
-    about = "Critical charges of single-event transients, stuck-on and stuck-open faults in the combinational cells of sg13g2_stdcell, with replay, ranking, plot, coverage and holding times, the threshold voltages of the kit's low-voltage devices, and NLDM Liberty of the cells at the nominal supply with their critical charges"
+    about = "Critical charges of single-event transients, stuck-on and stuck-open faults in the combinational cells of sg13g2_stdcell, with replay, ranking, plot, coverage and holding times, the threshold voltages of the kit's low-voltage devices, and NLDM Liberty of the cells at the nominal supply with their critical charges, with a Yosys map of a design onto such a library"
 )]
 struct Cli {
     /// Parallel ngspice runs, at least 1 (default: one a core)
@@ -55,6 +56,42 @@ enum Command {
     Coverage(CoverageArgs),
     /// Characterise NLDM Liberty of the cells: one fragment a cell, merged into the corner's library
     Liberty(LibertyArgs),
+    /// Map a design onto a Liberty library with Yosys and ABC, and check that only the library's cells are left
+    #[command(long_about = MAP_ABOUT)]
+    Map(MapArgs),
+}
+
+const MAP_ABOUT: &str = "Map a design onto a Liberty library with Yosys and ABC (synth/map.ys), and check that only the library's cells are left.
+
+The library is refused before Yosys runs when it does not read, or when no cell is a NAND2 equivalent (a two-input cell whose truth table has one or three ones), because ABC cannot map onto it. The map fails when Yosys exits non-zero or prints an error, when an instance is not a cell of the library, or when a generic gate is left.
+
+Files, with DESIGN the top module and CORNER the library's file name without sharq_sg13g2_ and .lib:
+  OUT/DESIGN_CORNER.v    the mapped netlist, which Yosys writes as DESIGN_CORNER.unchecked.v and
+                         which is renamed only when every check passes
+  OUT/DESIGN_CORNER.log  Yosys's log
+  OUT/DESIGN_CORNER.ys   the filled script
+  OUT/tmp/               Yosys's and ABC's temporary files";
+
+#[derive(Args)]
+struct MapArgs {
+    /// Liberty library to map onto, such as lib/sharq_sg13g2_typ_1p20V_25C.lib
+    #[arg(long)]
+    liberty: PathBuf,
+    /// Verilog design, such as synth/rca4.v
+    #[arg(long)]
+    design: PathBuf,
+    /// Top module (default: the design's file name without .v)
+    #[arg(long)]
+    top: Option<String>,
+    /// Folder of the netlist, log and script
+    #[arg(long, default_value = "build/map")]
+    out: PathBuf,
+}
+
+impl MapArgs {
+    fn options(self) -> MapOptions {
+        MapOptions { liberty: self.liberty, design: self.design, top: self.top, out: self.out }
+    }
 }
 
 #[derive(Args)]
@@ -403,6 +440,7 @@ fn main() {
             Some(LibertyCommand::Converge(converge)) => liberty::converge_command(&converge.cells, &converge.corners),
             None => liberty::liberty_command(args.options()),
         },
+        Command::Map(args) => map::map_command(args.options()),
     };
     if let Err(error) = result {
         eprintln!("sharq: {error:#}");
