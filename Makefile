@@ -4,6 +4,8 @@ SHARQ := target/release/sharq
 SAMPLE_CELLS := --cell sg13g2_nand2b_1 --cell sg13g2_xor2_1
 STUCK_SAMPLE_CELLS := --cell sg13g2_nand2b_1
 CORNERS := typ_1p20V_25C typ_1p00V_25C typ_0p80V_25C typ_0p60V_25C
+DESIGNS := synth/half_adder.v synth/rca4.v
+LIBRARIES := $(wildcard lib/sharq_sg13g2_*.lib)
 export PDK := ihp-sg13g2
 
 # Parallel ngspice runs. Without JOBS, take the cores that signoff grants a build
@@ -12,7 +14,7 @@ JOBS ?= $(OMP_NUM_THREADS)
 SHARQ_JOBS := $(if $(JOBS),--jobs $(JOBS))
 unexport JOBS
 
-.PHONY: all build test sample publish signoff pending check fault-run fault-stuck-on fault-stuck-open clean
+.PHONY: all build test sample publish map signoff pending check fault-run fault-stuck-on fault-stuck-open clean
 
 # Main job: the six cells at the four corners, the threshold voltages of the devices,
 # the stuck-open faults, and the Liberty at the nominal supply with the charges just searched
@@ -55,6 +57,11 @@ publish:
 	$(SHARQ) rank --results reports --out reports/ranking.md
 	$(SHARQ) plot --results reports --out reports/qcrit_vs_supply.svg
 	$(SHARQ) coverage --results reports --out reports/coverage.md
+
+# Map both designs onto every written library into build/map
+map: build
+	$(if $(LIBRARIES),,$(error no library lib/sharq_sg13g2_*.lib to map onto))
+	set -e; for library in $(LIBRARIES); do for design in $(DESIGNS); do $(SHARQ) map --liberty $$library --design $$design --out build/map; done; done
 
 pending:
 	@echo "Open items (signoff/pending):"
