@@ -63,7 +63,7 @@ enum Command {
 
 const MAP_ABOUT: &str = "Map a design onto a Liberty library with Yosys and ABC (synth/map.ys), and check that only the library's cells are left.
 
-The library is refused before Yosys runs when it does not read, or when no cell is a NAND2 equivalent (a two-input cell whose truth table has one or three ones), because ABC cannot map onto it. The map fails when Yosys exits non-zero or prints an error, when an instance is not a cell of the library, or when a generic gate is left.
+The library is refused before Yosys runs when it does not read, or when no cell is a NAND2 equivalent (a two-input cell whose truth table has one or three ones), because ABC cannot map onto it. The map fails when Yosys exits non-zero or prints an error, when its sat pass does not prove the written netlist equal to the design, when an instance is not a cell of the library, or when a generic gate is left.
 
 Files, with DESIGN the top module and CORNER the library's file name without sharq_sg13g2_ and .lib:
   OUT/DESIGN_CORNER.v    the mapped netlist, which Yosys writes as DESIGN_CORNER.unchecked.v and

@@ -87,6 +87,8 @@ fn mapped_cells(output: &Output, out: &Path, design: &str, corner: &str, cells: 
     assert!(stdout.contains(&format!("Chip area for module '\\{design}'")), "{stdout}");
     assert!(out.join(format!("{design}_{corner}.log")).is_file() && out.join(format!("{design}_{corner}.ys")).is_file());
     assert!(!out.join(format!("{design}_{corner}.unchecked.v")).exists());
+    let log = fs::read_to_string(out.join(format!("{design}_{corner}.log"))).unwrap();
+    assert!(log.contains("SAT proof finished - no model found: SUCCESS!"), "{design}: the netlist was not proved equal to the design");
     let netlist = fs::read_to_string(out.join(format!("{design}_{corner}.v"))).unwrap();
     assert!(!netlist.contains('$'), "a generic gate is left in {design}:\n{netlist}");
     let found = instance_cells(&netlist);
@@ -126,8 +128,10 @@ fn a_library_without_sg13g2_nand2b_1_is_refused_before_yosys_runs() {
     assert!(!out.join("rca4_without_nand2b_1.log").exists() && !out.join("rca4_without_nand2b_1.ys").exists());
 }
 
+/// ABC maps onto a library without an inverter with exit 0, but the netlists differ from the
+/// designs: the half adder's carry comes out as a + !b.
 #[test]
-fn a_library_without_sg13g2_inv_8_maps_both_designs() {
+fn a_library_without_sg13g2_inv_8_runs_in_abc_and_its_netlists_are_refused() {
     let out = workspace("without_inv_8");
     let text = without_cell(&fs::read_to_string(project(LIBRARY)).unwrap(), "sg13g2_inv_8");
     let cells = cell_names(&text);
@@ -136,8 +140,23 @@ fn a_library_without_sg13g2_inv_8_maps_both_designs() {
     fs::write(&liberty, text).unwrap();
     for design in DESIGNS {
         let output = sharq_map(&liberty, &project(&format!("synth/{design}.v")), &out, true);
-        let found = mapped_cells(&output, &out, design, "without_inv_8", &cells);
-        assert!(!found.iter().any(|cell| cell == "sg13g2_inv_8"));
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert!(!output.status.success(), "{design} was taken");
+        let expected = format!(
+            "sharq: the netlist of {design} that ABC wrote differs from the design (Yosys's sat prints inputs where they differ in {}); {} has no inverter, and ABC warns that its mapper may then not work correctly",
+            out.join(format!("{design}_without_inv_8.log")).display(),
+            liberty.display()
+        );
+        assert!(stderr.lines().any(|line| line == expected), "{stderr}");
+
+        // ABC finished, and the netlist holds library cells only
+        let log = fs::read_to_string(out.join(format!("{design}_without_inv_8.log"))).unwrap();
+        assert!(log.contains("genlib library reader cannot detect the invertor gate") && log.contains("SAT proof finished - model found: FAIL!"));
+        let netlist = fs::read_to_string(out.join(format!("{design}_without_inv_8.unchecked.v"))).unwrap();
+        let found = instance_cells(&netlist);
+        println!("{design}: {found:?}");
+        assert!(!found.is_empty() && found.iter().all(|cell| cells.contains(cell)) && !netlist.contains('$'));
+        assert!(!out.join(format!("{design}_without_inv_8.v")).exists());
     }
 }
 

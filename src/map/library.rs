@@ -38,6 +38,12 @@ impl Library {
     pub fn has_cell(&self, name: &str) -> bool {
         self.cells.iter().any(|cell| cell.name == name)
     }
+
+    /// Cells of one input and one output that invert it.
+    pub fn inverters(&self) -> Vec<&str> {
+        let inverts = |cell: &LibraryCell| cell.inputs.len() == 1 && matches!(cell.outputs.as_slice(), [(_, Some(table))] if table == &[true, false]);
+        self.cells.iter().filter(|cell| inverts(cell)).map(|cell| cell.name.as_str()).collect()
+    }
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -356,6 +362,9 @@ mod tests {
         assert_eq!(nand2b.two_input_table(), Some(&[true, false, true, true][..]));
         assert_eq!(library.cells[1].two_input_table(), None);
         assert!(library.has_cell("inv") && !library.has_cell("buf"));
+        assert_eq!(library.inverters(), vec!["inv"]);
+        let buffer = parse_library(&library_text(&cell_text("buf", &["A"], "A")), "test.lib").unwrap();
+        assert!(buffer.inverters().is_empty());
         assert!(check_nand2(&library, "test.lib").is_ok());
     }
 

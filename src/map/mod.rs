@@ -124,6 +124,13 @@ pub fn map_command(options: MapOptions) -> Result<()> {
     // Check the run, the netlist and the statistics
     let log_label = shown.log.display().to_string();
     if let Err(error) = netlist::check_log(&log, &log_label) {
+        if log.contains("proof did fail") {
+            let mut reason = format!("the netlist of {top} that ABC wrote differs from the design (Yosys's sat prints inputs where they differ in {log_label})");
+            if library.inverters().is_empty() {
+                reason.push_str(&format!("; {library_label} has no inverter, and ABC warns that its mapper may then not work correctly"));
+            }
+            bail!("{reason}");
+        }
         bail!("yosys failed on {} ({}): {error}", options.design.display(), output.status);
     }
     if !output.status.success() {
@@ -161,6 +168,9 @@ mod tests {
             "delete t:$scopeinfo",
             "stat -liberty /l/x.lib",
             "write_verilog -noattr -noexpr /o/n.v",
+            "read_liberty /l/x.lib",
+            "read_verilog /o/n.v",
+            "sat -verify -prove trigger 0 -show-inputs -show-outputs miter",
         ] {
             assert!(script.lines().any(|found| found == line), "{line} is missing");
         }
