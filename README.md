@@ -1,6 +1,6 @@
 # SHARQ
 
-SHARQ (Single-event Hit And Robustness Qualifier) tells a low-voltage design team which sg13g2_stdcell combinational cells it can trust as the supply is lowered, and why. It injects single-event transients, modelled as a double-exponential current, into the kit's transistor netlists, runs ngspice in batch mode, reads every result from `.measure` lines, and ranks the cells by the least charge that flips an inverter chain behind them. It also ties each transistor on in turn (stuck-on faults) and reports which of these faults the output level or the supply current reveals, and cuts each transistor open in turn, runs every ordered pair of input vectors, and reports which pairs expose the fault and how long a floating net holds a wrong level. It characterises an NLDM Liberty library of the six cells at the nominal supply, with each output's worst critical charge as user attributes, into `build/lib/`. The library of a run of commit 5efb3a79d119 is committed under `lib/`, but signoff does not judge it yet, and the lower supplies have none (see `signoff/pending`).
+SHARQ (Single-event Hit And Robustness Qualifier) tells a low-voltage design team which sg13g2_stdcell combinational cells it can trust as the supply is lowered, and why. It injects single-event transients, modelled as a double-exponential current, into the kit's transistor netlists, runs ngspice in batch mode, reads every result from `.measure` lines, and ranks the cells by the least charge that flips an inverter chain behind them. It also ties each transistor on in turn (stuck-on faults) and reports which of these faults the output level or the supply current reveals, and cuts each transistor open in turn, runs every ordered pair of input vectors, and reports which pairs expose the fault and how long a floating net holds a wrong level. It characterises an NLDM Liberty library of the six cells at the nominal supply, with each output's worst critical charge as user attributes, into `build/lib/`. `sharq map` maps a design onto such a library with Yosys and checks the netlist. The library of a run of commit 5efb3a79d119 is committed under `lib/`, but signoff does not judge it yet, and the lower supplies have none (see `signoff/pending`).
 
 The method is that of *Permanent and single event transient faults reliability evaluation EDA tool* (Sections 2 and 3), repeated on the IHP sg13g2 kit. The user guide and the method are in `doc/method.md`.
 
@@ -11,7 +11,7 @@ The method is that of *Permanent and single event transient faults reliability e
 | Rust (cargo) | Builds `sharq` |
 | ngspice 45 | Every simulation; `PDK=ihp-sg13g2` is set for each run |
 | IHP sg13g2 kit under `$PDK_ROOT` | Cell netlists, Liberty header, LEF cell sizes, device models |
-| Yosys, OpenSTA (`sta`), yosys-abc | The tests read every committed Liberty file under `lib/` with all three, and the fragments that they write with Yosys and OpenSTA |
+| Yosys, OpenSTA (`sta`), yosys-abc | `sharq map` runs Yosys, whose `abc` pass calls yosys-abc. The tests read every committed Liberty file under `lib/` with all three, and the fragments that they write with Yosys and OpenSTA |
 | `signoff` | The project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` |
 | make, patch | The build steps, and the planted faults of the sign-off |
 
@@ -52,6 +52,7 @@ The program itself:
 | `sharq liberty merge [--out DIR] [--corner C]` | Joins the fragments of a corner into its library again, and refuses with their names any missing fragment or any made by another commit, edited after it was written, or with another header |
 | `sharq liberty converge [--cell CELL]` | Runs the start grid and its midpoints at the decks' settings and at half the step with tighter tolerances, and fails when an entry moves by more than 0.5% |
 | `sharq coverage [--results DIR] [--out FILE]` | Counts, for each cell and corner, the stuck-on faults that some vector detects by logic and by current and the stuck-open faults that some pair of vectors detects, from `DIR/stuck_on_CORNER.csv` and `DIR/stuck_open_CORNER.csv` (default `reports`) into `coverage.md` beside them |
+| `sharq map --liberty LIB --design FILE [--top NAME] [--out DIR]` | Maps a Verilog design onto a Liberty library with Yosys and ABC (`synth/map.ys`) into `DIR/DESIGN_CORNER.v`, with Yosys's log beside it (default `build/map`). A library without a NAND2-equivalent cell is refused before Yosys runs, and the map fails when Yosys reports an error, when the netlist holds a cell that is not the library's or a generic gate, or when Yosys's `sat` does not prove it equal to the design. `make map` maps `synth/half_adder.v` and `synth/rca4.v` onto every `lib/sharq_sg13g2_*.lib` |
 
 `--jobs N` sets the number of ngspice runs in parallel (one a core by default). `make all`, `make sample` and `make fault-run` pass `JOBS` on as `--jobs` (`make all JOBS=3`) and `make signoff` as `-j`, and without it they take `OMP_NUM_THREADS`, which signoff sets to the cores it grants a build (one for a planted fault).
 

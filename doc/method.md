@@ -70,6 +70,8 @@ A run stops as soon as the chain output passes VDD/2, because nothing after that
 | `sharq liberty` | Characterises the six cells at typ_1p20V_25C into `build/lib/` (`--cell`, `--out`, `--results` and `--fresh` choose others) |
 | `sharq liberty merge` | Joins the fragments of `build/lib/cells/typ_1p20V_25C/` into the library again |
 | `sharq liberty converge` | The convergence study of the arc decks' settings |
+| `make map` | Maps `synth/half_adder.v` and `synth/rca4.v` onto every `lib/sharq_sg13g2_*.lib` into `build/map/` |
+| `sharq map --liberty LIB --design FILE` | Maps one design onto one library (see Mapping a design) |
 
 `--jobs N` limits the number of ngspice processes. Every run writes its deck, a copy of the kit's `.spiceinit` and `run.log` into its own folder under `build/runs/`.
 
@@ -466,6 +468,33 @@ The test `opensta_without_default_arcs_agrees_with_ngspice_on_the_xor2_paths` ti
 | A fall to X rise (B=1) | 111.07 ps | 110.80 ps (−0.24%) | 128.40 ps (+15.60%) |
 
 At this point B=0 is the slower state for both output edges, so there the default group gives the same delay. At B=1 the default group gives the delay of B=0, and OpenSTA puts A rising to X falling 41.6% above ngspice. With default arcs off, and with either setting when B is held, every path lies within 0.3% of ngspice. The figures come from `cargo test --release --locked --test default_arcs -- --nocapture` on commit 1f3cb92 with OpenSTA 3.1.0, on the fragment of sg13g2_xor2_1 written by `sharq liberty` on commit 81841d6.
+
+### Mapping a design
+
+`sharq map` maps a Verilog design onto a Liberty library with Yosys and ABC, in the steps of `synth/map.ys`. The design is read and flattened, mapped with `abc -liberty LIB -script +strash;map;topo`, cleared of the scope markers that flattening leaves, counted with `stat -liberty LIB` and written with `write_verilog -noattr -noexpr`. ABC's default script crashes on a library that has no buffer and no two-input AND, NAND, OR or NOR, which is the case here (design review R5), so the script is named. ABC's warnings that it cannot detect the buffer and the AND2, NAND2, OR2 and NOR2 gates are expected for this library.
+
+```
+sharq map --liberty lib/sharq_sg13g2_typ_1p20V_25C.lib --design synth/rca4.v
+```
+
+The top module is the design's file name unless `--top` names another. The netlist is written to `build/map/DESIGN_CORNER.v`, with Yosys's log in `DESIGN_CORNER.log` and the filled script in `DESIGN_CORNER.ys`, where CORNER is the library's file name without `sharq_sg13g2_` (`--out` chooses another folder). `make map` maps `synth/half_adder.v` and `synth/rca4.v` onto every `lib/sharq_sg13g2_*.lib`, and fails when there is none.
+
+The library is refused before Yosys runs when it does not read, or when none of its cells is a NAND2 equivalent: a two-input cell whose truth table has one or three ones, which makes it a NAND, AND, OR or NOR up to inverted inputs. In the six-cell library sg13g2_nand2b_1 is the only one, and without it ABC stops with "Could not match both phases of AIG node" (design review U5). A copy of the library without sg13g2_nand2b_1 is refused with this message:
+
+```
+sharq: LIB: no cell is a NAND2 equivalent, a two-input cell whose truth table has one or three ones (NAND, AND, OR or NOR up to inverted inputs), and its two-input cells are sg13g2_xor2_1 (2 ones). ABC cannot map onto such a library ("Could not match both phases of AIG node"), so Yosys was not run
+```
+
+The map fails, and no `.v` is written, when Yosys exits non-zero or prints an error, when an instance is not a cell of the library, when a generic gate (such as `$_AND_` or `$and`) is left, or when Yosys's `sat` does not prove the written netlist equal to the design. For the proof the netlist is read back with the cells' functions from the library. The proof is needed because ABC does not always fail when it cannot map. Onto a copy without sg13g2_inv_8, which leaves no inverter, ABC warns that its mapper may not work correctly and exits 0, but the half adder's carry comes out as a + !b (one sg13g2_nand2b_1 with A_N on a), and the netlist of rca4 differs from its design too. `sharq map` refuses both and names the missing inverter. A netlist that fails a check is left as `DESIGN_CORNER.unchecked.v`.
+
+The committed library gives these maps, both proved equal to their designs:
+
+| Design | sg13g2_inv_8 | sg13g2_nand2b_1 | sg13g2_xor2_1 | Cells | Area |
+|---|---|---|---|---|---|
+| half_adder | 2 | 1 | 1 | 4 | 59.875 µm² |
+| rca4 | 12 | 12 | 8 | 32 | 442.714 µm² |
+
+sg13g2_inv_8 is the library's only inverter, so every inverter of a map is this large cell, and in rca4 the twelve of them take 49% of the area. The figures come from `make map` on commit 66cec06 with Yosys 0.69.
 
 ### What signoff found on this library
 
