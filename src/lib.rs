@@ -6,6 +6,7 @@ pub mod histogram;
 pub mod kit;
 pub mod liberty;
 pub mod logic;
+pub mod map;
 pub mod netlist;
 pub mod nodes;
 pub mod operating_point;
