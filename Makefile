@@ -12,7 +12,7 @@ JOBS ?= $(OMP_NUM_THREADS)
 SHARQ_JOBS := $(if $(JOBS),--jobs $(JOBS))
 unexport JOBS
 
-.PHONY: all build test sample publish signoff pending check fault-run fault-stuck-on fault-stuck-open clean
+.PHONY: all build test sample publish paths signoff pending check fault-run fault-stuck-on fault-stuck-open clean
 
 # Main job: the six cells at the four corners, the threshold voltages of the devices,
 # the stuck-open faults, and the Liberty at the nominal supply with the charges just searched
@@ -55,6 +55,16 @@ publish:
 	$(SHARQ) rank --results reports --out reports/ranking.md
 	$(SHARQ) plot --results reports --out reports/qcrit_vs_supply.svg
 	$(SHARQ) coverage --results reports --out reports/coverage.md
+
+# Timed paths of the 4-bit adder at typ_1p20V_25C: map it onto the committed library
+# (abc needs TMPDIR=/tmp), then time its worst paths in OpenSTA and ngspice into
+# reports/paths.md. sharq paths fails when a path lies more than 10% from ngspice.
+PATHS_LIBRARY := lib/sharq_sg13g2_typ_1p20V_25C.lib
+PATHS_NETLIST := build/paths/rca4_typ_1p20V_25C.v
+paths: build
+	mkdir -p build/paths
+	TMPDIR=/tmp yosys -q -p "read_verilog synth/rca4.v; synth -flatten -top rca4; abc -liberty $(PATHS_LIBRARY) -script +strash;map;topo; delete t:\$$scopeinfo; opt_clean; write_verilog -noattr -noexpr $(PATHS_NETLIST)"
+	$(SHARQ) $(SHARQ_JOBS) paths --netlist $(PATHS_NETLIST) --library $(PATHS_LIBRARY)
 
 pending:
 	@echo "Open items (signoff/pending):"

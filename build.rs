@@ -16,7 +16,7 @@ fn main() {
     println!("cargo:rustc-env=SHARQ_COMMIT={described}");
 
     // Rerun on a commit, a checkout or a change of the sources, so the dirty mark stays true
-    for path in [".git/HEAD", ".git/index", ".git/refs", "src", "templates"] {
+    for path in [".git/HEAD", ".git/index", ".git/refs", "src", "templates", "sta"] {
         println!("cargo:rerun-if-changed={path}");
     }
 }

@@ -77,7 +77,7 @@ mod tests {
 
     #[test]
     fn every_template_has_a_title_line() {
-        for template in [OP_LEVELS, SET_STRIKE, CHAIN_DELAY, STUCK_ON, crate::stuck::open::TEMPLATE] {
+        for template in [OP_LEVELS, SET_STRIKE, CHAIN_DELAY, STUCK_ON, crate::stuck::open::TEMPLATE, crate::paths::deck::TEMPLATE] {
             let title = template.lines().next().unwrap();
             assert!(!title.starts_with('.') && !title.is_empty(), "{title}");
         }

@@ -8,6 +8,7 @@ pub mod logic;
 pub mod netlist;
 pub mod nodes;
 pub mod operating_point;
+pub mod paths;
 pub mod plot;
 pub mod rank;
 pub mod replay;

@@ -6,6 +6,7 @@ use clap::{Args, Parser, Subcommand};
 
 use sharq::liberty::{self, LibertyOptions};
 use sharq::nodes::{self, NodesOptions};
+use sharq::paths::{self, PathsOptions};
 use sharq::plot::{self, PlotOptions};
 use sharq::rank::{self, RankOptions};
 use sharq::replay::{self, ReplayOptions};
@@ -21,7 +22,7 @@ use sharq::{run, strike, study};
 #[command(
     name = "sharq",
     version,
-    about = "Critical charges of single-event transients, stuck-on and stuck-open faults in the combinational cells of sg13g2_stdcell, with replay, ranking, plot, coverage and holding times, the threshold voltages of the kit's low-voltage devices, and NLDM Liberty of the cells at the nominal supply with their critical charges"
+    about = "Critical charges of single-event transients, stuck-on and stuck-open faults in the combinational cells of sg13g2_stdcell, with replay, ranking, plot, coverage and holding times, the threshold voltages of the kit's low-voltage devices, NLDM Liberty of the cells at the nominal supply with their critical charges, and timed paths of mapped designs in OpenSTA against ngspice"
 )]
 struct Cli {
     /// Parallel ngspice runs, at least 1 (default: one a core)
@@ -55,6 +56,33 @@ enum Command {
     Coverage(CoverageArgs),
     /// Characterise NLDM Liberty of the cells: one fragment a cell, merged into the corner's library
     Liberty(LibertyArgs),
+    /// Time the worst paths of a mapped design in OpenSTA and in ngspice, and compare them
+    Paths(PathsArgs),
+}
+
+#[derive(Args)]
+struct PathsArgs {
+    /// Mapped gate-level Verilog of one flat module
+    #[arg(long)]
+    netlist: PathBuf,
+    /// Liberty library that the netlist is mapped onto
+    #[arg(long, default_value = "lib/sharq_sg13g2_typ_1p20V_25C.lib")]
+    library: PathBuf,
+    /// Corner of the library (only typ_1p20V_25C has one)
+    #[arg(long, default_value = paths::CORNER)]
+    corner: String,
+    /// Report to write
+    #[arg(long, default_value = "reports/paths.md")]
+    out: PathBuf,
+    /// Folder of the OpenSTA and ngspice runs
+    #[arg(long, default_value = "build/runs/paths")]
+    runs: PathBuf,
+}
+
+impl PathsArgs {
+    fn options(self) -> PathsOptions {
+        PathsOptions { netlist: self.netlist, library: self.library, corner: self.corner, out: self.out, runs: self.runs }
+    }
 }
 
 #[derive(Args)]
@@ -403,6 +431,7 @@ fn main() {
             Some(LibertyCommand::Converge(converge)) => liberty::converge_command(&converge.cells, &converge.corners),
             None => liberty::liberty_command(args.options()),
         },
+        Command::Paths(args) => paths::paths_command(args.options()),
     };
     if let Err(error) = result {
         eprintln!("sharq: {error:#}");

@@ -112,14 +112,14 @@ impl Thresholds {
         }
     }
 
-    fn input(&self, edge: Edge) -> f64 {
+    pub fn input(&self, edge: Edge) -> f64 {
         match edge {
             Edge::Rise => self.input_rise,
             Edge::Fall => self.input_fall,
         }
     }
 
-    fn output(&self, edge: Edge) -> f64 {
+    pub fn output(&self, edge: Edge) -> f64 {
         match edge {
             Edge::Rise => self.output_rise,
             Edge::Fall => self.output_fall,
@@ -127,7 +127,7 @@ impl Thresholds {
     }
 
     /// The two slew levels in the order that an edge passes them.
-    fn slew_levels(&self, edge: Edge) -> (f64, f64) {
+    pub fn slew_levels(&self, edge: Edge) -> (f64, f64) {
         match edge {
             Edge::Rise => (self.slew_lower_rise, self.slew_upper_rise),
             Edge::Fall => (self.slew_upper_fall, self.slew_lower_fall),

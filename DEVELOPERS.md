@@ -4,7 +4,8 @@
 
 | Path | Contents |
 |---|---|
-| `src/` | One module a responsibility: `kit`, `netlist`, `cell`, `logic`, `operating_point` (the measured level of every net of a cell at every vector), `nodes`, `strike`, `deck`, `run`, `set`, `rank`, `plot`, `replay` (the checking code, with the command's set-up in `replay::command`, which takes the kit and its corners from `study` but not the study's cell model), `study` (the kit, netlists and corners that the commands share, with the run folders and the operating points of every cell and corner in parallel), and the folder `stuck` (`vth` for threshold voltages, `on` for stuck-on faults, `open` for stuck-open faults and holding times, `open_run` for the stuck-open run and the hold-step study, `coverage`), and the folder `liberty` (`arcs` for arcs and side states from the function, `function` for Liberty expressions, `grid` for tables, interpolation and refinement, `bench` for the arc, capacitance and leakage decks, `writer` for the Liberty text). Each module owns the body of its command, which takes a plain options struct. `main.rs` holds the clap definitions and the dispatch |
+| `src/` | One module a responsibility: `kit`, `netlist`, `cell`, `logic`, `operating_point` (the measured level of every net of a cell at every vector), `nodes`, `strike`, `deck`, `run`, `set`, `rank`, `plot`, `replay` (the checking code, with the command's set-up in `replay::command`, which takes the kit and its corners from `study` but not the study's cell model), `study` (the kit, netlists and corners that the commands share, with the run folders and the operating points of every cell and corner in parallel), and the folder `stuck` (`vth` for threshold voltages, `on` for stuck-on faults, `open` for stuck-open faults and holding times, `open_run` for the stuck-open run and the hold-step study, `coverage`), the folder `liberty` (`arcs` for arcs and side states from the function, `function` for Liberty expressions, `grid` for tables, interpolation and refinement, `bench` for the arc, capacitance and leakage decks, `writer` for the Liberty text), and the folder `paths` (`verilog` for mapped netlists, `library` for the cells and tables of a Liberty file, `sta` for OpenSTA runs and their reports, `sensitise` for logic simulation and side vectors, `deck` for the path decks). Each module owns the body of its command, which takes a plain options struct. `main.rs` holds the clap definitions and the dispatch |
+| `sta/` | OpenSTA scripts, embedded in the binary (`paths.tcl`, the timed paths of a mapped design) |
 | `templates/` | SPICE deck templates with `{name}` fields (`{{` and `}}` are SPICE braces), embedded in the binary |
 | `reports/` | Committed results of the fixed sample, each with its generator in a header line or named in the Makefile |
 | `signoff/` | `sharq.toml`, the locked `sharq.limits.toml` (a copy of the shared lock, never edited here) and `pending` |

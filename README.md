@@ -29,7 +29,7 @@ Run the tests, the fixed sample and the sign-off, as CI does:
 make check
 ```
 
-`make all` writes `build/results/set_CORNER.csv`, `build/results/stuck_on_CORNER.csv`, `build/results/nodes_check.md`, `build/results/thresholds.csv`, the stuck-open files of each corner, and the Liberty of the six cells at typ_1p20V_25C under `build/lib/`. `make check` builds, runs `cargo test`, reruns the fixed sample (the critical charges of sg13g2_nand2b_1 and sg13g2_xor2_1 and the stuck-on and stuck-open faults of sg13g2_nand2b_1, at the four corners) into copies of the published results in `build/results`, runs `signoff run signoff/sharq.toml` and prints the pending list. `make publish` copies the results of `make all` into `reports/` (with `reports/thresholds.csv`, `reports/stuck_open_CORNER.csv` and `reports/hold_sample_CORNER.csv`), writes `reports/ranking.md` and `reports/coverage.md`, and draws `reports/qcrit_vs_supply.svg`.
+`make all` writes `build/results/set_CORNER.csv`, `build/results/stuck_on_CORNER.csv`, `build/results/nodes_check.md`, `build/results/thresholds.csv`, the stuck-open files of each corner, and the Liberty of the six cells at typ_1p20V_25C under `build/lib/`. `make paths` maps the 4-bit ripple-carry adder (`synth/rca4.v`) onto the committed library with Yosys and runs `sharq paths` on it. `make check` builds, runs `cargo test`, reruns the fixed sample (the critical charges of sg13g2_nand2b_1 and sg13g2_xor2_1 and the stuck-on and stuck-open faults of sg13g2_nand2b_1, at the four corners) into copies of the published results in `build/results`, runs `signoff run signoff/sharq.toml` and prints the pending list. `make publish` copies the results of `make all` into `reports/` (with `reports/thresholds.csv`, `reports/stuck_open_CORNER.csv` and `reports/hold_sample_CORNER.csv`), writes `reports/ranking.md` and `reports/coverage.md`, and draws `reports/qcrit_vs_supply.svg`.
 
 The program itself:
 
@@ -51,6 +51,7 @@ The program itself:
 | `sharq liberty [--cell CELL] [--corner C] [--out DIR] [--results DIR] [--rounds N] [--axis-points N] [--fresh]` | Characterises NLDM Liberty at typ_1p20V_25C (the only corner whose grid is built): every arc and side state, delay and transition tables refined until interpolation meets the direct run, pin capacitance, leakage, and the worst critical charge of `DIR/set_CORNER.csv` (default `reports`) on each output. Writes one whole one-cell library a cell to `cells/CORNER/CELL.lib` under `--out` (default `build/lib`) as soon as the cell is done, keeps a fragment unless `--fresh` when this binary's commit made it with the same settings and its body still matches the hash on its settings line, and merges the fragments into `sharq_sg13g2_CORNER.lib` only when every cell of the study has one. A cell whose refinement needs more than `--rounds` (6) rounds or `--axis-points` (20) points an axis is named with its reason and gets no fragment, the other cells are written, and the run exits non-zero |
 | `sharq liberty merge [--out DIR] [--corner C]` | Joins the fragments of a corner into its library again, and refuses with their names any missing fragment or any made by another commit, edited after it was written, or with another header |
 | `sharq liberty converge [--cell CELL]` | Runs the start grid and its midpoints at the decks' settings and at half the step with tighter tolerances, and fails when an entry moves by more than 0.5% |
+| `sharq paths --netlist FILE [--library LIB] [--out FILE] [--runs DIR]` | Times the longest path to each output bit of a mapped netlist, rising and falling, with OpenSTA (`sta/paths.tcl`) on the library (default `lib/sharq_sg13g2_typ_1p20V_25C.lib`), finds the side vectors that carry each path's edge, and runs each path in ngspice at the vector that STA finds slowest. Writes the comparison to `reports/paths.md` and exits non-zero when a path lies more than 10% from ngspice |
 | `sharq coverage [--results DIR] [--out FILE]` | Counts, for each cell and corner, the stuck-on faults that some vector detects by logic and by current and the stuck-open faults that some pair of vectors detects, from `DIR/stuck_on_CORNER.csv` and `DIR/stuck_open_CORNER.csv` (default `reports`) into `coverage.md` beside them |
 
 `--jobs N` sets the number of ngspice runs in parallel (one a core by default). `make all`, `make sample` and `make fault-run` pass `JOBS` on as `--jobs` (`make all JOBS=3`) and `make signoff` as `-j`, and without it they take `OMP_NUM_THREADS`, which signoff sets to the cores it grants a build (one for a planted fault).
