@@ -8,7 +8,8 @@ use std::sync::Mutex;
 
 use sharq::liberty::arcs::Edge;
 use sharq::liberty::function;
-use sharq::paths::deck;
+use rayon::prelude::*;
+use sharq::paths::deck::{self, SpiceTiming};
 use sharq::paths::sensitise::{self, Vector};
 use sharq::paths::sta::ReportedPath;
 use sharq::paths::verilog::Net;
@@ -179,6 +180,44 @@ fn a_side_input_that_blocks_the_edge_fails_its_deck_with_the_net_where_it_stops(
     // The deck at the kept vector runs
     let timing = deck::run_path(&half_adder.bench(), case, vector, "c rise at b=1", &work.join("kept")).unwrap_or_else(|error| panic!("{error:#}"));
     assert_eq!(timing.arrivals.len(), 3);
+}
+
+/// Halving the step with tolerances a tenth as wide may move a path delay this far, in percent.
+const STEP_BOUND_PCT: f64 = 0.5;
+
+#[test]
+fn halving_the_step_moves_the_longest_path_by_less_than_half_a_percent() {
+    let _turn = SIMULATOR.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+    let work = workspace("step");
+    let adder = setup(RCA4);
+    let planned = paths::plan(&adder, &work).unwrap_or_else(|error| panic!("{error:#}"));
+    let path = planned.iter().find(|path| path.label == "co fall").expect("a path to co falling");
+    let (vector, case) = path.chosen.as_ref().unwrap();
+
+    // The same deck at the decks' settings and at the finer ones, side by side
+    let fine = adder.settings.finer();
+    let coarse = adder.settings;
+    let settings = [("coarse", coarse), ("fine", fine)];
+    let runs: Vec<SpiceTiming> = two_jobs().install(|| {
+        settings
+            .par_iter()
+            .map(|(name, settings)| {
+                let mut bench = adder.bench();
+                bench.settings = settings;
+                deck::run_path(&bench, case, vector, &format!("co fall, {name}"), &work.join(name)).unwrap_or_else(|error| panic!("{error:#}"))
+            })
+            .collect()
+    });
+    let (coarse, fine) = (&runs[0], &runs[1]);
+    println!("co fall: {:.3} ps at a step of {:.3} ps, {:.3} ps at {:.3} ps", coarse.delay * 1e12, coarse.step * 1e12, fine.delay * 1e12, fine.step * 1e12);
+    assert!(fine.step < coarse.step, "the finer run took no smaller step");
+    let mut worst: f64 = 0.0;
+    for (k, (a, b)) in coarse.arrivals.iter().zip(&fine.arrivals).enumerate() {
+        let change = (a - b) / b * 100.0;
+        println!("  arc {}: {:.3} ps, then {:.3} ps ({change:+.4}%)", k + 1, a * 1e12, b * 1e12);
+        worst = worst.max(change.abs());
+    }
+    assert!(worst <= STEP_BOUND_PCT, "an arrival moved by {worst:.4}%");
 }
 
 #[test]
