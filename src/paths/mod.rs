@@ -207,6 +207,8 @@ pub struct Row {
     pub sta_case: Option<f64>,
     pub sta_free: f64,
     pub spice: Option<f64>,
+    /// The arc furthest from ngspice, with its error in percent
+    pub worst_arc: Option<(String, f64)>,
     pub failure: Option<String>,
 }
 
@@ -245,6 +247,7 @@ pub fn simulate(setup: &Setup, planned: &[Planned], folder: &Path) -> Vec<Row> {
                 sta_case: None,
                 sta_free: path.unconstrained.arrival,
                 spice: None,
+                worst_arc: None,
                 failure: None,
             };
             let Some((vector, case)) = &path.chosen else {
@@ -256,8 +259,9 @@ pub fn simulate(setup: &Setup, planned: &[Planned], folder: &Path) -> Vec<Row> {
             row.sta_case = Some(case.arrival);
             let title = format!("{} of {}, {} {} at {}", path.label, setup.module.name, row.start, row.start_edge.name(), row.vector);
             match deck::run_path(&bench, case, vector, &title, &folder.join(folder_name(&path.label))) {
-                Ok(SpiceTiming { delay, step, passes, .. }) => {
+                Ok(SpiceTiming { delay, step, passes, arrivals, .. }) => {
                     row.spice = Some(delay);
+                    row.worst_arc = worst_arc(case, &arrivals);
                     println!("{}: STA {:.2} ps, ngspice {:.2} ps ({:+.2}%), step {:.3} ps, {passes} pass(es)", row.label, case.arrival * 1e12, delay * 1e12, row.error_pct().unwrap_or(f64::NAN), step * 1e12);
                 }
                 Err(error) => {
@@ -268,6 +272,22 @@ pub fn simulate(setup: &Setup, planned: &[Planned], folder: &Path) -> Vec<Row> {
             row
         })
         .collect()
+}
+
+/// The arc whose STA delay lies furthest from its ngspice delay, the first one on a tie. An
+/// arc's ngspice delay is the difference of the arrivals at its input and its output.
+pub fn worst_arc(path: &ReportedPath, arrivals: &[f64]) -> Option<(String, f64)> {
+    let mut best: Option<(String, f64)> = None;
+    let mut before = 0.0;
+    for (arc, arrival) in path.arcs.iter().zip(arrivals) {
+        let spice = arrival - before;
+        before = *arrival;
+        let error = (arc.delay - spice) / spice * 100.0;
+        if best.as_ref().is_none_or(|(_, found)| error.abs() > found.abs()) {
+            best = Some((format!("{}/{}", arc.instance, arc.input_pin), error));
+        }
+    }
+    best
 }
 
 /// The row with the largest error in magnitude, the first one on a tie.
@@ -326,12 +346,12 @@ pub fn report_text(setup: &Setup, rows: &[Row]) -> String {
         setup.library_path.display()
     ));
     text.push_str(&format!(
-        "Every input is driven with a slew of {:.0} ps (20% to 80%) and every output is loaded with {:.0} fF. Each path is the longest that OpenSTA reports to its end and edge, timed again with its side inputs held by case analysis at the vector shown, which is the slowest in STA of the vectors that carry the edge along exactly its pins. ngspice runs the same path at the same vector with the kit's transistor netlists. The error is (STA − ngspice)/ngspice, and the limit is {ERROR_LIMIT_PCT}%.\n\n",
+        "Every input is driven with a slew of {:.0} ps (20% to 80%) and every output is loaded with {:.0} fF. Each path is the longest that OpenSTA reports to its end and edge, timed again with its side inputs held by case analysis at the vector shown, which is the slowest in STA of the vectors that carry the edge along exactly its pins. ngspice runs the same path at the same vector with the kit's transistor netlists. The error is (STA − ngspice)/ngspice, and the limit is {ERROR_LIMIT_PCT}%. The worst arc is the cell whose own delay, from its input's 50% crossing to its output's, lies furthest from ngspice in the same run; it is shown and not limited.\n\n",
         INPUT_SLEW_S * 1e12,
         OUTPUT_LOAD_F * 1e15
     ));
-    text.push_str("| Start | End | Edges | Cells | Vector | STA, case analysis (ps) | STA, unconstrained (ps) | ngspice (ps) | Error |\n");
-    text.push_str("|---|---|---|---|---|---|---|---|---|\n");
+    text.push_str("| Start | End | Edges | Cells | Vector | STA, case analysis (ps) | STA, unconstrained (ps) | ngspice (ps) | Error | Worst arc |\n");
+    text.push_str("|---|---|---|---|---|---|---|---|---|---|\n");
     for row in rows {
         let error = match (row.error_pct(), &row.failure) {
             (Some(error), _) => format!("{error:+.2}%"),
@@ -339,7 +359,7 @@ pub fn report_text(setup: &Setup, rows: &[Row]) -> String {
             (None, None) => "–".to_string(),
         };
         text.push_str(&format!(
-            "| {} | {} | {} to {} | {} | {} | {} | {} | {} | {} |\n",
+            "| {} | {} | {} to {} | {} | {} | {} | {} | {} | {} | {} |\n",
             row.start,
             row.end,
             row.start_edge.name(),
@@ -349,7 +369,8 @@ pub fn report_text(setup: &Setup, rows: &[Row]) -> String {
             picoseconds(row.sta_case),
             picoseconds(Some(row.sta_free)),
             picoseconds(row.spice),
-            error
+            error,
+            row.worst_arc.as_ref().map_or_else(|| "–".to_string(), |(arc, error)| format!("{arc} {error:+.2}%"))
         ));
     }
     text.push('\n');
@@ -411,6 +432,7 @@ mod tests {
             sta_case: Some(sta),
             sta_free: sta,
             spice: Some(spice),
+            worst_arc: None,
             failure: None,
         }
     }
@@ -448,6 +470,39 @@ mod tests {
         let tie = row("tie", 105.0, 100.0);
         assert_eq!(worst(&[large.clone(), tie.clone()]).unwrap().label, "large");
         assert_eq!(worst(&[tie, large]).unwrap().label, "tie");
+    }
+
+    #[test]
+    fn the_worst_arc_is_the_largest_magnitude_in_either_order() {
+        let arc = |instance: &str, delay: f64| sta::ReportedArc {
+            instance: instance.to_string(),
+            cell: "sg13g2_inv_8".to_string(),
+            input_pin: "A".to_string(),
+            input_edge: Edge::Rise,
+            input_slew: 100e-12,
+            output_pin: "Y".to_string(),
+            output_edge: Edge::Fall,
+            output_slew: 50e-12,
+            load: 10e-15,
+            delay,
+        };
+        let path = |arcs: Vec<sta::ReportedArc>| ReportedPath {
+            start: "a".to_string(),
+            start_edge: Edge::Rise,
+            start_slew: 100e-12,
+            end_load: 10e-15,
+            arrival: arcs.iter().map(|arc| arc.delay).sum(),
+            arcs,
+            end: "y".to_string(),
+            end_edge: Edge::Fall,
+        };
+        // ngspice gives 100 ps to each arc; STA is 5% over on one and 8% under on the other
+        let found = worst_arc(&path(vec![arc("_1_", 105e-12), arc("_2_", 92e-12)]), &[100e-12, 200e-12]).unwrap();
+        assert_eq!(found.0, "_2_/A");
+        assert!((found.1 + 8.0).abs() < 1e-9);
+        let found = worst_arc(&path(vec![arc("_1_", 92e-12), arc("_2_", 105e-12)]), &[100e-12, 200e-12]).unwrap();
+        assert_eq!(found.0, "_1_/A");
+        assert_eq!(worst_arc(&path(Vec::new()), &[]), None);
     }
 
     #[test]
