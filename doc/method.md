@@ -70,6 +70,8 @@ A run stops as soon as the chain output passes VDD/2, because nothing after that
 | `sharq liberty` | Characterises the six cells at typ_1p20V_25C into `build/lib/` (`--cell`, `--out`, `--results` and `--fresh` choose others) |
 | `sharq liberty merge` | Joins the fragments of `build/lib/cells/typ_1p20V_25C/` into the library again |
 | `sharq liberty converge` | The convergence study of the arc decks' settings |
+| `make paths` | Maps the 4-bit adder onto the committed library and compares its timed paths in OpenSTA and ngspice into `reports/paths.md` (see Timed paths) |
+| `sharq paths --netlist FILE` | The same comparison for any mapped netlist of the library's cells (`--library`, `--out` and `--runs` choose other paths) |
 
 `--jobs N` limits the number of ngspice processes. Every run writes its deck, a copy of the kit's `.spiceinit` and `run.log` into its own folder under `build/runs/`.
 
@@ -481,6 +483,63 @@ The library of the run above was judged by signoff's `liberty`, `arcs` and `refe
 | sg13g2_inv_8 | 8 | −1.11% (A to Y, fall delay between points) |
 
 Pin capacitances lay within the range of signoff's own charge over swing or at most 3.6% outside it (sg13g2_mux2_1 S: 5.595 fF against 5.392 to 5.4 fF), and the leakage states it sampled agreed with its sum over all sources to the digits printed. `reference` gave a median error of 3.81% against the kit's tables over 27,668 entries (3.79% for delays, 3.82% for slews), with sg13g2_inv_8 furthest at 7.81%.
+
+## Timed paths
+
+`sharq paths` checks the library where it is used: it times the longest paths of a mapped design with OpenSTA and runs the same paths in ngspice with the kit's transistor netlists. `make paths` maps the 4-bit ripple-carry adder (`synth/rca4.v`) onto the committed library with Yosys, as `read_verilog`, `synth -flatten -top rca4`, `abc -liberty LIB -script +strash;map;topo`, removal of `$scopeinfo` cells, `opt_clean` and `write_verilog -noattr -noexpr`, which gives 12 sg13g2_inv_8, 12 sg13g2_nand2b_1 and 8 sg13g2_xor2_1. It then runs `sharq paths` on the netlist into `reports/paths.md`.
+
+Every input is driven with a slew of 100 ps (20% to 80%) and every output is loaded with 10 fF, both inside the library's grid. OpenSTA and the decks use the same two values.
+
+### Method
+
+| Step | What is done |
+|---|---|
+| Worst paths | `sta/paths.tcl` reads the library and the netlist, sets `sta_cond_default_arcs_enabled 0` (see Default arcs in static timing), the input slew and the output load, and reports the longest unconstrained path to each output bit, rising and falling at the end, with the slew, load and delay of every arc |
+| Side vectors | The mapped netlist is simulated by logic with the library's cell functions at every vector of the other inputs (2^8 for the adder), once with the start at each level. A vector is kept when every pin of the path switches with the edge that OpenSTA reports and every other input pin of each cell on the path holds its level |
+| Case analysis | Each kept vector is timed again in OpenSTA with `set_case_analysis` on the side inputs, through the same pins. The vector with the largest delay is kept, the first one on a tie, so that OpenSTA and ngspice time the same sensitised path |
+| Deck | Every instance becomes an X line of its kit subcircuit from `sg13g2_stdcell.spice`, its nets placed by pin name in the order of the subcircuit's ports, with VDD and VSS added. The side inputs are held by DC sources, the start is a straight ramp from 20 ps whose 20% to 80% time is the input slew, and every output is loaded with the same load. The transient starts from the operating point |
+| Measures | `meas` lines give the level at time 0, the 50% arrival after the start's 50% crossing and the 20% to 80% transition of every net of the path. The delay of the path is the arrival at its end |
+| Settings | Those of the arc decks: Gear integration with `reltol=1e-4`, `abstol=1e-12`, `vntol=1e-6`, one thread. The largest step is the fastest slew that OpenSTA reports along the path over 50. When it exceeds 1.5 times the fastest measured transition over 50, the deck runs again with a step from that transition, for at most three passes |
+| Error | (STA − ngspice)/ngspice, with the STA delay under case analysis. The unconstrained delay stands beside it |
+
+The run stops once every net of the path has passed its far slew level by half the remaining swing, and at the latest four STA delays and 1 ns after the ramp. A deck fails, and with it the command, when ngspice reports an error (an unknown subcircuit among them), when a net of the path starts more than 10% of the supply from its rail, when a measure is missing, when the start's ramp measures more than 0.1% from the set slew, or when the run reaches its stop time. The message names the net where the edge stops, such as `the edge does not reach net _1_ (_3_/Y, sg13g2_nand2b_1): it never makes its fall crossing`. A path that no vector sensitises fails as well. The report is written in every case, and `sharq paths` then exits non-zero when any path failed or when the error of any path lies more than 10% from ngspice in either direction.
+
+`reports/paths.md` lists every path with its start, end, edges, cells (instance and input pin), vector, the two STA delays, the ngspice delay and the error, and the worst error and the median of the errors' magnitudes. Its last column names the arc whose own delay, from its input's 50% crossing to its output's, lies furthest from ngspice, which is shown but not limited.
+
+### Results
+
+The committed `reports/paths.md` comes from `make paths JOBS=2` on commit c0eb5f9 (22 s for `sharq paths`, 8 cores shared with other runs). Every path passes:
+
+| End | Start | STA (ps) | ngspice (ps) | Error | Worst arc |
+|---|---|---|---|---|---|
+| s[0] rise | a[0] rise | 304.78 | 306.42 | −0.53% | _56_/B (sg13g2_xor2_1), −3.53% |
+| s[0] fall | a[0] fall | 264.37 | 252.84 | +4.56% | _56_/B (sg13g2_xor2_1), +6.60% |
+| s[1] rise | a[0] rise | 435.13 | 426.44 | +2.04% | _40_/A_N (sg13g2_nand2b_1), +18.36% |
+| s[1] fall | b[1] fall | 431.11 | 424.26 | +1.61% | _54_/A (sg13g2_inv_8), −19.81% |
+| s[2] rise | b[1] fall | 581.90 | 602.83 | −3.47% | _46_/A_N (sg13g2_nand2b_1), −26.48% |
+| s[2] fall | b[1] fall | 584.38 | 603.03 | −3.09% | _46_/A_N (sg13g2_nand2b_1), −26.48% |
+| s[3] rise | b[1] fall | 707.29 | 730.21 | −3.14% | _46_/A_N (sg13g2_nand2b_1), −26.48% |
+| s[3] fall | b[1] fall | 709.76 | 730.40 | −2.82% | _46_/A_N (sg13g2_nand2b_1), −26.48% |
+| co rise | a[0] rise | 642.15 | 636.38 | +0.91% | _40_/A_N (sg13g2_nand2b_1), +18.36% |
+| co fall | b[1] fall | 720.32 | 743.71 | −3.14% | _46_/A_N (sg13g2_nand2b_1), −26.48% |
+
+The worst error is +4.56% (s[0] fall) and the median magnitude 2.96% over the 10 paths. Between 8 and 64 of the 256 side vectors sensitise each path, and under case analysis every path keeps its unconstrained delay.
+
+The paths agree better than their arcs. Where a cell drives the input of sg13g2_inv_8, a linear capacitor of the library's pin capacitance (24.52 fF) does not behave like the gate. sg13g2_nand2b_1 A_N falling at B=1, 19.6 ps into that capacitor, takes 160.1 ps in ngspice as in the table, but 134.2 ps into the gate of sg13g2_inv_8, whose input then falls more slowly (175 ps against 150 ps) and delays the inverter behind it. The errors of such neighbouring arcs have opposite signs and largely cancel along a path. The figures come from the half adder's c rise deck and from a probe that replaced its second sg13g2_inv_8 by the capacitor, written by uncommitted code before commit 716d469. The half adder shows the effect at its limit: `sharq --jobs 2 paths --netlist tests/cases/paths/half_adder_typ_1p20V_25C.v` on commit c0eb5f9 gives +10.12% for c rise (a rise through sg13g2_inv_8, sg13g2_nand2b_1 and sg13g2_inv_8 at b=1, 232.79 ps against 211.39 ps) and exits non-zero. Its other paths lie at −0.23% (s rise), −0.20% (s fall) and +6.54% (c fall).
+
+### Tests
+
+`cargo test --release --locked --test paths` runs both designs and took 35.2 s on 2 cores (`taskset -c 0,1`, commit f680d9a):
+
+| Test | What it shows |
+|---|---|
+| `both_designs_run_every_deck_without_a_subcircuit_error_or_a_missing_measure` | Every deck of the half adder and of the adder runs with all its measures, and `sharq paths` passes its gate on the adder |
+| `the_delay_of_a_path_under_case_analysis_is_the_sum_of_its_arcs_in_the_library` | Each of the adder's 10 paths equals, within 0.5%, the sum of its arcs read by bilinear interpolation from the `cell_rise` or `cell_fall` table of the group whose `when` holds under the vector, at the slew and load of the report |
+| `a_side_input_that_blocks_the_edge_fails_its_deck_with_the_net_where_it_stops` | With b=0 the half adder's c rise deck fails and names net _1_ |
+| `halving_the_step_moves_the_longest_path_by_less_than_half_a_percent` | The adder's co fall path moves by at most 0.0023% at half the step with tolerances a tenth as wide |
+| `the_committed_netlists_are_what_yosys_writes` | The netlists under `tests/cases/paths/` equal a fresh map |
+
+Unit tests cover the port order of the X lines, garbled OpenSTA output, the 10% gate on both sides, and the worst error, worst arc and slowest vector with unequal values in both orders.
 
 ## Checks
 
