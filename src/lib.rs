@@ -10,6 +10,7 @@ pub mod map;
 pub mod netlist;
 pub mod nodes;
 pub mod operating_point;
+pub mod paths;
 pub mod plot;
 pub mod rank;
 pub mod replay;

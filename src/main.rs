@@ -8,6 +8,7 @@ use sharq::histogram::{self, HistogramOptions};
 use sharq::liberty::{self, LibertyOptions};
 use sharq::map::{self, MapOptions};
 use sharq::nodes::{self, NodesOptions};
+use sharq::paths::{self, PathsOptions};
 use sharq::plot::{self, PlotOptions};
 use sharq::rank::{self, RankOptions};
 use sharq::replay::{self, ReplayOptions};
@@ -23,7 +24,7 @@ use sharq::{run, strike, study};
 #[command(
     name = "sharq",
     version,
-    about = "Critical charges of single-event transients, stuck-on and stuck-open faults in the combinational cells of sg13g2_stdcell, with replay, ranking, plot, coverage and holding times, the threshold voltages of the kit's low-voltage devices, and NLDM Liberty of the cells at the nominal supply with their critical charges, with a Yosys map of a design onto such a library"
+    about = "Critical charges of single-event transients, stuck-on and stuck-open faults in the combinational cells of sg13g2_stdcell, with replay, ranking, plot, coverage and holding times, the threshold voltages of the kit's low-voltage devices, NLDM Liberty of the cells at the nominal supply with their critical charges, a Yosys map of a design onto such a library, and timed paths of mapped designs in OpenSTA against ngspice"
 )]
 struct Cli {
     /// Parallel ngspice runs, at least 1 (default: one a core)
@@ -62,6 +63,8 @@ enum Command {
     /// Map a design onto a Liberty library with Yosys and ABC, and check that only the library's cells are left
     #[command(long_about = MAP_ABOUT)]
     Map(MapArgs),
+    /// Time the worst paths of a mapped design in OpenSTA and in ngspice, and compare them
+    Paths(PathsArgs),
 }
 
 const MAP_ABOUT: &str = "Map a design onto a Liberty library with Yosys and ABC (synth/map.ys), and check that only the library's cells are left.
@@ -94,6 +97,31 @@ struct MapArgs {
 impl MapArgs {
     fn options(self) -> MapOptions {
         MapOptions { liberty: self.liberty, design: self.design, top: self.top, out: self.out }
+    }
+}
+
+#[derive(Args)]
+struct PathsArgs {
+    /// Mapped gate-level Verilog of one flat module
+    #[arg(long)]
+    netlist: PathBuf,
+    /// Liberty library that the netlist is mapped onto
+    #[arg(long, default_value = "lib/sharq_sg13g2_typ_1p20V_25C.lib")]
+    library: PathBuf,
+    /// Corner of the library (only typ_1p20V_25C has one)
+    #[arg(long, default_value = paths::CORNER)]
+    corner: String,
+    /// Report to write
+    #[arg(long, default_value = "reports/paths.md")]
+    out: PathBuf,
+    /// Folder of the OpenSTA and ngspice runs
+    #[arg(long, default_value = "build/runs/paths")]
+    runs: PathBuf,
+}
+
+impl PathsArgs {
+    fn options(self) -> PathsOptions {
+        PathsOptions { netlist: self.netlist, library: self.library, corner: self.corner, out: self.out, runs: self.runs }
     }
 }
 
@@ -467,6 +495,7 @@ fn main() {
             None => liberty::liberty_command(args.options()),
         },
         Command::Map(args) => map::map_command(args.options()),
+        Command::Paths(args) => paths::paths_command(args.options()),
     };
     if let Err(error) = result {
         eprintln!("sharq: {error:#}");
