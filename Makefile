@@ -71,14 +71,13 @@ map: build
 	$(if $(LIBRARIES),,$(error no library lib/sharq_sg13g2_*.lib to map onto))
 	set -e; for library in $(LIBRARIES); do for design in $(DESIGNS); do $(SHARQ) map --liberty $$library --design $$design --out build/map; done; done
 
-# Timed paths of the 4-bit adder at typ_1p20V_25C: map it onto the committed library
-# (abc needs TMPDIR=/tmp), then time its worst paths in OpenSTA and ngspice into
-# reports/paths.md. sharq paths fails when a path lies more than 10% from ngspice.
+# Timed paths of the 4-bit adder at typ_1p20V_25C: map it onto the committed library,
+# then time its worst paths in OpenSTA and ngspice into reports/paths.md. sharq paths
+# fails when a path lies more than 10% from ngspice.
 PATHS_LIBRARY := lib/sharq_sg13g2_typ_1p20V_25C.lib
-PATHS_NETLIST := build/paths/rca4_typ_1p20V_25C.v
+PATHS_NETLIST := build/map/rca4_typ_1p20V_25C.v
 paths: build
-	mkdir -p build/paths
-	TMPDIR=/tmp yosys -q -p "read_verilog synth/rca4.v; synth -flatten -top rca4; abc -liberty $(PATHS_LIBRARY) -script +strash;map;topo; delete t:\$$scopeinfo; opt_clean; write_verilog -noattr -noexpr $(PATHS_NETLIST)"
+	$(SHARQ) map --liberty $(PATHS_LIBRARY) --design synth/rca4.v --out build/map
 	$(SHARQ) $(SHARQ_JOBS) paths --netlist $(PATHS_NETLIST) --library $(PATHS_LIBRARY)
 
 pending:
@@ -94,6 +93,7 @@ check:
 	@bash tools/timed "build" $(MAKE) --no-print-directory build
 	@bash tools/timed "unit and run tests" $(MAKE) --no-print-directory test
 	@bash tools/timed "fixed sample" $(MAKE) --no-print-directory sample
+	@bash tools/timed "map and timed paths" $(MAKE) --no-print-directory map paths
 	@bash tools/timed "signoff" $(MAKE) --no-print-directory signoff
 	@$(MAKE) --no-print-directory pending
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any code was written, in three passes that probed it with small ngspice, Yosys and ABC runs (findings R1 to R14), then read once more without simulation (S1 to S3), the next steps were probed once more (T1 to T6), and the Liberty steps were probed with Yosys, OpenSTA, ngspice and signoff (U1 to U5). This table keeps what each finding means for the project today: the case that failed, how serious it was, what was changed, and the test or run that now covers it. A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
+The architecture was reviewed before any code was written, in three passes that probed it with small ngspice, Yosys and ABC runs (findings R1 to R14), then read once more without simulation (S1 to S3), the next steps were probed once more (T1 to T6), and the Liberty steps were probed with Yosys, OpenSTA, ngspice and signoff (U1 to U5). W1 to W5 come from trying the first written library as a user would, and X1 to X3 from mapping, timing and signing it off. This table keeps what each finding means for the project today: the case that failed, how serious it was, what was changed, and the test or run that now covers it. A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +35,8 @@ The architecture was reviewed before any code was written, in three passes that 
    * - R5
      - Yosys's default ABC mapping crashes on a library of the six cells.
      - Serious
-     - ``synth/map.ys`` names the script ``+strash;map;topo``.
-     - Not built (``plan:yosys_map``).
+     - ``synth/map.ys``, filled and run by ``sharq map`` and ``make map``, names the script ``+strash;map;topo``.
+     - ``the_committed_library_maps_both_designs_onto_its_own_cells`` and ``the_script_fills_and_names_the_mapping_steps``. With the default script the 4-bit adder gave "ABC failed with status B".
    * - R6
      - With τa and τb exchanged every node is masked, and a replay of charged nodes only passes.
      - Serious
@@ -130,8 +130,8 @@ The architecture was reviewed before any code was written, in three passes that 
    * - U1
      - Yosys's ``write_spice`` netlist of the mapped adder fits no kit subcircuit: signal pins only, in Yosys's order.
      - Serious
-     - The path deck is to be written from the mapped Verilog, each instance connected by pin name against its kit subcircuit, with VDD and VSS added.
-     - Not built (``plan:paths``).
+     - Each instance of the mapped Verilog becomes an X line of its kit subcircuit, its nets placed by pin name in the order of the subcircuit's ports, with VDD and VSS added. ``write_spice`` is not used.
+     - ``an_instance_gets_its_x_line_in_the_order_of_the_subcircuit_ports``, ``both_designs_run_every_deck_without_a_subcircuit_error_or_a_missing_measure`` and the planted fault ``path_ports_swapped``.
    * - U2
      - A fragment holding the cell group alone crashed OpenSTA 3.1.0 (exit 139) and gave Yosys 0 cells with exit 0.
      - Serious
@@ -145,13 +145,13 @@ The architecture was reviewed before any code was written, in three passes that 
    * - U4
      - Timed paths were planned one step after the first library, so CI could pass with a library and the timed-path gate on the pending list.
      - Serious
-     - Timed paths at typ_1p20V_25C come with the first published library.
-     - Not built. The library of this step is written under ``build/lib`` and not published (``plan:paths``, ``plan:liberty:typ_1p20V_25C``).
+     - Timed paths at typ_1p20V_25C come with the first published library, and ``make check`` fails when a path of the 4-bit adder lies more than 10% from ngspice.
+     - ``make paths`` (worst +4.56% over 10 paths, ``reports/paths.md``), ``the_delay_of_a_path_under_case_analysis_is_the_sum_of_its_arcs_in_the_library`` and ``a_side_input_that_blocks_the_edge_fails_its_deck_with_the_net_where_it_stops``. The half adder's c rise misses (X3).
    * - U5
-     - sg13g2_nand2b_1 is the library's only NAND2 equivalent; without it ABC stops.
+     - sg13g2_nand2b_1 is the library's only NAND2 equivalent; without it ABC stops with "Could not match both phases of AIG node".
      - Serious
-     - The map step is to check for a NAND2 equivalent before calling ABC, and a corner whose sg13g2_nand2b_1 misses is left out whole.
-     - Not built (``plan:yosys_map``).
+     - ``sharq map`` refuses a library with no two-input cell of one or three ones in its truth table before Yosys runs, and names it.
+     - ``a_library_without_sg13g2_nand2b_1_is_refused_before_yosys_runs`` and ``the_nand2_rule_takes_one_or_three_ones``.
    * - W1
      - ``lu_table_template`` without ``index_1`` and ``index_2``: ``yosys-abc read_lib`` crashed (exit 139) on every fragment and on the merged library, and ``abc -liberty`` then failed.
      - Serious
@@ -177,3 +177,19 @@ The architecture was reviewed before any code was written, in three passes that 
      - Serious
      - The slowest-state default is kept, and the guide tells you to set ``sta_cond_default_arcs_enabled 0`` where conditional arcs exist; case analysis on the side input already drops the default group.
      - ``opensta_without_default_arcs_agrees_with_ngspice_on_the_xor2_paths`` (four paths within 0.3% of ngspice with default arcs off) and ``the_opensta_reader_refuses_a_warning_an_error_a_wrong_edge_and_a_missing_number``.
+
+   * - X1
+     - Without sg13g2_inv_8, the library's only inverter, ABC exits 0 but writes netlists that differ from the design (the half adder's carry becomes a + !b), and no check of cells or generic gates sees it.
+     - Serious
+     - ``synth/map.ys`` reads the design again with the written netlist and proves them equal with Yosys's ``miter -equiv`` and ``sat``; ``sharq map`` names a missing inverter when the proof fails.
+     - ``a_library_without_sg13g2_inv_8_runs_in_abc_and_its_netlists_are_refused``.
+   * - X2
+     - signoff's ``arcs`` check takes the default group of a binate pin anywhere within the range of its side states, so a default group written from the first state passed every item.
+     - Serious
+     - An own unit test holds each default entry to the slowest state's, and the planted fault ``liberty_default_first_state`` is caught by it (``signoff:arcs_default_group`` in ``signoff/pending``).
+     - ``the_default_tables_take_the_slowest_state_at_each_entry``.
+   * - X3
+     - The half adder's c rise path times +10.12% in OpenSTA against ngspice: sg13g2_nand2b_1 A_N into the gate of sg13g2_inv_8 is 19% faster than into a linear capacitor of the library's 24.52 fF.
+     - Minor
+     - Not repaired. ``reports/paths.md`` names the worst arc of each path, and ``make paths`` gates the 4-bit adder only.
+     - Listed as ``miss:paths_half_adder``.
