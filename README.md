@@ -1,6 +1,6 @@
 # SHARQ
 
-SHARQ (Single-event Hit And Robustness Qualifier) tells a low-voltage design team which sg13g2_stdcell combinational cells it can trust as the supply is lowered, and why. It injects single-event transients, modelled as a double-exponential current, into the kit's transistor netlists, runs ngspice in batch mode, reads every result from `.measure` lines, and ranks the cells by the least charge that flips an inverter chain behind them. It also ties each transistor on in turn (stuck-on faults) and reports which of these faults the output level or the supply current reveals, and cuts each transistor open in turn, runs every ordered pair of input vectors, and reports which pairs expose the fault and how long a floating net holds a wrong level. It characterises an NLDM Liberty library of the six cells at the nominal supply, with each output's worst critical charge as user attributes, into `build/lib/`. `sharq map` maps a design onto such a library with Yosys and checks the netlist. The library of a run of commit 5efb3a79d119 is committed under `lib/`, but signoff does not judge it yet, and the lower supplies have none (see `signoff/pending`).
+SHARQ (Single-event Hit And Robustness Qualifier) tells a low-voltage design team which sg13g2_stdcell combinational cells it can trust as the supply is lowered, and why. It injects single-event transients, modelled as a double-exponential current, into the kit's transistor netlists, runs ngspice in batch mode, reads every result from `.measure` lines, and ranks the cells by the least charge that flips an inverter chain behind them. It also ties each transistor on in turn (stuck-on faults) and reports which of these faults the output level or the supply current reveals, and cuts each transistor open in turn, runs every ordered pair of input vectors, and reports which pairs expose the fault and how long a floating net holds a wrong level. It characterises an NLDM Liberty library of the six cells at the nominal supply, with each output's worst critical charge as user attributes, into `build/lib/`. `sharq map` maps a design onto such a library with Yosys and checks the netlist. The library of a run of commit 5efb3a79d119 is committed under `lib/` and judged by signoff, its paths are timed in OpenSTA against ngspice, and the lower supplies have none yet (see `signoff/pending`).
 
 The method is that of *Permanent and single event transient faults reliability evaluation EDA tool* (Sections 2 and 3), repeated on the IHP sg13g2 kit. The user guide and the method are in `doc/method.md`.
 
@@ -29,7 +29,7 @@ Run the tests, the fixed sample and the sign-off, as CI does:
 make check
 ```
 
-`make all` writes `build/results/set_CORNER.csv`, `build/results/stuck_on_CORNER.csv`, `build/results/nodes_check.md`, `build/results/thresholds.csv`, the stuck-open files of each corner, and the Liberty of the six cells at typ_1p20V_25C under `build/lib/`. `make paths` maps the 4-bit ripple-carry adder (`synth/rca4.v`) onto the committed library with Yosys and runs `sharq paths` on it. `make check` builds, runs `cargo test`, reruns the fixed sample (the critical charges of sg13g2_nand2b_1 and sg13g2_xor2_1 and the stuck-on and stuck-open faults of sg13g2_nand2b_1, at the four corners) into copies of the published results in `build/results`, runs `signoff run signoff/sharq.toml` and prints the pending list. `make publish` copies the results of `make all` into `reports/` (with `reports/thresholds.csv`, `reports/stuck_open_CORNER.csv` and `reports/hold_sample_CORNER.csv`), writes `reports/ranking.md` and `reports/coverage.md`, and draws `reports/qcrit_vs_supply.svg`.
+`make all` writes `build/results/set_CORNER.csv`, `build/results/stuck_on_CORNER.csv`, `build/results/nodes_check.md`, `build/results/thresholds.csv`, the stuck-open files of each corner, and the Liberty of the six cells at typ_1p20V_25C under `build/lib/`. `make map` maps the half adder and the 4-bit ripple-carry adder of `synth/` onto every committed library, and `make paths` times the adder's worst paths in OpenSTA and ngspice into `reports/paths.md` and fails past 10%. `make check` builds, runs `cargo test`, reruns the fixed sample (the critical charges of sg13g2_nand2b_1 and sg13g2_xor2_1 and the stuck-on and stuck-open faults of sg13g2_nand2b_1, at the four corners) into copies of the published results in `build/results`, characterises the Liberty fragments of sg13g2_inv_8 and sg13g2_xor2_1 again into `build/lib`, runs `make map` and `make paths`, runs `signoff run signoff/sharq.toml` and prints the pending list. `make publish` copies the results of `make all` into `reports/` (with `reports/thresholds.csv`, `reports/stuck_open_CORNER.csv` and `reports/hold_sample_CORNER.csv`), writes `reports/ranking.md` and `reports/coverage.md`, and draws `reports/qcrit_vs_supply.svg`.
 
 The program itself:
 
