@@ -252,7 +252,7 @@ mod tests {
     const FOREIGN: &str = include_str!("../../tests/cases/map/foreign_cell.v");
     const GENERIC: &str = include_str!("../../tests/cases/map/generic_gate.v");
     const COARSE: &str = include_str!("../../tests/cases/map/coarse_gate.v");
-    const LOG: &str = include_str!("../../tests/cases/map/stat.log");
+    const LOG: &str = include_str!("../../tests/cases/map/stat.txt");
 
     fn library() -> Library {
         let mut text = String::from("library (test) {\n");
@@ -316,9 +316,9 @@ mod tests {
 
     #[test]
     fn an_error_line_fails_the_log() {
-        assert!(check_log(LOG, "stat.log").is_ok());
+        assert!(check_log(LOG, "stat.txt").is_ok());
         for line in ["ERROR: ABC script did not complete successfully", "ABC: Error: Could not match both phases of AIG node 9."] {
-            let message = check_log(&format!("{LOG}{line}\n"), "stat.log").unwrap_err().to_string();
+            let message = check_log(&format!("{LOG}{line}\n"), "stat.txt").unwrap_err().to_string();
             println!("{message}");
             assert!(message.ends_with(line), "{message}");
         }
@@ -326,23 +326,23 @@ mod tests {
 
     #[test]
     fn statistics_list_the_cells_and_must_agree_with_the_netlist() {
-        let stat = statistics(LOG, "half_adder", "stat.log").unwrap();
+        let stat = statistics(LOG, "half_adder", "stat.txt").unwrap();
         println!("{}", stat.lines.join("\n"));
         assert!(stat.lines[0].contains("=== half_adder ===") && stat.lines.last().unwrap().contains("Chip area for module '\\half_adder': 59.875200"));
         let mut counts = BTreeMap::from([("sg13g2_inv_8".to_string(), 2), ("sg13g2_nand2b_1".to_string(), 1), ("sg13g2_xor2_1".to_string(), 1)]);
         assert_eq!(stat.counts, counts);
-        assert!(check_counts(&stat, &counts, "stat.log").is_ok());
+        assert!(check_counts(&stat, &counts, "stat.txt").is_ok());
 
         // Try one count more, one less, and a cell missing
         for change in [3, 1] {
             counts.insert("sg13g2_inv_8".to_string(), change);
-            assert!(check_counts(&stat, &counts, "stat.log").is_err(), "{change}");
+            assert!(check_counts(&stat, &counts, "stat.txt").is_err(), "{change}");
         }
         counts.remove("sg13g2_inv_8");
-        assert!(check_counts(&stat, &counts, "stat.log").is_err());
+        assert!(check_counts(&stat, &counts, "stat.txt").is_err());
 
-        assert!(statistics(LOG, "rca4", "stat.log").is_err());
-        assert!(statistics(&LOG.replace("Chip area", "Area"), "half_adder", "stat.log").is_err());
-        assert!(statistics("", "half_adder", "stat.log").is_err());
+        assert!(statistics(LOG, "rca4", "stat.txt").is_err());
+        assert!(statistics(&LOG.replace("Chip area", "Area"), "half_adder", "stat.txt").is_err());
+        assert!(statistics("", "half_adder", "stat.txt").is_err());
     }
 }
