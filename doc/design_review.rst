@@ -113,7 +113,7 @@ The architecture was reviewed before any code was written, in three passes that 
      - ``sharq vth`` checks each threshold by a separate operating-point run of the same device at \|Vgs\| equal to the reported value and \|Vds\| = 50 mV, whose drain current must be 100 nA × W/L within 10%. No gm extrapolation is computed.
      - ``a_threshold_50_mv_off_fails_the_check`` (both devices, 50 mV above and below, −69% to +160%), ``a_factor_of_two_on_the_current_fails_the_check_and_names_device_and_process``, ``the_check_passes_just_inside_ten_percent_and_fails_just_past_it_on_both_sides``, ``the_criterion_for_one_micron_by_0p13_is_769_23_na``, and ``thresholds_at_tt_25c_lie_between_0p3_and_0p6_v_and_pass_their_check`` (+0.050% and +0.018%).
    * - T4
-     - The 50 µs hold step was not validated: 2.2% off a 5 µs one on sg13g2_nor3_2, MN0 cut, 000 → 100 at 1.2 V.
+     - The 50 µs hold step was not validated: 1.9% off a 5 µs one on sg13g2_nor3_2, MN0 cut, 000 → 100 at 1.2 V (181.6 µs against 185.2 µs, decks of tests/cases/stuck_open/figures/ of commit f7ac1f7).
      - Minor
      - A convergence study on the hold sample (``sharq stuck converge``) fixes the hold step at 5 µs. A uniform step alone still moved a holding time of about 12 µs by 0.77% when halved from 2.5 µs, so the step is also graded, held to a share hold step / 100 µs of the time since the edge over the first 100 µs.
      - The study in ``doc/method.md`` (``sharq stuck converge`` on the published samples of commit 83ff90c: halving 5 µs moves no time by more than 0.362%, and halving 10 µs moves one by 0.534%), and ``the_graded_step_keeps_its_share_of_the_time_since_the_edge``.
