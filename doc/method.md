@@ -500,20 +500,20 @@ sg13g2_inv_8 is the library's only inverter, so every inverter of a map is this 
 
 ### What signoff found on this library
 
-The library of the run above was judged by signoff's `liberty`, `arcs` and `reference` checks in a configuration that names it and is not committed (`signoff run --only liberty,arcs,reference`, signoff 1.6c, 7 s). OpenSTA read it with no complaint and Yosys read it. Pins, conditions and senses agreed for the six cells, and the only failures were the three lower corners, which have no library. `arcs` passed 453 of 453 items, among them 416 delay and slew entries on and between grid points:
+signoff judges the committed library in every CI run with its `liberty`, `logic`, `arcs` and `reference` checks. In the run of `make check` on a clean clone of commit 57736ab (signoff 1.6c, 8 cores), OpenSTA read the library with no complaint and Yosys read it. Pins, conditions and senses agreed for the six cells, and `logic` passed 6 of 6 cells. `arcs` passed 453 of 453 items in 54 s, among them 416 delay and slew entries on and between grid points. The worst errors below take a default group against the slowest of its states:
 
 | Cell | Delay and slew entries | Worst error against ngspice |
 |---|---|---|
-| sg13g2_a221oi_1 | 208 | +2.02% (C1 to Y default, fall transition between points) |
-| sg13g2_mux2_1 | 72 | −1.96% (A0 to X at A1=0 S=0, rise transition between points) |
+| sg13g2_a221oi_1 | 208 | +2.03% (C1 to Y default, fall transition between points) |
+| sg13g2_mux2_1 | 72 | −1.97% (A0 to X at A1=0 S=0, rise transition between points) |
 | sg13g2_xor2_1 | 48 | −0.98% (B to X default, rise transition between points) |
-| sg13g2_nor3_2 | 48 | −0.97% (A to Y at B=0 C=0, fall transition between points) |
+| sg13g2_nor3_2 | 48 | −0.98% (A to Y at B=0 C=0, fall transition between points) |
 | sg13g2_nand2b_1 | 32 | −0.80% (A_N to Y at B=1, rise transition between points) |
 | sg13g2_inv_8 | 8 | −1.11% (A to Y, fall delay between points) |
 
-Pin capacitances lay within the range of signoff's own charge over swing or at most 3.6% outside it (sg13g2_mux2_1 S: 5.595 fF against 5.392 to 5.4 fF), and the leakage states it sampled agreed with its sum over all sources to the digits printed. `reference` gave a median error of 3.81% against the kit's tables over 27,668 entries (3.79% for delays, 3.82% for slews), with sg13g2_inv_8 furthest at 7.81%.
+Pin capacitances lay within the range of signoff's own charge over swing or at most 3.6% outside it (sg13g2_mux2_1 S: 5.595 fF against 5.392 to 5.4 fF), and the leakage states it sampled agreed with its sum over all sources to the digits printed. `reference` gave a median error of 3.81% against the kit's tables over 27,668 entries (3.79% for delays, 3.82% for slews), with sg13g2_inv_8 furthest at 7.81%, within the specification's 25%.
 
-`sharq histogram` (`make histogram`) reads the file in which `reference` pairs every entry with the kit's (`build/signoff/sharq/models/reference.typ_1p20V_25C.csv`), draws the error (own − kit)/kit of the delay and slew entries in 1% bins into `reports/reference_typ_1p20V_25C.svg` with the median of each marked, and writes the median, median magnitude and worst of each cell and table kind into `reports/reference.md`. `--run` names the signoff run in the report. On a copy of that file from the signoff run above (`--only liberty,arcs,reference` on the library of commit 5efb3a79d119 under `lib/`), `sharq histogram` on commit d76e115 gives a median of −0.80% for delays and −1.79% for slews (−1.33% over all), so the library's entries lie slightly below the kit's. The median magnitudes are 3.79%, 3.82% and 3.81%, as `reference` printed them. The worst entries are both C1 to Y of sg13g2_a221oi_1 at `A1&!A2&B1&!B2` and index 0 0, +36.53% on the rise delay and +45.91% on the rise transition. The committed picture and report are a draft made from that copy.
+`sharq histogram` (`make histogram`) reads the file in which `reference` pairs every entry with the kit's (`build/signoff/sharq/models/reference.typ_1p20V_25C.csv`), draws the error (own − kit)/kit of the delay and slew entries in 1% bins into `reports/reference_typ_1p20V_25C.svg` with the median of each marked, and writes the median, median magnitude and worst of each cell and table kind into `reports/reference.md`. `--run` names the signoff run in the report. The committed picture and report come from that file of the run above. They give a median of −0.80% for delays and −1.79% for slews (−1.33% over all), so the library's entries lie slightly below the kit's. The median magnitudes are 3.79%, 3.82% and 3.81%, as `reference` printed them. The worst entries are both C1 to Y of sg13g2_a221oi_1 at `A1&!A2&B1&!B2` and index 0 0, +36.53% on the rise delay and +45.91% on the rise transition, where the kit's table is the faster.
 
 ## Timed paths
 
@@ -624,7 +624,7 @@ In signoff the rerun runs as one bench a cell at every corner, whose rows want n
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults/`, applied by signoff to a copy of the project, and must turn a passing item into a failing one:
+Each planted fault is a patch in `tests/faults/`, applied by signoff to a copy of the project, and must turn a passing item into a failing one. The Liberty faults rebuild one cell with the patched binary and place its cell group in the committed library with `tests/faults/place_cell.tcl`, because `sharq liberty merge` refuses the other cells' fragments of another commit:
 
 | Patch | Caught by |
 |---|---|
@@ -637,6 +637,10 @@ Each planted fault is a patch in `tests/faults/`, applied by signoff to a copy o
 | `stuck_on_limit_from_least.patch` | The unit test of the current limit with unequal fault-free currents in both orders |
 | `stuck_open_gate_tied_off.patch` | The holding-time rerun of sg13g2_nand2b_1 at 1.2 V, after `make fault-stuck-open` rebuilds its rows of the sample with the gate of the device tied to its off rail |
 | `stuck_open_thresholds_exchanged.patch` | The holding-time rerun of sg13g2_nand2b_1 at 1.2 V, whose `threshold_v` check finds a discharge timed to \|Vtn\| and a charge to VDD − \|Vtp\| |
+| `liberty_rise_fall_exchanged.patch` | signoff's `arcs` check on the rise delay of sg13g2_inv_8, after `make fault-liberty` characterises the cell again and places its group in the library (82.03 ps against 87.3 ps from ngspice) |
+| `liberty_capacitance_in_ff.patch` | signoff's `arcs` check on the pin capacitance of sg13g2_inv_8 A (2.452e+04 fF against 24.54 fF) |
+| `liberty_default_first_state.patch` | The unit test `the_default_tables_take_the_slowest_state_at_each_entry`. signoff's `arcs` check passed a default group of sg13g2_xor2_1 written from its first state, because it takes a default anywhere within the range of its states (`signoff:arcs_default_group` in `signoff/pending`) |
+| `path_ports_swapped.patch` | `make paths`, in which 7 of the adder's 10 paths have no figure because the edge stops at an sg13g2_nand2b_1, and the unit test of the X line's port order, two entries |
 
 The doubled length of MP0 in sg13g2_inv_8 was chosen from a run of `sharq set --cell sg13g2_inv_8 --corner typ_1p20V_25C` with the patch applied, on a copy of commit 7e96a9e: the n-strike on Y at A=0, which MP0 restores, fell from 490.87 fC to 256.24 fC, 48% against a replay margin of 3%. The p-strike at A=1, which MP0 does not restore, stayed at 621.62 fC.
 
