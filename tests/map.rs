@@ -174,9 +174,9 @@ fn a_missing_or_garbled_library_is_refused_before_yosys_runs() {
 
     // Refuse a library cut short, a function over a pin the cell lacks, and a group that does not close
     let cases = [
-        ("truncated.lib", text[..text.len() / 2 + text[text.len() / 2..].find("\n    pin (").unwrap()].to_string(), "is not closed"),
+        ("truncated.lib", text[..text.len() / 2 + text[text.len() / 2..].find("\n    pin (").unwrap()].to_string(), "the file ends inside a group"),
         ("function.lib", text.replacen("function : \"(!A*B)+(A*!B)\";", "function : \"(!A*C)+(A*!B)\";", 1), "the function of sg13g2_xor2_1 pin X"),
-        ("unclosed.lib", text.trim_end().trim_end_matches('}').to_string(), "the group library (sharq_sg13g2_typ_1p20V_25C) is not closed"),
+        ("unclosed.lib", text.trim_end().trim_end_matches('}').to_string(), "the file ends inside a group"),
     ];
     for (name, garbled, expected) in cases {
         assert_ne!(garbled, text, "{name} is the committed library");

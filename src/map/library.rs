@@ -6,6 +6,7 @@ use std::path::Path;
 use anyhow::{Context, Result, bail};
 
 use crate::liberty::function;
+use crate::paths::library::{Group, parse_liberty};
 
 /// A cell with its pins in the order the library gives them.
 #[derive(Debug, Clone, PartialEq)]
@@ -46,187 +47,6 @@ impl Library {
     }
 }
 
-#[derive(Debug, Clone, PartialEq)]
-enum Token {
-    Word(String),
-    Text(String),
-    Open,
-    Close,
-    BraceOpen,
-    BraceClose,
-    Colon,
-    Semicolon,
-    Comma,
-}
-
-/// Split Liberty text into tokens with their line numbers.
-fn tokenize(text: &str, label: &str) -> Result<Vec<(Token, usize)>> {
-    let chars: Vec<char> = text.chars().collect();
-    let mut tokens = Vec::new();
-    let mut line = 1;
-    let mut at = 0;
-    while at < chars.len() {
-        let c = chars[at];
-        match c {
-            '\n' => {
-                line += 1;
-                at += 1;
-            }
-            c if c.is_whitespace() => at += 1,
-
-            // Join a line ended by a backslash to the next
-            '\\' => {
-                let mut next = at + 1;
-                while next < chars.len() && chars[next] != '\n' && chars[next].is_whitespace() {
-                    next += 1;
-                }
-                if next < chars.len() && chars[next] != '\n' {
-                    bail!("{label}:{line}: a backslash must end its line");
-                }
-                at = next;
-            }
-            '/' if chars.get(at + 1) == Some(&'*') => {
-                let start = line;
-                at += 2;
-                loop {
-                    match chars.get(at) {
-                        None => bail!("{label}:{start}: the comment is not closed"),
-                        Some('*') if chars.get(at + 1) == Some(&'/') => {
-                            at += 2;
-                            break;
-                        }
-                        Some('\n') => line += 1,
-                        Some(_) => {}
-                    }
-                    at += 1;
-                }
-            }
-            '"' => {
-                let start = line;
-                let mut value = String::new();
-                at += 1;
-                loop {
-                    match chars.get(at) {
-                        None => bail!("{label}:{start}: the string is not closed"),
-                        Some('"') => break,
-                        Some('\n') => {
-                            line += 1;
-                            value.push('\n');
-                        }
-                        Some(&other) => value.push(other),
-                    }
-                    at += 1;
-                }
-                at += 1;
-                tokens.push((Token::Text(value), start));
-            }
-            '(' | ')' | '{' | '}' | ':' | ';' | ',' => {
-                let token = match c {
-                    '(' => Token::Open,
-                    ')' => Token::Close,
-                    '{' => Token::BraceOpen,
-                    '}' => Token::BraceClose,
-                    ':' => Token::Colon,
-                    ';' => Token::Semicolon,
-                    _ => Token::Comma,
-                };
-                tokens.push((token, line));
-                at += 1;
-            }
-            _ => {
-                let start = at;
-                while at < chars.len() && !chars[at].is_whitespace() && !"(){}:;,\"\\".contains(chars[at]) {
-                    at += 1;
-                }
-                tokens.push((Token::Word(chars[start..at].iter().collect()), line));
-            }
-        }
-    }
-    Ok(tokens)
-}
-
-/// A group such as `pin (A) { ... }` with its simple and complex attributes.
-#[derive(Debug, Clone, Default)]
-struct Group {
-    kind: String,
-    names: Vec<String>,
-    line: usize,
-    attributes: Vec<(String, String, usize)>,
-    groups: Vec<Group>,
-}
-
-impl Group {
-    fn attribute(&self, name: &str) -> Option<(&str, usize)> {
-        self.attributes.iter().find(|(key, _, _)| key == name).map(|(_, value, line)| (value.as_str(), *line))
-    }
-}
-
-struct Parser<'a> {
-    tokens: &'a [(Token, usize)],
-    at: usize,
-    label: &'a str,
-}
-
-impl Parser<'_> {
-    fn line(&self) -> usize {
-        self.tokens.get(self.at).or(self.tokens.last()).map_or(1, |(_, line)| *line)
-    }
-
-    fn next(&mut self) -> Option<Token> {
-        let token = self.tokens.get(self.at).map(|(token, _)| token.clone());
-        self.at += 1;
-        token
-    }
-
-    /// The statements of a group body up to its closing brace, or to the end at the top.
-    fn body(&mut self, group: &mut Group, top: bool) -> Result<()> {
-        loop {
-            let line = self.line();
-            let name = match self.next() {
-                None if top => return Ok(()),
-                None => bail!("{}:{}: the group {} ({}) is not closed", self.label, group.line, group.kind, group.names.join(", ")),
-                Some(Token::BraceClose) if !top => return Ok(()),
-                Some(Token::Word(name)) => name,
-                Some(other) => bail!("{}:{line}: {other:?} where an attribute or a group should start", self.label),
-            };
-            match self.next() {
-                Some(Token::Colon) => {
-                    let mut words = Vec::new();
-                    loop {
-                        match self.next() {
-                            Some(Token::Word(word) | Token::Text(word)) => words.push(word),
-                            Some(Token::Semicolon) if !words.is_empty() => break,
-                            _ => bail!("{}:{line}: the attribute {name} is garbled", self.label),
-                        }
-                    }
-                    group.attributes.push((name, words.join(" "), line));
-                }
-                Some(Token::Open) => {
-                    let mut names = Vec::new();
-                    loop {
-                        match self.next() {
-                            Some(Token::Word(word) | Token::Text(word)) => names.push(word),
-                            Some(Token::Comma) => {}
-                            Some(Token::Close) => break,
-                            _ => bail!("{}:{line}: the arguments of {name} are garbled", self.label),
-                        }
-                    }
-                    match self.next() {
-                        Some(Token::Semicolon) => group.attributes.push((name, names.join(", "), line)),
-                        Some(Token::BraceOpen) => {
-                            let mut inner = Group { kind: name, names, line, ..Group::default() };
-                            self.body(&mut inner, false)?;
-                            group.groups.push(inner);
-                        }
-                        _ => bail!("{}:{line}: {name} (...) must end with ';' or open a group", self.label),
-                    }
-                }
-                _ => bail!("{}:{line}: {name} must be followed by ':' or '('", self.label),
-            }
-        }
-    }
-}
-
 /// Read the cells, pins and functions of a Liberty file.
 pub fn read_library(path: &Path) -> Result<Library> {
     let text = fs::read_to_string(path).with_context(|| format!("cannot read the library {}", path.display()))?;
@@ -234,20 +54,11 @@ pub fn read_library(path: &Path) -> Result<Library> {
 }
 
 pub fn parse_library(text: &str, label: &str) -> Result<Library> {
-    let tokens = tokenize(text, label)?;
-    let mut parser = Parser { tokens: &tokens, at: 0, label };
-    let mut top = Group::default();
-    parser.body(&mut top, true)?;
-
-    // Take the one library group, with nothing beside it
-    let library = match top.groups.as_slice() {
-        [library] if library.kind == "library" && top.attributes.is_empty() => library,
-        _ => bail!("{label}: a Liberty file must hold exactly one library group and nothing else"),
-    };
-    let Some(name) = library.names.first() else { bail!("{label}:{}: the library has no name", library.line) };
+    let library = parse_liberty(text, label)?;
+    let Some(name) = library.arguments.first() else { bail!("{label}:{}: the library has no name", library.line) };
 
     let mut cells: Vec<LibraryCell> = Vec::new();
-    for group in library.groups.iter().filter(|group| group.kind == "cell") {
+    for group in library.groups_of("cell") {
         let cell = read_cell(group, label)?;
         if let Some(first) = cells.iter().find(|other| other.name == cell.name) {
             bail!("{label}:{}: cell {} is given twice (first at line {})", cell.line, cell.name, first.line);
@@ -261,19 +72,19 @@ pub fn parse_library(text: &str, label: &str) -> Result<Library> {
 }
 
 fn read_cell(group: &Group, label: &str) -> Result<LibraryCell> {
-    let [name] = group.names.as_slice() else { bail!("{label}:{}: a cell group takes one name", group.line) };
+    let [name] = group.arguments.as_slice() else { bail!("{label}:{}: a cell group takes one name", group.line) };
 
     // Sort the pins by direction
     let mut inputs = Vec::new();
     let mut outputs: Vec<(String, Option<(String, usize)>)> = Vec::new();
-    for pin in group.groups.iter().filter(|inner| inner.kind == "pin") {
-        let Some((direction, _)) = pin.attribute("direction") else {
-            bail!("{label}:{}: pin {} of {name} has no direction", pin.line, pin.names.join(", "));
+    for pin in group.groups_of("pin") {
+        let Some(direction) = pin.attribute("direction") else {
+            bail!("{label}:{}: pin {} of {name} has no direction", pin.line, pin.arguments.join(", "));
         };
-        for pin_name in &pin.names {
+        for pin_name in &pin.arguments {
             match direction {
                 "input" => inputs.push(pin_name.clone()),
-                "output" | "inout" => outputs.push((pin_name.clone(), pin.attribute("function").map(|(text, line)| (text.to_string(), line)))),
+                "output" | "inout" => outputs.push((pin_name.clone(), pin.attribute("function").map(|text| (text.to_string(), pin.line)))),
                 "internal" => {}
                 other => bail!("{label}:{}: pin {pin_name} of {name} has the direction {other}", pin.line),
             }
@@ -384,18 +195,18 @@ mod tests {
     fn a_garbled_library_is_refused_with_its_line() {
         let good = library_text(&cell_text("nand2b", &["A_N", "B"], "A_N+!B"));
         let cases = [
-            (good[..good.len() - 10].to_string(), "is not closed"),
-            (good.replace("direction : input;", "direction input;"), "must be followed by"),
+            (good[..good.len() - 10].to_string(), "the file ends inside a group"),
+            (good.replace("direction : input;", "direction input;"), "direction is followed by"),
             (good.replace("A_N+!B", "A_N+!C"), "the function of nand2b pin Y"),
             (good.replace("A_N+!B", "A_N+*B"), "the function of nand2b pin Y"),
             (good.replace("      direction : input;\n", ""), "has no direction"),
-            (good.replace("/* test library */", "/* test library"), "comment is not closed"),
-            (good.replace("\"1ns\"", "\"1ns"), "is not closed"),
-            (good.replace("time_unit : \"1ns\";", "time_unit : ;"), "is garbled"),
-            (good.clone() + "cell (x) { }\n", "exactly one library group"),
+            (good.replace("/* test library */", "/* test library"), "a comment does not close"),
+            (good.replace("\"1ns\"", "\"1ns"), "a string does not close"),
+            (good.replace("time_unit : \"1ns\";", "time_unit : ;"), "expected a value"),
+            (good.clone() + "cell (x) { }\n", "text after the library group"),
             (library_text(""), "has no cell"),
             (library_text(&(cell_text("a", &["A"], "!A") + &cell_text("a", &["A"], "!A"))), "is given twice"),
-            (String::new(), "exactly one library group"),
+            (String::new(), "the file ends inside a group"),
         ];
         assert!(parse_library(&good, "test.lib").is_ok());
         for (text, expected) in cases {
