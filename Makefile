@@ -71,13 +71,12 @@ map: build
 	$(if $(LIBRARIES),,$(error no library lib/sharq_sg13g2_*.lib to map onto))
 	set -e; for library in $(LIBRARIES); do for design in $(DESIGNS); do $(SHARQ) map --liberty $$library --design $$design --out build/map; done; done
 
-# Timed paths of the 4-bit adder at typ_1p20V_25C: map it onto the committed library,
-# then time its worst paths in OpenSTA and ngspice into reports/paths.md. sharq paths
-# fails when a path lies more than 10% from ngspice.
+# Timed paths of the 4-bit adder at typ_1p20V_25C, from its map onto the committed
+# library, in OpenSTA and ngspice into reports/paths.md. sharq paths fails when a path
+# lies more than 10% from ngspice.
 PATHS_LIBRARY := lib/sharq_sg13g2_typ_1p20V_25C.lib
 PATHS_NETLIST := build/map/rca4_typ_1p20V_25C.v
-paths: build
-	$(SHARQ) map --liberty $(PATHS_LIBRARY) --design synth/rca4.v --out build/map
+paths: map
 	$(SHARQ) $(SHARQ_JOBS) paths --netlist $(PATHS_NETLIST) --library $(PATHS_LIBRARY)
 
 pending:
