@@ -2,6 +2,7 @@
 
 use std::collections::BTreeMap;
 use std::env;
+use std::fmt;
 use std::fs;
 use std::path::{Path, PathBuf};
 
@@ -11,6 +12,7 @@ use nom::Parser;
 use nom::bytes::complete::{take_till, take_while1};
 use nom::character::complete::{char, space0};
 
+use crate::paths::library::{Group, parse_liberty};
 use crate::run::PDK_NAME;
 
 /// Where the kit lies and what it holds.
@@ -106,23 +108,67 @@ pub fn default_corners(header: &LibertyHeader) -> Vec<Corner> {
     ]
 }
 
-/// Pick corners by name, refusing an unknown one.
+/// Pick corners by name, each once in the order first given, refusing an unknown one.
 pub fn select_corners(all: &[Corner], names: &[String]) -> Result<Vec<Corner>> {
     if names.is_empty() {
         return Ok(all.to_vec());
     }
-    names
-        .iter()
-        .map(|name| {
-            all.iter()
-                .find(|corner| &corner.name == name)
-                .cloned()
-                .with_context(|| {
-                    let known: Vec<_> = all.iter().map(|c| c.name.as_str()).collect();
-                    format!("unknown corner {name}; known: {}", known.join(", "))
-                })
-        })
-        .collect()
+    let mut chosen: Vec<Corner> = Vec::new();
+    for name in names {
+        let Some(corner) = all.iter().find(|corner| &corner.name == name) else {
+            let known: Vec<_> = all.iter().map(|c| c.name.as_str()).collect();
+            bail!("unknown corner {name}; known: {}", known.join(", "));
+        };
+        if !chosen.iter().any(|picked| &picked.name == name) {
+            chosen.push(corner.clone());
+        }
+    }
+    Ok(chosen)
+}
+
+/// What a Liberty cell group says of its logic.
+#[derive(Debug, Clone, PartialEq)]
+pub enum CellKind {
+    Combinational,
+    /// A clock or bus-hold pin, or a ff, latch or statetable group, named
+    Sequential(String),
+    /// The output that can float and the condition that releases it
+    ThreeState { pin: String, condition: String },
+}
+
+impl fmt::Display for CellKind {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        match self {
+            CellKind::Combinational => write!(f, "is combinational"),
+            CellKind::Sequential(why) => write!(f, "is sequential ({why})"),
+            CellKind::ThreeState { pin, condition } => write!(f, "is three-state (output {pin} floats when {condition} is true)"),
+        }
+    }
+}
+
+/// The kind of one cell group: sequential wins over three-state.
+pub fn cell_kind(cell: &Group) -> CellKind {
+    let pins: Vec<&Group> = cell.groups_of("pin").collect();
+    if let Some(pin) = pins.iter().find(|pin| pin.attribute("clock") == Some("true")) {
+        return CellKind::Sequential(format!("clock pin {}", pin.arguments.join(",")));
+    }
+    if let Some(pin) = pins.iter().find(|pin| pin.attribute("driver_type") == Some("bus_hold")) {
+        return CellKind::Sequential(format!("bus-hold pin {}", pin.arguments.join(",")));
+    }
+    if let Some(storage) = cell.groups.iter().find(|group| ["ff", "latch", "statetable"].contains(&group.kind.as_str())) {
+        return CellKind::Sequential(format!("a {} group", storage.kind));
+    }
+    if let Some(pin) = pins.iter().find(|pin| pin.attribute("three_state").is_some()) {
+        return CellKind::ThreeState { pin: pin.arguments.join(","), condition: pin.attribute("three_state").unwrap_or_default().to_string() };
+    }
+    CellKind::Combinational
+}
+
+/// The kind of cell `name` in a Liberty file, or None where the file has no such cell.
+pub fn read_cell_kind(path: &Path, name: &str) -> Result<Option<CellKind>> {
+    let text = fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    let library = parse_liberty(&text, &path.display().to_string())?;
+    Ok(library.groups_of("cell").find(|cell| cell.arguments.first().is_some_and(|first| first == name)).map(cell_kind))
 }
 
 /// Library-level attributes of the kit's Liberty that SHARQ keeps.
@@ -526,6 +572,59 @@ mod tests {
         assert!(select_corners(&corners, &["typ_0p50V_25C".to_string()]).is_err());
         let picked = select_corners(&corners, &["typ_0p60V_25C".to_string()]).unwrap();
         assert_eq!(picked[0].vdd, 0.6);
+    }
+
+    #[test]
+    fn a_repeated_corner_is_chosen_once_in_the_order_first_given() {
+        let corners = default_corners(&parse_liberty_header(HEADER, "case").unwrap());
+        let names = ["typ_0p60V_25C", "typ_1p20V_25C", "typ_0p60V_25C", "typ_1p20V_25C"].map(String::from);
+        let picked: Vec<String> = select_corners(&corners, &names).unwrap().into_iter().map(|corner| corner.name).collect();
+        println!("{names:?} gives {picked:?}");
+        assert_eq!(picked, ["typ_0p60V_25C", "typ_1p20V_25C"]);
+        let error = select_corners(&corners, &["typ_1p20V_25C".to_string(), "typ_0p50V_25C".to_string()]).unwrap_err().to_string();
+        assert!(error.starts_with("unknown corner typ_0p50V_25C; known: typ_1p20V_25C"), "{error}");
+    }
+
+    #[test]
+    fn a_cell_kind_comes_from_its_clock_pin_storage_group_or_three_state_output() {
+        let text = "library (x) {
+  cell (comb) { pin (A) { direction : input; } pin (Y) { direction : output; function : \"!A\"; } }
+  cell (flop) { pin (CLK) { direction : input; clock : true; } ff (IQ,IQN) { next_state : \"D\"; clocked_on : \"CLK\"; } }
+  cell (holder) { pin (SH) { direction : inout; driver_type : bus_hold; } }
+  cell (keeper) { statetable (\"D\", \"Q\") { table : \"H : - : H\"; } pin (Q) { direction : output; } }
+  cell (tri) { pin (Z) { direction : output; function : \"A\"; three_state : \"TE_B\"; } }
+}
+";
+        let library = parse_liberty(text, "case.lib").unwrap();
+        let kinds: Vec<(String, CellKind)> = library.groups_of("cell").map(|cell| (cell.arguments[0].clone(), cell_kind(cell))).collect();
+        for (name, kind) in &kinds {
+            println!("{name} {kind}");
+        }
+        assert_eq!(kinds[0].1, CellKind::Combinational);
+        assert_eq!(kinds[1].1, CellKind::Sequential("clock pin CLK".to_string()));
+        assert_eq!(kinds[2].1, CellKind::Sequential("bus-hold pin SH".to_string()));
+        assert_eq!(kinds[3].1, CellKind::Sequential("a statetable group".to_string()));
+        assert_eq!(kinds[4].1.to_string(), "is three-state (output Z floats when TE_B is true)");
+    }
+
+    #[test]
+    fn the_kit_names_its_sequential_and_three_state_cells() {
+        let Ok(kit) = Kit::from_env() else { panic!("PDK_ROOT must hold ihp-sg13g2") };
+        let path = kit.liberty_typ();
+        for (name, expected) in [
+            ("sg13g2_nand2_1", "is combinational"),
+            ("sg13g2_dfrbp_1", "is sequential (clock pin CLK)"),
+            ("sg13g2_dlhq_1", "is sequential (clock pin GATE)"),
+            ("sg13g2_sighold", "is sequential (bus-hold pin SH)"),
+            ("sg13g2_ebufn_2", "is three-state (output Z floats when TE_B is true)"),
+            ("sg13g2_einvn_2", "is three-state (output Z floats when TE_B is true)"),
+        ] {
+            let kind = read_cell_kind(&path, name).unwrap().unwrap_or_else(|| panic!("{name} is not in {}", path.display()));
+            println!("{name} {kind}");
+            assert_eq!(kind.to_string(), expected);
+        }
+        assert_eq!(read_cell_kind(&path, "foo").unwrap(), None);
+        assert!(read_cell_kind(Path::new("no/such.lib"), "foo").is_err());
     }
 
     #[test]

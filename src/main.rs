@@ -114,9 +114,9 @@ struct PathsArgs {
     /// Report to write
     #[arg(long, default_value = "reports/paths.md")]
     out: PathBuf,
-    /// Folder of the OpenSTA and ngspice runs
-    #[arg(long, default_value = "build/runs/paths")]
-    runs: PathBuf,
+    /// Folder of the OpenSTA and ngspice runs (default: build/runs/PID/paths)
+    #[arg(long)]
+    runs: Option<PathBuf>,
 }
 
 impl PathsArgs {

@@ -349,6 +349,12 @@ pub fn check_end(flipped: bool, end: f64, last: f64) -> Result<()> {
     Ok(())
 }
 
+/// Whether the chain output's extreme over an interval crossed VDD/2. A value exactly at VDD/2
+/// is no flip, as the deck's `stop when` line also requires a strict crossing.
+pub fn flipped(chain_high: bool, extreme: f64, vdd: f64) -> bool {
+    if chain_high { extreme < vdd / 2.0 } else { extreme > vdd / 2.0 }
+}
+
 /// Runs strikes on one node through ngspice.
 pub struct SpiceOracle<'a> {
     pub kit: &'a Kit,
@@ -429,7 +435,7 @@ impl SpiceOracle<'_> {
         self.batches += 1;
         let outcome = run::run_job(&Job { folder, deck: text }, &self.kit.pdk_root, &["tflip_"])?;
 
-        let flipped = |value: f64| if self.chain_high { value < vdd / 2.0 } else { value > vdd / 2.0 };
+        let flipped = |value: f64| flipped(self.chain_high, value, vdd);
         (0..charges.len())
             .map(|k| {
                 check_sentinel(outcome.get(&format!("sentinel_{k}"))?, vdd, &outcome.folder)?;
@@ -641,7 +647,7 @@ pub fn set_command(args: SetOptions) -> Result<()> {
     let delays: Result<Vec<_>> = delay_corners
         .par_iter()
         .map(|corner| {
-            let folder = runs_folder(&["delay", &corner.name]);
+            let folder = runs_folder(&["delay", &corner.name])?;
             let delay = driven_chain_delay(&context.kit, &chain, corner, bench.depth, &folder)?;
             Ok((corner.name.clone(), delay))
         })
@@ -663,7 +669,7 @@ pub fn set_command(args: SetOptions) -> Result<()> {
             let key = (cell.name.clone(), corner.name.clone());
             for (index, levels) in measured[&key].iter().enumerate() {
                 for node in nodes::sensitive(cell, levels, corner.vdd)? {
-                    let folder = runs_folder(&["set", &corner.name, &cell.name, &format!("v{index:02}_{}_{}", node.net, node.polarity)]);
+                    let folder = runs_folder(&["set", &corner.name, &cell.name, &format!("v{index:02}_{}_{}", node.net, node.polarity)])?;
                     tasks.push(Task {
                         kit: &context.kit,
                         cell,
@@ -839,6 +845,26 @@ mod tests {
 
     fn step(threshold: f64) -> Step {
         Step { threshold, late_from: None, batches: 0 }
+    }
+
+    #[test]
+    fn a_flip_needs_the_extreme_strictly_past_half_the_supply() {
+        for vdd in [1.2, 0.6] {
+            let half = vdd / 2.0;
+            let below = half * (1.0 - 1e-9);
+            let above = half * (1.0 + 1e-9);
+            println!("VDD {vdd} V: extremes {below:e}, {half:e}, {above:e} V");
+
+            // High chain: its minimum must fall below VDD/2
+            assert!(flipped(true, below, vdd));
+            assert!(!flipped(true, half, vdd), "a high chain at exactly VDD/2 counted as a flip");
+            assert!(!flipped(true, above, vdd));
+
+            // Low chain: its maximum must rise above VDD/2
+            assert!(flipped(false, above, vdd));
+            assert!(!flipped(false, half, vdd), "a low chain at exactly VDD/2 counted as a flip");
+            assert!(!flipped(false, below, vdd));
+        }
     }
 
     #[test]

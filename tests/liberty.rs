@@ -50,6 +50,13 @@ fn sharq_command(work: &Path, arguments: &[&str]) -> Command {
     command
 }
 
+/// The run folders of sharq processes under `work/build/runs`.
+fn process_folders(work: &Path) -> Vec<PathBuf> {
+    let runs = work.join("build/runs");
+    let Ok(entries) = fs::read_dir(&runs) else { return Vec::new() };
+    entries.map(|entry| entry.unwrap().path()).filter(|path| path.is_dir()).collect()
+}
+
 fn run(mut command: Command) -> Output {
     let output = command.output().expect("sharq runs");
     println!("{}", String::from_utf8_lossy(&output.stdout));
@@ -313,7 +320,7 @@ fn a_results_file_without_a_listed_row_is_refused_before_any_arc_runs() {
     assert!(!output.status.success());
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(stderr.contains("set_typ_1p20V_25C.csv is incomplete") && stderr.contains("lacks the row (vector A_N=0 B=1, node Y, polarity p)"), "{stderr}");
-    assert!(!work.join("build/runs/liberty").exists(), "an arc ran");
+    assert!(process_folders(&work).iter().all(|folder| !folder.join("liberty").exists()), "an arc ran");
     assert!(!work.join("lib/cells").exists(), "a fragment folder was made");
 }
 

@@ -56,6 +56,13 @@ fn find<'a>(rows: &'a [StuckOnRow], device: &str, vector: &str) -> &'a StuckOnRo
     rows.iter().find(|row| row.device == device && row.vector == vector).expect("row")
 }
 
+/// The run folders of sharq processes under `work/build/runs`.
+fn process_folders(work: &Path) -> Vec<PathBuf> {
+    let runs = work.join("build/runs");
+    let Ok(entries) = fs::read_dir(&runs) else { return Vec::new() };
+    entries.map(|entry| entry.unwrap().path()).filter(|path| path.is_dir()).collect()
+}
+
 fn sharq(work: &Path, arguments: &[&str]) -> Output {
     println!("sharq {}", arguments.join(" "));
     let output = Command::new(env!("CARGO_BIN_EXE_sharq")).args(arguments).current_dir(work).output().expect("sharq runs");
@@ -177,8 +184,12 @@ fn the_command_keeps_other_cells_and_refuses_a_garbled_file() {
     assert_eq!(rows.len(), 28);
     assert_eq!(rows[0].cell, "sg13g2_inv_8");
     assert_eq!(rows[4].cell, "sg13g2_nand2b_1");
-    assert!(work.join("build/runs/stuck_on/typ_1p20V_25C/sg13g2_inv_8/fault_free/deck.sp").is_file());
-    assert!(work.join("build/runs/stuck_on/typ_1p20V_25C/sg13g2_nand2b_1/MN2/run.log").is_file());
+
+    // The second run removed the first one's folder when it started
+    let folders = process_folders(&work);
+    assert_eq!(folders.len(), 1, "{folders:?}");
+    assert!(folders[0].join("stuck_on/typ_1p20V_25C/sg13g2_inv_8/fault_free/deck.sp").is_file());
+    assert!(!folders[0].join("stuck_on/typ_1p20V_25C/sg13g2_nand2b_1").exists());
 
     // A garbled file stops the run before any simulation
     fs::remove_dir_all(work.join("build")).unwrap();

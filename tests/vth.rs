@@ -7,6 +7,13 @@ use std::process::Command;
 use sharq::kit::Kit;
 use sharq::stuck::vth::{self, Bench, Device};
 
+/// The run folders of sharq processes under `work/build/runs`.
+fn process_folders(work: &Path) -> Vec<PathBuf> {
+    let runs = work.join("build/runs");
+    let Ok(entries) = fs::read_dir(&runs) else { return Vec::new() };
+    entries.map(|entry| entry.unwrap().path()).filter(|path| path.is_dir()).collect()
+}
+
 fn case(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/vth").join(name)
 }
@@ -153,8 +160,10 @@ fn the_command_writes_one_measurement_for_the_corners_it_serves() {
     let published = vth::read_thresholds(&path).unwrap();
     assert_eq!(published.len(), 1);
     assert_eq!(published[0].corners, ["typ_0p60V_25C", "typ_1p20V_25C"]);
-    assert!(work.join("build/runs/vth/tt_25C/sweep/run.log").is_file());
-    assert!(work.join("build/runs/vth/tt_25C/check/run.log").is_file());
+    let folders = process_folders(&work);
+    assert_eq!(folders.len(), 1, "{folders:?}");
+    assert!(folders[0].join("vth/tt_25C/sweep/run.log").is_file());
+    assert!(folders[0].join("vth/tt_25C/check/run.log").is_file());
 }
 
 #[test]

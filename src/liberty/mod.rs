@@ -14,13 +14,13 @@ use std::time::Instant;
 use anyhow::{Context, Result, bail};
 use rayon::prelude::*;
 
-use crate::cell::{self, Cell, STUDY_CELLS};
+use crate::cell::{Cell, STUDY_CELLS};
 use crate::kit::{self, Corner};
 use crate::logic::{self, Level};
 use crate::rank;
 use crate::results;
 use crate::set::{self, SetRow, Status};
-use crate::study::{Study, duration, measure_all, runs_folder};
+use crate::study::{self, Study, duration, measure_all, runs_folder};
 
 use arcs::{Arc, Edge, Sense};
 use bench::{ArcEdge, ChargeRun, Settings, Thresholds};
@@ -595,7 +595,7 @@ pub fn liberty_command(options: LibertyOptions) -> Result<()> {
     let started = Instant::now();
 
     // Refuse wrong options before the kit is read
-    let names = cell::study_cells(&options.cells)?;
+    let names = study::study_cells(&options.cells)?;
     check_limits(options.limits)?;
     check_out(&options.out)?;
 
@@ -645,7 +645,7 @@ pub fn liberty_command(options: LibertyOptions) -> Result<()> {
                     let area = *areas.get(&cell.name).with_context(|| format!("{} has no MACRO {}", study.kit.lef().display(), cell.name))?;
                     let footprint = footprints.get(&cell.name).cloned().with_context(|| format!("{} gives {} no cell_footprint", study.kit.liberty_typ().display(), cell.name))?;
                     let attributes = CellAttributes { area, footprint, spot: spots.get(&cell.name).cloned() };
-                    let runs = runs_folder(&["liberty", &corner.name, &cell.name]);
+                    let runs = runs_folder(&["liberty", &corner.name, &cell.name])?;
                     let (model, report) = characterise(&study, cell, corner, &thresholds, &settings, options.limits, attributes, &runs)?;
                     let body = writer::fragment_body(&header_text, &model, &units)?;
                     let comments = vec![
@@ -862,7 +862,7 @@ pub fn converge_command(cells: &[String], corners: &[String]) -> Result<()> {
         .map(|job| {
             let edge = arc_edge(job.cell, &job.arc, job.state, job.input_edge);
             let name = format!("{}_{}_state{}", edge.pin, job.input_edge, job.state);
-            let folder = runs_folder(&["liberty_converge", &job.corner.name, &job.cell.name, &name]);
+            let folder = runs_folder(&["liberty_converge", &job.corner.name, &job.cell.name, &name])?;
             let (a, b) = rayon::join(
                 || bench::run_arc(&study.kit, job.corner, &edge, &thresholds, &job.points, &coarse, &folder.join("default")),
                 || bench::run_arc(&study.kit, job.corner, &edge, &thresholds, &job.points, &fine, &folder.join("finer")),

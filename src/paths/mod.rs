@@ -17,7 +17,7 @@ use crate::kit::{self, Corner};
 use crate::liberty::arcs::Edge;
 use crate::liberty::bench::{Settings, Thresholds};
 use crate::liberty::COMMIT;
-use crate::study::{Study, duration};
+use crate::study::{self, Study, duration};
 
 use deck::{Bench, Nodes, SpiceTiming};
 use library::CellLibrary;
@@ -41,7 +41,8 @@ pub struct PathsOptions {
     pub library: PathBuf,
     pub corner: String,
     pub out: PathBuf,
-    pub runs: PathBuf,
+    /// Folder of the OpenSTA and ngspice runs (default: `paths` in the process's run folder)
+    pub runs: Option<PathBuf>,
 }
 
 /// A mapped design with its library, kit and corner.
@@ -73,7 +74,9 @@ impl Setup {
         let logic = Logic::new(&module, &library).with_context(|| format!("in {}", netlist.display()))?;
         let nodes = Nodes::of(&module).with_context(|| format!("in {}", netlist.display()))?;
 
-        // Every cell must be the same in the library and in both kit netlists
+        // Every cell must be one of the study's and the same in the library and in both kit netlists
+        let names: Vec<String> = module.instances.iter().map(|instance| instance.cell.clone()).collect();
+        study::study_cells(&names).with_context(|| format!("in {}", netlist.display()))?;
         for instance in &module.instances {
             let cell = study.cell(&instance.cell)?;
             let known = library.cell(&instance.cell).expect("the logic checked every cell");
@@ -399,7 +402,11 @@ pub fn paths_command(options: PathsOptions) -> Result<()> {
         OUTPUT_LOAD_F * 1e15,
         setup.corner.name
     );
-    let folder = options.runs.join(deck::spice_name(&setup.module.name));
+    let runs = match &options.runs {
+        Some(runs) => runs.clone(),
+        None => study::runs_folder(&["paths"])?,
+    };
+    let folder = runs.join(deck::spice_name(&setup.module.name));
     let planned = plan(&setup, &folder)?;
     let rows = simulate(&setup, &planned, &folder);
 

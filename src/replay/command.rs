@@ -7,7 +7,7 @@ use anyhow::{Result, bail};
 
 use crate::kit::{self, Kit};
 use crate::replay::{Setup, hold, print_figures, replay, setup_from_signoff_env, stuck_on};
-use crate::study::{Study, runs_folder};
+use crate::study::{self, Study, runs_folder};
 
 /// Settings of `sharq replay`.
 pub struct ReplayOptions {
@@ -19,6 +19,8 @@ pub struct ReplayOptions {
 }
 
 pub fn replay_command(args: ReplayOptions) -> Result<()> {
+    study::study_cells(std::slice::from_ref(&args.cell))?;
+
     // Inside signoff every input is signoff's own copy
     let explicit_results = args.results.is_some();
     let mut setup = if std::env::var_os("SIGNOFF_HEADER").is_some() {
@@ -33,7 +35,7 @@ pub fn replay_command(args: ReplayOptions) -> Result<()> {
             bail!("outside signoff, --corner names the corner to replay");
         };
         let corner = kit::select_corners(&Study::corners_of(&kit)?, &[name])?.remove(0);
-        let out_dir = runs_folder(&["replay", &corner.name, &args.cell]);
+        let out_dir = runs_folder(&["replay", &corner.name, &args.cell])?;
         fs::create_dir_all(&out_dir)?;
         let header = out_dir.join("header.spice");
         fs::write(&header, format!("{}.param vdd={}\n", kit.model_lines(&corner), corner.vdd))?;

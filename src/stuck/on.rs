@@ -331,7 +331,7 @@ pub fn stuck_on_command(args: StuckOnOptions) -> Result<()> {
     let started = Instant::now();
     let done = Mutex::new(0usize);
     pairs.par_iter().try_for_each(|(corner, cell)| -> Result<()> {
-        let folder = runs_folder(&["stuck_on", &corner.name, &cell.name]);
+        let folder = runs_folder(&["stuck_on", &corner.name, &cell.name])?;
         let rows = run_cell(&context.kit, cell, corner, &folder)?;
         let by_logic = rows.iter().filter(|row| row.logic.is_yes()).count();
         let by_current = rows.iter().filter(|row| row.current.is_yes()).count();

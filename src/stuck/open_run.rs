@@ -34,7 +34,7 @@ pub struct ConvergeOptions {
 /// Clock period and thresholds of each corner, measured once for the run.
 fn stuck_conditions(context: &Study, corners: &[Corner], folder: &str) -> Result<Vec<open::Conditions>> {
     let chain = context.cell(set::CHAIN_CELL)?;
-    let conditions = open::measure_conditions(&context.kit, &chain, corners, &context.corners[0], &runs_folder(&[folder]))?;
+    let conditions = open::measure_conditions(&context.kit, &chain, corners, &context.corners[0], &runs_folder(&[folder])?)?;
     for here in &conditions {
         eprintln!(
             "{}: clock period {:.4} ns, |Vtn| {:.4} V, |Vtp| {:.4} V, so VDD/2 = {:.4} V and VDD - |Vtp| = {:.4} V",
@@ -136,7 +136,7 @@ pub fn stuck_open_command(args: OpenOptions) -> Result<()> {
         .map(|task| {
             let plan = &plans[task.plan];
             let here = &conditions[task.corner];
-            let folder = runs_folder(&["stuck_open", &here.corner.name, &plan.intact.name, &plan.device, &task.deck.name]);
+            let folder = runs_folder(&["stuck_open", &here.corner.name, &plan.intact.name, &plan.device, &task.deck.name])?;
             let outcome = open::run_deck(&context.kit, plan, &task.deck, &load, task.fault_free, here, &bench, &folder)?;
             report.finished(task, plan, here);
             Ok((task.corner, task.plan, outcome))
@@ -332,7 +332,7 @@ pub fn converge_command(args: ConvergeOptions) -> Result<()> {
             let (corner, plan, _) = &plans[*plan_index];
             let here = &conditions[*corner];
             let bench = open::Bench { hold_step_s: steps[*step] };
-            let folder = runs_folder(&["stuck_open_converge", &format!("step_{:e}", steps[*step]), &here.corner.name, &plan.intact.name, &plan.device]);
+            let folder = runs_folder(&["stuck_open_converge", &format!("step_{:e}", steps[*step]), &here.corner.name, &plan.intact.name, &plan.device])?;
             let fault_free = &measured[&(plan.intact.name.clone(), here.corner.name.clone())];
             let rows = open::run_fault(&context.kit, plan, &load, fault_free, here, &bench, &folder)?;
             Ok((*step, *plan_index, rows))

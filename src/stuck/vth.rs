@@ -634,7 +634,7 @@ pub fn vth_command(args: VthOptions) -> Result<()> {
     let measured: Result<Vec<Published>> = groups
         .par_iter()
         .map(|group| {
-            let folder = runs_folder(&["vth", &folder_name(&group.process, group.temp_c)]);
+            let folder = runs_folder(&["vth", &folder_name(&group.process, group.temp_c)])?;
             let thresholds = measure(&kit, &group.process, group.temp_c, &folder)?;
             for device in Device::BOTH {
                 let m = thresholds.device(device);

@@ -14,7 +14,7 @@
 | `tests/faults/` | Planted bugs, one patch each, applied by signoff to a copy of the project |
 | `doc/` | The user guide and method, and the design review table |
 
-Everything a run writes goes to `build/`, one folder a ngspice job, with the deck, a copy of the kit's `.spiceinit` and `run.log`.
+Everything a run writes goes to `build/`. Each ngspice job has a folder under the process's own run folder `build/runs/PID/`, which `study::runs_folder` claims on first use under the lock `build/runs/PID.lock`, with the deck, a copy of the kit's `.spiceinit` and `run.log`. A claim removes the run folders whose lock is free, because their process has ended.
 
 ## Rules for simulations
 

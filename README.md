@@ -35,7 +35,7 @@ The program itself:
 
 | Command | What it does |
 |---|---|
-| `sharq cells` | Lists the six cells of the study |
+| `sharq cells` | Lists the six cells of the study, the only ones that `--cell` takes |
 | `sharq corners` | Lists the four corners with their process, supply and temperature, the nominal supply taken from the kit's Liberty header |
 | `sharq nodes --cell CELL [--corner C]` | Prints every strike-sensitive node at every vector, with its polarity and the junctions that collect the charge |
 | `sharq nodes --check FILE` | Compares the switch levels of the six cells with an ngspice operating point at every vector and corner |
@@ -55,6 +55,10 @@ The program itself:
 | `sharq paths --netlist FILE [--library LIB] [--out FILE] [--runs DIR]` | Times the longest path to each output bit of a mapped netlist, rising and falling, with OpenSTA (`sta/paths.tcl`) on the library (default `lib/sharq_sg13g2_typ_1p20V_25C.lib`), finds the side vectors that carry each path's edge, and runs each path in ngspice at the vector that STA finds slowest. Writes the comparison to `reports/paths.md` and exits non-zero when a path lies more than 10% from ngspice |
 | `sharq coverage [--results DIR] [--out FILE]` | Counts, for each cell and corner, the stuck-on faults that some vector detects by logic and by current and the stuck-open faults that some pair of vectors detects, from `DIR/stuck_on_CORNER.csv` and `DIR/stuck_open_CORNER.csv` (default `reports`) into `coverage.md` beside them |
 | `sharq map --liberty LIB --design FILE [--top NAME] [--out DIR]` | Maps a Verilog design onto a Liberty library with Yosys and ABC (`synth/map.ys`) into `DIR/DESIGN_CORNER.v`, with Yosys's log beside it (default `build/map`). A library without a NAND2-equivalent cell is refused before Yosys runs, and the map fails when Yosys reports an error, when the netlist holds a cell that is not the library's or a generic gate, or when Yosys's `sat` does not prove it equal to the design. `make map` maps `synth/half_adder.v` and `synth/rca4.v` onto every `lib/sharq_sg13g2_*.lib` |
+
+A cell outside the six is refused before any run with the list of the six, and where the kit's Liberty marks it sequential (a clock or bus-hold pin, or a ff, latch or statetable group) or three-state (an output with a `three_state` condition), the message gives that reason too. A cell or corner given twice is taken once, in the order first given.
+
+Each sharq process that runs ngspice works in its own run folder, `build/runs/PID/` (PID is its process id, printed on stderr as "decks and logs in build/runs/PID"). Every ngspice job there has a folder of its own (such as `op/CORNER/CELL/` or `stuck_on/CORNER/CELL/DEVICE/`) with its deck, a copy of the kit's `.spiceinit` and `run.log`, and an error names the log it comes from. `build/runs/PID.lock` names the command and stays locked while the process runs. The folder is kept when the process ends, so that you can read its decks and logs, and the next sharq process that runs ngspice removes the folders of every process that has ended, so `build/runs/` holds at most the running processes and those that ended since the last one started. Two sharq commands can therefore run at once in one checkout. `sharq rank` runs too, because it measures the operating point of each cell at each corner to list the nodes that every results file must hold (a floating net's strike polarity follows its measured voltage).
 
 `--jobs N` sets the number of ngspice runs in parallel (one a core by default). `make all`, `make sample` and `make fault-run` pass `JOBS` on as `--jobs` (`make all JOBS=3`) and `make signoff` as `-j`, and without it they take `OMP_NUM_THREADS`, which signoff sets to the cores it grants a build (one for a planted fault).
 
