@@ -27,8 +27,8 @@ use sharq::{run, strike, study};
     about = "Critical charges of single-event transients, stuck-on and stuck-open faults in the combinational cells of sg13g2_stdcell, with replay, ranking, plot, coverage and holding times, the threshold voltages of the kit's low-voltage devices, NLDM Liberty of the cells at the nominal supply with their critical charges, a Yosys map of a design onto such a library, and timed paths of mapped designs in OpenSTA against ngspice"
 )]
 struct Cli {
-    /// Parallel ngspice runs, at least 1 (default: one a core)
-    #[arg(long, global = true, value_parser = at_least_one, allow_negative_numbers = true)]
+    /// Parallel ngspice runs, from 1 to four for each core this process may use (default: one a core). Each run is one single-threaded ngspice process, so more only wait for a core and hold memory
+    #[arg(long, global = true, value_parser = jobs, allow_negative_numbers = true)]
     jobs: Option<usize>,
     #[command(subcommand)]
     command: Command,
@@ -217,7 +217,7 @@ struct OpenArgs {
     /// Folder of the pairs, hold, summary and sample files; rows of other cells already there are kept
     #[arg(long, default_value = "build/results")]
     out: PathBuf,
-    /// Largest time step after the input edge (s)
+    /// Largest time step after the input edge (s), from 2e-7 to 1e-4. Below 2e-7 s ngspice stops some decks with "Timestep too small"
     #[arg(long, default_value_t = open::DEFAULT_HOLD_STEP_S, value_parser = hold_step, allow_hyphen_values = true)]
     hold_step: f64,
 }
@@ -298,14 +298,46 @@ fn positive_finite(text: &str) -> Result<f64, String> {
     Ok(value)
 }
 
-/// A hold step that leaves at least ten steps in the last tenth of the horizon.
+/// A hold step that the decks can take.
 fn hold_step(text: &str) -> Result<f64, String> {
     let step = positive_finite(text)?;
-    let largest = open::HORIZON_S * open::SETTLE_SPAN / 10.0;
-    if step > largest {
-        return Err(format!("{text} s leaves fewer than ten steps in the last tenth of the horizon; the largest step is {largest:e} s"));
-    }
+    open::check_hold_step(step).map_err(|error| error.to_string())?;
     Ok(step)
+}
+
+/// Jobs a core may take.
+const JOBS_PER_CORE: usize = 4;
+
+/// A count of parallel runs that the cores can serve.
+fn jobs(text: &str) -> Result<usize, String> {
+    let count = at_least_one(text)?;
+    let cores = std::thread::available_parallelism().map_err(|error| format!("cannot count the cores to limit --jobs: {error}"))?.get();
+    jobs_within(count, cores)
+}
+
+fn jobs_within(count: usize, cores: usize) -> Result<usize, String> {
+    let most = JOBS_PER_CORE * cores;
+    if count > most {
+        return Err(format!(
+            "{count} is more than {most}, four runs for each of the {cores} cores this process may use; each run is one single-threaded ngspice process, so more runs only wait for a core and hold memory"
+        ));
+    }
+    Ok(count)
+}
+
+/// Deepest chain behind the cell. The chain-delay deck holds each input level for 10 ns, and a
+/// stage of sg13g2_inv_1 takes about 286 ps at 0.6 V (1144.6 ps for four in the committed run),
+/// so 32 stages (about 9.2 ns) are the most whose delay it measures at every corner.
+const DEEPEST_CHAIN: usize = 32;
+
+fn depth(text: &str) -> Result<usize, String> {
+    let count = at_least_one(text)?;
+    if count > DEEPEST_CHAIN {
+        return Err(format!(
+            "{count} is more than {DEEPEST_CHAIN} stages; the chain-delay deck holds each input level for 10 ns, which {DEEPEST_CHAIN} stages of sg13g2_inv_1 at 0.6 V fill"
+        ));
+    }
+    Ok(count)
 }
 
 #[derive(Args)]
@@ -337,8 +369,8 @@ impl NodesArgs {
 struct SetArgs {
     #[command(flatten)]
     selection: Selection,
-    /// Inverter stages behind the cell, at least 1
-    #[arg(long, default_value_t = 4, value_parser = at_least_one, allow_negative_numbers = true)]
+    /// Inverter stages behind the cell, from 1 to 32. The chain-delay deck holds each input level for 10 ns, which 32 stages at 0.6 V fill
+    #[arg(long, default_value_t = 4, value_parser = depth, allow_negative_numbers = true)]
     depth: usize,
     /// Clock window (ns) at every corner, in place of the scaled one
     #[arg(long, value_parser = positive_finite, allow_hyphen_values = true)]
@@ -568,6 +600,40 @@ mod tests {
         assert_eq!(at_least_one("1"), Ok(1));
         assert!(at_least_one("-1").is_err());
         assert!(at_least_one("2.5").is_err());
+    }
+
+    #[test]
+    fn jobs_stop_at_four_a_core() {
+        assert_eq!(jobs_within(8, 2), Ok(8));
+        let error = jobs_within(9, 2).unwrap_err();
+        println!("{error}");
+        assert!(error.contains("more than 8") && error.contains("2 cores"), "{error}");
+        assert_eq!(jobs_within(1, 1), Ok(1));
+        assert!(jobs_within(5, 1).is_err());
+        let cores = std::thread::available_parallelism().unwrap().get();
+        assert_eq!(jobs(&(4 * cores).to_string()), Ok(4 * cores));
+        assert!(jobs(&(4 * cores + 1).to_string()).is_err());
+        assert!(jobs("0").is_err());
+    }
+
+    #[test]
+    fn depth_stops_at_32_stages() {
+        assert_eq!(depth("32"), Ok(32));
+        let error = depth("33").unwrap_err();
+        println!("{error}");
+        assert!(error.contains("more than 32") && error.contains("10 ns"), "{error}");
+        assert!(depth("0").is_err());
+    }
+
+    #[test]
+    fn hold_step_stops_at_the_least_and_the_largest() {
+        assert_eq!(hold_step("2e-7"), Ok(2e-7));
+        let error = hold_step("1.99e-7").unwrap_err();
+        println!("{error}");
+        assert!(error.contains("Timestep too small") && error.contains("least"), "{error}");
+        assert!(hold_step("1e-12").is_err());
+        assert_eq!(hold_step("1e-4"), Ok(1e-4));
+        assert!(hold_step("1.01e-4").unwrap_err().contains("largest step is 1e-4 s"));
     }
 
     #[test]

@@ -90,11 +90,17 @@ pub fn run_job(job: &Job, pdk_root: &Path, expected_failures: &[&str]) -> Result
 }
 
 /// Fail on an aborted analysis or an error the deck did not expect.
+///
+/// The log holds ngspice's stdout before its stderr, so a measure that failed because the
+/// analysis stopped comes before the reason. Search the whole log for the failure phrases,
+/// in their order, before any error line, so that the error names the cause.
 pub fn check_log(log: &str, expected_failures: &[&str]) -> Result<()> {
-    for (number, line) in log.lines().enumerate() {
-        if let Some(phrase) = FAILURE_PHRASES.iter().find(|phrase| line.contains(*phrase)) {
+    for phrase in FAILURE_PHRASES {
+        if let Some((number, line)) = log.lines().enumerate().find(|(_, line)| line.contains(phrase)) {
             bail!("line {}: \"{phrase}\": {}", number + 1, line.trim());
         }
+    }
+    for (number, line) in log.lines().enumerate() {
         let trimmed = line.trim_start();
         let is_error = trimmed.starts_with("Error") || trimmed.contains(" failed!");
         if is_error && !expected_failures.iter().any(|fragment| line.contains(fragment)) {
@@ -169,6 +175,22 @@ mod tests {
     fn an_aborted_analysis_fails() {
         let log = "doAnalyses: TRAN:  Timestep too small; time = 9.5e-11\ntran simulation(s) aborted\n";
         assert!(check_log(log, &[]).is_err());
+    }
+
+    #[test]
+    fn a_short_timestep_is_named_before_the_measure_errors_it_caused() {
+        let log = "No. of Data Rows : 10237\n meas tran out_0 find v(dut_y) at=1.115500e-09 failed!\n\
+                   Error: measure  out_0  find(AT) : out of interval\n\
+                   doAnalyses: TRAN:  Timestep too small; time = 2.81908e-10, timestep = 5.5775e-23: trouble with node \"vdd#branch\"\n\
+                   tran simulation(s) aborted\n";
+        for expected in [&[][..], &["out_"][..]] {
+            let error = check_log(log, expected).unwrap_err().to_string();
+            println!("{error}");
+            assert!(error.starts_with("line 4: \"Timestep too small\""), "{error}");
+        }
+        let aborted = log.replace("Timestep too small", "Timestep trouble");
+        let error = check_log(&aborted, &[]).unwrap_err().to_string();
+        assert!(error.starts_with("line 5: \"aborted\""), "{error}");
     }
 
     #[test]

@@ -592,6 +592,43 @@ pub fn same_settings(row: &SetRow, bench: &Bench, window_ns: f64) -> bool {
         && row.search == bench.limits.key()
 }
 
+/// Rows of cells that a run keeps must carry the run's settings, so that one file holds one testbench.
+///
+/// The window is compared where it is known: before any run with `--period`, and otherwise
+/// once the chain delay has set it (`window_ns`).
+pub fn check_kept_settings(file: &ResultsFile, rerun: &[&str], bench: &Bench, window_ns: Option<f64>) -> Result<()> {
+    let window = window_ns.or(bench.period_ns).map(|window| round(window, 4));
+    for row in file.rows.values().filter(|row| !rerun.contains(&row.cell.as_str())) {
+        let mut differ = Vec::new();
+        if row.depth != bench.depth {
+            differ.push(format!("depth {} against {}", row.depth, bench.depth));
+        }
+        if row.collection_um != bench.collection_um {
+            differ.push(format!("collection depth {} µm against {} µm", row.collection_um, bench.collection_um));
+        }
+        if row.search != bench.limits.key() {
+            differ.push(format!("search \"{}\" against \"{}\"", row.search, bench.limits.key()));
+        }
+        if let Some(window) = window
+            && row.window_ns != window
+        {
+            differ.push(format!("window {} ns against {window} ns", row.window_ns));
+        }
+        if !differ.is_empty() {
+            bail!(
+                "{}: the row {} {} {} {} of a cell that this run keeps was made with other settings ({}); remove the file or write elsewhere",
+                file.path.display(),
+                row.cell,
+                row.vector,
+                row.node,
+                row.polarity,
+                differ.join(", ")
+            );
+        }
+    }
+    Ok(())
+}
+
 /// Rows grouped by cell.
 pub fn by_cell(rows: &[SetRow]) -> BTreeMap<&str, Vec<&SetRow>> {
     let mut cells: BTreeMap<&str, Vec<&SetRow>> = BTreeMap::new();
@@ -618,20 +655,24 @@ pub fn set_command(args: SetOptions) -> Result<()> {
     let cells = context.cells(&args.cells)?;
     let corners = kit::select_corners(&context.corners, &args.corners)?;
 
-    // Read the results files before any simulation, so a garbled one stops the run at once
-    let mut files = BTreeMap::new();
-    for corner in &corners {
-        let path = args.out.join(format!("set_{}.csv", corner.name));
-        files.insert(corner.name.clone(), ResultsFile::open(&path)?);
-    }
-    let chain = context.cell(CHAIN_CELL)?;
-    let nominal = context.corners[0].clone();
     let bench = Bench {
         depth: args.depth,
         period_ns: args.period,
         collection_um: args.collection_um,
         limits: Limits { batch: args.batch, ..Limits::default() },
     };
+    let rerun: Vec<&str> = cells.iter().map(|cell| cell.name.as_str()).collect();
+
+    // Read the results files and check the settings of the rows kept before any simulation
+    let mut files = BTreeMap::new();
+    for corner in &corners {
+        let path = args.out.join(format!("set_{}.csv", corner.name));
+        let file = ResultsFile::open(&path)?;
+        check_kept_settings(&file, &rerun, &bench, None)?;
+        files.insert(corner.name.clone(), file);
+    }
+    let chain = context.cell(CHAIN_CELL)?;
+    let nominal = context.corners[0].clone();
 
     // Chain delay behind the fixed driver, once per corner and at the nominal one
     let mut delay_corners = corners.clone();
@@ -652,6 +693,7 @@ pub fn set_command(args: SetOptions) -> Result<()> {
         let here = delays[&corner.name];
         let window = window_ns(bench.period_ns, here, delays[&nominal.name]).with_context(|| format!("at {}", corner.name))?;
         eprintln!("{}: chain delay {:.1} ps behind {}, window {:.4} ns", corner.name, here * 1e12, DRIVER_CELL, window);
+        check_kept_settings(&files[&corner.name], &rerun, &bench, Some(window))?;
         windows.insert(corner.name.clone(), window);
     }
 
@@ -983,6 +1025,33 @@ mod tests {
         assert!(!same_settings(&row, &Bench { collection_um: 1.0, ..bench.clone() }, 1.5232));
         let limits = Limits { rel_tol: 0.01, ..Limits::default() };
         assert!(!same_settings(&row, &Bench { limits, ..bench }, 1.5232));
+    }
+
+    #[test]
+    fn rows_kept_from_other_cells_must_carry_the_settings_of_the_run() {
+        let bench = Bench { depth: 4, period_ns: None, collection_um: 2.0, limits: Limits::default() };
+        let mut other = published("Y", 33.16);
+        other.cell = "sg13g2_xor2_1".to_string();
+        let rows = [published("net2", 50.7), other.clone()];
+        let file = ResultsFile { path: PathBuf::from("set_typ_1p00V_25C.csv"), rows: rows.iter().map(|row| (row_key(row), row.clone())).collect() };
+        let rerun = ["sg13g2_nand2b_1"];
+        assert!(check_kept_settings(&file, &rerun, &bench, None).is_ok());
+        assert!(check_kept_settings(&file, &rerun, &bench, Some(1.52317)).is_ok());
+
+        // One setting off in each way, on the kept row only
+        for (changed, expected) in [
+            (Bench { depth: 5, ..bench.clone() }, "depth 4 against 5"),
+            (Bench { collection_um: 2.5, ..bench.clone() }, "collection depth 2 µm against 2.5 µm"),
+            (Bench { limits: Limits { batch: 3, ..Limits::default() }, ..bench.clone() }, "search"),
+            (Bench { period_ns: Some(1.5233), ..bench.clone() }, "window 1.5232 ns against 1.5233 ns"),
+        ] {
+            let error = check_kept_settings(&file, &rerun, &changed, None).unwrap_err().to_string();
+            println!("{error}");
+            assert!(error.contains(expected) && error.contains("sg13g2_xor2_1 A_N=0 B=1 Y n"), "{error}");
+            assert!(check_kept_settings(&file, &["sg13g2_nand2b_1", "sg13g2_xor2_1"], &changed, None).is_ok());
+        }
+        let error = check_kept_settings(&file, &rerun, &bench, Some(1.5233)).unwrap_err().to_string();
+        assert!(error.contains("window 1.5232 ns against 1.5233 ns"), "{error}");
     }
 
     #[test]

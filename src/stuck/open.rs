@@ -10,7 +10,7 @@ use rayon::prelude::*;
 use serde::de::DeserializeOwned;
 use serde::{Deserialize, Serialize};
 
-use crate::cell::{Cell, VDD, VSS, flat_net};
+use crate::cell::{Cell, STUDY_CELLS, VDD, VSS, flat_net};
 use crate::deck;
 use crate::kit::{Corner, Kit};
 use crate::logic::{self, Level, Vector};
@@ -29,6 +29,9 @@ pub const EDGE_START_S: f64 = 100e-12;
 pub const HORIZON_S: f64 = 10e-3;
 /// Largest time step of the hold phase (s), fixed by the convergence study in doc/method.md.
 pub const DEFAULT_HOLD_STEP_S: f64 = 5e-6;
+/// Least hold step (s). Below it ngspice stops some decks with "Timestep too small", and the
+/// graded breakpoints, whose count grows as one over the step, fill the memory.
+pub const LEAST_HOLD_STEP_S: f64 = 2e-7;
 /// The step is also held to a share of the time since the input's 50% crossing, hold step /
 /// `GRADED_UNTIL_S`, from `GRADED_FROM_S` until `GRADED_UNTIL_S` after it.
 pub const GRADED_FROM_S: f64 = 1e-12;
@@ -45,6 +48,28 @@ pub const SETTLE_SHARE: f64 = 0.01;
 pub const SETTLE_SPAN: f64 = 0.1;
 /// Largest change of a holding time when the hold step is halved, in percent.
 pub const CONVERGENCE_PCT: f64 = 0.5;
+
+/// Largest hold step (s): ten steps in the last tenth of the horizon, where a net is judged settled.
+pub fn largest_hold_step_s() -> f64 {
+    HORIZON_S * SETTLE_SPAN / 10.0
+}
+
+/// Refuse a hold step outside the range that the decks can take.
+pub fn check_hold_step(step_s: f64) -> Result<()> {
+    if !step_s.is_finite() || step_s <= 0.0 {
+        bail!("the hold step {step_s:e} s is not a positive finite time");
+    }
+    if step_s < LEAST_HOLD_STEP_S {
+        bail!(
+            "the hold step {step_s:e} s is below the least of {LEAST_HOLD_STEP_S:e} s; ngspice stops some decks with \"Timestep too small\" at 1e-7 s, and the graded breakpoints grow as one over the step"
+        );
+    }
+    let largest = largest_hold_step_s();
+    if step_s > largest {
+        bail!("the hold step {step_s:e} s leaves fewer than ten steps in the last tenth of the horizon; the largest step is {largest:e} s");
+    }
+    Ok(())
+}
 
 /// The full ramp: the 20–80% slew covers 60% of it.
 pub fn ramp_s() -> f64 {
@@ -549,6 +574,37 @@ pub fn check_sample(corner: &str, rows: &[HoldRow], outputs: &BTreeMap<String, V
         bail!("the hold sample of {corner} ({} rows) lacks {}", rows.len(), missing.join(" and "));
     }
     Ok(())
+}
+
+/// What becomes of a corner's sample once the run's rows are merged.
+#[derive(Debug)]
+pub enum SampleVerdict {
+    /// The sample meets the rule and is written
+    Formed,
+    /// The folder holds only part of the library and its rows miss the rule, so no sample is written
+    NotFormed(String),
+    /// The folder holds the whole library and its rows miss the rule
+    Refused(anyhow::Error),
+}
+
+/// Judge a corner's sample against the rule of `check_sample`.
+///
+/// The sample belongs to the library, so a miss fails the run only when the summary rows of
+/// the folder cover every cell of the study. A folder that holds part of the library gets
+/// no sample, with the reason.
+pub fn judge_sample(corner: &str, rows: &[HoldRow], outputs: &BTreeMap<String, Vec<String>>, summary: &[SummaryRow]) -> SampleVerdict {
+    let Err(error) = check_sample(corner, rows, outputs) else { return SampleVerdict::Formed };
+    let present: BTreeSet<&str> = summary.iter().map(|row| row.cell.as_str()).collect();
+    let absent: Vec<&str> = STUDY_CELLS.iter().copied().filter(|cell| !present.contains(cell)).collect();
+    if absent.is_empty() {
+        return SampleVerdict::Refused(error);
+    }
+    let held = STUDY_CELLS.len() - absent.len();
+    SampleVerdict::NotFormed(format!(
+        "the sample is drawn from the whole library, the folder holds {held} of its {} cells (without {}), and {error:#}",
+        STUDY_CELLS.len(),
+        absent.join(", ")
+    ))
 }
 
 // Planning
@@ -1389,6 +1445,78 @@ mod tests {
         assert_eq!(sample[0].net, "net1");
         let sample = sample_of_cell(&rows, &["Y"], 6.4e-11);
         assert_eq!(sample[0].net, "Y");
+    }
+
+    #[test]
+    fn a_tie_on_time_puts_the_first_row_in_the_sample_in_either_order() {
+        // Two MP0 rows of sg13g2_nand2b_1 at 1.2 V print the same 9.06559e-05 s
+        let first = hold("A_N=0 B=1 -> A_N=0 B=0", "Y", Direction::Discharge, Some(1.2e-4), Some(9.06559e-5));
+        let second = hold("A_N=1 B=1 -> A_N=0 B=0", "Y", Direction::Discharge, Some(1.3e-4), Some(9.06559e-5));
+        for rows in [[first.clone(), second.clone()], [second, first]] {
+            let sample = sample_of_cell(&rows, &["Y"], 1e-9);
+            let picked: Vec<String> = sample.iter().map(|row| row.pair_label()).collect();
+            println!("{:?} gives {picked:?}", rows.iter().map(HoldRow::pair_label).collect::<Vec<_>>());
+            assert_eq!(picked, [rows[0].pair_label()]);
+        }
+    }
+
+    #[test]
+    fn a_sample_is_refused_only_when_the_folder_holds_the_whole_library() {
+        let outputs: BTreeMap<String, Vec<String>> = [("sg13g2_nand2b_1".to_string(), vec!["Y".to_string()])].into();
+        let charge = hold("A_N=1 B=0", "Y", Direction::Charge, None, Some(2e-4));
+        let internal = hold("A_N=1 B=1", "net2", Direction::Charge, Some(3e-4), None);
+        let short = [charge.clone(), internal.clone()];
+        let summary = |cells: &[&str]| -> Vec<SummaryRow> {
+            cells
+                .iter()
+                .map(|cell| SummaryRow {
+                    cell: cell.to_string(),
+                    device: "MP0".to_string(),
+                    pairs: 12,
+                    detecting_pairs: 0,
+                    detected: false,
+                    first_detecting_pair: None,
+                    shortest_half_s: None,
+                    shortest_half_pair: None,
+                    shortest_threshold_s: None,
+                    shortest_threshold_pair: None,
+                })
+                .collect()
+        };
+
+        // One cell, five and six of the library
+        let verdict = judge_sample("typ_0p60V_25C", &short, &outputs, &summary(&["sg13g2_nand2b_1"]));
+        println!("{verdict:?}");
+        let SampleVerdict::NotFormed(reason) = verdict else { panic!("{verdict:?}") };
+        assert!(reason.contains("holds 1 of its 6 cells") && reason.contains("lacks a finite discharge"), "{reason}");
+        let five: Vec<&str> = STUDY_CELLS.iter().copied().filter(|cell| *cell != "sg13g2_inv_8").collect();
+        let verdict = judge_sample("typ_0p60V_25C", &short, &outputs, &summary(&five));
+        let SampleVerdict::NotFormed(reason) = verdict else { panic!("{verdict:?}") };
+        assert!(reason.contains("holds 5 of its 6 cells (without sg13g2_inv_8)"), "{reason}");
+        let verdict = judge_sample("typ_0p60V_25C", &short, &outputs, &summary(&STUDY_CELLS));
+        println!("{verdict:?}");
+        let SampleVerdict::Refused(error) = verdict else { panic!("{verdict:?}") };
+        assert!(error.to_string().contains("lacks a finite discharge"), "{error}");
+
+        // A sample that meets the rule is formed from part of the library too
+        let discharge = hold("A_N=0 B=1", "Y", Direction::Discharge, Some(1e-4), None);
+        let whole = [discharge, charge, internal];
+        for cells in [&["sg13g2_nand2b_1"][..], &STUDY_CELLS[..]] {
+            assert!(matches!(judge_sample("typ_1p20V_25C", &whole, &outputs, &summary(cells)), SampleVerdict::Formed));
+        }
+    }
+
+    #[test]
+    fn a_hold_step_outside_the_range_is_refused() {
+        assert!(check_hold_step(LEAST_HOLD_STEP_S).is_ok());
+        let error = check_hold_step(LEAST_HOLD_STEP_S * 0.999).unwrap_err().to_string();
+        println!("{error}");
+        assert!(error.contains("Timestep too small"), "{error}");
+        assert!(check_hold_step(largest_hold_step_s()).is_ok());
+        assert!(check_hold_step(largest_hold_step_s() * 1.001).is_err());
+        for bad in [0.0, -1e-6, f64::NAN, f64::INFINITY] {
+            assert!(check_hold_step(bad).is_err(), "{bad}");
+        }
     }
 
     #[test]

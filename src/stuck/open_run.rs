@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 use std::sync::Mutex;
 use std::time::Instant;
 
-use anyhow::{Result, bail};
+use anyhow::{Context, Result, bail};
 use rayon::prelude::*;
 
 use crate::cell::Cell;
@@ -49,24 +49,30 @@ fn stuck_conditions(context: &Study, corners: &[Corner], folder: &str) -> Result
     Ok(conditions)
 }
 
-/// The files of one corner as they stand before the run.
-struct OpenFiles {
-    pairs: Option<open::Table<open::PairRow>>,
-    holds: Option<open::Table<open::HoldRow>>,
-    summary: Option<open::Table<open::SummaryRow>>,
-    sample: Option<open::Table<open::HoldRow>>,
+/// Rows of other cells that a run keeps in the files of one corner.
+#[derive(Debug, Default)]
+pub struct KeptRows {
+    pub pairs: Vec<open::PairRow>,
+    pub holds: Vec<open::HoldRow>,
+    pub summary: Vec<open::SummaryRow>,
+    pub sample: Vec<open::HoldRow>,
 }
 
-impl OpenFiles {
-    fn read(dir: &Path, corner: &str) -> Result<OpenFiles> {
-        fn existing<T>(path: PathBuf, read: fn(&Path) -> Result<T>) -> Result<Option<T>> {
-            if path.exists() { read(&path).map(Some) } else { Ok(None) }
+impl KeptRows {
+    /// Read the four files of a corner and keep the rows of cells not in `rerun`.
+    ///
+    /// A garbled file is refused, and so is a file whose kept rows were made with other
+    /// settings than `bench`, so that the run stops before its first simulation.
+    pub fn read(dir: &Path, corner: &str, bench: &open::Bench, rerun: &[&str]) -> Result<KeptRows> {
+        fn kept<T: Clone>(path: PathBuf, read: fn(&Path) -> Result<open::Table<T>>, generator: &str, cell_of: fn(&T) -> &str, rerun: &[&str]) -> Result<Vec<T>> {
+            let table = if path.exists() { Some(read(&path)?) } else { None };
+            open::kept_rows(table.as_ref(), generator, cell_of, rerun)
         }
-        Ok(OpenFiles {
-            pairs: existing(open::pairs_path(dir, corner), open::read_pairs)?,
-            holds: existing(open::hold_path(dir, corner), open::read_holds)?,
-            summary: existing(open::summary_path(dir, corner), open::read_summary)?,
-            sample: existing(open::sample_path(dir, corner), open::read_holds)?,
+        Ok(KeptRows {
+            pairs: kept(open::pairs_path(dir, corner), open::read_pairs, &bench.generator(open::PAIRS_WHAT), |row| &row.cell, rerun)?,
+            holds: kept(open::hold_path(dir, corner), open::read_holds, &bench.generator(open::HOLD_WHAT), |row| &row.cell, rerun)?,
+            summary: kept(open::summary_path(dir, corner), open::read_summary, &bench.generator(open::SUMMARY_WHAT), |row| &row.cell, rerun)?,
+            sample: kept(open::sample_path(dir, corner), open::read_holds, &bench.generator(open::SAMPLE_WHAT), |row| &row.cell, rerun)?,
         })
     }
 }
@@ -84,12 +90,14 @@ pub fn stuck_open_command(args: OpenOptions) -> Result<()> {
     let context = Study::open()?;
     let cells = context.cells(&args.cells)?;
     let corners = kit::select_corners(&context.corners, &args.corners)?;
+    open::check_hold_step(args.hold_step)?;
     let bench = open::Bench { hold_step_s: args.hold_step };
+    let rerun: Vec<&str> = cells.iter().map(|cell| cell.name.as_str()).collect();
 
-    // Read the files before any simulation, so a garbled one stops the run at once
+    // Read the files and check their settings before any simulation
     let mut files = Vec::new();
     for corner in &corners {
-        files.push(OpenFiles::read(&args.out, &corner.name)?);
+        files.push(KeptRows::read(&args.out, &corner.name, &bench, &rerun)?);
     }
 
     // Plans of every fault
@@ -130,7 +138,7 @@ pub fn stuck_open_command(args: OpenOptions) -> Result<()> {
         }
     }
     tasks.sort_by_key(|task| std::cmp::Reverse(task.deck.runs()));
-    let report = OpenProgress::new(&tasks, plans.len() * corners.len(), runs * corners.len());
+    let report = OpenProgress::new(tasks.iter().map(|task| (task.corner, task.plan)), plans.len() * corners.len(), runs * corners.len());
     let outcomes: Result<Vec<(usize, usize, open::DeckOutcome)>> = tasks
         .par_iter()
         .map(|task| {
@@ -138,7 +146,9 @@ pub fn stuck_open_command(args: OpenOptions) -> Result<()> {
             let here = &conditions[task.corner];
             let folder = runs_folder(&["stuck_open", &here.corner.name, &plan.intact.name, &plan.device, &task.deck.name]);
             let outcome = open::run_deck(&context.kit, plan, &task.deck, &load, task.fault_free, here, &bench, &folder)?;
-            report.finished(task, plan, here);
+            if let Some(line) = report.finished(task.corner, task.plan, task.deck.runs(), plan, &here.corner.name) {
+                eprintln!("{line}");
+            }
             Ok((task.corner, task.plan, outcome))
         })
         .collect();
@@ -148,13 +158,9 @@ pub fn stuck_open_command(args: OpenOptions) -> Result<()> {
     }
 
     // Files of each corner
-    let rerun: Vec<&str> = cells.iter().map(|cell| cell.name.as_str()).collect();
     let mut refused = Vec::new();
-    for (corner_index, (corner, existing)) in corners.iter().zip(&files).enumerate() {
-        let mut pair_rows = open::kept_rows(existing.pairs.as_ref(), &bench.generator(open::PAIRS_WHAT), |row: &open::PairRow| &row.cell, &rerun)?;
-        let mut hold_rows = open::kept_rows(existing.holds.as_ref(), &bench.generator(open::HOLD_WHAT), |row: &open::HoldRow| &row.cell, &rerun)?;
-        let mut summary_rows = open::kept_rows(existing.summary.as_ref(), &bench.generator(open::SUMMARY_WHAT), |row: &open::SummaryRow| &row.cell, &rerun)?;
-        let mut sample_rows = open::kept_rows(existing.sample.as_ref(), &bench.generator(open::SAMPLE_WHAT), |row: &open::HoldRow| &row.cell, &rerun)?;
+    for (corner_index, (corner, kept)) in corners.iter().zip(files).enumerate() {
+        let KeptRows { pairs: mut pair_rows, holds: mut hold_rows, summary: mut summary_rows, sample: mut sample_rows } = kept;
 
         let mut new_holds: BTreeMap<&str, Vec<open::HoldRow>> = BTreeMap::new();
         for (plan_index, plan) in plans.iter().enumerate() {
@@ -183,25 +189,39 @@ pub fn stuck_open_command(args: OpenOptions) -> Result<()> {
         open::write_table(&open::hold_path(out, &corner.name), &bench.generator(open::HOLD_WHAT), &hold_rows)?;
         open::write_table(&open::summary_path(out, &corner.name), &bench.generator(open::SUMMARY_WHAT), &summary_rows)?;
 
-        // The sample must serve the rerun at this corner
+        // The sample must serve the rerun at this corner, once the folder holds the whole library
         let mut outputs: BTreeMap<String, Vec<String>> = BTreeMap::new();
         for name in sample_rows.iter().map(|row| row.cell.clone()).collect::<std::collections::BTreeSet<_>>() {
             let cell = context.cell(&name)?;
             outputs.insert(name, cell.outputs().iter().map(|pin| pin.to_string()).collect());
         }
         let sample = open::sample_path(out, &corner.name);
-        match open::check_sample(&corner.name, &sample_rows, &outputs) {
-            Ok(()) => open::write_table(&sample, &bench.generator(open::SAMPLE_WHAT), &sample_rows)?,
-            Err(error) => refused.push(format!("{error:#}; {} was not written", sample.display())),
+        let mut sample_written = false;
+        match open::judge_sample(&corner.name, &sample_rows, &outputs, &summary_rows) {
+            open::SampleVerdict::Formed => {
+                open::write_table(&sample, &bench.generator(open::SAMPLE_WHAT), &sample_rows)?;
+                sample_written = true;
+            }
+            open::SampleVerdict::Refused(error) => refused.push(format!("{error:#}; {} was not written", sample.display())),
+            open::SampleVerdict::NotFormed(reason) => {
+                // Remove an earlier sample, because its rows of the cells just run are out of date
+                let removed = if sample.exists() {
+                    std::fs::remove_file(&sample).with_context(|| format!("cannot remove {}", sample.display()))?;
+                    format!("; the earlier {} was removed", sample.display())
+                } else {
+                    String::new()
+                };
+                println!("{}: no hold sample was formed: {reason}{removed}", corner.name);
+            }
         }
 
         print_coverage(corner, &summary_rows, &rerun);
         println!(
-            "{}: {} runs, {} hold rows, {} sample rows in {}",
+            "{}: {} runs, {} hold rows, {} in {}",
             corner.name,
             pair_rows.len(),
             hold_rows.len(),
-            sample_rows.len(),
+            if sample_written { format!("{} sample rows", sample_rows.len()) } else { "no sample".to_string() },
             out.display()
         );
     }
@@ -245,37 +265,38 @@ struct OpenState {
 }
 
 impl OpenProgress {
-    fn new(tasks: &[OpenTask], faults: usize, runs: usize) -> OpenProgress {
+    /// Count the decks of each (corner, plan) among the tasks.
+    fn new(decks: impl Iterator<Item = (usize, usize)>, faults: usize, runs: usize) -> OpenProgress {
         let mut state = OpenState::default();
-        for task in tasks {
-            *state.decks_left.entry((task.corner, task.plan)).or_default() += 1;
+        for key in decks {
+            *state.decks_left.entry(key).or_default() += 1;
         }
         OpenProgress { faults, runs, started: Instant::now(), state: Mutex::new(state) }
     }
 
-    fn finished(&self, task: &OpenTask, plan: &FaultPlan, conditions: &open::Conditions) {
+    /// Count a finished deck of `runs` runs, and give the line to print when it was the fault's last.
+    fn finished(&self, corner: usize, plan_index: usize, runs: usize, plan: &FaultPlan, corner_name: &str) -> Option<String> {
         let mut state = self.state.lock().expect("progress lock");
-        state.runs_done += task.deck.runs();
-        let left = state.decks_left.get_mut(&(task.corner, task.plan)).expect("counted deck");
+        state.runs_done += runs;
+        let left = state.decks_left.get_mut(&(corner, plan_index)).expect("counted deck");
         *left -= 1;
         if *left > 0 {
-            return;
+            return None;
         }
         state.faults_done += 1;
         let (done, runs_done) = (state.faults_done, state.runs_done);
         drop(state);
         let elapsed = self.started.elapsed().as_secs_f64();
         let remaining = elapsed / runs_done as f64 * (self.runs - runs_done) as f64;
-        eprintln!(
-            "stuck open: {} {} at {} finished ({} runs); {done} of {} faults, {runs_done} of {} runs done, about {} left",
+        Some(format!(
+            "stuck open: {} {} at {corner_name} finished ({} runs); {done} of {} faults, {runs_done} of {} runs done, about {} left",
             plan.intact.name,
             plan.device,
-            conditions.corner.name,
             plan.runs(),
             self.faults,
             self.runs,
             duration(remaining)
-        );
+        ))
     }
 }
 
@@ -284,7 +305,15 @@ fn hold_key(row: &open::HoldRow) -> (String, String, open::Start, String) {
     (row.v1.clone(), row.v2.clone(), row.start, row.net.clone())
 }
 
+/// Refuse a ladder whose coarsest or finest step the decks cannot take.
+pub fn check_ladder(coarsest: f64, halvings: usize) -> Result<()> {
+    open::check_hold_step(coarsest).context("--coarsest")?;
+    let finest = coarsest / 2f64.powf(halvings as f64);
+    open::check_hold_step(finest).with_context(|| format!("--coarsest {coarsest:e} s halved {halvings} times"))
+}
+
 pub fn converge_command(args: ConvergeOptions) -> Result<()> {
+    check_ladder(args.coarsest, args.halvings)?;
     let context = Study::open()?;
     let corners = kit::select_corners(&context.corners, &args.corners)?;
 
@@ -393,5 +422,120 @@ pub fn converge_command(args: ConvergeOptions) -> Result<()> {
         }
         Some(false) => bail!("halving the default hold step {:e} s moves a holding time of the sample by more than {}%", open::DEFAULT_HOLD_STEP_S, open::CONVERGENCE_PCT),
         None => bail!("the default hold step was not compared with its half"),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::tests_support::nand2b;
+
+    fn folder(name: &str) -> PathBuf {
+        let path = std::env::temp_dir().join(format!("sharq_open_run_{name}_{}", std::process::id()));
+        if path.exists() {
+            std::fs::remove_dir_all(&path).unwrap();
+        }
+        std::fs::create_dir_all(&path).unwrap();
+        path
+    }
+
+    /// Drive the progress with the decks of every fault, longest first as the run orders them, and keep its lines.
+    fn progress_lines(plans: &[FaultPlan], corners: usize) -> Vec<String> {
+        let mut decks: Vec<(usize, usize, usize)> = Vec::new();
+        for corner in 0..corners {
+            for (index, plan) in plans.iter().enumerate() {
+                decks.extend(plan.decks().iter().map(|deck| (corner, index, deck.runs())));
+            }
+        }
+        decks.sort_by_key(|(_, _, runs)| std::cmp::Reverse(*runs));
+        let runs: usize = plans.iter().map(FaultPlan::runs).sum::<usize>() * corners;
+        let report = OpenProgress::new(decks.iter().map(|(corner, plan, _)| (*corner, *plan)), plans.len() * corners, runs);
+        let names = ["typ_1p20V_25C", "typ_0p60V_25C"];
+        decks.iter().filter_map(|(corner, plan, runs)| report.finished(*corner, *plan, *runs, &plans[*plan], names[*corner])).collect()
+    }
+
+    #[test]
+    fn a_one_cell_run_prints_one_finished_line_a_fault() {
+        let cell = nand2b();
+        let plans: Vec<FaultPlan> = cell.transistors.iter().map(|transistor| open::plan_fault(&cell, &transistor.name).unwrap()).collect();
+        let runs: usize = plans.iter().map(FaultPlan::runs).sum();
+        for corners in [1, 2] {
+            let lines = progress_lines(&plans, corners);
+            for line in &lines {
+                println!("{line}");
+            }
+            let faults = plans.len() * corners;
+            assert_eq!(lines.len(), faults);
+            for (corner, name) in ["typ_1p20V_25C", "typ_0p60V_25C"].iter().take(corners).enumerate() {
+                for plan in &plans {
+                    let named = lines.iter().filter(|line| line.starts_with(&format!("stuck open: nand2b {} at {name} finished ({} runs)", plan.device, plan.runs()))).count();
+                    assert_eq!(named, 1, "{} at corner {corner}", plan.device);
+                }
+            }
+            let last = lines.last().unwrap();
+            assert!(last.contains(&format!("; {faults} of {faults} faults, {} of {} runs done", runs * corners, runs * corners)), "{last}");
+        }
+    }
+
+    #[test]
+    fn kept_rows_with_other_settings_are_refused_before_the_run() {
+        let dir = folder("settings");
+        let corner = "typ_1p20V_25C";
+        let bench = open::Bench::default();
+        let row = open::SummaryRow {
+            cell: "sg13g2_nor3_2".to_string(),
+            device: "MN0".to_string(),
+            pairs: 56,
+            detecting_pairs: 0,
+            detected: false,
+            first_detecting_pair: None,
+            shortest_half_s: None,
+            shortest_half_pair: None,
+            shortest_threshold_s: None,
+            shortest_threshold_pair: None,
+        };
+        open::write_table(&open::summary_path(&dir, corner), &bench.generator(open::SUMMARY_WHAT), &[row]).unwrap();
+
+        // The same settings keep the row, another hold step is refused
+        let kept = KeptRows::read(&dir, corner, &bench, &["sg13g2_nand2b_1"]).unwrap();
+        assert_eq!(kept.summary.len(), 1);
+        assert!(kept.pairs.is_empty() && kept.holds.is_empty() && kept.sample.is_empty());
+        let error = format!("{:#}", KeptRows::read(&dir, corner, &open::Bench { hold_step_s: 1e-5 }, &["sg13g2_nand2b_1"]).unwrap_err());
+        println!("{error}");
+        assert!(error.contains("stuck_open_typ_1p20V_25C.csv") && error.contains("other settings"), "{error}");
+
+        // Rerunning the cell of every kept row takes any settings
+        let kept = KeptRows::read(&dir, corner, &open::Bench { hold_step_s: 1e-5 }, &["sg13g2_nor3_2"]).unwrap();
+        assert!(kept.summary.is_empty());
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+
+    #[test]
+    fn a_garbled_file_to_merge_with_is_refused_with_its_line() {
+        let dir = folder("garbled");
+        let case = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/stuck_open");
+        for (name, target, line) in [
+            ("summary_garbled.csv", open::summary_path(&dir, "typ_1p20V_25C"), 4),
+            ("hold_garbled.csv", open::sample_path(&dir, "typ_0p60V_25C"), 6),
+        ] {
+            std::fs::copy(case.join(name), &target).unwrap();
+            let corner = if line == 4 { "typ_1p20V_25C" } else { "typ_0p60V_25C" };
+            let error = format!("{:#}", KeptRows::read(&dir, corner, &open::Bench::default(), &["sg13g2_inv_8"]).unwrap_err());
+            println!("{error}");
+            assert!(error.contains(&format!("{}:{line}: the row is garbled", target.display())), "{error}");
+        }
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+
+    #[test]
+    fn a_ladder_below_the_least_hold_step_is_refused() {
+        assert!(check_ladder(40e-6, 5).is_ok());
+        let least = open::LEAST_HOLD_STEP_S;
+        assert!(check_ladder(least * 4.0, 2).is_ok());
+        let error = format!("{:#}", check_ladder(least * 4.0, 3).unwrap_err());
+        println!("{error}");
+        assert!(error.contains("halved 3 times") && error.contains("Timestep too small"), "{error}");
+        assert!(check_ladder(40e-6, 100_000).is_err());
+        assert!(format!("{:#}", check_ladder(2e-4, 1).unwrap_err()).contains("--coarsest"));
     }
 }

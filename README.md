@@ -43,7 +43,7 @@ The program itself:
 | `sharq rank [--results DIR] [--out FILE]` | Ranks the cells at each supply from `DIR/set_CORNER.csv` (default `reports`) into `ranking.md` beside them. A corner without a file is named and left out |
 | `sharq plot [--results DIR] [--out FILE]` | Draws the least critical charge of each cell against supply, with the critical LET on the right axis, into `reports/qcrit_vs_supply.svg` |
 | `sharq replay --cell CELL [--corner C]` | Replays published critical charges in fresh decks. Signoff runs it as a bench |
-| `sharq stuck open [--cell CELL] [--corner C] [--out DIR] [--hold-step S]` | Cuts the source of every device of each cell in turn and runs every ordered pair of distinct input vectors to a 10 ms horizon. Writes which pairs detect each fault and the holding times of the nets it leaves floating (default `build/results`), with a summary a corner and the sample of hold rows for the independent rerun. A pair whose first vector already leaves a net floating runs from both held levels |
+| `sharq stuck open [--cell CELL] [--corner C] [--out DIR] [--hold-step S]` | Cuts the source of every device of each cell in turn and runs every ordered pair of distinct input vectors to a 10 ms horizon. Writes which pairs detect each fault and the holding times of the nets it leaves floating (default `build/results`), with a summary a corner and the sample of hold rows for the independent rerun. A pair whose first vector already leaves a net floating runs from both held levels. The sample belongs to the whole library: when the summary of a corner lacks some of the six cells and the sample's rule is not met, the run says so, writes no sample for that corner and exits 0, and when all six cells are there it fails |
 | `sharq stuck converge [--results DIR] [--corner C]` | Reruns the published hold sample at a ladder of halved hold steps and prints how far each holding time moves; fails when halving the default step moves one by more than 0.5% |
 | `sharq replay --hold --cell CELL [--corner C]` | Reruns the cell's rows of the stuck-open holding-time sample (`reports/hold_sample_CORNER.csv`) with its own thresholds and time step, and checks that the sample holds a finite discharge, a finite charge and an internal net. Other cells' rows are read against the kit's netlist where the given netlist lacks them |
 | `sharq vth [--corner C] [--out FILE]` | Measures \|Vtn\| and \|Vtp\| of sg13_lv_nmos and sg13_lv_pmos by constant current (100 nA × W/L) once for each process and temperature of the corners, checks each by an operating point at the reported threshold (within 10%), and writes `thresholds.csv` (default `build/results/thresholds.csv`) |
@@ -58,4 +58,4 @@ The program itself:
 
 `--jobs N` sets the number of ngspice runs in parallel (one a core by default). `make all`, `make sample` and `make fault-run` pass `JOBS` on as `--jobs` (`make all JOBS=3`) and `make signoff` as `-j`, and without it they take `OMP_NUM_THREADS`, which signoff sets to the cores it grants a build (one for a planted fault).
 
-Counts (`--jobs`, `--batch`, `--depth`, `--halvings`) must be at least 1, `--period`, `--collection-um` and `--coarsest` must be positive and finite, and `--hold-step` must be positive and at most 100 µs. A wrong value is refused before the kit is read or any ngspice runs. If `PDK` names another kit, sharq says so on stderr and uses ihp-sg13g2.
+Counts (`--jobs`, `--batch`, `--depth`, `--halvings`) must be at least 1, `--period`, `--collection-um` and `--coarsest` must be positive and finite, and `--hold-step` must lie between 0.2 µs and 100 µs. A wrong value is refused before the kit is read or any ngspice runs. `--jobs` may be at most four times the cores that the process may use, because each job is one single-threaded ngspice process. `--depth` may be at most 32, because the chain-delay deck holds each input level for 10 ns and 32 stages of sg13g2_inv_1 take about 9.2 ns at 0.6 V. Below a hold step of 0.2 µs ngspice stops some decks with "Timestep too small": with the decks of commit 9eb5f41, `sharq --jobs 2 stuck open --cell sg13g2_inv_8 --corner typ_1p20V_25C --hold-step 1e-7` stops so at 0.28 ns, while 0.15 µs and 0.2 µs run through there, and 0.2 µs runs through for sg13g2_inv_8 at typ_0p60V_25C, sg13g2_nand2b_1 at typ_1p20V_25C and typ_0p60V_25C, and sg13g2_xor2_1 at typ_1p20V_25C. sg13g2_a221oi_1, sg13g2_mux2_1 and sg13g2_nor3_2 were not run at 0.2 µs. `sharq stuck converge` refuses a ladder whose finest step, `--coarsest` halved `--halvings` times, lies below 0.2 µs. A run that merges with files already in its folder (`set`, `stuck on`, `stuck open`) reads them before any simulation and refuses a garbled file, and `set` and `stuck open` also refuse a file whose rows of other cells were made with other settings (`set` compares the window once the chain delay has set it). If `PDK` names another kit, sharq says so on stderr and uses ihp-sg13g2.
