@@ -2,6 +2,7 @@
 
 use std::fs;
 use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
 
 use sharq::replay::hold::{self, Direction, HoldRow, Rerun, Start, Status};
 use sharq::replay::{self, Setup, Subckt};
@@ -338,4 +339,75 @@ fn a_row_that_cannot_run_fails_the_command() {
     let message = error_text(hold::check(&setup).unwrap_err());
     println!("no models: {message}");
     assert!(message.contains("run.log"));
+}
+
+// Exit status of the command
+
+/// Run sharq in a folder of its own with two jobs, inside signoff when `signoff` gives its variables.
+fn sharq(folder: &str, args: &[&str], signoff: &[(&str, String)]) -> Output {
+    let place = Path::new(env!("CARGO_TARGET_TMPDIR")).join(folder);
+    fs::create_dir_all(&place).unwrap();
+    println!("running sharq {} in {}", args.join(" "), place.display());
+    let mut command = Command::new(env!("CARGO_BIN_EXE_sharq"));
+    command.arg("--jobs").arg("2").args(args).current_dir(&place).env_remove("SIGNOFF_HEADER");
+    for (name, value) in signoff {
+        command.env(name, value);
+    }
+    let output = command.output().expect("sharq runs");
+    println!("stdout:\n{}", String::from_utf8_lossy(&output.stdout));
+    println!("stderr:\n{}", String::from_utf8_lossy(&output.stderr));
+    output
+}
+
+#[test]
+fn a_changed_threshold_time_fails_the_command_with_its_first_miss() {
+    // MP0 of sg13g2_nand2b_1 from A_N=1 B=1 crosses |Vtn| after 1.2045e-6 s, published as 2.20568e-6 s
+    let results = case("nand2b_1_threshold_changed_0p60V.csv");
+    let output = sharq(
+        "hold_command_threshold_changed",
+        &["replay", "--hold", "--cell", "sg13g2_nand2b_1", "--corner", "typ_0p60V_25C", "--results", results.to_str().unwrap()],
+        &[],
+    );
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(stdout.contains("replayed = 3\nmisses = 1\nsample_complete = 1\nunreplayed = 0\n"));
+    assert_eq!(output.status.code(), Some(1));
+    assert!(stderr.contains("sharq: hold rerun of sg13g2_nand2b_1 at typ_0p60V_25C fails: line 13: MP0 net1, threshold_s 2.20568e-6 s against"));
+}
+
+#[test]
+fn a_sample_cut_to_nine_lines_fails_the_command() {
+    let results = case("cut_to_9_lines_0p60V.csv");
+    let output = sharq(
+        "hold_command_cut",
+        &["replay", "--hold", "--cell", "sg13g2_nand2b_1", "--corner", "typ_0p60V_25C", "--results", results.to_str().unwrap()],
+        &[],
+    );
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    assert!(stdout.contains("replayed = 0\nmisses = 0\nsample_complete = 1\nunreplayed = 0\n"));
+    assert_eq!(output.status.code(), Some(1));
+    assert!(String::from_utf8_lossy(&output.stderr).contains("sharq: hold rerun of sg13g2_nand2b_1 at typ_0p60V_25C fails: nothing was replayed"));
+}
+
+#[test]
+fn inside_signoff_the_cut_sample_prints_its_figures_and_passes() {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("hold_command_cut_signoff");
+    fs::create_dir_all(&folder).unwrap();
+    let header = folder.join("header.spice");
+    fs::write(&header, "* header of no run\n").unwrap();
+    let signoff = [
+        ("SIGNOFF_HEADER", header.display().to_string()),
+        ("SIGNOFF_NETLIST", kit_netlist().display().to_string()),
+        ("SIGNOFF_CORNER", "typ_0p60V_25C".to_string()),
+        ("SIGNOFF_VDD", "0.6".to_string()),
+        ("SIGNOFF_DIR", folder.display().to_string()),
+    ];
+    let results = case("cut_to_9_lines_0p60V.csv");
+    let output = sharq(
+        "hold_command_cut_signoff",
+        &["replay", "--hold", "--cell", "sg13g2_nand2b_1", "--results", results.to_str().unwrap()],
+        &signoff,
+    );
+    assert!(String::from_utf8_lossy(&output.stdout).contains("replayed = 0\nmisses = 0\nsample_complete = 1\nunreplayed = 0\n"));
+    assert_eq!(output.status.code(), Some(0));
 }

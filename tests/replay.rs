@@ -3,6 +3,7 @@
 use std::collections::{BTreeMap, BTreeSet};
 use std::fs;
 use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
 
 use sharq::replay::{self, Polarity, Setup, Status, Strike, Subckt};
 
@@ -374,6 +375,7 @@ fn inv_8_replay_counts_wrong_and_missing_rows() {
         println!("miss: {miss}");
     }
     assert_eq!(summary.replayed, 2);
+    assert!(summary.unreplayed.is_empty());
 
     // Wrong polarity at A=0, and its charge cannot flip a high output
     assert!(
@@ -386,7 +388,7 @@ fn inv_8_replay_counts_wrong_and_missing_rows() {
         summary
             .misses
             .iter()
-            .any(|miss| miss.starts_with("line 3: A=0 Y p at 20.6000 fC must propagate"))
+            .any(|miss| miss.starts_with("line 3: A=0 Y p, published 20 fC: at 20.6000 fC it must propagate"))
     );
 
     // Nothing published at A=1
@@ -433,6 +435,7 @@ fn nand2b_1_replay_passes_its_internal_nets() {
     println!("nand2b_1: {} rows replayed, {} misses", summary.replayed, summary.misses.len());
     assert_eq!(summary.replayed, 9);
     assert!(summary.misses.is_empty());
+    assert!(summary.unreplayed.is_empty());
 }
 
 #[test]
@@ -466,4 +469,41 @@ fn rewiring_moves_only_the_gate_of_the_named_device_to_its_on_rail() {
     assert!(text.contains("XP1 net2 VSS VDD VDD sg13_lv_pmos"));
     let error = error_text(replay::stuck_on::rewire(&cell, "MN7", "x").unwrap_err());
     assert!(error.contains("MN7 is not a device of sg13g2_nand2b_1"), "{error}");
+}
+
+// Exit status of the command
+
+/// Run sharq outside signoff in a folder of its own, with two jobs.
+fn sharq(folder: &str, args: &[&str]) -> Output {
+    let place = Path::new(env!("CARGO_TARGET_TMPDIR")).join(folder);
+    fs::create_dir_all(&place).unwrap();
+    println!("running sharq {} in {}", args.join(" "), place.display());
+    let output = Command::new(env!("CARGO_BIN_EXE_sharq"))
+        .arg("--jobs")
+        .arg("2")
+        .args(args)
+        .current_dir(&place)
+        .env_remove("SIGNOFF_HEADER")
+        .output()
+        .expect("sharq runs");
+    println!("stdout:\n{}", String::from_utf8_lossy(&output.stdout));
+    println!("stderr:\n{}", String::from_utf8_lossy(&output.stderr));
+    output
+}
+
+#[test]
+fn a_raised_charge_fails_the_command_with_its_first_miss() {
+    // Y p of sg13g2_nand2b_1 at A_N=0 B=1 published at 8.1685 fC, where 6.1685 fC flips the chain
+    let results = case("nand2b_1_raised_0p60V.csv");
+    let output = sharq(
+        "replay_command_raised",
+        &["replay", "--cell", "sg13g2_nand2b_1", "--corner", "typ_0p60V_25C", "--results", results.to_str().unwrap()],
+    );
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(stdout.contains("misses = 1\nreplayed = 9\nunreplayed = 0\n"));
+    assert_eq!(output.status.code(), Some(1));
+    assert!(stderr.contains(
+        "sharq: replay of sg13g2_nand2b_1 at typ_0p60V_25C fails: line 6: A_N=0 B=1 Y p, published 8.1685 fC: at 7.6685 fC it must not propagate"
+    ));
 }

@@ -6,7 +6,7 @@ use std::path::PathBuf;
 use anyhow::{Result, bail};
 
 use crate::kit::{self, Kit};
-use crate::replay::{Setup, hold, print_figures, replay, setup_from_signoff_env, stuck_on};
+use crate::replay::{Setup, hold, print_figures, replay, setup_from_signoff_env, stuck_on, verdict};
 use crate::study::{Study, runs_folder};
 
 /// Settings of `sharq replay`.
@@ -21,7 +21,8 @@ pub struct ReplayOptions {
 pub fn replay_command(args: ReplayOptions) -> Result<()> {
     // Inside signoff every input is signoff's own copy
     let explicit_results = args.results.is_some();
-    let mut setup = if std::env::var_os("SIGNOFF_HEADER").is_some() {
+    let inside_signoff = std::env::var_os("SIGNOFF_HEADER").is_some();
+    let mut setup = if inside_signoff {
         if args.corner.is_some() {
             bail!("--corner is set by signoff through SIGNOFF_CORNER");
         }
@@ -55,7 +56,7 @@ pub fn replay_command(args: ReplayOptions) -> Result<()> {
         }
         let summary = stuck_on::check(&setup)?;
         stuck_on::print_figures(&summary);
-        return Ok(());
+        return verdict::decide(&summary.figures(&setup), inside_signoff);
     }
     if args.hold {
         if !explicit_results {
@@ -63,9 +64,9 @@ pub fn replay_command(args: ReplayOptions) -> Result<()> {
         }
         let summary = hold::check(&setup)?;
         hold::print_figures(&summary);
-        return Ok(());
+        return verdict::decide(&summary.figures(&setup), inside_signoff);
     }
     let summary = replay(&setup)?;
     print_figures(&summary);
-    Ok(())
+    verdict::decide(&summary.figures(&setup), inside_signoff)
 }

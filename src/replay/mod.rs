@@ -14,6 +14,7 @@ use crate::run::{self, Job};
 pub mod command;
 pub mod hold;
 pub mod stuck_on;
+pub mod verdict;
 
 pub use command::{ReplayOptions, replay_command};
 
@@ -74,6 +75,23 @@ pub struct Setup {
 pub struct Summary {
     pub replayed: usize,
     pub misses: Vec<String>,
+    /// Published rows of the cell with no strike run, one text each
+    pub unreplayed: Vec<String>,
+}
+
+impl Summary {
+    /// The figures that decide the exit status.
+    pub fn figures(&self, setup: &Setup) -> verdict::Figures {
+        verdict::Figures {
+            check: "replay",
+            cell: setup.cell.clone(),
+            corner: setup.corner.clone(),
+            replayed: self.replayed,
+            unreplayed: self.unreplayed.clone(),
+            misses: self.misses.clone(),
+            ..verdict::Figures::default()
+        }
+    }
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
@@ -844,7 +862,15 @@ pub fn replay(setup: &Setup) -> Result<Summary> {
         })
         .collect::<Result<_>>()?;
 
-    let summary = judge(setup.vdd, &subckt, &rows, &batches, &outcomes)?;
+    let mut summary = judge(setup.vdd, &subckt, &rows, &batches, &outcomes)?;
+
+    // Count the published rows that no strike ran
+    let rerun: BTreeSet<u64> = batches
+        .iter()
+        .zip(&outcomes)
+        .flat_map(|(batch, outcome)| batch.trials.iter().zip(&outcome.extremes).map(|(trial, _)| rows[trial.row].line))
+        .collect();
+    summary.unreplayed = verdict::unreplayed(&setup.results, &setup.cell, &rerun)?;
     eprintln!(
         "replay: {} at {}, {} misses, {:.1} s",
         setup.cell,
@@ -973,13 +999,18 @@ fn judge(
             );
             if passed != trial.must_propagate {
                 let expected = if trial.must_propagate {
-                    "must propagate"
+                    "must propagate, but the chain output went no further than"
                 } else {
-                    "must not propagate"
+                    "must not propagate, but the chain output reached"
                 };
                 summary.misses.push(format!(
-                    "line {}: {vector_text} {} {} at {:.4} fC {expected}, chain output reached {:.4} V",
-                    row.line, row.node, row.polarity, trial.charge_fc, extreme
+                    "line {}: {vector_text} {} {}, {}: at {:.4} fC it {expected} {:.4} V",
+                    row.line,
+                    row.node,
+                    row.polarity,
+                    published(row),
+                    trial.charge_fc,
+                    extreme
                 ));
             }
         }
@@ -1024,11 +1055,24 @@ fn judge(
     Ok(summary)
 }
 
-/// Print the misses on stderr and the two figures on stdout.
+/// The published charge of a row, or the charge up to which it was searched.
+fn published(row: &Row) -> String {
+    match (row.qcrit_fc, row.status) {
+        (Some(charge), _) => format!("published {charge} fC"),
+        (None, Status::Late) => format!("published late up to {} fC", row.qlo_fc),
+        (None, _) => format!("published masked up to {} fC", row.qlo_fc),
+    }
+}
+
+/// Print the misses and rows not rerun on stderr and the figures on stdout.
 pub fn print_figures(summary: &Summary) {
     for miss in &summary.misses {
         eprintln!("miss: {miss}");
     }
+    for row in &summary.unreplayed {
+        eprintln!("not rerun: {row}");
+    }
     println!("misses = {}", summary.misses.len());
     println!("replayed = {}", summary.replayed);
+    println!("unreplayed = {}", summary.unreplayed.len());
 }

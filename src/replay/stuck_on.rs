@@ -5,6 +5,9 @@ use std::path::Path;
 
 use anyhow::{Context, Result, bail};
 
+use std::collections::BTreeSet;
+
+use super::verdict::{self, Figures};
 use super::{NMOS, PMOS, Setup, Subckt, format_vector, load_subckt, parse_vector};
 use crate::run::{self, Job};
 
@@ -46,6 +49,37 @@ pub struct Summary {
     /// Largest current difference, in percent of the rerun's current
     pub current_error_pct: f64,
     pub misses: Vec<String>,
+    /// Published rows of the cell that were neither rerun nor checked, one text each
+    pub unreplayed: Vec<String>,
+    /// The rerun row and its figures, for messages
+    pub rerun: String,
+}
+
+/// Bounds of the rerun: the output level in percent of the supply, the supply current in percent.
+pub const LEVEL_BOUND_PCT: f64 = 5.0;
+pub const CURRENT_BOUND_PCT: f64 = 10.0;
+
+impl Summary {
+    /// The figures that decide the exit status, with the level and current held to their bounds.
+    pub fn figures(&self, setup: &Setup) -> Figures {
+        let mut past_bounds = Vec::new();
+        if self.level_error_pct > LEVEL_BOUND_PCT {
+            past_bounds.push(format!("{}: the level lies {:.4}% of the supply from the published one, past {LEVEL_BOUND_PCT}%", self.rerun, self.level_error_pct));
+        }
+        if self.current_error_pct > CURRENT_BOUND_PCT {
+            past_bounds.push(format!("{}: the current lies {:.4}% from the published one, past {CURRENT_BOUND_PCT}%", self.rerun, self.current_error_pct));
+        }
+        Figures {
+            check: "stuck-on rerun",
+            cell: setup.cell.clone(),
+            corner: setup.corner.clone(),
+            replayed: self.checked,
+            unreplayed: self.unreplayed.clone(),
+            misses: self.misses.clone(),
+            past_bounds,
+            ..Figures::default()
+        }
+    }
 }
 
 /// Read the rows of one cell, checking every row of the file.
@@ -138,14 +172,14 @@ pub fn rule_misses(rows: &[OnRow], vdd: f64) -> Vec<String> {
     let limit = 10.0 * largest;
     for row in rows {
         if (row.limit_ua - limit).abs() > 1e-3 * limit.abs() {
-            misses.push(format!("line {}: limit_ua {} is not ten times the largest fault-free current, {limit}", row.line, row.limit_ua));
+            misses.push(format!("line {}: {} limit_ua {} is not ten times the largest fault-free current, {limit}", row.line, row.device, row.limit_ua));
         }
         let logic = (row.level_v >= vdd / 2.0) != (row.fault_free_v >= vdd / 2.0);
         if row.logic != logic {
-            misses.push(format!("line {}: logic is {} for {} V against {} V", row.line, yes_no(row.logic), row.level_v, row.fault_free_v));
+            misses.push(format!("line {}: {} logic is {} for {} V against {} V", row.line, row.device, yes_no(row.logic), row.level_v, row.fault_free_v));
         }
         if row.current != (row.supply_ua > row.limit_ua) {
-            misses.push(format!("line {}: current is {} for {} uA against {} uA", row.line, yes_no(row.current), row.supply_ua, row.limit_ua));
+            misses.push(format!("line {}: {} current is {} for {} uA against {} uA", row.line, row.device, yes_no(row.current), row.supply_ua, row.limit_ua));
         }
     }
     misses
@@ -300,8 +334,21 @@ pub fn check(setup: &Setup) -> Result<Summary> {
         bail!("{}: a supply current is not positive", folder.join("run.log").display());
     }
 
+    // Count the published rows that were not read and checked
+    let read: BTreeSet<u64> = rows.iter().map(|row| row.line).collect();
+    let rerun = format!(
+        "line {}: {} at {}, published {} V and {} uA, rerun {level:.6} V and {current:.6e} uA",
+        row.line,
+        row.device,
+        format_vector(&inputs, &row.vector),
+        row.level_v,
+        row.supply_ua
+    );
+
     let mut summary = Summary {
         checked: 1,
+        unreplayed: verdict::unreplayed(&setup.results, &setup.cell, &read)?,
+        rerun,
         level_error_pct: error_pct(row.level_v, level, setup.vdd).max(error_pct(row.fault_free_v, level_clean, setup.vdd)),
         current_error_pct: error_pct(row.supply_ua, current, current).max(error_pct(row.fault_free_ua, current_clean, current_clean)),
         misses: rule_misses(&rows, setup.vdd),
@@ -319,6 +366,10 @@ pub fn print_figures(summary: &Summary) {
     println!("level_error_pct = {:.4}", summary.level_error_pct);
     println!("current_error_pct = {:.4}", summary.current_error_pct);
     println!("misses = {}", summary.misses.len());
+    for row in &summary.unreplayed {
+        eprintln!("not rerun: {row}");
+    }
+    println!("unreplayed = {}", summary.unreplayed.len());
 }
 
 #[cfg(test)]
@@ -395,6 +446,28 @@ mod tests {
         past.current = false;
         short.current = true;
         assert_eq!(rule_misses(&[past, short], 1.2).len(), 2);
+    }
+
+    #[test]
+    fn level_and_current_fail_just_past_their_bounds() {
+        let setup = Setup {
+            cell: "sg13g2_nand2b_1".into(),
+            corner: "typ_1p20V_25C".into(),
+            vdd: 1.2,
+            header: "header.spice".into(),
+            netlist: "cells.spice".into(),
+            chain_netlist: "cells.spice".into(),
+            results: "stuck_on.csv".into(),
+            out_dir: "runs".into(),
+            pdk_root: "kit".into(),
+        };
+        let summary = Summary { checked: 1, rerun: "line 5: MP2 at A_N=0 B=1".into(), ..Summary::default() };
+        for (level, current, passes) in [(5.0, 10.0, true), (5.0001, 0.0, false), (0.0, 10.0001, false)] {
+            let figures = Summary { level_error_pct: level, current_error_pct: current, ..summary.clone() }.figures(&setup);
+            println!("{level} {current}: {:?}", figures.past_bounds);
+            assert_eq!(verdict::decide(&figures, false).is_ok(), passes);
+            verdict::decide(&figures, true).unwrap();
+        }
     }
 
     #[test]
