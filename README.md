@@ -42,10 +42,11 @@ The program itself:
 | `sharq set [--cell CELL] [--corner C] [--depth 4] [--period NS] [--fresh]` | Searches the critical charge of every sensitive node, writing each row as it finishes. A rerun keeps the rows made with the same settings, and `--fresh` searches them again |
 | `sharq rank [--results DIR] [--out FILE]` | Ranks the cells at each supply from `DIR/set_CORNER.csv` (default `reports`) into `ranking.md` beside them. A corner without a file is named and left out |
 | `sharq plot [--results DIR] [--out FILE]` | Draws the least critical charge of each cell against supply, with the critical LET on the right axis, into `reports/qcrit_vs_supply.svg` |
-| `sharq replay --cell CELL [--corner C]` | Replays published critical charges in fresh decks. Signoff runs it as a bench |
+| `sharq replay --cell CELL --corner C [--results FILE]` | Replays the cell's published critical charges (default `reports/set_CORNER.csv`) in fresh decks, each row just below and above its charge (by 3%, at least 0.5 fC). Prints `misses`, `replayed` and `unreplayed`, the published rows of the cell that no strike ran. Signoff runs it as a bench, with the corner from `SIGNOFF_CORNER` |
+| `sharq replay --stuck-on --cell CELL --corner C [--results FILE]` | Reruns the cell's stuck-on row of largest supply current (default `reports/stuck_on_CORNER.csv`) and checks the flags and current limit of every row of the cell. Prints `checked`, `level_error_pct`, `current_error_pct`, `misses` and `unreplayed`, the rows of the cell that were not read and checked |
 | `sharq stuck open [--cell CELL] [--corner C] [--out DIR] [--hold-step S]` | Cuts the source of every device of each cell in turn and runs every ordered pair of distinct input vectors to a 10 ms horizon. Writes which pairs detect each fault and the holding times of the nets it leaves floating (default `build/results`), with a summary a corner and the sample of hold rows for the independent rerun. A pair whose first vector already leaves a net floating runs from both held levels |
 | `sharq stuck converge [--results DIR] [--corner C]` | Reruns the published hold sample at a ladder of halved hold steps and prints how far each holding time moves; fails when halving the default step moves one by more than 0.5% |
-| `sharq replay --hold --cell CELL [--corner C]` | Reruns the cell's rows of the stuck-open holding-time sample (`reports/hold_sample_CORNER.csv`) with its own thresholds and time step, and checks that the sample holds a finite discharge, a finite charge and an internal net. Other cells' rows are read against the kit's netlist where the given netlist lacks them |
+| `sharq replay --hold --cell CELL --corner C [--results FILE]` | Reruns the cell's rows of the stuck-open holding-time sample (default `reports/hold_sample_CORNER.csv`) with its own thresholds and time step, and checks that the sample holds a finite discharge, a finite charge and an internal net. Prints `replayed`, `misses`, `sample_complete`, `unreplayed` and `worst_time_error_pct`. Other cells' rows are read against the kit's netlist where the given netlist lacks them |
 | `sharq vth [--corner C] [--out FILE]` | Measures \|Vtn\| and \|Vtp\| of sg13_lv_nmos and sg13_lv_pmos by constant current (100 nA × W/L) once for each process and temperature of the corners, checks each by an operating point at the reported threshold (within 10%), and writes `thresholds.csv` (default `build/results/thresholds.csv`) |
 | `sharq stuck on [--cell CELL] [--corner C] [--out DIR]` | Ties the gate of each device to its on rail in turn and measures the output level and the supply current at every vector into `DIR/stuck_on_CORNER.csv` (default `build/results`). Rows of other cells already in the file are kept |
 | `sharq liberty [--cell CELL] [--corner C] [--out DIR] [--results DIR] [--rounds N] [--axis-points N] [--fresh]` | Characterises NLDM Liberty at typ_1p20V_25C (the only corner whose grid is built): every arc and side state, delay and transition tables refined until interpolation meets the direct run, pin capacitance, leakage, and the worst critical charge of `DIR/set_CORNER.csv` (default `reports`) on each output. Writes one whole one-cell library a cell to `cells/CORNER/CELL.lib` under `--out` (default `build/lib`) as soon as the cell is done, keeps a fragment unless `--fresh` when this binary's commit made it with the same settings and its body still matches the hash on its settings line, and merges the fragments into `sharq_sg13g2_CORNER.lib` only when every cell of the study has one. A cell whose refinement needs more than `--rounds` (6) rounds or `--axis-points` (20) points an axis is named with its reason and gets no fragment, the other cells are written, and the run exits non-zero |
@@ -55,6 +56,8 @@ The program itself:
 | `sharq paths --netlist FILE [--library LIB] [--out FILE] [--runs DIR]` | Times the longest path to each output bit of a mapped netlist, rising and falling, with OpenSTA (`sta/paths.tcl`) on the library (default `lib/sharq_sg13g2_typ_1p20V_25C.lib`), finds the side vectors that carry each path's edge, and runs each path in ngspice at the vector that STA finds slowest. Writes the comparison to `reports/paths.md` and exits non-zero when a path lies more than 10% from ngspice |
 | `sharq coverage [--results DIR] [--out FILE]` | Counts, for each cell and corner, the stuck-on faults that some vector detects by logic and by current and the stuck-open faults that some pair of vectors detects, from `DIR/stuck_on_CORNER.csv` and `DIR/stuck_open_CORNER.csv` (default `reports`) into `coverage.md` beside them |
 | `sharq map --liberty LIB --design FILE [--top NAME] [--out DIR]` | Maps a Verilog design onto a Liberty library with Yosys and ABC (`synth/map.ys`) into `DIR/DESIGN_CORNER.v`, with Yosys's log beside it (default `build/map`). A library without a NAND2-equivalent cell is refused before Yosys runs, and the map fails when Yosys reports an error, when the netlist holds a cell that is not the library's or a generic gate, or when Yosys's `sat` does not prove it equal to the design. `make map` maps `synth/half_adder.v` and `synth/rca4.v` onto every `lib/sharq_sg13g2_*.lib` |
+
+Run on its own, each `sharq replay` exits with status 1 when it finds a miss, replays nothing, finds the hold sample incomplete, leaves a published row of the cell not rerun, or (with `--stuck-on`) finds the level more than 5% of the supply or the current more than 10% from the published figure. The first reason is named on stderr with the cell, corner, file line and the published and replayed figures. Inside signoff (`SIGNOFF_HEADER` set) it prints the same figures and exits 0, because signoff counts a failed command as a crash and its `[[spec]]` rows judge the figures.
 
 `--jobs N` sets the number of ngspice runs in parallel (one a core by default). `make all`, `make sample` and `make fault-run` pass `JOBS` on as `--jobs` (`make all JOBS=3`) and `make signoff` as `-j`, and without it they take `OMP_NUM_THREADS`, which signoff sets to the cores it grants a build (one for a planted fault).
 
