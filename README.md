@@ -42,10 +42,11 @@ The program itself:
 | `sharq set [--cell CELL] [--corner C] [--depth 4] [--period NS] [--fresh]` | Searches the critical charge of every sensitive node, writing each row as it finishes. A rerun keeps the rows made with the same settings, and `--fresh` searches them again |
 | `sharq rank [--results DIR] [--out FILE]` | Ranks the cells at each supply from `DIR/set_CORNER.csv` (default `reports`) into `ranking.md` beside them. A corner without a file is named and left out |
 | `sharq plot [--results DIR] [--out FILE]` | Draws the least critical charge of each cell against supply, with the critical LET on the right axis, into `reports/qcrit_vs_supply.svg` |
-| `sharq replay --cell CELL [--corner C]` | Replays published critical charges in fresh decks. Signoff runs it as a bench |
+| `sharq replay --cell CELL --corner C [--results FILE]` | Replays the cell's published critical charges (default `reports/set_CORNER.csv`) in fresh decks, each row just below and above its charge (by 3%, at least 0.5 fC). Prints `misses`, `replayed` and `unreplayed`, the published rows of the cell that no strike ran. Signoff runs it as a bench, with the corner from `SIGNOFF_CORNER` |
+| `sharq replay --stuck-on --cell CELL --corner C [--results FILE]` | Reruns the cell's stuck-on row of largest supply current (default `reports/stuck_on_CORNER.csv`) and checks the flags and current limit of every row of the cell. Prints `checked`, `level_error_pct`, `current_error_pct`, `misses` and `unreplayed`, the rows of the cell that were not read and checked |
 | `sharq stuck open [--cell CELL] [--corner C] [--out DIR] [--hold-step S]` | Cuts the source of every device of each cell in turn and runs every ordered pair of distinct input vectors to a 10 ms horizon. Writes which pairs detect each fault and the holding times of the nets it leaves floating (default `build/results`), with a summary a corner and the sample of hold rows for the independent rerun. A pair whose first vector already leaves a net floating runs from both held levels. The sample belongs to the whole library: when the summary of a corner lacks some of the six cells and the sample's rule is not met, the run says so, writes no sample for that corner and exits 0, and when all six cells are there it fails |
 | `sharq stuck converge [--results DIR] [--corner C]` | Reruns the published hold sample at a ladder of halved hold steps and prints how far each holding time moves; fails when halving the default step moves one by more than 0.5% |
-| `sharq replay --hold --cell CELL [--corner C]` | Reruns the cell's rows of the stuck-open holding-time sample (`reports/hold_sample_CORNER.csv`) with its own thresholds and time step, and checks that the sample holds a finite discharge, a finite charge and an internal net. Other cells' rows are read against the kit's netlist where the given netlist lacks them |
+| `sharq replay --hold --cell CELL --corner C [--results FILE]` | Reruns the cell's rows of the stuck-open holding-time sample (default `reports/hold_sample_CORNER.csv`) with its own thresholds and time step, and checks that the sample holds a finite discharge, a finite charge and an internal net. Prints `replayed`, `misses`, `sample_complete`, `unreplayed` and `worst_time_error_pct`. Other cells' rows are read against the kit's netlist where the given netlist lacks them |
 | `sharq vth [--corner C] [--out FILE]` | Measures \|Vtn\| and \|Vtp\| of sg13_lv_nmos and sg13_lv_pmos by constant current (100 nA × W/L) once for each process and temperature of the corners, checks each by an operating point at the reported threshold (within 10%), and writes `thresholds.csv` (default `build/results/thresholds.csv`) |
 | `sharq stuck on [--cell CELL] [--corner C] [--out DIR]` | Ties the gate of each device to its on rail in turn and measures the output level and the supply current at every vector into `DIR/stuck_on_CORNER.csv` (default `build/results`). Rows of other cells already in the file are kept |
 | `sharq liberty [--cell CELL] [--corner C] [--out DIR] [--results DIR] [--rounds N] [--axis-points N] [--fresh]` | Characterises NLDM Liberty at typ_1p20V_25C (the only corner whose grid is built): every arc and side state, delay and transition tables refined until interpolation meets the direct run, pin capacitance, leakage, and the worst critical charge of `DIR/set_CORNER.csv` (default `reports`) on each output. Writes one whole one-cell library a cell to `cells/CORNER/CELL.lib` under `--out` (default `build/lib`) as soon as the cell is done, keeps a fragment unless `--fresh` when this binary's commit made it with the same settings and its body still matches the hash on its settings line, and merges the fragments into `sharq_sg13g2_CORNER.lib` only when every cell of the study has one. A cell whose refinement needs more than `--rounds` (6) rounds or `--axis-points` (20) points an axis is named with its reason and gets no fragment, the other cells are written, and the run exits non-zero |
@@ -59,6 +60,8 @@ The program itself:
 A cell outside the six is refused before any run with the list of the six, and where the kit's Liberty marks it sequential (a clock or bus-hold pin, or a ff, latch or statetable group) or three-state (an output with a `three_state` condition), the message gives that reason too. A cell or corner given twice is taken once, in the order first given.
 
 Each sharq process that runs ngspice works in its own run folder, `build/runs/PID/` (PID is its process id, printed on stderr as "decks and logs in build/runs/PID"). Every ngspice job there has a folder of its own (such as `op/CORNER/CELL/` or `stuck_on/CORNER/CELL/DEVICE/`) with its deck, a copy of the kit's `.spiceinit` and `run.log`, and an error names the log it comes from. `build/runs/PID.lock` names the command and stays locked while the process runs. The folder is kept when the process ends, so that you can read its decks and logs, and the next sharq process that runs ngspice removes the folders of every process that has ended, so `build/runs/` holds at most the running processes and those that ended since the last one started. Two sharq commands can therefore run at once in one checkout. `sharq rank` runs too, because it measures the operating point of each cell at each corner to list the nodes that every results file must hold (a floating net's strike polarity follows its measured voltage).
+
+Run on its own, each `sharq replay` exits with status 1 when it finds a miss, replays nothing, finds the hold sample incomplete, leaves a published row of the cell not rerun, or (with `--stuck-on`) finds the level more than 5% of the supply or the current more than 10% from the published figure. The first reason is named on stderr with the cell, corner, file line and the published and replayed figures. Inside signoff (`SIGNOFF_HEADER` set) it prints the same figures and exits 0, because signoff counts a failed command as a crash and its `[[spec]]` rows judge the figures.
 
 `--jobs N` sets the number of ngspice runs in parallel (one a core by default). `make all`, `make sample` and `make fault-run` pass `JOBS` on as `--jobs` (`make all JOBS=3`) and `make signoff` as `-j`, and without it they take `OMP_NUM_THREADS`, which signoff sets to the cores it grants a build (one for a planted fault).
 
