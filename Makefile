@@ -60,6 +60,7 @@ publish:
 	$(SHARQ) rank --results reports --out reports/ranking.md
 	$(SHARQ) plot --results reports --out reports/qcrit_vs_supply.svg
 	$(SHARQ) coverage --results reports --out reports/coverage.md
+	$(SHARQ) summary --results reports --out reports/summary.md
 
 # Draw and tabulate the Liberty's errors against the kit's tables from the reference file
 # of the last signoff run (build/signoff/sharq/models/reference.typ_1p20V_25C.csv)

@@ -20,3 +20,4 @@ pub mod set;
 pub mod strike;
 pub mod stuck;
 pub mod study;
+pub mod summary;

@@ -18,6 +18,7 @@ use sharq::stuck::on::{self, StuckOnOptions};
 use sharq::stuck::open;
 use sharq::stuck::open_run::{self, ConvergeOptions, OpenOptions};
 use sharq::stuck::vth::{self, VthOptions};
+use sharq::summary::{self, SummaryOptions};
 use sharq::{run, strike, study};
 
 #[derive(Parser)]
@@ -65,6 +66,8 @@ enum Command {
     Map(MapArgs),
     /// Time the worst paths of a mapped design in OpenSTA and in ngspice, and compare them
     Paths(PathsArgs),
+    /// Tell for each supply which cells survive the given LET values, with their fault coverage, holding times and weak spots
+    Summary(SummaryArgs),
 }
 
 const MAP_ABOUT: &str = "Map a design onto a Liberty library with Yosys and ABC (synth/map.ys), and check that only the library's cells are left.
@@ -467,6 +470,28 @@ impl VthArgs {
     }
 }
 
+#[derive(Args)]
+struct SummaryArgs {
+    /// Folder holding set_CORNER.csv, stuck_on_CORNER.csv and stuck_open_CORNER.csv
+    #[arg(long, default_value = "build/results")]
+    results: PathBuf,
+    /// Summary to write (default: summary.md in the results folder)
+    #[arg(long)]
+    out: Option<PathBuf>,
+    /// LET (MeV·cm²/mg) that each cell is judged against, repeated for more (default: 1 and 3)
+    #[arg(long = "let", value_parser = positive_finite, allow_hyphen_values = true)]
+    lets: Vec<f64>,
+    /// Corners (default: every corner with results)
+    #[arg(long = "corner")]
+    corners: Vec<String>,
+}
+
+impl SummaryArgs {
+    fn options(self) -> SummaryOptions {
+        SummaryOptions { results: self.results, out: self.out, lets: self.lets, corners: self.corners }
+    }
+}
+
 fn main() {
     let cli = Cli::parse();
     note_other_kit();
@@ -496,6 +521,7 @@ fn main() {
         },
         Command::Map(args) => map::map_command(args.options()),
         Command::Paths(args) => paths::paths_command(args.options()),
+        Command::Summary(args) => summary::summary_command(args.options()),
     };
     if let Err(error) = result {
         eprintln!("sharq: {error:#}");

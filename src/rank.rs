@@ -385,21 +385,25 @@ pub fn corner_section(corner: &str, vdd: f64, rows: &[SetRow], cells: &[Cell]) -
     writeln!(text)?;
     for (name, worst, _, _, _) in &ranked {
         let cell = cells.iter().find(|cell| cell.name == *name);
-        let edge = if worst.polarity == "n" { "falling" } else { "rising" };
-        let holding = match cell {
-            Some(cell) => holding_phrase(cell, worst).with_context(|| format!("{name} at {corner}"))?,
-            None => String::new(),
-        };
-        writeln!(
-            text,
-            "- {name} is weakest at {} with {}, where a {edge} strike of {:.2} fC flips the chain{holding}.",
-            describe_node(cell, &worst.node),
-            worst.vector,
-            worst.qcrit_fc.unwrap_or(0.0)
-        )?;
+        writeln!(text, "- {}", weak_spot_sentence(name, corner, worst, cell)?)?;
     }
     writeln!(text)?;
     Ok(text)
+}
+
+/// The sentence on a cell's weak spot, which the ranking and the summary share.
+pub fn weak_spot_sentence(name: &str, corner: &str, worst: &SetRow, cell: Option<&Cell>) -> Result<String> {
+    let edge = if worst.polarity == "n" { "falling" } else { "rising" };
+    let holding = match cell {
+        Some(cell) => holding_phrase(cell, worst).with_context(|| format!("{name} at {corner}"))?,
+        None => String::new(),
+    };
+    Ok(format!(
+        "{name} is weakest at {} with {}, where a {edge} strike of {:.2} fC flips the chain{holding}.",
+        describe_node(cell, &worst.node),
+        worst.vector,
+        worst.qcrit_fc.unwrap_or(0.0)
+    ))
 }
 
 /// Settings of `sharq rank`.

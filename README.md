@@ -54,6 +54,7 @@ The program itself:
 | `sharq histogram [--reference FILE] [--corner C] [--run TEXT] [--out DIR]` | Reads the reference file of signoff's last run (default `build/signoff/sharq/models/reference.typ_1p20V_25C.csv`), which pairs every delay and slew entry of the Liberty with the kit's, and draws the histogram of their errors into `DIR/reference_CORNER.svg` (default `reports`) with the median and worst of each cell and table kind in `DIR/reference.md`. `--run` names the signoff run in the report. `make histogram` runs it on the defaults |
 | `sharq paths --netlist FILE [--library LIB] [--out FILE] [--runs DIR]` | Times the longest path to each output bit of a mapped netlist, rising and falling, with OpenSTA (`sta/paths.tcl`) on the library (default `lib/sharq_sg13g2_typ_1p20V_25C.lib`), finds the side vectors that carry each path's edge, and runs each path in ngspice at the vector that STA finds slowest. Writes the comparison to `reports/paths.md` and exits non-zero when a path lies more than 10% from ngspice |
 | `sharq coverage [--results DIR] [--out FILE]` | Counts, for each cell and corner, the stuck-on faults that some vector detects by logic and by current and the stuck-open faults that some pair of vectors detects, from `DIR/stuck_on_CORNER.csv` and `DIR/stuck_open_CORNER.csv` (default `reports`) into `coverage.md` beside them |
+| `sharq summary [--results DIR] [--out FILE] [--let L ...] [--corner C ...]` | Tells for each supply, from the highest down, which cells survive a strike of each LET (default 1 and 3 MeV·cm²/mg), with each cell's least critical charge and critical LET, stuck-on and stuck-open coverage, shortest holding times and weak spot, from `DIR/set_CORNER.csv`, `DIR/stuck_on_CORNER.csv` and `DIR/stuck_open_CORNER.csv` (default `build/results`) into `summary.md` beside them. A corner without any of the three files is named and left out, and a corner with only some of them, a garbled file or one that lacks a row is refused |
 | `sharq map --liberty LIB --design FILE [--top NAME] [--out DIR]` | Maps a Verilog design onto a Liberty library with Yosys and ABC (`synth/map.ys`) into `DIR/DESIGN_CORNER.v`, with Yosys's log beside it (default `build/map`). A library without a NAND2-equivalent cell is refused before Yosys runs, and the map fails when Yosys reports an error, when the netlist holds a cell that is not the library's or a generic gate, or when Yosys's `sat` does not prove it equal to the design. `make map` maps `synth/half_adder.v` and `synth/rca4.v` onto every `lib/sharq_sg13g2_*.lib` |
 
 `--jobs N` sets the number of ngspice runs in parallel (one a core by default). `make all`, `make sample` and `make fault-run` pass `JOBS` on as `--jobs` (`make all JOBS=3`) and `make signoff` as `-j`, and without it they take `OMP_NUM_THREADS`, which signoff sets to the cores it grants a build (one for a planted fault).
