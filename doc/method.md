@@ -343,6 +343,25 @@ A few rows of this table are still nanosecond charge-sharing events just longer 
 
 The hold files hold 4493, 4514, 4520 and 4523 rows at 1.2, 1.0, 0.8 and 0.6 V, of which 633, 775, 633 and 506 cross both levels. The samples hold 20, 19, 17 and 17 rows.
 
+## Which cells to trust
+
+`sharq summary` brings the three kinds of result together, one section a supply from the highest down, into `summary.md` beside the results (`reports/summary.md` after `make publish`). Each section opens with the cells that survive every LET asked for and those that do not, and then gives one row a cell, in the order of the ranking at that supply:
+
+| Column | Source |
+|---|---|
+| Least critical charge, critical LET | `qcrit_fc` and `let_crit` of the cell's weak spot in `set_CORNER.csv` |
+| Survives LET L | Whether a strike of LET L deposits less than the least critical charge, one column for each `--let` (1 and 3 MeV·cm²/mg by default, the two values of the reference paper) |
+| Nodes, Masked, Late | The cell's rows in `set_CORNER.csv` and how many of them are masked or late (see Critical charge) |
+| Stuck-open detected | Devices of the cell that some pair detects, from `stuck_open_CORNER.csv` |
+| Stuck-on by logic, by current | Devices of the cell that some vector detects, from `stuck_on_CORNER.csv` |
+| Shortest hold to VDD/2, to threshold | The least `shortest_half_s` and `shortest_threshold_s` over the cell's faults in `stuck_open_CORNER.csv` |
+
+Below the table stands the weak-spot sentence of each cell, written by the same code as in `ranking.md`. The deposited charge is 10.8 fC/µm per MeV·cm²/mg times the collection depth of the rows, so at 2 µm LET 1 deposits 21.6 fC and LET 3 deposits 64.8 fC. A deposit equal to the least critical charge counts as a flip, because `qcrit_fc` is a charge that was seen to propagate. Every row of the results must give the same collection depth.
+
+The three files of a corner are read and checked as `rank` and `coverage` check them. A corner that has none of them is named in the report and left out, while one that has only some of them, a file that does not parse, or a file that lacks a row or holds one too many is refused. A corner that `--corner` names must have its files.
+
+On the committed results (`sharq summary --results reports` with the code of commit 8b2dd14), sg13g2_inv_8 is the only cell that survives LET 3 at 1.2, 1.0 and 0.8 V, and at 0.6 V it survives LET 1 only (44.89 fC against 21.6 fC). No other cell survives LET 3 at any supply. The five small cells survive LET 1 at 1.2 V. At 1.0 V sg13g2_xor2_1 (21.58 fC) and sg13g2_a221oi_1 (18.49 fC) fall below the 21.6 fC of LET 1, and at 0.8 V and 0.6 V all five do. Every stuck-open fault is detected at every supply, exactly half of each cell's stuck-on faults are detected by logic, and all of them by current.
+
 ## Liberty
 
 `sharq liberty` characterises an NLDM Liberty library of the six cells at typ_1p20V_25C, the only corner whose grid is defined so far. Every cell is emitted flat from the kit's CDL and SPICE netlists, as in the other testbenches, with the models of `cornerMOSlv.lib` at the corner. Each cell is written as a whole one-cell library (a fragment, `build/lib/cells/typ_1p20V_25C/CELL.lib`), because OpenSTA crashed on a bare cell group and Yosys read none of it (design review U2). `sharq liberty merge` joins the cell groups under the common header into `build/lib/sharq_sg13g2_typ_1p20V_25C.lib`, and `sharq liberty` does so at its end. The library of a run of commit 5efb3a79d119 is committed under `lib/`, but signoff does not judge it yet, the lower supplies have none, and it has no energy tables (see `signoff/pending`).
