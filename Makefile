@@ -21,6 +21,7 @@ unexport JOBS
 # the stuck-open faults, and the Liberty at the nominal supply with the charges just searched
 all: build
 	$(SHARQ) $(SHARQ_JOBS) nodes --check build/results/nodes_check.md
+	$(SHARQ) $(SHARQ_JOBS) rows --out build/results/study_rows.csv
 	$(SHARQ) $(SHARQ_JOBS) vth --out build/results/thresholds.csv
 	$(SHARQ) $(SHARQ_JOBS) set --out build/results
 	$(SHARQ) $(SHARQ_JOBS) stuck on --out build/results
@@ -37,9 +38,11 @@ test: build
 # and stuck-open faults, into copies of the published results, so that the rebuilt
 # files equal reports/ only where the sample reproduces. Stuck-on and stuck-open run
 # every selected fault again, so they need no --fresh. The Liberty fragments of
-# sg13g2_inv_8 and sg13g2_xor2_1 are characterised again into build/lib.
+# sg13g2_inv_8 and sg13g2_xor2_1 are characterised again into build/lib, with the
+# published critical charges on their pins.
 sample: build
 	$(SHARQ) $(SHARQ_JOBS) nodes --check build/results/nodes_check.md
+	$(SHARQ) $(SHARQ_JOBS) rows --out build/results/study_rows.csv
 	rm -f build/results/set_*.csv build/results/stuck_on_*.csv
 	for corner in $(CORNERS); do cp reports/set_$$corner.csv reports/stuck_on_$$corner.csv build/results/; done
 	$(SHARQ) $(SHARQ_JOBS) set --fresh $(SAMPLE_CELLS) --out build/results
@@ -48,12 +51,13 @@ sample: build
 	for corner in $(CORNERS); do cp reports/stuck_open_$$corner.csv reports/hold_sample_$$corner.csv build/results/; done
 	$(SHARQ) $(SHARQ_JOBS) stuck open $(STUCK_SAMPLE_CELLS) --out build/results
 	$(SHARQ) $(SHARQ_JOBS) vth --out build/results/thresholds.csv
-	$(SHARQ) $(SHARQ_JOBS) liberty --fresh $(LIBERTY_SAMPLE_CELLS) --out build/lib
+	$(SHARQ) $(SHARQ_JOBS) liberty --fresh $(LIBERTY_SAMPLE_CELLS) --results reports --out build/lib
 
 # Copy the results of make all into reports/, rank, plot and count coverage. The
 # stuck-open pairs and hold files stay in build/results.
 publish:
 	cp build/results/nodes_check.md reports/nodes_check.md
+	cp build/results/study_rows.csv reports/study_rows.csv
 	cp build/results/thresholds.csv reports/thresholds.csv
 	for corner in $(CORNERS); do cp build/results/set_$$corner.csv build/results/stuck_on_$$corner.csv reports/; done
 	for corner in $(CORNERS); do cp build/results/stuck_open_$$corner.csv build/results/hold_sample_$$corner.csv reports/; done
@@ -64,7 +68,7 @@ publish:
 # Draw and tabulate the Liberty's errors against the kit's tables from the reference file
 # of the last signoff run (build/signoff/sharq/models/reference.typ_1p20V_25C.csv)
 histogram: build
-	$(SHARQ) histogram
+	$(SHARQ) histogram --out reports
 
 # Map both designs onto every written library into build/map
 map: build
@@ -77,7 +81,7 @@ map: build
 PATHS_LIBRARY := lib/sharq_sg13g2_typ_1p20V_25C.lib
 PATHS_NETLIST := build/map/rca4_typ_1p20V_25C.v
 paths: map
-	$(SHARQ) $(SHARQ_JOBS) paths --netlist $(PATHS_NETLIST) --library $(PATHS_LIBRARY)
+	$(SHARQ) $(SHARQ_JOBS) paths --netlist $(PATHS_NETLIST) --library $(PATHS_LIBRARY) --out reports/paths.md
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -111,7 +115,7 @@ fault-run: build
 # Rebuild one cell's Liberty at one corner and place its cell group in the committed
 # library, for a planted fault's build
 fault-liberty: build
-	$(SHARQ) $(SHARQ_JOBS) liberty --fresh --cell $(CELL) --corner $(CORNER) --out build/fault_lib
+	$(SHARQ) $(SHARQ_JOBS) liberty --fresh --cell $(CELL) --corner $(CORNER) --results reports --out build/fault_lib
 	tclsh tests/faults/place_cell.tcl build/fault_lib/cells/$(CORNER)/$(CELL).lib lib/sharq_sg13g2_$(CORNER).lib
 
 clean:

@@ -5,6 +5,7 @@ pub mod deck;
 pub mod histogram;
 pub mod kit;
 pub mod liberty;
+pub mod listing;
 pub mod logic;
 pub mod map;
 pub mod netlist;

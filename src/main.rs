@@ -6,6 +6,7 @@ use clap::{Args, Parser, Subcommand};
 
 use sharq::histogram::{self, HistogramOptions};
 use sharq::liberty::{self, LibertyOptions};
+use sharq::listing::{self, RowsOptions};
 use sharq::map::{self, MapOptions};
 use sharq::nodes::{self, NodesOptions};
 use sharq::paths::{self, PathsOptions};
@@ -44,7 +45,9 @@ enum Command {
     Nodes(NodesArgs),
     /// Search the critical charge of every sensitive node
     Set(SetArgs),
-    /// Rank the cells at each supply from published results
+    /// Write the rows that complete results files hold, from the operating points of the cells
+    Rows(RowsArgs),
+    /// Rank the cells at each supply from complete results files
     Rank(RankArgs),
     /// Replay published critical charges in fresh decks
     Replay(ReplayArgs),
@@ -56,7 +59,7 @@ enum Command {
     Vth(VthArgs),
     /// Permanent faults of single devices
     Stuck(StuckArgs),
-    /// Write the fault coverage of each cell and corner from published results
+    /// Write the fault coverage of each cell and corner from complete results files
     Coverage(CoverageArgs),
     /// Characterise NLDM Liberty of the cells: one fragment a cell, merged into the corner's library
     Liberty(LibertyArgs),
@@ -112,7 +115,7 @@ struct PathsArgs {
     #[arg(long, default_value = paths::CORNER)]
     corner: String,
     /// Report to write
-    #[arg(long, default_value = "reports/paths.md")]
+    #[arg(long, default_value = "build/results/paths.md")]
     out: PathBuf,
     /// Folder of the OpenSTA and ngspice runs
     #[arg(long, default_value = "build/runs/paths")]
@@ -140,7 +143,7 @@ struct LibertyArgs {
     #[arg(long, default_value = "build/lib")]
     out: PathBuf,
     /// Folder holding set_CORNER.csv, whose critical charges go on the output pins
-    #[arg(long, default_value = "reports")]
+    #[arg(long, default_value = "build/results")]
     results: PathBuf,
     /// Characterise every cell again instead of keeping fragments made with the same settings
     #[arg(long)]
@@ -234,7 +237,7 @@ struct ConvergeArgs {
     #[arg(long = "corner")]
     corners: Vec<String>,
     /// Folder holding hold_sample_CORNER.csv
-    #[arg(long, default_value = "reports")]
+    #[arg(long, default_value = "build/results")]
     results: PathBuf,
     /// Coarsest hold step (s); each further step is half the one before
     #[arg(long, default_value_t = 40e-6, value_parser = positive_finite, allow_hyphen_values = true)]
@@ -267,17 +270,36 @@ impl StuckOnArgs {
 
 #[derive(Args)]
 struct CoverageArgs {
-    /// Folder holding stuck_on_CORNER.csv of every corner
-    #[arg(long, default_value = "reports")]
+    /// Folder holding study_rows.csv, stuck_on_CORNER.csv and stuck_open_CORNER.csv
+    #[arg(long, default_value = "build/results")]
     results: PathBuf,
     /// Report to write (default: coverage.md in the results folder)
     #[arg(long)]
     out: Option<PathBuf>,
+    /// Corners, each of which must have both files (default: every listed corner that has a file)
+    #[arg(long = "corner")]
+    corners: Vec<String>,
 }
 
 impl CoverageArgs {
     fn options(self) -> CoverageOptions {
-        CoverageOptions { results: self.results, out: self.out }
+        CoverageOptions { results: self.results, out: self.out, corners: self.corners }
+    }
+}
+
+#[derive(Args)]
+struct RowsArgs {
+    /// Cells (default: the six of the study)
+    #[arg(long = "cell")]
+    cells: Vec<String>,
+    /// Listing to write
+    #[arg(long, default_value = "build/results/study_rows.csv")]
+    out: PathBuf,
+}
+
+impl RowsArgs {
+    fn options(self) -> RowsOptions {
+        RowsOptions { cells: self.cells, out: self.out }
     }
 }
 
@@ -374,17 +396,20 @@ impl SetArgs {
 
 #[derive(Args)]
 struct RankArgs {
-    /// Folder holding set_CORNER.csv
-    #[arg(long, default_value = "reports")]
+    /// Folder holding study_rows.csv and set_CORNER.csv
+    #[arg(long, default_value = "build/results")]
     results: PathBuf,
     /// Ranking to write (default: ranking.md in the results folder)
     #[arg(long)]
     out: Option<PathBuf>,
+    /// Corners, each of which must have its file (default: every listed corner that has one)
+    #[arg(long = "corner")]
+    corners: Vec<String>,
 }
 
 impl RankArgs {
     fn options(self) -> RankOptions {
-        RankOptions { results: self.results, out: self.out }
+        RankOptions { results: self.results, out: self.out, corners: self.corners }
     }
 }
 
@@ -415,17 +440,20 @@ impl ReplayArgs {
 
 #[derive(Args)]
 struct PlotArgs {
-    /// Folder holding set_CORNER.csv
-    #[arg(long, default_value = "reports")]
+    /// Folder holding study_rows.csv and set_CORNER.csv
+    #[arg(long, default_value = "build/results")]
     results: PathBuf,
-    /// Picture to write (SVG)
-    #[arg(long, default_value = "reports/qcrit_vs_supply.svg")]
-    out: PathBuf,
+    /// Picture to write, SVG (default: qcrit_vs_supply.svg in the results folder)
+    #[arg(long)]
+    out: Option<PathBuf>,
+    /// Corners, each of which must have its file (default: every listed corner that has one)
+    #[arg(long = "corner")]
+    corners: Vec<String>,
 }
 
 impl PlotArgs {
     fn options(self) -> PlotOptions {
-        PlotOptions { results: self.results, out: self.out }
+        PlotOptions { results: self.results, out: self.out, corners: self.corners }
     }
 }
 
@@ -441,7 +469,7 @@ struct HistogramArgs {
     #[arg(long)]
     run: Option<String>,
     /// Folder of reference_CORNER.svg and reference.md
-    #[arg(long, default_value = "reports")]
+    #[arg(long, default_value = "build/results")]
     out: PathBuf,
 }
 
@@ -478,6 +506,7 @@ fn main() {
         Command::Corners => study::corners_command(),
         Command::Nodes(args) => nodes::nodes_command(args.options()),
         Command::Set(args) => set::set_command(args.options()),
+        Command::Rows(args) => listing::rows_command(args.options()),
         Command::Rank(args) => rank::rank_command(args.options()),
         Command::Replay(args) => replay::replay_command(args.options()),
         Command::Plot(args) => plot::plot_command(args.options()),
@@ -560,6 +589,71 @@ mod tests {
         assert!(about.contains("single-event transients") && about.contains("stuck-on") && about.contains("stuck-open"), "{about}");
         assert!(about.contains("Liberty of the cells at the nominal supply"), "{about}");
         assert!(!about.contains("energy") && !about.contains("power"), "{about}");
+    }
+
+    /// Parse `arguments` after `sharq`.
+    fn parse(arguments: &[&str]) -> Command {
+        let mut line = vec!["sharq"];
+        line.extend(arguments);
+        Cli::try_parse_from(line).unwrap_or_else(|error| panic!("{arguments:?}: {error}")).command
+    }
+
+    #[test]
+    fn every_command_reads_and_writes_build_results_by_default() {
+        let results = PathBuf::from("build/results");
+        let Command::Rank(rank) = parse(&["rank"]) else { panic!("rank") };
+        assert_eq!((&rank.results, &rank.out, rank.corners.len()), (&results, &None, 0));
+        let Command::Plot(plot) = parse(&["plot"]) else { panic!("plot") };
+        assert_eq!((&plot.results, &plot.out, plot.corners.len()), (&results, &None, 0));
+        let Command::Coverage(coverage) = parse(&["coverage"]) else { panic!("coverage") };
+        assert_eq!((&coverage.results, &coverage.out, coverage.corners.len()), (&results, &None, 0));
+        let Command::Rows(rows) = parse(&["rows"]) else { panic!("rows") };
+        assert_eq!(rows.out, results.join("study_rows.csv"));
+        let Command::Liberty(liberty) = parse(&["liberty"]) else { panic!("liberty") };
+        assert_eq!((&liberty.results, &liberty.out), (&results, &PathBuf::from("build/lib")));
+        let Command::Stuck(StuckArgs { command: StuckCommand::Converge(converge) }) = parse(&["stuck", "converge"]) else { panic!("converge") };
+        assert_eq!(converge.results, results);
+        let Command::Paths(paths) = parse(&["paths", "--netlist", "n.v"]) else { panic!("paths") };
+        assert_eq!(paths.out, results.join("paths.md"));
+        let Command::Histogram(histogram) = parse(&["histogram"]) else { panic!("histogram") };
+        assert_eq!(histogram.out, results);
+        let Command::Set(set) = parse(&["set"]) else { panic!("set") };
+        assert_eq!(set.out, results);
+        let Command::Vth(vth) = parse(&["vth"]) else { panic!("vth") };
+        assert_eq!(vth.out, results.join("thresholds.csv"));
+        let Command::Stuck(StuckArgs { command: StuckCommand::On(on) }) = parse(&["stuck", "on"]) else { panic!("stuck on") };
+        assert_eq!(on.out, results);
+        let Command::Stuck(StuckArgs { command: StuckCommand::Open(open) }) = parse(&["stuck", "open"]) else { panic!("stuck open") };
+        assert_eq!(open.out, results);
+
+        // The replay alone reads the published files, as signoff's benches need
+        let Command::Replay(replay) = parse(&["replay", "--cell", "sg13g2_inv_8"]) else { panic!("replay") };
+        assert_eq!(replay.results, None);
+        println!("every default checked");
+    }
+
+    #[test]
+    fn no_default_names_reports_or_lib_as_a_place_to_write() {
+        let mut command = Cli::command();
+        command.build();
+        let mut found = Vec::new();
+        let mut stack = vec![("sharq".to_string(), &command)];
+        while let Some((path, command)) = stack.pop() {
+            for argument in command.get_arguments() {
+                for value in argument.get_default_values() {
+                    let value = value.to_string_lossy();
+                    println!("{path} --{} = {value}", argument.get_id());
+                    let writes = !matches!(argument.get_id().as_str(), "library");
+                    if writes && (value.starts_with("reports") || value.starts_with("lib/") || value == "lib") {
+                        found.push(format!("{path} --{} {value}", argument.get_id()));
+                    }
+                }
+            }
+            for sub in command.get_subcommands() {
+                stack.push((format!("{path} {}", sub.get_name()), sub));
+            }
+        }
+        assert!(found.is_empty(), "defaults that name reports/ or lib/: {found:?}");
     }
 
     #[test]

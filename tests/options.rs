@@ -70,7 +70,7 @@ fn jobs_of_zero_is_refused_and_one_parses() {
     parsed(&["set", "--jobs", "1", "--cell", "sg13g2_inv_8"]);
     refused("--jobs", &["stuck", "on", "--jobs", "0"]);
     parsed(&["stuck", "on", "--jobs", "1", "--cell", "sg13g2_inv_8"]);
-    parsed(&["coverage", "--jobs", "1"]);
+    parsed(&["rows", "--jobs", "1"]);
 }
 
 #[test]

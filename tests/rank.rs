@@ -17,6 +17,11 @@ fn case(name: &str) -> PathBuf {
 
 /// Run `sharq rank` on a case folder from a fresh working folder of its own.
 fn rank_case(name: &str) -> (Output, PathBuf) {
+    rank_case_with(name, &[])
+}
+
+/// Run `sharq rank` on a case folder with further arguments.
+fn rank_case_with(name: &str, arguments: &[&str]) -> (Output, PathBuf) {
     let work = Path::new(env!("CARGO_TARGET_TMPDIR")).join("rank").join(name);
     if work.exists() {
         fs::remove_dir_all(&work).unwrap();
@@ -30,6 +35,7 @@ fn rank_case(name: &str) -> (Output, PathBuf) {
         .arg(case(name))
         .arg("--out")
         .arg(&out)
+        .args(arguments)
         .current_dir(&work)
         .output()
         .expect("sharq runs");
@@ -39,7 +45,11 @@ fn rank_case(name: &str) -> (Output, PathBuf) {
 }
 
 fn refused(name: &str) -> String {
-    let (output, out) = rank_case(name);
+    refused_with(name, &[])
+}
+
+fn refused_with(name: &str, arguments: &[&str]) -> String {
+    let (output, out) = rank_case_with(name, arguments);
     assert!(!output.status.success(), "{name} was ranked");
     assert!(!out.exists(), "{name} left a ranking behind");
     String::from_utf8_lossy(&output.stderr).into_owned()
@@ -87,11 +97,11 @@ fn refuses_a_file_without_one_row() {
 }
 
 #[test]
-fn refuses_a_row_that_nodes_does_not_list() {
+fn refuses_a_row_that_the_listing_does_not_list() {
     let message = refused("extra_row");
     assert!(message.contains("extra_row/set_typ_0p60V_25C.csv is incomplete"), "{message}");
     assert!(
-        message.contains("sg13g2_nand2b_1 has the row (vector A_N=1 B=0, node net1, polarity p), which sharq nodes does not list"),
+        message.contains("sg13g2_nand2b_1 has the row (vector A_N=1 B=0, node net1, polarity p), which study_rows.csv does not list"),
         "{message}"
     );
 }
@@ -140,7 +150,8 @@ fn refuses_a_folder_without_any_results_file() {
     }
     let results = work.join("results");
     fs::create_dir_all(&results).unwrap();
-    println!("ranking the empty folder {}", results.display());
+    fs::copy(case("complete").join("study_rows.csv"), results.join("study_rows.csv")).unwrap();
+    println!("ranking the folder {}, which holds only its listing", results.display());
     let output = Command::new(env!("CARGO_BIN_EXE_sharq"))
         .arg("rank")
         .arg("--results")
@@ -156,6 +167,75 @@ fn refuses_a_folder_without_any_results_file() {
         assert!(message.contains(&format!("{corner}: no results file")), "{message}");
     }
     assert!(message.contains("holds no set_CORNER.csv"), "{message}");
+}
+
+#[test]
+fn refuses_the_file_of_0p6_v_without_the_weak_spot_of_nand2b() {
+    let message = refused("weak_spot_removed");
+    assert!(message.contains("weak_spot_removed/set_typ_0p60V_25C.csv is incomplete"), "{message}");
+    assert!(message.contains("sg13g2_nand2b_1 lacks the row (vector A_N=0 B=1, node Y, polarity p), which study_rows.csv lists"), "{message}");
+}
+
+#[test]
+fn refuses_a_chosen_corner_without_its_file() {
+    let message = refused_with("missing_file", &["--corner", "typ_1p20V_25C", "--corner", "typ_0p60V_25C"]);
+    assert!(message.contains("the corner typ_0p60V_25C was chosen, but"), "{message}");
+    assert!(message.contains("missing_file/set_typ_0p60V_25C.csv does not exist"), "{message}");
+    let message = refused_with("complete", &["--corner", "typ_0p70V_25C"]);
+    assert!(message.contains("the corner typ_0p70V_25C is not listed in"), "{message}");
+}
+
+#[test]
+fn ranks_the_chosen_corners_once_each() {
+    let (output, out) = rank_case_with("missing_file", &["--corner", "typ_1p00V_25C", "--corner", "typ_1p20V_25C", "--corner", "typ_1p00V_25C"]);
+    assert!(output.status.success());
+    let text = fs::read_to_string(out).unwrap();
+    assert!(text.contains("| Cell | 1.00 V | 1.20 V |\n"), "{text}");
+    assert_eq!(text.matches("## typ_1p00V_25C (").count(), 1, "{text}");
+    assert!(!text.contains("left out") && !text.contains("## typ_0p80V_25C"), "{text}");
+}
+
+#[test]
+fn a_ranking_written_elsewhere_names_the_folder_it_read() {
+    let work = Path::new(env!("CARGO_TARGET_TMPDIR")).join("rank").join("elsewhere");
+    if work.exists() {
+        fs::remove_dir_all(&work).unwrap();
+    }
+    fs::create_dir_all(work.join("results")).unwrap();
+    for entry in fs::read_dir(case("complete")).unwrap() {
+        let entry = entry.unwrap();
+        fs::copy(entry.path(), work.join("results").join(entry.file_name())).unwrap();
+    }
+    println!("ranking results/ into out/ranking.md in {}", work.display());
+    let output = Command::new(env!("CARGO_BIN_EXE_sharq"))
+        .args(["rank", "--results", "results", "--out", "out/ranking.md"])
+        .current_dir(&work)
+        .output()
+        .expect("sharq runs");
+    println!("{}", String::from_utf8_lossy(&output.stderr));
+    assert!(output.status.success());
+    let text = fs::read_to_string(work.join("out/ranking.md")).unwrap();
+    assert!(text.contains("Generated by `sharq rank` from the set_CORNER.csv files in `results`; do not edit."), "{text}");
+    assert!(!text.contains("beside it"), "{text}");
+}
+
+#[test]
+fn refuses_a_folder_without_a_listing() {
+    let work = Path::new(env!("CARGO_TARGET_TMPDIR")).join("rank").join("no_listing");
+    if work.exists() {
+        fs::remove_dir_all(&work).unwrap();
+    }
+    fs::create_dir_all(work.join("results")).unwrap();
+    fs::copy(case("complete").join("set_typ_1p20V_25C.csv"), work.join("results/set_typ_1p20V_25C.csv")).unwrap();
+    let output = Command::new(env!("CARGO_BIN_EXE_sharq"))
+        .args(["rank", "--results", "results"])
+        .current_dir(&work)
+        .output()
+        .expect("sharq runs");
+    let message = String::from_utf8_lossy(&output.stderr);
+    println!("{message}");
+    assert!(!output.status.success() && !work.join("results/ranking.md").exists());
+    assert!(message.contains("results/study_rows.csv is missing") && message.contains("sharq rows"), "{message}");
 }
 
 #[test]

@@ -197,13 +197,18 @@ fn coverage_of_nand2b_at_four_corners_and_refusals() {
     let output = sharq(&work, &["stuck", "on", "--cell", "sg13g2_nand2b_1", "--out", "results"]);
     assert!(output.status.success());
 
-    // Take the published stuck-open summaries beside the new stuck-on files
+    // Take the published stuck-open summaries of the cell beside the new stuck-on files,
+    // with a listing of that one cell
     let corners = ["typ_1p20V_25C", "typ_1p00V_25C", "typ_0p80V_25C", "typ_0p60V_25C"];
     let reports = Path::new(env!("CARGO_MANIFEST_DIR")).join("reports");
     for corner in corners {
         let name = format!("stuck_open_{corner}.csv");
-        fs::copy(reports.join(&name), work.join("results").join(&name)).unwrap();
+        let published = fs::read_to_string(reports.join(&name)).unwrap();
+        let kept: Vec<&str> = published.lines().filter(|line| line.starts_with('#') || line.starts_with("cell,") || line.starts_with("sg13g2_nand2b_1,")).collect();
+        fs::write(work.join("results").join(&name), kept.join("\n") + "\n").unwrap();
     }
+    let output = sharq(&work, &["rows", "--cell", "sg13g2_nand2b_1", "--out", "results/study_rows.csv"]);
+    assert!(output.status.success());
 
     // Count the faults of every corner
     let output = sharq(&work, &["coverage", "--results", "results"]);
@@ -227,21 +232,21 @@ fn coverage_of_nand2b_at_four_corners_and_refusals() {
     let output = sharq(&work, &["coverage", "--results", "results", "--out", "cut.md"]);
     let message = String::from_utf8_lossy(&output.stderr);
     assert!(!output.status.success() && !work.join("cut.md").exists());
-    assert!(message.contains("stuck_on_typ_0p80V_25C.csv is refused: sg13g2_nand2b_1 lacks the row MP1 at A_N=1 B=0"), "{message}");
+    assert!(message.contains("stuck_on_typ_0p80V_25C.csv is incomplete: sg13g2_nand2b_1 lacks the row MP1 at A_N=1 B=0"), "{message}");
 
-    // Refuse a missing stuck-open summary
+    // Leave out, and name, a corner without its stuck-open summary
     fs::write(&path, &full).unwrap();
     let open = work.join("results/stuck_open_typ_0p60V_25C.csv");
     fs::remove_file(&open).unwrap();
     let output = sharq(&work, &["coverage", "--results", "results", "--out", "cut.md"]);
-    let message = String::from_utf8_lossy(&output.stderr);
-    assert!(!output.status.success() && !work.join("cut.md").exists());
-    assert!(message.contains("stuck_open_typ_0p60V_25C.csv is missing"), "{message}");
+    assert!(output.status.success());
+    let text = fs::read_to_string(work.join("cut.md")).unwrap();
+    assert!(text.contains("- typ_0p60V_25C: no stuck_open_typ_0p60V_25C.csv"), "{text}");
+    assert!(text.contains("| sg13g2_nand2b_1 | typ_0p60V_25C | 6 | 3 (50.0%) |") && !text.contains("| sg13g2_nand2b_1 | typ_0p60V_25C | 6 | 6 (100.0%) | 12 of 72"), "{text}");
 
-    // Refuse a missing corner
-    fs::remove_file(&path).unwrap();
-    let output = sharq(&work, &["coverage", "--results", "results", "--out", "cut.md"]);
+    // Refuse a chosen corner without its file
+    let output = sharq(&work, &["coverage", "--results", "results", "--out", "chosen.md", "--corner", "typ_0p60V_25C"]);
     let message = String::from_utf8_lossy(&output.stderr);
-    assert!(!output.status.success());
-    assert!(message.contains("stuck_on_typ_0p80V_25C.csv is missing"), "{message}");
+    assert!(!output.status.success() && !work.join("chosen.md").exists());
+    assert!(message.contains("stuck_open_typ_0p60V_25C.csv does not exist"), "{message}");
 }

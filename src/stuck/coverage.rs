@@ -7,11 +7,9 @@ use std::path::PathBuf;
 
 use anyhow::{Context, Result, bail};
 
-use crate::cell::Cell;
-use crate::logic;
+use crate::listing::{self, Kind, Listing};
 use crate::stuck::on::{self, Flag, StuckOnRow};
 use crate::stuck::open::{self, SummaryRow};
-use crate::study::Study;
 
 /// Stuck-on coverage of one cell at one corner.
 #[derive(Debug, Clone, PartialEq)]
@@ -36,22 +34,16 @@ pub struct OpenCoverage {
     pub undetected: Vec<String>,
 }
 
-/// Count the stuck-open faults of a cell from its summary rows, which must name every device once.
-pub fn open_coverage(cell: &Cell, rows: &[&SummaryRow]) -> Result<OpenCoverage> {
-    let devices = on::device_names(cell);
-    for row in rows {
-        if !devices.iter().any(|device| *device == row.device) {
-            bail!("{} has no device {}", cell.name, row.device);
-        }
-    }
-    let mut found = OpenCoverage { cell: cell.name.clone(), faults: devices.len(), detected: 0, pairs: 0, detecting_pairs: 0, undetected: Vec::new() };
-    for device in &devices {
+/// Count the stuck-open faults of a cell from its summary rows, one a device.
+pub fn open_coverage(cell: &str, devices: &[String], rows: &[&SummaryRow]) -> Result<OpenCoverage> {
+    let mut found = OpenCoverage { cell: cell.to_string(), faults: devices.len(), detected: 0, pairs: 0, detecting_pairs: 0, undetected: Vec::new() };
+    for device in devices {
         let own: Vec<&&SummaryRow> = rows.iter().filter(|row| row.device == *device).collect();
         let [row] = own.as_slice() else {
-            bail!("{} {device} has {} stuck-open summary rows, not one", cell.name, own.len());
+            bail!("{cell} {device} has {} stuck-open summary rows, not one", own.len());
         };
         if row.detected != (row.detecting_pairs > 0) {
-            bail!("{} {device}: detected is {} with {} detecting pairs", cell.name, row.detected, row.detecting_pairs);
+            bail!("{cell} {device}: detected is {} with {} detecting pairs", row.detected, row.detecting_pairs);
         }
         found.pairs += row.pairs;
         found.detecting_pairs += row.detecting_pairs;
@@ -64,40 +56,16 @@ pub fn open_coverage(cell: &Cell, rows: &[&SummaryRow]) -> Result<OpenCoverage> 
     Ok(found)
 }
 
-/// Refuse the rows of a cell unless they hold every device at every vector exactly once,
-/// with one set of fault-free values a vector and the limit and flags that the rules give.
-pub fn check_cell(cell: &Cell, vdd: f64, rows: &[&StuckOnRow]) -> Result<()> {
-    let inputs = cell.inputs();
-    let labels: Vec<String> = logic::all_vectors(cell).iter().map(|vector| vector.label(&inputs)).collect();
-    let devices = on::device_names(cell);
-
-    // Find the first missing row
-    for device in &devices {
-        for label in &labels {
-            if !rows.iter().any(|row| row.device == *device && row.vector == *label) {
-                bail!("{} lacks the row {device} at {label}", cell.name);
-            }
-        }
-    }
-
-    // Refuse rows the cell does not have, and repeats
-    for (index, row) in rows.iter().enumerate() {
-        if !devices.contains(&row.device.as_str()) || !labels.contains(&row.vector) {
-            bail!("{} has the row {} at {}, which the cell does not have", cell.name, row.device, row.vector);
-        }
-        if rows[..index].iter().any(|earlier| earlier.device == row.device && earlier.vector == row.vector) {
-            bail!("{} has the row {} at {} twice", cell.name, row.device, row.vector);
-        }
-    }
-
+/// Refuse the rows of a cell unless they hold one set of fault-free values a vector and the
+/// limit and flags that the rules give. Completeness is checked against the listing first.
+pub fn check_cell(cell: &str, vdd: f64, rows: &[&StuckOnRow]) -> Result<()> {
     // Compare the fault-free values of each vector across devices
     let mut fault_free: BTreeMap<&str, &StuckOnRow> = BTreeMap::new();
     for row in rows {
         let first = *fault_free.entry(&row.vector).or_insert(row);
         if (first.fault_free_v, first.fault_free_ua) != (row.fault_free_v, row.fault_free_ua) {
             bail!(
-                "{} {} at {}: the fault-free values differ from those in the row of {}",
-                cell.name,
+                "{cell} {} at {}: the fault-free values differ from those in the row of {}",
                 row.device,
                 row.vector,
                 first.device
@@ -111,8 +79,7 @@ pub fn check_cell(cell: &Cell, vdd: f64, rows: &[&StuckOnRow]) -> Result<()> {
     for row in rows {
         if row.limit_ua != limit {
             bail!(
-                "{} {} at {}: limit_ua is {:e} but ten times the largest fault-free current is {limit:e}",
-                cell.name,
+                "{cell} {} at {}: limit_ua is {:e} but ten times the largest fault-free current is {limit:e}",
                 row.device,
                 row.vector,
                 row.limit_ua
@@ -122,8 +89,7 @@ pub fn check_cell(cell: &Cell, vdd: f64, rows: &[&StuckOnRow]) -> Result<()> {
         let current = Flag::of(on::detected_by_current(row.supply_ua, row.limit_ua));
         if (row.logic, row.current) != (logic, current) {
             bail!(
-                "{} {} at {}: logic {} and current {}, where the rules give {} and {}",
-                cell.name,
+                "{cell} {} at {}: logic {} and current {}, where the rules give {} and {}",
                 row.device,
                 row.vector,
                 row.logic.text(),
@@ -137,12 +103,11 @@ pub fn check_cell(cell: &Cell, vdd: f64, rows: &[&StuckOnRow]) -> Result<()> {
 }
 
 /// Faults that at least one vector detects, by logic and by current.
-pub fn coverage(cell: &Cell, rows: &[&StuckOnRow]) -> Coverage {
-    let devices = on::device_names(cell);
+pub fn coverage(cell: &str, devices: &[String], rows: &[&StuckOnRow]) -> Coverage {
     let mut by_logic = 0;
     let mut by_current = 0;
     let mut undetected = Vec::new();
-    for device in &devices {
+    for device in devices {
         let own = || rows.iter().filter(|row| row.device == *device);
         let logic = own().any(|row| row.logic.is_yes());
         let current = own().any(|row| row.current.is_yes());
@@ -156,15 +121,15 @@ pub fn coverage(cell: &Cell, rows: &[&StuckOnRow]) -> Coverage {
         };
         undetected.push((device.to_string(), lacks));
     }
-    Coverage { cell: cell.name.clone(), faults: devices.len(), by_logic, by_current, undetected }
+    Coverage { cell: cell.to_string(), faults: devices.len(), by_logic, by_current, undetected }
 }
 
 fn share(count: usize, total: usize) -> String {
     format!("{count} ({:.1}%)", 100.0 * count as f64 / total as f64)
 }
 
-/// The coverage report of every corner, in the order given.
-pub fn report(results: &str, corners: &[(String, Vec<Coverage>)], open: &[(String, Vec<OpenCoverage>)]) -> Result<String> {
+/// The coverage report of every corner, in the order given, with the files left out.
+pub fn report(results: &str, corners: &[(String, Vec<Coverage>)], open: &[(String, Vec<OpenCoverage>)], left_out: &[String]) -> Result<String> {
     let mut text = String::from("# Fault coverage\n\n");
     writeln!(text, "Generated by `sharq coverage` from the stuck_on_CORNER.csv and stuck_open_CORNER.csv files in `{results}`; do not edit.\n")?;
     text.push_str("A stuck-on fault ties the gate of one transistor to the rail that turns it on. ");
@@ -174,6 +139,13 @@ pub fn report(results: &str, corners: &[(String, Vec<Coverage>)], open: &[(Strin
     text.push_str("A stuck-open fault moves the source of one transistor onto a private node. ");
     text.push_str("An ordered pair of vectors detects it when the output, one clock period after the second vector, lies on the other side of VDD/2 from the fault-free output. ");
     text.push_str("A pair whose first vector already leaves a net floating runs from both held levels and detects the fault only when both runs do.\n\n");
+    if !left_out.is_empty() {
+        text.push_str("These corners are left out of the table of their kind for want of a results file:\n\n");
+        for file in left_out {
+            writeln!(text, "- {file}")?;
+        }
+        text.push('\n');
+    }
 
     // Coverage of each cell, corners side by side
     let mut cells: Vec<&str> = Vec::new();
@@ -268,76 +240,63 @@ pub fn report(results: &str, corners: &[(String, Vec<Coverage>)], open: &[(Strin
     Ok(text)
 }
 
+fn sorted(mut cells: Vec<&str>) -> Vec<&str> {
+    cells.sort();
+    cells
+}
+
 /// Settings of `sharq coverage`.
 pub struct CoverageOptions {
     pub results: PathBuf,
     pub out: Option<PathBuf>,
+    pub corners: Vec<String>,
 }
 
 pub fn coverage_command(args: CoverageOptions) -> Result<()> {
-    let context = Study::open()?;
     let out = args.out.unwrap_or_else(|| args.results.join("coverage.md"));
 
-    // Read every corner; a missing file stops the report
-    let mut files = Vec::new();
-    for corner in &context.corners {
-        let path = args.results.join(format!("stuck_on_{}.csv", corner.name));
-        if !path.exists() {
-            bail!("{} is missing; run sharq stuck on for {} first", path.display(), corner.name);
-        }
-        let rows = on::read_rows(&path)?;
-        files.push((corner, path, rows));
+    // Take the complete files of the corners present
+    let listing = Listing::read(&args.results)?;
+    let stuck_on = listing::read_stuck_on(&args.results, &listing, &args.corners)?;
+    let stuck_open = listing::read_stuck_open(&args.results, &listing, &args.corners)?;
+    let mut left_out: Vec<String> = Vec::new();
+    for (missing, kind) in [(&stuck_on.missing, Kind::StuckOn), (&stuck_open.missing, Kind::StuckOpen)] {
+        left_out.extend(missing.iter().map(|corner| format!("{corner}: no {}", kind.file_name(corner))));
     }
-    let mut names: Vec<String> = files.iter().flat_map(|(_, _, rows)| rows.iter().map(|row| row.cell.clone())).collect();
-    names.sort();
-    names.dedup();
-    if names.is_empty() {
-        bail!("{} holds no stuck-on results", args.results.display());
-    }
-    let cells = context.cells(&names)?;
 
     // Check each cell of each file, then count
     let mut columns = Vec::new();
-    for (corner, path, rows) in &files {
+    for taken in &stuck_on.taken {
         let mut coverages = Vec::new();
-        for cell in &cells {
-            let own: Vec<&on::StuckOnRow> = rows.iter().filter(|row| row.cell == cell.name).collect();
-            check_cell(cell, corner.vdd, &own).with_context(|| format!("{} is refused", path.display()))?;
-            let found = coverage(cell, &own);
-            println!(
-                "{} at {}: {} faults, {} detected by logic, {} by current",
-                cell.name, corner.name, found.faults, found.by_logic, found.by_current
-            );
+        for cell in sorted(listing.cells(&taken.corner, Kind::StuckOn)) {
+            let own: Vec<&on::StuckOnRow> = taken.rows.iter().filter(|row| row.cell == cell).collect();
+            check_cell(cell, taken.vdd, &own).with_context(|| format!("{} is refused", taken.path.display()))?;
+            let found = coverage(cell, &listing.names(&taken.corner, cell, Kind::StuckOn), &own);
+            println!("{cell} at {}: {} faults, {} detected by logic, {} by current", taken.corner, found.faults, found.by_logic, found.by_current);
             coverages.push(found);
         }
-        columns.push((corner.name.clone(), coverages));
+        columns.push((taken.corner.clone(), coverages));
     }
-
-    // Stuck-open summaries of every corner
     let mut open_columns = Vec::new();
-    for corner in &context.corners {
-        let path = args.results.join(format!("stuck_open_{}.csv", corner.name));
-        if !path.exists() {
-            bail!("{} is missing; run sharq stuck open for {} first", path.display(), corner.name);
-        }
-        let table = open::read_summary(&path)?;
+    for taken in &stuck_open.taken {
         let mut coverages = Vec::new();
-        for cell in &cells {
-            let own: Vec<&open::SummaryRow> = table.rows.iter().map(|(_, row)| row).filter(|row| row.cell == cell.name).collect();
-            let found = open_coverage(cell, &own).with_context(|| format!("{} is refused", path.display()))?;
-            println!("{} at {}: {} stuck-open faults, {} detected", cell.name, corner.name, found.faults, found.detected);
+        for cell in sorted(listing.cells(&taken.corner, Kind::StuckOpen)) {
+            let own: Vec<&open::SummaryRow> = taken.rows.iter().filter(|row| row.cell == cell).collect();
+            let devices = listing.names(&taken.corner, cell, Kind::StuckOpen);
+            let found = open_coverage(cell, &devices, &own).with_context(|| format!("{} is refused", taken.path.display()))?;
+            println!("{cell} at {}: {} stuck-open faults, {} detected", taken.corner, found.faults, found.detected);
             coverages.push(found);
         }
-        open_columns.push((corner.name.clone(), coverages));
+        open_columns.push((taken.corner.clone(), coverages));
     }
 
     // Write the report
-    let text = report(&args.results.display().to_string(), &columns, &open_columns)?;
+    let text = report(&args.results.display().to_string(), &columns, &open_columns, &left_out)?;
     if let Some(parent) = out.parent() {
         fs::create_dir_all(parent)?;
     }
     fs::write(&out, text).with_context(|| format!("cannot write {}", out.display()))?;
-    println!("coverage of {} cells at {} corners written to {}", cells.len(), columns.len(), out.display());
+    println!("coverage of {} corners of stuck-on and {} of stuck-open faults written to {}", columns.len(), open_columns.len(), out.display());
     Ok(())
 }
 
@@ -347,21 +306,46 @@ mod tests {
 
     use super::*;
     use crate::cell::tests_support::nand2b;
+    use crate::listing::{Key, Listed, check_complete};
+    use crate::logic;
     use crate::stuck::on::read_rows;
 
     fn complete() -> Vec<StuckOnRow> {
         read_rows(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/stuck_on/complete.csv")).unwrap()
     }
 
-    fn kit_named() -> Cell {
-        let mut cell = nand2b();
-        cell.name = "sg13g2_nand2b_1".to_string();
-        cell
+    /// The stuck rows that a listing of nand2b at 1.2 V holds.
+    fn listing() -> Listing {
+        let cell = nand2b();
+        let inputs = cell.inputs();
+        let mut rows = Vec::new();
+        let listed = |kind: Kind, device: &str, vector: String| Listed {
+            corner: "typ_1p20V_25C".to_string(),
+            supply_v: 1.2,
+            cell: "sg13g2_nand2b_1".to_string(),
+            kind,
+            name: device.to_string(),
+            vector,
+            polarity: String::new(),
+        };
+        for device in on::device_names(&cell) {
+            for vector in logic::all_vectors(&cell) {
+                rows.push(listed(Kind::StuckOn, device, vector.label(&inputs)));
+            }
+            rows.push(listed(Kind::StuckOpen, device, String::new()));
+        }
+        Listing { path: PathBuf::from("study_rows.csv"), rows }
+    }
+
+    fn devices() -> Vec<String> {
+        listing().names("typ_1p20V_25C", "sg13g2_nand2b_1", Kind::StuckOn)
     }
 
     fn check(rows: &[StuckOnRow]) -> Result<()> {
+        let found: Vec<(&str, Key)> = rows.iter().map(|row| (row.cell.as_str(), Key::stuck_on(row))).collect();
+        check_complete(&listing(), "typ_1p20V_25C", Kind::StuckOn, &found)?;
         let borrowed: Vec<&StuckOnRow> = rows.iter().collect();
-        check_cell(&kit_named(), 1.2, &borrowed)
+        check_cell("sg13g2_nand2b_1", 1.2, &borrowed)
     }
 
     fn refusal(rows: &[StuckOnRow]) -> String {
@@ -375,7 +359,7 @@ mod tests {
         let rows = complete();
         check(&rows).unwrap();
         let borrowed: Vec<&StuckOnRow> = rows.iter().collect();
-        let coverage = coverage(&kit_named(), &borrowed);
+        let coverage = coverage("sg13g2_nand2b_1", &devices(), &borrowed);
         println!("{coverage:?}");
         assert_eq!(coverage.faults, 6);
         assert_eq!((coverage.by_logic, coverage.by_current), (3, 6));
@@ -386,7 +370,7 @@ mod tests {
         let mut rows = complete();
         let gone = rows.remove(9);
         let error = refusal(&rows);
-        assert_eq!(error, format!("sg13g2_nand2b_1 lacks the row {} at {}", gone.device, gone.vector));
+        assert_eq!(error, format!("sg13g2_nand2b_1 lacks the row {} at {}, which study_rows.csv lists", gone.device, gone.vector));
     }
 
     #[test]
@@ -395,7 +379,7 @@ mod tests {
         let mut extra = rows[0].clone();
         extra.device = "MN7".to_string();
         rows.push(extra);
-        assert!(refusal(&rows).contains("MN7 at A_N=0 B=0, which the cell does not have"));
+        assert!(refusal(&rows).contains("MN7 at A_N=0 B=0, which study_rows.csv does not list"));
 
         let mut rows = complete();
         rows.push(rows[3].clone());
@@ -423,7 +407,6 @@ mod tests {
 
     #[test]
     fn coverage_counts_a_fault_once_and_names_what_it_lacks() {
-        let cell = kit_named();
         let mut rows = complete();
         for row in &mut rows {
             row.logic = Flag::No;
@@ -436,7 +419,7 @@ mod tests {
         }
         rows.iter_mut().find(|row| row.device == "MP0").unwrap().current = Flag::Yes;
         let borrowed: Vec<&StuckOnRow> = rows.iter().collect();
-        let coverage = coverage(&cell, &borrowed);
+        let coverage = coverage("sg13g2_nand2b_1", &devices(), &borrowed);
         println!("{coverage:?}");
         assert_eq!((coverage.faults, coverage.by_logic, coverage.by_current), (6, 1, 1));
         assert!(coverage.undetected.contains(&("MN2".to_string(), "current")));
@@ -461,9 +444,11 @@ mod tests {
             detecting_pairs: 678,
             undetected: vec!["MP4".to_string()],
         };
-        let text = report("reports", &[("typ_1p20V_25C".to_string(), vec![coverage])], &[("typ_1p20V_25C".to_string(), vec![open])]).unwrap();
+        let left_out = ["typ_0p60V_25C: no stuck_on_typ_0p60V_25C.csv".to_string()];
+        let text = report("reports", &[("typ_1p20V_25C".to_string(), vec![coverage])], &[("typ_1p20V_25C".to_string(), vec![open])], &left_out).unwrap();
         println!("{text}");
         assert!(text.contains("Generated by `sharq coverage`"));
+        assert!(text.contains("- typ_0p60V_25C: no stuck_on_typ_0p60V_25C.csv\n"), "{text}");
         assert!(text.contains("| sg13g2_a221oi_1 | typ_1p20V_25C | 10 | 9 (90.0%) | 678 of 9920 | MP4 |"));
         assert!(text.contains("| All 1 cells | typ_1p20V_25C | 10 | 9 (90.0%) | | |"));
         assert!(text.contains("| sg13g2_a221oi_1 | typ_1p20V_25C | 10 | 7 (70.0%) | 9 (90.0%) |"));
@@ -488,24 +473,29 @@ mod tests {
 
     #[test]
     fn stuck_open_coverage_counts_devices_and_refuses_a_missing_extra_or_inconsistent_row() {
-        let cell = nand2b();
         let rows: Vec<SummaryRow> = ["MP2", "MP1", "MP0", "MN1", "MN0", "MN2"].iter().enumerate().map(|(index, device)| summary(device, index % 3)).collect();
         let all: Vec<&SummaryRow> = rows.iter().collect();
-        let found = open_coverage(&cell, &all).unwrap();
+        let found = open_coverage("nand2b", &devices(), &all).unwrap();
         println!("{found:?}");
         assert_eq!((found.faults, found.detected, found.pairs, found.detecting_pairs), (6, 4, 72, 6));
         assert_eq!(found.undetected, ["MN1", "MP2"]);
 
+        // The listing names a missing or extra device first
+        let open_keys = |rows: &[&SummaryRow]| -> Vec<(&'static str, Key)> { rows.iter().map(|row| ("sg13g2_nand2b_1", Key::stuck_open(row))).collect() };
         let missing: Vec<&SummaryRow> = rows.iter().skip(1).collect();
-        assert!(open_coverage(&cell, &missing).unwrap_err().to_string().contains("MP2 has 0 stuck-open summary rows"));
+        let error = check_complete(&listing(), "typ_1p20V_25C", Kind::StuckOpen, &open_keys(&missing)).unwrap_err().to_string();
+        assert_eq!(error, "sg13g2_nand2b_1 lacks the row of MP2, which study_rows.csv lists");
+        assert!(open_coverage("nand2b", &devices(), &missing).unwrap_err().to_string().contains("MP2 has 0 stuck-open summary rows"));
         let extra_row = summary("MN7", 1);
         let mut extra = all.clone();
         extra.push(&extra_row);
-        assert!(open_coverage(&cell, &extra).unwrap_err().to_string().contains("has no device MN7"));
+        let error = check_complete(&listing(), "typ_1p20V_25C", Kind::StuckOpen, &open_keys(&extra)).unwrap_err().to_string();
+        assert_eq!(error, "sg13g2_nand2b_1 has the row of MN7, which study_rows.csv does not list");
+
         let mut wrong = rows[1].clone();
         wrong.detected = false;
         let mut inconsistent = all.clone();
         inconsistent[1] = &wrong;
-        assert!(open_coverage(&cell, &inconsistent).unwrap_err().to_string().contains("detected is false with 1 detecting pairs"));
+        assert!(open_coverage("nand2b", &devices(), &inconsistent).unwrap_err().to_string().contains("detected is false with 1 detecting pairs"));
     }
 }

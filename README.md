@@ -29,7 +29,7 @@ Run the tests, the fixed sample and the sign-off, as CI does:
 make check
 ```
 
-`make all` writes `build/results/set_CORNER.csv`, `build/results/stuck_on_CORNER.csv`, `build/results/nodes_check.md`, `build/results/thresholds.csv`, the stuck-open files of each corner, and the Liberty of the six cells at typ_1p20V_25C under `build/lib/`. `make map` maps the half adder and the 4-bit ripple-carry adder of `synth/` onto every committed library, and `make paths` times the adder's worst paths in OpenSTA and ngspice into `reports/paths.md` and fails past 10%. `make check` builds, runs `cargo test`, reruns the fixed sample (the critical charges of sg13g2_nand2b_1 and sg13g2_xor2_1 and the stuck-on and stuck-open faults of sg13g2_nand2b_1, at the four corners) into copies of the published results in `build/results`, characterises the Liberty fragments of sg13g2_inv_8 and sg13g2_xor2_1 again into `build/lib`, runs `make map` and `make paths`, runs `signoff run signoff/sharq.toml` and prints the pending list. `make publish` copies the results of `make all` into `reports/` (with `reports/thresholds.csv`, `reports/stuck_open_CORNER.csv` and `reports/hold_sample_CORNER.csv`), writes `reports/ranking.md` and `reports/coverage.md`, and draws `reports/qcrit_vs_supply.svg`.
+`make all` writes `build/results/study_rows.csv`, `build/results/set_CORNER.csv`, `build/results/stuck_on_CORNER.csv`, `build/results/nodes_check.md`, `build/results/thresholds.csv`, the stuck-open files of each corner, and the Liberty of the six cells at typ_1p20V_25C under `build/lib/`. `make map` maps the half adder and the 4-bit ripple-carry adder of `synth/` onto every committed library, and `make paths` times the adder's worst paths in OpenSTA and ngspice into `reports/paths.md` and fails past 10%. `make check` builds, runs `cargo test`, reruns the fixed sample (the critical charges of sg13g2_nand2b_1 and sg13g2_xor2_1 and the stuck-on and stuck-open faults of sg13g2_nand2b_1, at the four corners) into copies of the published results in `build/results`, characterises the Liberty fragments of sg13g2_inv_8 and sg13g2_xor2_1 again into `build/lib`, runs `make map` and `make paths`, runs `signoff run signoff/sharq.toml` and prints the pending list. `make publish` copies the results of `make all` into `reports/` (with `reports/study_rows.csv`, `reports/thresholds.csv`, `reports/stuck_open_CORNER.csv` and `reports/hold_sample_CORNER.csv`), writes `reports/ranking.md` and `reports/coverage.md`, and draws `reports/qcrit_vs_supply.svg`.
 
 The program itself:
 
@@ -40,21 +40,24 @@ The program itself:
 | `sharq nodes --cell CELL [--corner C]` | Prints every strike-sensitive node at every vector, with its polarity and the junctions that collect the charge |
 | `sharq nodes --check FILE` | Compares the switch levels of the six cells with an ngspice operating point at every vector and corner |
 | `sharq set [--cell CELL] [--corner C] [--depth 4] [--period NS] [--fresh]` | Searches the critical charge of every sensitive node, writing each row as it finishes. A rerun keeps the rows made with the same settings, and `--fresh` searches them again |
-| `sharq rank [--results DIR] [--out FILE]` | Ranks the cells at each supply from `DIR/set_CORNER.csv` (default `reports`) into `ranking.md` beside them. A corner without a file is named and left out |
-| `sharq plot [--results DIR] [--out FILE]` | Draws the least critical charge of each cell against supply, with the critical LET on the right axis, into `reports/qcrit_vs_supply.svg` |
+| `sharq rows [--cell CELL] [--out FILE]` | Writes the rows that complete results files hold at each corner (the strikes that `sharq nodes` lists, and every device at every vector for the stuck faults), from an operating point of each cell, into `build/results/study_rows.csv` |
+| `sharq rank [--results DIR] [--out FILE] [--corner C]` | Ranks the cells at each supply from `DIR/set_CORNER.csv` (default `build/results`) into `ranking.md` beside them, and names `DIR` in its header. Takes every corner of `DIR/study_rows.csv` that has a file and names the others, or only the corners given, each of which must have one. A file that lacks a listed row, holds one twice or holds one that is not listed is refused |
+| `sharq plot [--results DIR] [--out FILE] [--corner C]` | Draws the least critical charge of each cell against supply, with the critical LET on the right axis, into `qcrit_vs_supply.svg` beside the results (default `build/results`). It takes the corners and refuses files as `sharq rank` does, and reads no kit file |
 | `sharq replay --cell CELL [--corner C]` | Replays published critical charges in fresh decks. Signoff runs it as a bench |
 | `sharq stuck open [--cell CELL] [--corner C] [--out DIR] [--hold-step S]` | Cuts the source of every device of each cell in turn and runs every ordered pair of distinct input vectors to a 10 ms horizon. Writes which pairs detect each fault and the holding times of the nets it leaves floating (default `build/results`), with a summary a corner and the sample of hold rows for the independent rerun. A pair whose first vector already leaves a net floating runs from both held levels |
-| `sharq stuck converge [--results DIR] [--corner C]` | Reruns the published hold sample at a ladder of halved hold steps and prints how far each holding time moves; fails when halving the default step moves one by more than 0.5% |
+| `sharq stuck converge [--results DIR] [--corner C]` | Reruns the hold sample of `DIR/hold_sample_CORNER.csv` (default `build/results`) at a ladder of halved hold steps and prints how far each holding time moves; fails when halving the default step moves one by more than 0.5% |
 | `sharq replay --hold --cell CELL [--corner C]` | Reruns the cell's rows of the stuck-open holding-time sample (`reports/hold_sample_CORNER.csv`) with its own thresholds and time step, and checks that the sample holds a finite discharge, a finite charge and an internal net. Other cells' rows are read against the kit's netlist where the given netlist lacks them |
 | `sharq vth [--corner C] [--out FILE]` | Measures \|Vtn\| and \|Vtp\| of sg13_lv_nmos and sg13_lv_pmos by constant current (100 nA × W/L) once for each process and temperature of the corners, checks each by an operating point at the reported threshold (within 10%), and writes `thresholds.csv` (default `build/results/thresholds.csv`) |
 | `sharq stuck on [--cell CELL] [--corner C] [--out DIR]` | Ties the gate of each device to its on rail in turn and measures the output level and the supply current at every vector into `DIR/stuck_on_CORNER.csv` (default `build/results`). Rows of other cells already in the file are kept |
-| `sharq liberty [--cell CELL] [--corner C] [--out DIR] [--results DIR] [--rounds N] [--axis-points N] [--fresh]` | Characterises NLDM Liberty at typ_1p20V_25C (the only corner whose grid is built): every arc and side state, delay and transition tables refined until interpolation meets the direct run, pin capacitance, leakage, and the worst critical charge of `DIR/set_CORNER.csv` (default `reports`) on each output. Writes one whole one-cell library a cell to `cells/CORNER/CELL.lib` under `--out` (default `build/lib`) as soon as the cell is done, keeps a fragment unless `--fresh` when this binary's commit made it with the same settings and its body still matches the hash on its settings line, and merges the fragments into `sharq_sg13g2_CORNER.lib` only when every cell of the study has one. A cell whose refinement needs more than `--rounds` (6) rounds or `--axis-points` (20) points an axis is named with its reason and gets no fragment, the other cells are written, and the run exits non-zero |
+| `sharq liberty [--cell CELL] [--corner C] [--out DIR] [--results DIR] [--rounds N] [--axis-points N] [--fresh]` | Characterises NLDM Liberty at typ_1p20V_25C (the only corner whose grid is built): every arc and side state, delay and transition tables refined until interpolation meets the direct run, pin capacitance, leakage, and the worst critical charge of `DIR/set_CORNER.csv` (default `build/results`) on each output. Writes one whole one-cell library a cell to `cells/CORNER/CELL.lib` under `--out` (default `build/lib`) as soon as the cell is done, keeps a fragment unless `--fresh` when this binary's commit made it with the same settings and its body still matches the hash on its settings line, and merges the fragments into `sharq_sg13g2_CORNER.lib` only when every cell of the study has one. A cell whose refinement needs more than `--rounds` (6) rounds or `--axis-points` (20) points an axis is named with its reason and gets no fragment, the other cells are written, and the run exits non-zero |
 | `sharq liberty merge [--out DIR] [--corner C]` | Joins the fragments of a corner into its library again, and refuses with their names any missing fragment or any made by another commit, edited after it was written, or with another header |
 | `sharq liberty converge [--cell CELL]` | Runs the start grid and its midpoints at the decks' settings and at half the step with tighter tolerances, and fails when an entry moves by more than 0.5% |
-| `sharq histogram [--reference FILE] [--corner C] [--run TEXT] [--out DIR]` | Reads the reference file of signoff's last run (default `build/signoff/sharq/models/reference.typ_1p20V_25C.csv`), which pairs every delay and slew entry of the Liberty with the kit's, and draws the histogram of their errors into `DIR/reference_CORNER.svg` (default `reports`) with the median and worst of each cell and table kind in `DIR/reference.md`. `--run` names the signoff run in the report. `make histogram` runs it on the defaults |
-| `sharq paths --netlist FILE [--library LIB] [--out FILE] [--runs DIR]` | Times the longest path to each output bit of a mapped netlist, rising and falling, with OpenSTA (`sta/paths.tcl`) on the library (default `lib/sharq_sg13g2_typ_1p20V_25C.lib`), finds the side vectors that carry each path's edge, and runs each path in ngspice at the vector that STA finds slowest. Writes the comparison to `reports/paths.md` and exits non-zero when a path lies more than 10% from ngspice |
-| `sharq coverage [--results DIR] [--out FILE]` | Counts, for each cell and corner, the stuck-on faults that some vector detects by logic and by current and the stuck-open faults that some pair of vectors detects, from `DIR/stuck_on_CORNER.csv` and `DIR/stuck_open_CORNER.csv` (default `reports`) into `coverage.md` beside them |
+| `sharq histogram [--reference FILE] [--corner C] [--run TEXT] [--out DIR]` | Reads the reference file of signoff's last run (default `build/signoff/sharq/models/reference.typ_1p20V_25C.csv`), which pairs every delay and slew entry of the Liberty with the kit's, and draws the histogram of their errors into `DIR/reference_CORNER.svg` (default `build/results`) with the median and worst of each cell and table kind in `DIR/reference.md`. `--run` names the signoff run in the report. `make histogram` writes them into `reports/` |
+| `sharq paths --netlist FILE [--library LIB] [--out FILE] [--runs DIR]` | Times the longest path to each output bit of a mapped netlist, rising and falling, with OpenSTA (`sta/paths.tcl`) on the library (default `lib/sharq_sg13g2_typ_1p20V_25C.lib`), finds the side vectors that carry each path's edge, and runs each path in ngspice at the vector that STA finds slowest. Writes the comparison to `FILE` (default `build/results/paths.md`, `reports/paths.md` from `make paths`) and exits non-zero when a path lies more than 10% from ngspice |
+| `sharq coverage [--results DIR] [--out FILE] [--corner C]` | Counts, for each cell and corner, the stuck-on faults that some vector detects by logic and by current and the stuck-open faults that some pair of vectors detects, from `DIR/stuck_on_CORNER.csv` and `DIR/stuck_open_CORNER.csv` (default `build/results`) into `coverage.md` beside them. It takes the corners and refuses files as `sharq rank` does, and reads no kit file |
 | `sharq map --liberty LIB --design FILE [--top NAME] [--out DIR]` | Maps a Verilog design onto a Liberty library with Yosys and ABC (`synth/map.ys`) into `DIR/DESIGN_CORNER.v`, with Yosys's log beside it (default `build/map`). A library without a NAND2-equivalent cell is refused before Yosys runs, and the map fails when Yosys reports an error, when the netlist holds a cell that is not the library's or a generic gate, or when Yosys's `sat` does not prove it equal to the design. `make map` maps `synth/half_adder.v` and `synth/rca4.v` onto every `lib/sharq_sg13g2_*.lib` |
+
+Every command reads and writes `build/results/` unless `--results` or `--out` names another place, so a file under `reports/` or `lib/` is written only where a Makefile target names it. `sharq replay` alone reads `reports/` by default, because signoff runs it as a bench on the published figures.
 
 `--jobs N` sets the number of ngspice runs in parallel (one a core by default). `make all`, `make sample` and `make fault-run` pass `JOBS` on as `--jobs` (`make all JOBS=3`) and `make signoff` as `-j`, and without it they take `OMP_NUM_THREADS`, which signoff sets to the cores it grants a build (one for a planted fault).
 
