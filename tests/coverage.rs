@@ -12,7 +12,7 @@ fn case(name: &str) -> PathBuf {
 
 /// Run `sharq coverage` on a case folder without a kit, from a fresh working folder of its own.
 fn coverage_case(name: &str, arguments: &[&str]) -> (Output, PathBuf) {
-    let work = Path::new(env!("CARGO_TARGET_TMPDIR")).join("coverage").join(format!("{name}{}", arguments.len()));
+    let work = Path::new(env!("CARGO_TARGET_TMPDIR")).join("coverage").join([name].iter().chain(arguments).map(|part| part.trim_start_matches('-')).collect::<Vec<_>>().join("_"));
     if work.exists() {
         fs::remove_dir_all(&work).unwrap();
     }

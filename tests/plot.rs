@@ -10,7 +10,7 @@ fn case(name: &str) -> PathBuf {
 
 /// Run `sharq plot` on a case folder without a kit, from a fresh working folder of its own.
 fn plot_case(name: &str, arguments: &[&str]) -> (Output, PathBuf) {
-    let work = Path::new(env!("CARGO_TARGET_TMPDIR")).join("plot").join(format!("{name}{}", arguments.len()));
+    let work = Path::new(env!("CARGO_TARGET_TMPDIR")).join("plot").join([name].iter().chain(arguments).map(|part| part.trim_start_matches('-')).collect::<Vec<_>>().join("_"));
     if work.exists() {
         fs::remove_dir_all(&work).unwrap();
     }

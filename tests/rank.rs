@@ -22,7 +22,8 @@ fn rank_case(name: &str) -> (Output, PathBuf) {
 
 /// Run `sharq rank` on a case folder with further arguments.
 fn rank_case_with(name: &str, arguments: &[&str]) -> (Output, PathBuf) {
-    let work = Path::new(env!("CARGO_TARGET_TMPDIR")).join("rank").join(name);
+    let folder = [name].iter().chain(arguments).map(|part| part.trim_start_matches('-')).collect::<Vec<_>>().join("_");
+    let work = Path::new(env!("CARGO_TARGET_TMPDIR")).join("rank").join(folder);
     if work.exists() {
         fs::remove_dir_all(&work).unwrap();
     }
