@@ -422,12 +422,11 @@ impl SpiceOracle<'_> {
                 ("window_end", format!("{window_end:e}")),
                 ("tail_measure", tail_measure),
                 ("stop_line", stop_line),
-                ("half", format!("{}", vdd / 2.0)),
             ]),
         )?;
         let folder = self.folder.join(format!("batch_{:02}", self.batches));
         self.batches += 1;
-        let outcome = run::run_job(&Job { folder, deck: text }, &self.kit.pdk_root, &["tflip_"])?;
+        let outcome = run::run_job(&Job { folder, deck: text }, &self.kit.pdk_root, &[])?;
 
         let flipped = |value: f64| if self.chain_high { value < vdd / 2.0 } else { value > vdd / 2.0 };
         (0..charges.len())

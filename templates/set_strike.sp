@@ -19,8 +19,7 @@ foreach charge_i0 {i0_list}
 {stop_line}  tran 1p {tstop} 0 {tmax}
   echo
   meas tran vext_$&k {extreme} v({chain_out}) from={ts} to={window_end}
-{tail_measure}  meas tran tflip_$&k when v({chain_out})={half} cross=1 from={ts}
-  let sentinel_$&k = v(VDD)[length(time) - 1]
+{tail_measure}  let sentinel_$&k = v(VDD)[length(time) - 1]
   let tend_$&k = time[length(time) - 1]
   print sentinel_$&k tend_$&k
   delete all
