@@ -36,16 +36,17 @@ The program itself:
 | Command | What it does |
 |---|---|
 | `sharq cells` | Lists the six cells of the study |
-| `sharq corners` | Lists the four corners with their process, supply and temperature, the nominal supply taken from the kit's Liberty header |
+| `sharq corners` | Lists the four corners with their process, supply and temperature. The 1.2 V of typ_1p20V_25C is the `nom_voltage` of the kit's Liberty header |
 | `sharq nodes --cell CELL [--corner C]` | Prints every strike-sensitive node at every vector, with its polarity and the junctions that collect the charge |
 | `sharq nodes --check FILE` | Compares the switch levels of the six cells with an ngspice operating point at every vector and corner |
-| `sharq set [--cell CELL] [--corner C] [--depth 4] [--period NS] [--fresh]` | Searches the critical charge of every sensitive node, writing each row as it finishes. A rerun keeps the rows made with the same settings, and `--fresh` searches them again |
+| `sharq set [--cell CELL] [--corner C] [--out DIR] [--depth 4] [--period NS] [--collection-um 2] [--batch 4] [--fresh]` | Searches the critical charge of every sensitive node into `DIR/set_CORNER.csv` (default `build/results`), writing each row as it finishes. `--collection-um` sets the collection depth of the LET, and `--batch` the charges that one ngspice process runs. A rerun keeps the rows made with the same settings, and `--fresh` searches them again |
 | `sharq rank [--results DIR] [--out FILE]` | Ranks the cells at each supply from `DIR/set_CORNER.csv` (default `reports`) into `ranking.md` beside them. A corner without a file is named and left out |
 | `sharq plot [--results DIR] [--out FILE]` | Draws the least critical charge of each cell against supply, with the critical LET on the right axis, into `reports/qcrit_vs_supply.svg` |
-| `sharq replay --cell CELL [--corner C]` | Replays published critical charges in fresh decks. Signoff runs it as a bench |
-| `sharq stuck open [--cell CELL] [--corner C] [--out DIR] [--hold-step S]` | Cuts the source of every device of each cell in turn and runs every ordered pair of distinct input vectors to a 10 ms horizon. Writes which pairs detect each fault and the holding times of the nets it leaves floating (default `build/results`), with a summary a corner and the sample of hold rows for the independent rerun. A pair whose first vector already leaves a net floating runs from both held levels |
+| `sharq replay --cell CELL --corner C` | Replays published critical charges in fresh decks. Signoff runs it as a bench, where `SIGNOFF_CORNER` names the corner and `--corner` is not needed |
+| `sharq replay --stuck-on --cell CELL --corner C` | Reruns the cell's stuck-on row with the largest supply current (`reports/stuck_on_CORNER.csv`) as an operating point of the faulty and the fault-free cell, and checks every row's limit and flags |
+| `sharq stuck open [--cell CELL] [--corner C] [--out DIR] [--hold-step S]` | Cuts the source of every device of each cell in turn and runs every ordered pair of distinct input vectors. A pair runs to the 10 ms horizon when the fault leaves a net floating at its second vector, and otherwise to twice its detection time (115.5 ps plus the clock period). Writes which pairs detect each fault and the holding times of the nets it leaves floating (default `build/results`), with a summary a corner and the sample of hold rows for the independent rerun. A pair whose first vector already leaves a net floating runs from both held levels |
 | `sharq stuck converge [--results DIR] [--corner C]` | Reruns the published hold sample at a ladder of halved hold steps and prints how far each holding time moves; fails when halving the default step moves one by more than 0.5% |
-| `sharq replay --hold --cell CELL [--corner C]` | Reruns the cell's rows of the stuck-open holding-time sample (`reports/hold_sample_CORNER.csv`) with its own thresholds and time step, and checks that the sample holds a finite discharge, a finite charge and an internal net. Other cells' rows are read against the kit's netlist where the given netlist lacks them |
+| `sharq replay --hold --cell CELL --corner C` | Reruns the cell's rows of the stuck-open holding-time sample (`reports/hold_sample_CORNER.csv`) with its own thresholds and time step, and checks that the sample holds a finite discharge, a finite charge and an internal net. Other cells' rows are read against the kit's netlist where the given netlist lacks them |
 | `sharq vth [--corner C] [--out FILE]` | Measures \|Vtn\| and \|Vtp\| of sg13_lv_nmos and sg13_lv_pmos by constant current (100 nA × W/L) once for each process and temperature of the corners, checks each by an operating point at the reported threshold (within 10%), and writes `thresholds.csv` (default `build/results/thresholds.csv`) |
 | `sharq stuck on [--cell CELL] [--corner C] [--out DIR]` | Ties the gate of each device to its on rail in turn and measures the output level and the supply current at every vector into `DIR/stuck_on_CORNER.csv` (default `build/results`). Rows of other cells already in the file are kept |
 | `sharq liberty [--cell CELL] [--corner C] [--out DIR] [--results DIR] [--rounds N] [--axis-points N] [--fresh]` | Characterises NLDM Liberty at typ_1p20V_25C (the only corner whose grid is built): every arc and side state, delay and transition tables refined until interpolation meets the direct run, pin capacitance, leakage, and the worst critical charge of `DIR/set_CORNER.csv` (default `reports`) on each output. Writes one whole one-cell library a cell to `cells/CORNER/CELL.lib` under `--out` (default `build/lib`) as soon as the cell is done, keeps a fragment unless `--fresh` when this binary's commit made it with the same settings and its body still matches the hash on its settings line, and merges the fragments into `sharq_sg13g2_CORNER.lib` only when every cell of the study has one. A cell whose refinement needs more than `--rounds` (6) rounds or `--axis-points` (20) points an axis is named with its reason and gets no fragment, the other cells are written, and the run exits non-zero |

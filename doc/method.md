@@ -21,7 +21,7 @@ An n-strike draws current out of a node at 1 towards VSS, and a p-strike drives 
 
 At each vector, a net that is neither a rail nor an input is sensitive when it holds a reverse-biased junction: a net at 1 with any NMOS diffusion takes an n-strike, and a net at 0 with any PMOS diffusion takes a p-strike, whether the device is on or off. The level of each net comes from switch-level logic, and a floating net takes the level that an ngspice operating point measures at that vector. `sharq nodes --cell CELL` prints the list, with the devices whose junctions collect the charge and whether each is on.
 
-The switch levels are compared with an operating point at every vector of the six cells and four corners by `sharq nodes --check`. The fixed sample of CI (`reports/nodes_check.md`) compared 1096 net levels and found no disagreement. It lists 180 floating net levels, none further than 96 mV from a rail (sg13g2_nor3_2 net2 at A=1 B=0 C=1, 1.104 V at 1.2 V).
+The switch levels are compared with an operating point at every vector of the six cells and four corners by `sharq nodes --check`. `sharq --jobs 2 nodes --check FILE` on commit 720af47 compared 1096 net levels and found no disagreement, and its report was byte-equal to the committed `reports/nodes_check.md`, which `make all` and `make sample` write the same way. It lists 180 floating net levels, none further than 96 mV from a rail (sg13g2_nor3_2 net2 at A=1 B=0 C=1, 1.104 V at 1.2 V).
 
 ## Critical charge
 
@@ -54,8 +54,8 @@ A run stops as soon as the chain output passes VDD/2, because nothing after that
 | Command | What it does |
 |---|---|
 | `make all` | Searches every sensitive node of the six cells at the four corners into `build/results/`, after the level check and the threshold voltages, then runs the stuck-on and the stuck-open faults and characterises the Liberty at typ_1p20V_25C into `build/lib/` with the charges just searched |
-| `make check` | What CI runs: build, tests, the fixed sample and `signoff run signoff/sharq.toml`, then prints `signoff/pending` |
-| `make sample` | The fixed sample: sg13g2_nand2b_1 and sg13g2_xor2_1 searched again at the four corners into copies of `reports/set_CORNER.csv`, so that signoff's `[[rebuilt]]` check finds the copies equal to `reports/` only where the sample reproduces. The stuck-on and stuck-open faults of sg13g2_nand2b_1 are run again into copies of `reports/stuck_on_CORNER.csv`, `reports/stuck_open_CORNER.csv` and `reports/hold_sample_CORNER.csv` in the same way |
+| `make check` | What CI runs: build, tests, the fixed sample, `make map`, `make paths` and `signoff run signoff/sharq.toml`, then prints `signoff/pending` |
+| `make sample` | The fixed sample: sg13g2_nand2b_1 and sg13g2_xor2_1 searched again at the four corners into copies of `reports/set_CORNER.csv`, so that signoff's `[[rebuilt]]` check finds the copies equal to `reports/` only where the sample reproduces. The stuck-on and stuck-open faults of sg13g2_nand2b_1 are run again into copies of `reports/stuck_on_CORNER.csv`, `reports/stuck_open_CORNER.csv` and `reports/hold_sample_CORNER.csv` in the same way, the threshold voltages are measured again, and the Liberty fragments of sg13g2_inv_8 and sg13g2_xor2_1 are characterised again into `build/lib/` |
 | `make publish` | Copies the results of `make all` into `reports/`, writes `reports/ranking.md` and `reports/coverage.md`, and draws `reports/qcrit_vs_supply.svg` |
 | `sharq stuck open --cell CELL --corner C` | Stuck-open faults of one cell at one corner; rows of other cells already in the files are kept |
 | `sharq stuck converge` | The convergence study of the hold step on the published hold sample (`--results`, `--corner`, `--coarsest` and `--halvings` choose others) |
@@ -63,6 +63,7 @@ A run stops as soon as the chain output passes VDD/2, because nothing after that
 | `sharq set --cell CELL --corner C` | One cell at one corner; rows of other cells already in the results file are kept |
 | `sharq cells`, `sharq corners` | What `--cell` and `--corner` can choose |
 | `sharq replay --cell CELL --corner C` | The independent replay of a published file, outside signoff |
+| `sharq replay --stuck-on --cell CELL --corner C` | The second simulation of the cell's largest-current row in `reports/stuck_on_CORNER.csv`, outside signoff |
 | `sharq replay --hold --cell CELL --corner C` | The independent rerun of the cell's rows in `reports/hold_sample_CORNER.csv`, outside signoff |
 | `sharq rank` | Ranks the cells of `reports/set_CORNER.csv` into `ranking.md` beside them (`--results` and `--out` choose other paths) |
 | `sharq stuck on --cell CELL --corner C` | The stuck-on faults of one cell at one corner into `build/results/stuck_on_C.csv`; rows of other cells already in the file are kept |
@@ -94,7 +95,7 @@ A run stops as soon as the chain output passes VDD/2, because nothing after that
 
 ## Results
 
-The committed `reports/set_CORNER.csv` come from one `make all` run of 2026-12-22 with the search code of commit 51f5f7b, on 8 cores with nothing else running: 440 searches in 3 min 17 s, 1534 CPU-seconds in all (`reports/bench.md` compares it with the search before). They publish 110 rows at each corner: 48 for sg13g2_a221oi_1, 28 for sg13g2_mux2_1, 12 for sg13g2_nor3_2, 11 for sg13g2_xor2_1, 9 for sg13g2_nand2b_1 and 2 for sg13g2_inv_8. The least critical charge of each cell, in fC:
+The committed `reports/set_CORNER.csv` come from one `make all` run of 2026-12-22 with the search code of commit 51f5f7b, on 8 cores with nothing else running: 440 searches in 3 min 17 s, 1534 CPU-seconds in all (Cost of the critical-charge search compares it with the search before). They publish 110 rows at each corner: 48 for sg13g2_a221oi_1, 28 for sg13g2_mux2_1, 12 for sg13g2_nor3_2, 11 for sg13g2_xor2_1, 9 for sg13g2_nand2b_1 and 2 for sg13g2_inv_8. The least critical charge of each cell, in fC:
 
 | Cell | 1.2 V | 1.0 V | 0.8 V | 0.6 V | Weak spot at 1.2 V |
 |---|---|---|---|---|---|
@@ -345,7 +346,7 @@ The hold files hold 4493, 4514, 4520 and 4523 rows at 1.2, 1.0, 0.8 and 0.6 V, o
 
 ## Liberty
 
-`sharq liberty` characterises an NLDM Liberty library of the six cells at typ_1p20V_25C, the only corner whose grid is defined so far. Every cell is emitted flat from the kit's CDL and SPICE netlists, as in the other testbenches, with the models of `cornerMOSlv.lib` at the corner. Each cell is written as a whole one-cell library (a fragment, `build/lib/cells/typ_1p20V_25C/CELL.lib`), because OpenSTA crashed on a bare cell group and Yosys read none of it (design review U2). `sharq liberty merge` joins the cell groups under the common header into `build/lib/sharq_sg13g2_typ_1p20V_25C.lib`, and `sharq liberty` does so at its end. The library of a run of commit 5efb3a79d119 is committed under `lib/`, but signoff does not judge it yet, the lower supplies have none, and it has no energy tables (see `signoff/pending`).
+`sharq liberty` characterises an NLDM Liberty library of the six cells at typ_1p20V_25C, the only corner whose grid is defined so far. Every cell is emitted flat from the kit's CDL and SPICE netlists, as in the other testbenches, with the models of `cornerMOSlv.lib` at the corner. Each cell is written as a whole one-cell library (a fragment, `build/lib/cells/typ_1p20V_25C/CELL.lib`), because OpenSTA crashed on a bare cell group and Yosys read none of it (design review U2). `sharq liberty merge` joins the cell groups under the common header into `build/lib/sharq_sg13g2_typ_1p20V_25C.lib`, and `sharq liberty` does so at its end. The library of a run of commit 5efb3a79d119 is committed under `lib/` and judged by signoff in every CI run (see What signoff found on this library). The lower supplies have none, and it has no energy tables (see `signoff/pending`).
 
 ### Arcs
 
@@ -576,7 +577,7 @@ Unit tests cover the port order of the X lines, garbled OpenSTA output, the 10% 
 
 `signoff run signoff/sharq.toml` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. It runs `sharq replay` as one bench a cell at every corner, with signoff's own header and netlist.
 
-The replay is written apart from the code it checks. It cuts the subcircuit text out of the netlist verbatim, writes the pulse as a B source with the formula spelled out, runs with a 2 ps maximum step instead of 5 ps, and decides each node's polarity from its own operating point. For every published row it checks:
+The replay has checking code of its own (`replay`). From the rest of sharq it takes only the ngspice runner of `run`: `run_job` with its `Job` and `Outcome`, which writes the run folder with the deck and a copy of the kit's `.spiceinit`, runs `ngspice -b` on one thread with `PDK=ihp-sg13g2`, fails the run on a non-zero exit, "Timestep too small", "aborted" or an error line that the deck does not expect, and reads the `name = number` lines of the log, and the kit name `PDK_NAME`. A fault in `run` would therefore reach the product and the replay alike. Outside signoff, the set-up of the command (`replay::command`) also takes the kit's paths, model lines and corners and its run folder under `build/runs/` from `kit` and `study`. The replay cuts the subcircuit text out of the netlist verbatim, writes the pulse as a B source with the formula spelled out, runs with a 2 ps maximum step instead of 5 ps, and decides each node's polarity from its own operating point. For every published row it checks:
 
 | Check | Bound |
 |---|---|
@@ -589,13 +590,13 @@ The replay is written apart from the code it checks. It cuts the subcircuit text
 
 The two `[[spec]]` rows of each cell want no miss and at least as many replayed rows as the cell publishes.
 
-The stuck-on results get a second simulation of their own, `sharq replay --stuck-on`, one signoff bench a cell at every corner. It takes the cell's row with the largest supply current, cuts the cell's subcircuit out of signoff's netlist, rewires the gate of that row's device to its on rail by editing the device line, and runs an operating point of the faulty and the fault-free copy side by side at that vector. The output levels must agree with the published ones within 5% of the supply and the supply currents within 10%, which catches a factor of 2 on the current or a gate tied to the wrong rail. It also checks every row of the cell against the published numbers: the limit must be ten times the largest fault-free current, and both flags must follow from the levels and currents. On the committed results of all six cells at 1.2 V and 0.6 V, run outside signoff, the largest level difference is below 0.0001% of the supply and the largest current difference 0.0001%.
+The stuck-on results get a second simulation of their own, `sharq replay --stuck-on`, one signoff bench a cell at every corner. It takes the cell's row with the largest supply current, cuts the cell's subcircuit out of signoff's netlist, rewires the gate of that row's device to its on rail by editing the device line, and runs an operating point of the faulty and the fault-free copy side by side at that vector. The output levels must agree with the published ones within 5% of the supply and the supply currents within 10%, which catches a factor of 2 on the current or a gate tied to the wrong rail. It also checks every row of the cell against the published numbers: the limit must be ten times the largest fault-free current, and both flags must follow from the levels and currents. Run outside signoff on the committed results, `sharq replay --stuck-on --cell CELL --corner C --jobs 2` on commit 720af47 gives no miss for any of the six cells at typ_1p20V_25C and typ_0p60V_25C. It prints `level_error_pct = 0.0000` for every cell and a `current_error_pct` of at most 0.0001 (sg13g2_xor2_1 at both supplies and sg13g2_nand2b_1 at 1.2 V).
 
 `sharq rank` makes its own completeness check before it ranks. It runs the operating point of every cell in the files at every corner, as `sharq nodes` does, and refuses a file that lacks a (vector, node, polarity) that `sharq nodes` lists for one of its cells, that holds a row it does not list, or that holds a row twice. The message names the file, the cell and the first such row. A row that does not parse fails with the file and line. A corner without a results file is named on stderr and in the ranking ("typ_0p60V_25C: no results file") and left out, and the command fails only when no corner has a file.
 
 ### Independent holding-time rerun
 
-`sharq replay --hold --cell CELL` reruns the rows of one cell from the stuck-open holding-time sample, `reports/hold_sample_CORNER.csv`, in decks that are written apart from the stuck-open code. Every row gets a deck of its own. The cell's subcircuit is cut verbatim from the netlist (`$SIGNOFF_NETLIST` inside signoff, the kit's SPICE netlist outside), and a renamed copy has the source token of the named device replaced by the private node `hold_open_source`, which no other line of the cell holds. This faulty copy and an untouched copy are driven by the same inputs, and each output is loaded by one sg13g2_inv_1 cut from the kit's netlist. The inputs hold v1 and ramp to v2 from 100 ps over 31 ps (an 18.6 ps 20–80% slew), so the 50% crossing of the input lies at 115.5 ps, which the ramp also sets as a breakpoint. The transient starts from the operating point at v1 and runs to the 10 ms horizon. For a row that starts `high` or `low`, the nets that the row's `held_nets` names are set to VDD or 0 with `.ic`.
+`sharq replay --hold --cell CELL` reruns the rows of one cell from the stuck-open holding-time sample, `reports/hold_sample_CORNER.csv`, in decks that the replay's own code writes, not the stuck-open code. It shares only the ngspice runner of `run` with the product (see Checks). Every row gets a deck of its own. The cell's subcircuit is cut verbatim from the netlist (`$SIGNOFF_NETLIST` inside signoff, the kit's SPICE netlist outside), and a renamed copy has the source token of the named device replaced by the private node `hold_open_source`, which no other line of the cell holds. This faulty copy and an untouched copy are driven by the same inputs, and each output is loaded by one sg13g2_inv_1 cut from the kit's netlist. The inputs hold v1 and ramp to v2 from 100 ps over 31 ps (an 18.6 ps 20–80% slew), so the 50% crossing of the input lies at 115.5 ps, which the ramp also sets as a breakpoint. The transient starts from the operating point at v1 and runs to the 10 ms horizon. For a row that starts `high` or `low`, the nets that the row's `held_nets` names are set to VDD or 0 with `.ic`.
 
 The rerun measures its own thresholds. A DC sweep of one sg13_lv_nmos and one sg13_lv_pmos (W = 1 µm, L = 0.13 µm, |Vds| = 50 mV) in 0.5 mV steps gives |Vth| where |Id| reaches 100 nA × W/L. The hold phase runs with Gear integration, `reltol=1e-5`, `vntol=1e-8` and `abstol=1e-14`, a maximum step of 0.833 µs (the horizon over 12000), and a grid of its own: a breakpoint every 0.5 ps across the input ramp, then points that lie 4% further from the input's 50% crossing each until 100 µs after it. These settings differ from those of `sharq stuck open` on purpose. On sg13g2_xor2_1 with MP4 cut (A=0 B=0 → A=1 B=0, X to |Vtn| at 1.2 V), where charge sharing leaves X 2.5 mV short of the level, the rerun's time moved by less than 0.001% when its maximum step was cut to 20 ns and 5 ns, in a probe on uncommitted code between commits de01eff and 83ff90c.
 
