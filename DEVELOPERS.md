@@ -40,4 +40,4 @@ A planted fault is a patch in `tests/faults/` whose first lines say that it is a
 
 ## The pending list
 
-`signoff/pending` holds, a row each, every figure that is not met and every part of the specification that is not built. CI prints it. Accuracy checks (replay, and later the kit median, arcs, holding times and timed paths) never stand there: they fail CI when missed. A failing test case stays in and is listed as a miss; it is never swapped for one that passes.
+`signoff/pending` holds, a row each, every figure that is not met and every part of the specification that is not built. CI prints it. Accuracy checks (the replays, the kit median, arcs, holding times and the timed paths of the 4-bit adder) fail CI when missed and never stand there. A figure that no gate holds, such as the half adder's timed path, stands there as a listed miss. A failing test case stays in and is listed as a miss; it is never swapped for one that passes.
