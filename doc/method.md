@@ -647,7 +647,7 @@ The doubled length of MP0 in sg13g2_inv_8 was chosen from a run of `sharq set --
 
 In the signoff run of commit 3cc27b3, the gate tied off gave 7 misses and the exchanged thresholds 5, both in the rerun of sg13g2_nand2b_1 at 1.2 V.
 
-Besides the signoff entries above, each stuck-on patch breaks unit tests of `cargo test --release --locked --lib stuck`: `stuck_on_gate_off_rail.patch` fails `cell::tests::stuck_on_ties_the_gate_to_its_on_rail` and three run tests of `tests/stuck_on.rs`, among them the divider check, and `stuck_on_limit_from_least.patch` fails five unit tests of `stuck::on` and `stuck::coverage`, among them `the_limit_is_ten_times_the_largest_fault_free_current_in_either_order`.
+Besides the signoff entries above, each stuck-on patch breaks tests of its own, as each patch applied to a copy of commit 8fc4ecb shows. With `stuck_on_gate_off_rail.patch`, `cargo test --release --locked --lib stuck` fails `cell::tests::stuck_on_ties_the_gate_to_its_on_rail`, and `cargo test --release --locked --test stuck_on` fails three of its four run tests, among them the divider check. With `stuck_on_limit_from_least.patch`, `cargo test --release --locked --lib stuck` fails five unit tests of `stuck::on` and `stuck::coverage`, among them `the_limit_is_ten_times_the_largest_fault_free_current_in_either_order`.
 
 ## Run times
 
