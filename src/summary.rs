@@ -1,117 +1,138 @@
 //! Verdict per supply
 
+use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
 
 use crate::cell::Cell;
-use crate::kit::Corner;
 use crate::liberty::COMMIT;
+use crate::listing::{self, Kind, Listing};
 use crate::rank;
 use crate::results;
 use crate::set::{SetRow, Status};
 use crate::strike;
 use crate::stuck::coverage;
-use crate::stuck::on::{self, StuckOnRow};
-use crate::stuck::open::{self, SummaryRow};
-use crate::study::{Study, measure_all};
+use crate::stuck::on::StuckOnRow;
+use crate::stuck::open::SummaryRow;
+use crate::study::Study;
 
 /// LET values of the reference paper (MeV·cm²/mg).
 pub const DEFAULT_LETS: [f64; 2] = [1.0, 3.0];
 
 /// The published files of one corner, read and checked.
 pub struct CornerFiles {
+    pub corner: String,
+    pub vdd: f64,
     pub cells: Vec<Cell>,
     pub set: Vec<SetRow>,
     pub stuck_on: Vec<StuckOnRow>,
     pub stuck_open: Vec<SummaryRow>,
+    /// Devices of each cell that the listing gives for the stuck-on and stuck-open faults
+    pub on_devices: BTreeMap<String, Vec<String>>,
+    pub open_devices: BTreeMap<String, Vec<String>>,
 }
 
-/// Paths of the set, stuck-on and stuck-open files of a corner.
-pub fn corner_paths(results: &Path, corner: &str) -> [PathBuf; 3] {
-    [
-        results.join(format!("set_{corner}.csv")),
-        results.join(format!("stuck_on_{corner}.csv")),
-        open::summary_path(results, corner),
-    ]
-}
-
-/// Read and check the three files of a corner, or give None when the folder holds none of them.
+/// Read and check the files of the corners to summarise, from the highest supply down, with
+/// the listed corners that have none of their files.
 ///
-/// Every file the summary reads passes through here, so the rule for incomplete files can be
-/// changed in this one place.
-pub fn read_corner(context: &Study, results: &Path, corner: &Corner) -> Result<Option<CornerFiles>> {
-    let paths = corner_paths(results, &corner.name);
-    let [set_path, on_path, open_path] = &paths;
-
-    // Refuse a corner with some of its files
-    let missing: Vec<&PathBuf> = paths.iter().filter(|path| !path.exists()).collect();
-    if missing.len() == paths.len() {
-        return Ok(None);
+/// Each file must hold every row that `study_rows.csv` lists, as for rank, plot and coverage,
+/// and a corner that has some of its three files but not all is refused.
+pub fn read_corners(context: &Study, results: &Path, chosen: &[String]) -> Result<(Vec<CornerFiles>, Vec<String>)> {
+    let listing = Listing::read(results)?;
+    let listed: Vec<String> = listing.corners().into_iter().map(|corner| corner.name).collect();
+    let mut candidates: Vec<String> = Vec::new();
+    for name in chosen {
+        if !listed.contains(name) {
+            bail!("the corner {name} is not listed in {}; it lists {}", listing.path.display(), listed.join(", "));
+        }
+        if !candidates.contains(name) {
+            candidates.push(name.clone());
+        }
     }
-    if let Some(first) = missing.first() {
-        bail!("{} is missing, while {} holds other files of {}", first.display(), results.display(), corner.name);
+    if candidates.is_empty() {
+        candidates = listed;
     }
 
-    // Parse each file
-    let set = read_set(set_path)?;
-    let stuck_on = on::read_rows(on_path)?;
-    let stuck_open: Vec<SummaryRow> = open::read_summary(open_path)?.rows.into_iter().map(|(_, row)| row).collect();
-
-    // Take the cells of the set file, which the other two must hold as well
-    let names = distinct(set.iter().map(|row| row.cell.as_str()));
+    // Take the corners with all three files, name those with none, and refuse one with some
+    let mut names: Vec<String> = Vec::new();
+    let mut missing: Vec<String> = Vec::new();
+    for name in candidates {
+        let absent: Vec<String> = [Kind::Strike, Kind::StuckOn, Kind::StuckOpen]
+            .iter()
+            .map(|kind| results.join(kind.file_name(&name)))
+            .filter(|path| !path.exists())
+            .map(|path| path.display().to_string())
+            .collect();
+        match absent.len() {
+            0 => names.push(name),
+            3 if !chosen.is_empty() => bail!("{} holds no results of {name}", results.display()),
+            3 => {
+                eprintln!("sharq: {name}: no results files in {}", results.display());
+                missing.push(name);
+            }
+            _ => bail!("{} is missing, while {} holds other files of {name}", absent.join(" and "), results.display()),
+        }
+    }
     if names.is_empty() {
-        bail!("{} holds no rows", set_path.display());
+        bail!("{} holds the results of none of the corners {}", results.display(), missing.join(", "));
     }
-    for (path, others) in [
-        (on_path, distinct(stuck_on.iter().map(|row| row.cell.as_str()))),
-        (open_path, distinct(stuck_open.iter().map(|row| row.cell.as_str()))),
-    ] {
-        if let Some(lacking) = names.iter().find(|name| !others.contains(name)) {
-            bail!("{} has no rows of {lacking}, which {} holds", path.display(), set_path.display());
-        }
-        if let Some(extra) = others.iter().find(|name| !names.contains(name)) {
-            bail!("{} has rows of {extra}, which {} lacks", path.display(), set_path.display());
-        }
-    }
-    let cells = context.cells(&names)?;
+    let set = listing::read_set(results, &listing, &names)?;
+    let stuck_on = listing::read_stuck_on(results, &listing, &names)?;
+    let stuck_open = listing::read_stuck_open(results, &listing, &names)?;
 
-    // Compare each file with the nodes, vectors and devices of its cells
-    println!("checking {} cells at {} against their operating points", cells.len(), corner.name);
-    let measured = measure_all(context, &cells, std::slice::from_ref(corner))?;
-    for cell in &cells {
-        let levels = &measured[&(cell.name.clone(), corner.name.clone())];
-        let listed = rank::listed_entries(cell, levels, corner.vdd)?;
-        let set_rows: Vec<&SetRow> = set.iter().filter(|row| row.cell == cell.name).collect();
-        rank::check_complete(&cell.name, &listed, &set_rows).with_context(|| format!("{} is incomplete", set_path.display()))?;
-        let on_rows: Vec<&StuckOnRow> = stuck_on.iter().filter(|row| row.cell == cell.name).collect();
-        coverage::check_cell(cell, corner.vdd, &on_rows).with_context(|| format!("{} is refused", on_path.display()))?;
-        let open_rows: Vec<&SummaryRow> = stuck_open.iter().filter(|row| row.cell == cell.name).collect();
-        coverage::open_coverage(cell, &open_rows).with_context(|| format!("{} is refused", open_path.display()))?;
-        println!("{} at {}: {} strike rows, {} stuck-on rows, {} stuck-open rows", cell.name, corner.name, set_rows.len(), on_rows.len(), open_rows.len());
-    }
-    Ok(Some(CornerFiles { cells, set, stuck_on, stuck_open }))
-}
-
-fn distinct<'a>(names: impl Iterator<Item = &'a str>) -> Vec<String> {
-    let mut found: Vec<String> = Vec::new();
-    for name in names {
-        if !found.iter().any(|known| known == name) {
-            found.push(name.to_string());
+    let mut corners = Vec::new();
+    for name in names.iter().map(String::as_str) {
+        let find_set = set.taken.iter().find(|taken| taken.corner == name);
+        let find_on = stuck_on.taken.iter().find(|taken| taken.corner == name);
+        let find_open = stuck_open.taken.iter().find(|taken| taken.corner == name);
+        let (Some(set_file), Some(on_file), Some(open_file)) = (find_set, find_on, find_open) else {
+            let lacking: Vec<String> = [
+                (find_set.is_none(), Kind::Strike),
+                (find_on.is_none(), Kind::StuckOn),
+                (find_open.is_none(), Kind::StuckOpen),
+            ]
+            .iter()
+            .filter(|(absent, _)| *absent)
+            .map(|(_, kind)| results.join(kind.file_name(name)).display().to_string())
+            .collect();
+            bail!("{} is missing, while {} holds other files of {name}", lacking.join(" and "), results.display());
+        };
+        for (line, row) in set_file.rows.iter().enumerate() {
+            check_set_row(row).with_context(|| format!("{}: row {} is refused", set_file.path.display(), line + 1))?;
         }
-    }
-    found
-}
 
-/// Read a set file whose statuses agree with their charges.
-pub fn read_set(path: &Path) -> Result<Vec<SetRow>> {
-    let mut rows = Vec::new();
-    for (line, row) in results::read::<SetRow>(path, None)? {
-        check_set_row(&row).with_context(|| format!("{}:{line}: the row is refused", path.display()))?;
-        rows.push(row);
+        // Take the cells and devices that the listing gives
+        let cell_names: Vec<String> = listing.cells(name, Kind::Strike).iter().map(|cell| cell.to_string()).collect();
+        let mut on_devices = BTreeMap::new();
+        let mut open_devices = BTreeMap::new();
+        for cell in &cell_names {
+            on_devices.insert(cell.clone(), listing.names(name, cell, Kind::StuckOn));
+            open_devices.insert(cell.clone(), listing.names(name, cell, Kind::StuckOpen));
+        }
+        let cells = context.cells(&cell_names)?;
+        println!(
+            "{name}: {} cells, {} strike rows, {} stuck-on rows, {} stuck-open rows",
+            cells.len(),
+            set_file.rows.len(),
+            on_file.rows.len(),
+            open_file.rows.len()
+        );
+        corners.push(CornerFiles {
+            corner: name.to_string(),
+            vdd: set_file.vdd,
+            cells,
+            set: set_file.rows.clone(),
+            stuck_on: on_file.rows.clone(),
+            stuck_open: open_file.rows.clone(),
+            on_devices,
+            open_devices,
+        });
     }
-    Ok(rows)
+    corners.sort_by(|a, b| b.vdd.total_cmp(&a.vdd));
+
+    Ok((corners, missing))
 }
 
 fn check_set_row(row: &SetRow) -> Result<()> {
@@ -165,9 +186,9 @@ pub fn cell_figures(cell: &Cell, files: &CornerFiles, lets: &[f64]) -> Result<Ce
     let least = worst.qcrit_fc.expect("the weak spot has a charge");
 
     let on_rows: Vec<&StuckOnRow> = files.stuck_on.iter().filter(|row| row.cell == cell.name).collect();
-    let stuck_on = coverage::coverage(cell, &on_rows);
+    let stuck_on = coverage::coverage(&cell.name, devices(&files.on_devices, &cell.name)?, &on_rows);
     let open_rows: Vec<&SummaryRow> = files.stuck_open.iter().filter(|row| row.cell == cell.name).collect();
-    let stuck_open = coverage::open_coverage(cell, &open_rows)?;
+    let stuck_open = coverage::open_coverage(&cell.name, devices(&files.open_devices, &cell.name)?, &open_rows)?;
 
     Ok(CellFigures {
         cell: cell.name.clone(),
@@ -184,6 +205,13 @@ pub fn cell_figures(cell: &Cell, files: &CornerFiles, lets: &[f64]) -> Result<Ce
         shortest_half_s: shortest(open_rows.iter().map(|row| row.shortest_half_s)),
         shortest_threshold_s: shortest(open_rows.iter().map(|row| row.shortest_threshold_s)),
     })
+}
+
+fn devices<'a>(listed: &'a BTreeMap<String, Vec<String>>, cell: &str) -> Result<&'a [String]> {
+    match listed.get(cell) {
+        Some(devices) if !devices.is_empty() => Ok(devices),
+        _ => bail!("the listing gives no devices of {cell}"),
+    }
 }
 
 /// Order cells as the ranking does: the largest least critical charge first, ties by name.
@@ -361,9 +389,9 @@ pub fn preface(results: &Path, collection_um: f64, lets: &[f64], missing: &[Stri
 }
 
 /// The one collection depth of every row.
-pub fn collection_depth(columns: &[(&Corner, Vec<CellFigures>, &CornerFiles)]) -> Result<f64> {
+pub fn collection_depth(columns: &[(Vec<CellFigures>, &CornerFiles)]) -> Result<f64> {
     let mut depths: Vec<f64> = Vec::new();
-    for (_, _, files) in columns {
+    for (_, files) in columns {
         for row in &files.set {
             if !depths.contains(&row.collection_um) {
                 depths.push(row.collection_um);
@@ -395,56 +423,25 @@ pub fn summary_command(args: SummaryOptions) -> Result<()> {
         }
     }
 
-    // Choose the corners, from the highest supply down
-    let mut chosen: Vec<&Corner> = Vec::new();
-    for name in &args.corners {
-        let Some(corner) = context.corners.iter().find(|corner| corner.name == *name) else {
-            let known: Vec<&str> = context.corners.iter().map(|corner| corner.name.as_str()).collect();
-            bail!("unknown corner {name}; the corners are {}", known.join(", "));
-        };
-        if !chosen.iter().any(|known| known.name == corner.name) {
-            chosen.push(corner);
-        }
-    }
-    let asked = !chosen.is_empty();
-    if !asked {
-        chosen = context.corners.iter().collect();
-    }
-    chosen.sort_by(|a, b| b.vdd.total_cmp(&a.vdd));
-
-    // Read each corner; one asked for by name must be there
-    let mut present = Vec::new();
-    let mut missing = Vec::new();
-    for corner in chosen {
-        match read_corner(&context, &args.results, corner)? {
-            Some(files) => present.push((corner, files)),
-            None if asked => bail!("{} holds no results of {}", args.results.display(), corner.name),
-            None => {
-                eprintln!("sharq: {}: no results files in {}", corner.name, args.results.display());
-                missing.push(corner.name.clone());
-            }
-        }
-    }
-    if present.is_empty() {
-        bail!("{} holds the results of none of the corners {}", args.results.display(), missing.join(", "));
-    }
+    // Read the corners, from the highest supply down
+    let (present, missing) = read_corners(&context, &args.results, &args.corners)?;
 
     // Gather the figures of every cell
     let mut columns = Vec::new();
-    for (corner, files) in &present {
+    for files in &present {
         let mut figures = Vec::new();
         for cell in &files.cells {
-            figures.push(cell_figures(cell, files, &lets).with_context(|| format!("{} at {}", cell.name, corner.name))?);
+            figures.push(cell_figures(cell, files, &lets).with_context(|| format!("{} at {}", cell.name, files.corner))?);
         }
         rank_order(&mut figures);
-        columns.push((*corner, figures, files));
+        columns.push((figures, files));
     }
     let collection_um = collection_depth(&columns)?;
 
     // Write the summary
     let mut text = preface(&args.results, collection_um, &lets, &missing)?;
-    for (corner, figures, files) in &columns {
-        text.push_str(&supply_section(&corner.name, corner.vdd, figures, &files.cells, &lets)?);
+    for (figures, files) in &columns {
+        text.push_str(&supply_section(&files.corner, files.vdd, figures, &files.cells, &lets)?);
     }
     results::write_atomic(&out, text.as_bytes())?;
     println!("summary of {} corners written to {}", columns.len(), out.display());
@@ -511,7 +508,18 @@ mod tests {
         cell.name = "sg13g2_nand2b_1".to_string();
         let devices = ["MN0", "MN1", "MN2", "MP0", "MP1", "MP2"];
         let stuck_on = devices.iter().enumerate().map(|(index, device)| on_row(device, "A_N=0 B=0", index < 2, index < 5)).collect();
-        CornerFiles { cells: vec![cell], set, stuck_on, stuck_open }
+        let listed: Vec<String> = devices.iter().map(|device| device.to_string()).collect();
+        let by_cell = |names: &Vec<String>| BTreeMap::from([("sg13g2_nand2b_1".to_string(), names.clone())]);
+        CornerFiles {
+            corner: "typ_0p60V_25C".to_string(),
+            vdd: 0.6,
+            cells: vec![cell],
+            set,
+            stuck_on,
+            stuck_open,
+            on_devices: by_cell(&listed),
+            open_devices: by_cell(&listed),
+        }
     }
 
     fn open_rows(first: (Option<f64>, Option<f64>), second: (Option<f64>, Option<f64>)) -> Vec<SummaryRow> {

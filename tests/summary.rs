@@ -224,6 +224,12 @@ fn a_corner_asked_for_without_results_fails() {
 
     let output = summary(&folder, &["--results", &path_text(&folder), "--out", &path_text(&out)]);
     assert!(!output.status.success(), "an empty folder was summarised");
+    assert!(String::from_utf8_lossy(&output.stderr).contains("study_rows.csv is missing"));
+
+    // A listing alone, with no results of any corner
+    fs::copy(case("one_cell").join("study_rows.csv"), folder.join("study_rows.csv")).unwrap();
+    let output = summary(&folder, &["--results", &path_text(&folder), "--out", &path_text(&out)]);
+    assert!(!output.status.success(), "a folder without results was summarised");
     assert!(String::from_utf8_lossy(&output.stderr).contains("holds the results of none of the corners"));
 }
 
