@@ -37,8 +37,12 @@ test: build
 # and stuck-open faults, into copies of the published results, so that the rebuilt
 # files equal reports/ only where the sample reproduces. Stuck-on and stuck-open run
 # every selected fault again, so they need no --fresh. The Liberty fragments of
-# sg13g2_inv_8 and sg13g2_xor2_1 are characterised again into build/lib.
+# sg13g2_inv_8 and sg13g2_xor2_1 are characterised again into build/lib. The level
+# check and the thresholds are written over copies too, because a file whose rows come
+# out equal keeps its generator line, which names the commit that last changed a row.
 sample: build
+	mkdir -p build/results
+	cp reports/nodes_check.md reports/thresholds.csv build/results/
 	$(SHARQ) $(SHARQ_JOBS) nodes --check build/results/nodes_check.md
 	rm -f build/results/set_*.csv build/results/stuck_on_*.csv
 	for corner in $(CORNERS); do cp reports/set_$$corner.csv reports/stuck_on_$$corner.csv build/results/; done

@@ -339,3 +339,21 @@ fn a_row_that_cannot_run_fails_the_command() {
     println!("no models: {message}");
     assert!(message.contains("run.log"));
 }
+
+#[test]
+fn the_published_sample_reads_the_same_under_the_new_generator_line() {
+    let published = Path::new(env!("CARGO_MANIFEST_DIR")).join("reports/hold_sample_typ_1p20V_25C.csv");
+    let text = fs::read_to_string(&published).unwrap();
+    let corner = sharq::kit::Corner { name: "typ_1p20V_25C".into(), process: "tt".into(), vdd: 1.2, temp: 25.0 };
+    let line = sharq::stuck::open::Bench::default().generator_at(sharq::stuck::open::SAMPLE_WHAT, &corner);
+    let renamed = Path::new(env!("CARGO_TARGET_TMPDIR")).join("hold_sample_new_line.csv");
+    fs::write(&renamed, format!("{line}\n{}", text.split_once('\n').unwrap().1)).unwrap();
+    println!("{line}");
+
+    // Same rows on the same lines under either line
+    let old = hold::read_sample(&published, &[&kit_netlist()]).unwrap();
+    let new = hold::read_sample(&renamed, &[&kit_netlist()]).unwrap();
+    println!("{} rows under each line", old.rows.len());
+    assert!(!old.rows.is_empty());
+    assert_eq!(format!("{:?}", old.rows), format!("{:?}", new.rows));
+}

@@ -7,6 +7,7 @@ use sharq::cell::{Cell, Channel, STUDY_CELLS, flat_net, open_node};
 use sharq::kit::{self, Corner, Kit};
 use sharq::netlist::read_library;
 use sharq::operating_point;
+use sharq::results;
 use sharq::stuck::open::{self, Bench, Start};
 
 struct Setup {
@@ -238,7 +239,7 @@ fn the_published_summaries_and_samples_are_whole_and_serve_the_rerun() {
     let (fixed_cell, fixed_device, fixed_v1, fixed_v2, fixed_net) = open::FIXED_SAMPLE;
     for corner in &setup.corners {
         let summary = open::read_summary(&open::summary_path(&reports, &corner.name)).expect("summary");
-        assert_eq!(summary.generator, generator(open::SUMMARY_WHAT), "{}", summary.path.display());
+        assert!(results::same_settings(&summary.generator, &generator(open::SUMMARY_WHAT), "sharq stuck open"), "{}", summary.path.display());
         let mut faults = 0;
         for name in STUDY_CELLS {
             let cell = &setup.cells[name];
@@ -254,7 +255,7 @@ fn the_published_summaries_and_samples_are_whole_and_serve_the_rerun() {
         assert_eq!(summary.rows.len(), faults);
 
         let sample = open::read_holds(&open::sample_path(&reports, &corner.name)).expect("sample");
-        assert_eq!(sample.generator, generator(open::SAMPLE_WHAT), "{}", sample.path.display());
+        assert!(results::same_settings(&sample.generator, &generator(open::SAMPLE_WHAT), "sharq stuck open"), "{}", sample.path.display());
         let rows: Vec<open::HoldRow> = sample.rows.into_iter().map(|(_, row)| row).collect();
         let outputs: BTreeMap<String, Vec<String>> =
             setup.cells.values().map(|cell| (cell.name.clone(), cell.outputs().iter().map(|pin| pin.to_string()).collect())).collect();

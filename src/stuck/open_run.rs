@@ -179,9 +179,9 @@ pub fn stuck_open_command(args: OpenOptions) -> Result<()> {
         open::sort_by_fault(&mut sample_rows, |row| (&row.cell, &row.device));
 
         let out = &args.out;
-        open::write_table(&open::pairs_path(out, &corner.name), &bench.generator(open::PAIRS_WHAT), &pair_rows)?;
-        open::write_table(&open::hold_path(out, &corner.name), &bench.generator(open::HOLD_WHAT), &hold_rows)?;
-        open::write_table(&open::summary_path(out, &corner.name), &bench.generator(open::SUMMARY_WHAT), &summary_rows)?;
+        open::write_table(&open::pairs_path(out, &corner.name), &bench.generator_at(open::PAIRS_WHAT, corner), &pair_rows)?;
+        open::write_table(&open::hold_path(out, &corner.name), &bench.generator_at(open::HOLD_WHAT, corner), &hold_rows)?;
+        open::write_table(&open::summary_path(out, &corner.name), &bench.generator_at(open::SUMMARY_WHAT, corner), &summary_rows)?;
 
         // The sample must serve the rerun at this corner
         let mut outputs: BTreeMap<String, Vec<String>> = BTreeMap::new();
@@ -191,7 +191,7 @@ pub fn stuck_open_command(args: OpenOptions) -> Result<()> {
         }
         let sample = open::sample_path(out, &corner.name);
         match open::check_sample(&corner.name, &sample_rows, &outputs) {
-            Ok(()) => open::write_table(&sample, &bench.generator(open::SAMPLE_WHAT), &sample_rows)?,
+            Ok(()) => open::write_table(&sample, &bench.generator_at(open::SAMPLE_WHAT, corner), &sample_rows)?,
             Err(error) => refused.push(format!("{error:#}; {} was not written", sample.display())),
         }
 
