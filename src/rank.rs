@@ -475,7 +475,7 @@ pub fn rank_command(args: RankOptions) -> Result<()> {
     for (name, vdd, rows) in &columns {
         text.push_str(&corner_section(name, *vdd, rows, &cells)?);
     }
-    results::write_report(&out, &text, |line| results::is_report_stamp(line, "rank"))?;
+    results::write_atomic(&out, text.as_bytes())?;
     println!("ranking of {} corners written to {}", columns.len(), out.display());
     Ok(())
 }

@@ -336,7 +336,7 @@ pub fn coverage_command(args: CoverageOptions) -> Result<()> {
     if let Some(parent) = out.parent() {
         fs::create_dir_all(parent)?;
     }
-    crate::results::write_report(&out, &text, |line| crate::results::is_report_stamp(line, "coverage"))?;
+    crate::results::write_atomic(&out, text.as_bytes())?;
     println!("coverage of {} cells at {} corners written to {}", cells.len(), columns.len(), out.display());
     Ok(())
 }
