@@ -1451,7 +1451,7 @@ mod tests {
     fn rows_of_another_version_or_commit_are_kept_and_other_settings_refused() {
         let corner = Corner { name: "typ_1p20V_25C".to_string(), process: "tt".to_string(), vdd: 1.2, temp: 25.0 };
         let ours = Bench::default().generator_at(HOLD_WHAT, &corner);
-        let older = ours.replace(&format!(" {} from commit {} ", crate::results::VERSION, crate::liberty::COMMIT), " 0.0.9 from commit 0123456789ab ");
+        let older = ours.replace(&format!(" {} from commit {} ", crate::results::VERSION, crate::results::commit_word()), " 0.0.9 from commit 0123456789ab ");
         assert_ne!(older, ours);
 
         // The published form, without version, commit or corner
@@ -1483,7 +1483,7 @@ mod tests {
         let rows = vec![hold("A_N=0 B=1 -> A_N=0 B=0", "Y", Direction::Charge, Some(1.80806e-4), Some(9.08132e-5))];
         let path = std::env::temp_dir().join(format!("sharq_stuck_open_kept_{}.csv", std::process::id()));
         let ours = Bench::default().generator_at(HOLD_WHAT, &corner);
-        let older = ours.replace(&format!(" {} from commit {} ", crate::results::VERSION, crate::liberty::COMMIT), " 0.0.9 from commit 0123456789ab ");
+        let older = ours.replace(&format!(" {} from commit {} ", crate::results::VERSION, crate::results::commit_word()), " 0.0.9 from commit 0123456789ab ");
         write_table(&path, &older, &rows).unwrap();
         let found = fs::read_to_string(&path).unwrap();
         assert!(found.starts_with(&older));
