@@ -39,8 +39,12 @@ test: build
 # files equal reports/ only where the sample reproduces. Stuck-on and stuck-open run
 # every selected fault again, so they need no --fresh. The Liberty fragments of
 # sg13g2_inv_8 and sg13g2_xor2_1 are characterised again into build/lib, with the
-# published critical charges on their pins.
+# published critical charges on their pins. The level check, the listing and the
+# thresholds are written over copies too, because a file whose rows come
+# out equal keeps its generator line, which names the commit that last changed a row.
 sample: build
+	mkdir -p build/results
+	cp reports/nodes_check.md reports/study_rows.csv reports/thresholds.csv build/results/
 	$(SHARQ) $(SHARQ_JOBS) nodes --check build/results/nodes_check.md
 	$(SHARQ) $(SHARQ_JOBS) rows --out build/results/study_rows.csv
 	rm -f build/results/set_*.csv build/results/stuck_on_*.csv
