@@ -4,7 +4,7 @@
 
 | Path | Contents |
 |---|---|
-| `src/` | One module a responsibility: `kit`, `netlist`, `cell`, `logic`, `operating_point` (the measured level of every net of a cell at every vector), `nodes`, `strike`, `deck`, `run`, `set`, `rank`, `plot`, `histogram` (the Liberty's errors against the kit's tables, from signoff's reference file), `replay` (the checking code, which shares only the ngspice runner of `run` with the product, with the command's set-up in `replay::command`, which takes the kit and its corners from `kit` and `study` but not the study's cell model), `study` (the kit, netlists and corners that the commands share, with the run folders and the operating points of every cell and corner in parallel), and the folder `stuck` (`vth` for threshold voltages, `on` for stuck-on faults, `open` for stuck-open faults and holding times, `open_run` for the stuck-open run and the hold-step study, `coverage`), and the folder `liberty` (`arcs` for arcs and side states from the function, `function` for Liberty expressions, `grid` for tables, interpolation and refinement, `bench` for the arc, capacitance and leakage decks, `writer` for the Liberty text), and the folder `map` (the command, with `library` for the cells and functions of a Liberty file and `netlist` for the checks of Yosys's log, netlist and statistics), and the folder `paths` (`verilog` for mapped netlists, `library` for the cells and tables of a Liberty file, `sta` for OpenSTA runs and their reports, `sensitise` for logic simulation and side vectors, `deck` for the path decks). Each module owns the body of its command, which takes a plain options struct. `main.rs` holds the clap definitions and the dispatch |
+| `src/` | One module a responsibility: `kit`, `netlist`, `cell`, `logic`, `operating_point` (the measured level of every net of a cell at every vector), `nodes`, `strike`, `deck`, `run`, `set`, `listing` (the rows that complete results files hold, `study_rows.csv`, and the rule by which `rank`, `plot`, `coverage` and `summary` take or refuse a file), `rank`, `plot`, `summary` (the verdict per supply), `results` (reading and writing results files, with their generator lines), `histogram` (the Liberty's errors against the kit's tables, from signoff's reference file), `replay` (the checking code, which shares only the ngspice runner of `run` with the product, with the command's set-up in `replay::command`, which takes the kit and its corners from `kit` and `study` but not the study's cell model), `study` (the kit, netlists and corners that the commands share, with the run folders and the operating points of every cell and corner in parallel), and the folder `stuck` (`vth` for threshold voltages, `on` for stuck-on faults, `open` for stuck-open faults and holding times, `open_run` for the stuck-open run and the hold-step study, `coverage`), and the folder `liberty` (`arcs` for arcs and side states from the function, `function` for Liberty expressions, `grid` for tables, interpolation and refinement, `bench` for the arc, capacitance and leakage decks, `writer` for the Liberty text), and the folder `map` (the command, with `library` for the cells and functions of a Liberty file and `netlist` for the checks of Yosys's log, netlist and statistics), and the folder `paths` (`verilog` for mapped netlists, `library` for the cells and tables of a Liberty file, `sta` for OpenSTA runs and their reports, `sensitise` for logic simulation and side vectors, `deck` for the path decks). Each module owns the body of its command, which takes a plain options struct. `main.rs` holds the clap definitions and the dispatch |
 | `synth/` | The designs that `sharq map` maps, and `map.ys`, the Yosys script with `{name}` fields that `sharq map` fills, embedded in the binary |
 | `sta/` | OpenSTA scripts, embedded in the binary (`paths.tcl`, the timed paths of a mapped design) |
 | `templates/` | SPICE deck templates with `{name}` fields (`{{` and `}}` are SPICE braces), embedded in the binary |

@@ -53,10 +53,10 @@ A run stops as soon as the chain output passes VDD/2, because nothing after that
 
 | Command | What it does |
 |---|---|
-| `make all` | Searches every sensitive node of the six cells at the four corners into `build/results/`, after the level check and the threshold voltages, then runs the stuck-on and the stuck-open faults and characterises the Liberty at typ_1p20V_25C into `build/lib/` with the charges just searched |
+| `make all` | Searches every sensitive node of the six cells at the four corners into `build/results/`, after the level check, the listing of the rows that complete results files hold (`study_rows.csv`) and the threshold voltages, then runs the stuck-on and the stuck-open faults and characterises the Liberty at typ_1p20V_25C into `build/lib/` with the charges just searched |
 | `make check` | What CI runs: build, tests, the fixed sample, `make map`, `make paths` and `signoff run signoff/sharq.toml`, then prints `signoff/pending` |
-| `make sample` | The fixed sample: sg13g2_nand2b_1 and sg13g2_xor2_1 searched again at the four corners into copies of `reports/set_CORNER.csv`, so that signoff's `[[rebuilt]]` check finds the copies equal to `reports/` only where the sample reproduces. The stuck-on and stuck-open faults of sg13g2_nand2b_1 are run again into copies of `reports/stuck_on_CORNER.csv`, `reports/stuck_open_CORNER.csv` and `reports/hold_sample_CORNER.csv` in the same way, the threshold voltages are measured again, and the Liberty fragments of sg13g2_inv_8 and sg13g2_xor2_1 are characterised again into `build/lib/` |
-| `make publish` | Copies the results of `make all` into `reports/`, writes `reports/ranking.md` and `reports/coverage.md`, and draws `reports/qcrit_vs_supply.svg` |
+| `make sample` | The fixed sample: sg13g2_nand2b_1 and sg13g2_xor2_1 searched again at the four corners into copies of `reports/set_CORNER.csv`, so that signoff's `[[rebuilt]]` check finds the copies equal to `reports/` only where the sample reproduces. The stuck-on and stuck-open faults of sg13g2_nand2b_1 are run again into copies of `reports/stuck_on_CORNER.csv`, `reports/stuck_open_CORNER.csv` and `reports/hold_sample_CORNER.csv` in the same way, the threshold voltages are measured again, and the Liberty fragments of sg13g2_inv_8 and sg13g2_xor2_1 are characterised again into `build/lib/`. The level check, `study_rows.csv` and the thresholds are written over copies of the published files too |
+| `make publish` | Copies the results of `make all` into `reports/`, writes `reports/ranking.md`, `reports/coverage.md` and `reports/summary.md`, and draws `reports/qcrit_vs_supply.svg` |
 | `sharq stuck open --cell CELL --corner C` | Stuck-open faults of one cell at one corner; rows of other cells already in the files are kept |
 | `sharq stuck converge` | The convergence study of the hold step on the published hold sample (`--results`, `--corner`, `--coarsest` and `--halvings` choose others) |
 | `sharq vth` | Measures the threshold voltages into `build/results/thresholds.csv` (`--corner` and `--out` choose others) |
@@ -65,9 +65,12 @@ A run stops as soon as the chain output passes VDD/2, because nothing after that
 | `sharq replay --cell CELL --corner C` | The independent replay of a published file, outside signoff |
 | `sharq replay --stuck-on --cell CELL --corner C` | The second simulation of the cell's largest-current row in `reports/stuck_on_CORNER.csv`, outside signoff |
 | `sharq replay --hold --cell CELL --corner C` | The independent rerun of the cell's rows in `reports/hold_sample_CORNER.csv`, outside signoff |
-| `sharq rank` | Ranks the cells of `reports/set_CORNER.csv` into `ranking.md` beside them (`--results` and `--out` choose other paths) |
+| `sharq rows` | Lists the rows that complete results files hold at each corner into `build/results/study_rows.csv`, from an operating point of every cell |
+| `sharq rank` | Ranks the cells of `build/results/set_CORNER.csv` into `ranking.md` beside them (`--results`, `--out` and `--corner` choose others) |
+| `sharq plot` | Draws the least critical charges of `build/results/set_CORNER.csv` into `qcrit_vs_supply.svg` beside them |
+| `sharq summary` | Which cells survive LET 1 and 3 at each supply, with coverage and holding times, into `summary.md` beside the results (see Which cells to trust) |
 | `sharq stuck on --cell CELL --corner C` | The stuck-on faults of one cell at one corner into `build/results/stuck_on_C.csv`; rows of other cells already in the file are kept |
-| `sharq coverage` | Counts the stuck-on and stuck-open faults detected in `reports/stuck_on_CORNER.csv` and `reports/stuck_open_CORNER.csv` into `reports/coverage.md` |
+| `sharq coverage` | Counts the stuck-on and stuck-open faults detected in `build/results/stuck_on_CORNER.csv` and `build/results/stuck_open_CORNER.csv` into `coverage.md` beside them |
 | `sharq liberty` | Characterises the six cells at typ_1p20V_25C into `build/lib/` (`--cell`, `--out`, `--results` and `--fresh` choose others) |
 | `sharq liberty merge` | Joins the fragments of `build/lib/cells/typ_1p20V_25C/` into the library again |
 | `sharq liberty converge` | The convergence study of the arc decks' settings |
@@ -76,9 +79,11 @@ A run stops as soon as the chain output passes VDD/2, because nothing after that
 | `make paths` | Maps the 4-bit adder onto the committed library and compares its timed paths in OpenSTA and ngspice into `reports/paths.md` (see Timed paths) |
 | `sharq paths --netlist FILE` | The same comparison for any mapped netlist of the library's cells (`--library`, `--out` and `--runs` choose other paths) |
 
-`--jobs N` limits the number of ngspice processes. Every run writes its deck, a copy of the kit's `.spiceinit` and `run.log` into its own folder under `build/runs/`.
+Every command reads and writes `build/results/` unless `--results` or `--out` names another place. `sharq replay` alone reads `reports/` by default, because it checks the published figures. The Makefile targets name `reports/` and `lib/` where they publish.
 
-`sharq set` writes each row as soon as its search finishes, through a temporary file that is then renamed, so a run that is stopped keeps every finished row and never leaves half a file. Run the same command again to go on: a row is kept when its depth, window, collection depth and `search` settings equal those of the new run, and searched again otherwise, and the command says how many searches it skipped. `--fresh` searches every node again. A results file that does not parse is refused before any simulation starts. On a terminal a progress bar is drawn. Under make, CI or a scheduler a line is printed when a cell is finished at a corner and after every 20 searches, with the count done and an estimate of the time left.
+`--jobs N` limits the number of ngspice processes, to at most four for each core that the process may use. Each sharq process that runs ngspice works in a folder of its own, `build/runs/PID/`, which it names on stderr, and every run writes its deck, a copy of the kit's `.spiceinit` and `run.log` into its own folder below it. The folder stays after the process ends, and the next sharq process that runs ngspice removes the folders of the processes that have ended, so two commands can run at once in one checkout.
+
+`sharq set` writes each row as soon as its search finishes, through a temporary file that is then renamed, so a run that is stopped keeps every finished row and never leaves half a file. Run the same command again to go on: a row is kept when its depth, window, collection depth and `search` settings equal those of the new run, and searched again otherwise, and the command says how many searches it skipped. `--fresh` searches every node again. A results file that does not parse, or whose rows of other cells were made with another depth, collection depth, search or window, is refused before the searches start. On a terminal a progress bar is drawn. Under make, CI or a scheduler a line is printed when a cell is finished at a corner and after every 20 searches, with the count done and an estimate of the time left.
 
 `reports/set_CORNER.csv` has one row for every sensitive (vector, node, polarity):
 
@@ -112,7 +117,13 @@ Each sentence names the transistors on every conducting path from the weak node 
 
 Masked rows are those where no strike up to the top charge flips the chain: 6 of sg13g2_mux2_1, 2 of sg13g2_nand2b_1 (net2, the inverted A_N, at the two vectors with B=0, where Y stays high whatever net2 does) and 1 of sg13g2_xor2_1, at every corner. No row is late.
 
-`reports/qcrit_vs_supply.svg` draws the same charges against supply on a log scale, one line a cell. Its right axis gives the critical LET at the collection depth of the rows, so a run whose rows differ in `collection_um` is refused. A cell that lacks a critical charge at one of the corners is refused too, rather than drawn with a gap.
+`reports/qcrit_vs_supply.svg` draws the same charges against supply on a log scale, one line a cell, each with a colour and a hollow marker of its own (the five small cells lie between 5.67 and 8.42 fC at 0.6 V). The line under the title gives the chain depth and the clock window of each supply. Its right axis gives the critical LET at the collection depth of the rows, so a run whose rows differ in `collection_um` is refused, and so are rows of two depths or of two windows at one corner. A cell that lacks a critical charge at one of the corners is refused too, rather than drawn with a gap.
+
+Every results file starts with a generator line that names the command, the sharq version and commit, the corner with its supply, process and temperature, and what the rows hold (`thresholds.csv` names its process and temperature and the corners it serves). A run whose rows come out byte-equal to those already in a file leaves the file as it is, generator line included, so the line names the commit of the run that last changed a row. This is what lets `make sample` rebuild the published files exactly at a later commit. `nodes_check.md` follows the same rule, compared without its generator line, and the readers also take the generator lines of files written before the version and commit were named.
+
+## Complete results files
+
+`rank`, `plot`, `coverage` and `summary` judge a results file against `study_rows.csv` in the same folder, which `sharq rows` writes from an operating point of every cell at every corner. It lists every (vector, node, polarity) that `sharq nodes` finds sensitive, and every device at every vector for the stuck faults. A file that lacks a listed row, holds one twice or holds one that is not listed is refused, and the message names the file, the cell and the first such row. A corner without a file is named on stderr and in the report and left out, and `--corner` chooses corners, each of which must then have its file. `plot` and `coverage` read CSV files only and need no kit. `summary` refuses a corner that has some of its three files but not all.
 
 ## Threshold voltages
 
@@ -122,7 +133,7 @@ The thresholds depend on the process and the temperature only, so one measuremen
 
 Every measurement is checked by a second ngspice run with a deck and folder of its own. It is an operating point of the same devices at |Vds| = 50 mV with |Vgs| at the reported threshold, and its drain current must lie within 10% of the criterion. Otherwise `sharq vth` fails, names the device and the process, and writes no file. A factor of 2 on the current fails this check, and so does a threshold 50 mV off, which at tt and 25 °C moves the check current by −69% and +160% (NMOS) and by −62% and +112% (PMOS), as `a_threshold_50_mv_off_fails_the_check` prints (run on commit 8c8635e). The check cannot catch an exchange of the two devices at tt, because |Vtn| and |Vtp| lie only 2.5 mV apart there. The maximum-gm extrapolation is not used as a second method, because on this testbench it lands 94 mV (NMOS) and 20 mV (PMOS) above the constant-current thresholds (design review T3).
 
-The sweep runs in `build/runs/vth/PROCESS_TEMPC/sweep/` and the check in `build/runs/vth/PROCESS_TEMPC/check/` (`tt_25C` for the study). `thresholds.csv` starts with its generator line and holds a row for each process, temperature and device:
+The sweep runs in `build/runs/PID/vth/PROCESS_TEMPC/sweep/` and the check in `build/runs/PID/vth/PROCESS_TEMPC/check/` (`tt_25C` for the study). `thresholds.csv` starts with its generator line and holds a row for each process, temperature and device:
 
 | Column | Meaning |
 |---|---|
@@ -148,7 +159,7 @@ The committed `reports/thresholds.csv` comes from a run of `sharq vth` on 2026-1
 
 A stuck-on fault ties the gate of one transistor to the rail that turns it on, so an NMOS gate goes to VDD and a PMOS gate to VSS. Every other device stays as the kit draws it. `sharq stuck on` places the fault on each device of a cell in turn, one device at a time, and takes the operating point of the cell at every input vector.
 
-In the testbench the inputs are held by DC sources and the cell's VDD pin has a voltage source of its own (`vdd_cell`), so the current through that source is the supply current of the cell alone. The output is not loaded. All vectors of one fault run in one ngspice process, as an `alter` of the input sources followed by an operating point for each vector, and the fault-free cell runs in the same way. Each run has its own folder under `build/runs/stuck_on/CORNER/CELL/`, named after the device (`fault_free` for the cell without a fault).
+In the testbench the inputs are held by DC sources and the cell's VDD pin has a voltage source of its own (`vdd_cell`), so the current through that source is the supply current of the cell alone. The output is not loaded. All vectors of one fault run in one ngspice process, as an `alter` of the input sources followed by an operating point for each vector, and the fault-free cell runs in the same way. Each run has its own folder under `build/runs/PID/stuck_on/CORNER/CELL/`, named after the device (`fault_free` for the cell without a fault).
 
 A vector detects a fault by one of two rules:
 
@@ -172,7 +183,7 @@ Note that where the gate of an NMOS is on already, tying it to VDD moves its gat
 | `limit_ua` | Ten times the largest `fault_free_ua` of the cell at the corner |
 | `logic`, `current` | `yes` where the vector detects the fault by that rule, `no` otherwise |
 
-`sharq coverage` reads the files of the four corners and counts, for each cell and corner, the faults that at least one vector detects by logic and by current. It names every fault that a rule leaves undetected. A corner without a file is refused. A file is refused when it lacks a device or vector that a cell has (the message names the first missing row), holds a row twice or a row that the cell does not have, or holds a limit or a flag that disagrees with the rules. The stuck-open faults are counted in a section of their own, by the pairs of vectors that detect them (see Stuck-open faults, Detection).
+`sharq coverage` reads the files of the corners present and counts, for each cell and corner, the faults that at least one vector detects by logic and by current. It names every fault that a rule leaves undetected. A corner without a file is named and left out. A file is refused when it lacks a device or vector that `study_rows.csv` lists (the message names the first missing row), holds a row twice or a row that the listing does not have, or holds a limit or a flag that disagrees with the rules. The stuck-open faults are counted in a section of their own, by the pairs of vectors that detect them (see Stuck-open faults, Detection).
 
 The level of one contention row is compared with a hand calculation in `a_contention_level_matches_the_divider_of_its_two_paths`, where MP0 and the MN1 and MN2 stack of sg13g2_nand2b_1 (MN2 stuck on at A_N=0 B=0 and 1.2 V) are each run alone with their drain held at a probe voltage, the probe moves to the level of the divider of their two on-resistances until it settles, and the settled level (0.8527 V, from a first estimate of 0.697 V at VDD/2) must lie within 1% of the supply of `level_v` (0.8528 V), with the MP0 current there (147.47 µA) within 1% of `supply_ua` (147.43 µA).
 
@@ -214,11 +225,11 @@ The faulty cell is emitted flat, as for the critical charge, and its output driv
 | Integration | Gear's method with `reltol=1e-5`, `vntol=1e-8` and `abstol=1e-14` |
 | Processes | All pairs of one fault that start from the operating point run in one ngspice process, a `.control` block with `alterparam` of the input levels, `reset` and `tran` for each pair |
 
-The trapezoidal rule rings about a slow leakage ramp, and the last crossing of a level, which a holding time takes, can then fall on a ring: sg13g2_xor2_1 with MP4 cut (A=0 B=0 → A=1 B=0, X to |Vtn| at 1.2 V) gave 1.98, 1.91, 1.87 and 1.90 µs at hold steps of 10, 5, 2.5 and 1.25 µs with `xmu=0.45`. The tolerances are tight because charge sharing can leave a net a few millivolts short of a level, from where leakage moves it on by about 2 mV a microsecond. With the default `reltol=1e-3` the level carried an error of about 0.1 mV, and the time of the same row came out 2.7% apart between two decks of the same circuit. `abstol` stays at 1e-14, because at 1e-15 a short run of sg13g2_a221oi_1 with MP2 cut (A1=0 A2=1 B1=1 B2=1 C1=1 → A1=1 A2=0 B1=1 B2=0 C1=1, 1.2 V), where three inputs switch at once, stopped with "Timestep too small". The ramp grid is needed for the same reason: with ngspice's own step control across the edge, net3 of sg13g2_xor2_1 (MP2 cut, A=0 B=0 → A=0 B=1) started its hold at 0.127 V instead of the 0.182 V that a 0.1 ps step gives, and every time of the row moved by about 6%. The figures of this paragraph come from probes made while these settings were chosen, on code between commits de01eff and 83ff90c that was not committed.
+The trapezoidal rule rings about a slow leakage ramp, and the last crossing of a level, which a holding time takes, can then fall on a ring: sg13g2_xor2_1 with MP4 cut (A=0 B=0 → A=1 B=0, X to |Vtn| at 1.2 V) gave 1.98, 1.91, 1.87 and 1.90 µs at hold steps of 10, 5, 2.5 and 1.25 µs with `xmu=0.45`. The tolerances are tight because charge sharing can leave a net a few millivolts short of a level, from where leakage moves it on by about 2 mV a microsecond. With the default `reltol=1e-3` the level carried an error of about 0.1 mV, and the time of the same row came out 2.7% apart between two decks of the same circuit. `abstol` stays at 1e-14, because at 1e-15 a short run of sg13g2_a221oi_1 with MP2 cut (A1=0 A2=1 B1=1 B2=1 C1=1 → A1=1 A2=0 B1=1 B2=0 C1=1, 1.2 V), where three inputs switch at once, stopped with "Timestep too small". The ramp grid is needed for the same reason: with ngspice's own step control across the edge, net3 of sg13g2_xor2_1 (MP2 cut, A=0 B=0 → A=0 B=1) started its hold at 0.127 V instead of the 0.182 V that a 0.1 ps step gives, and every time of the row moved by about 6%. `--hold-step` takes 0.2 µs to 100 µs. At 0.1 µs ngspice stops the held_01 deck of sg13g2_inv_8 with MN0 cut at typ_1p20V_25C with "Timestep too small" (`sharq --jobs 2 stuck open --cell sg13g2_inv_8 --corner typ_1p20V_25C --hold-step 1e-7` on commit 9eb5f41), and the error names that phrase before the failed measures that follow from it. The figures of this paragraph come from probes made while these settings were chosen, on code between commits de01eff and 83ff90c that was not committed.
 
 The graded step is needed for short holding times. With a uniform step alone, the time of sg13g2_mux2_1 (MP4 cut, net5) to |Vtn| at 1.0 V, about 12 µs, moved by 0.77% when the step was halved from 2.5 µs, because only a few steps fall before the crossing (see The hold step).
 
-Every run of a process prints its own sentinel (the supply at the last time point) and its end time. A run whose sentinel is missing, that ends before the horizon, or whose log says "Timestep too small" or "aborted", fails the whole job. A crossing measure that finds no crossing must be named as failed in the log, otherwise the job fails too. The decks are written to `build/runs/stuck_open/CORNER/CELL/DEVICE/`, with one folder a process (`op` and `held_NN`).
+Every run of a process prints its own sentinel (the supply at the last time point) and its end time. A run whose sentinel is missing, that ends before the horizon, or whose log says "Timestep too small" or "aborted", fails the whole job. A crossing measure that finds no crossing must be named as failed in the log, otherwise the job fails too. The decks are written to `build/runs/PID/stuck_open/CORNER/CELL/DEVICE/`, with one folder a process (`op` and `held_NN`).
 
 ### Pairs that start from a held level
 
@@ -273,7 +284,7 @@ The table comes from `sharq stuck converge --results build/results_open` on the 
 
 ### Files
 
-`sharq stuck open` writes four files for each corner into `--out` (default `build/results`). Each file starts with a generator line that names the hold step, the grading and the horizon. A run of some cells keeps the rows of the other cells already in a file, and refuses a file whose rows of other cells were made with other settings. Every file is written through a temporary file and a rename. A file that does not parse, or whose times contradict their statuses, is refused with its file and line before any simulation starts. As in `thresholds.csv`, comment lines may stand above the generator line but not between it and the header.
+`sharq stuck open` writes four files for each corner into `--out` (default `build/results`). Each file starts with a generator line that names the hold step, the grading and the horizon. A run of some cells keeps the rows of the other cells already in a file, and refuses a file whose rows of other cells were made with other settings. Only the settings in the parentheses of the generator line are compared, never the version, commit or corner, and every file that a run will merge with is read and compared before the first simulation. Every file is written through a temporary file and a rename. A file that does not parse, or whose times contradict their statuses, is refused with its file and line before any simulation starts. As in `thresholds.csv`, comment lines may stand above the generator line but not between it and the header.
 
 | File | Rows |
 |---|---|
@@ -292,7 +303,7 @@ The sample is chosen for each cell at each corner by a fixed rule, so that the r
 4. The first remaining row with a level that it does not cross.
 5. For sg13g2_nor3_2, the row of MN0 cut, A=0 B=0 C=0 → A=1 B=0 C=0, on Y, at every corner.
 
-Times within one clock period are passed over, because such a net has lost its wrong level before the next edge. Across the library, each corner's sample must hold a finite discharge, a finite charge and an internal net. Otherwise `sharq stuck open` fails and writes no sample for that corner. A cell alone cannot always meet this rule (sg13g2_inv_8 crosses no level at any corner, and sg13g2_nand2b_1 has no finite discharge at 0.8 V and 0.6 V).
+Times within one clock period are passed over, because such a net has lost its wrong level before the next edge. Across the library, each corner's sample must hold a finite discharge, a finite charge and an internal net. When the corner's summary holds all six cells and the rule is not met, `sharq stuck open` fails and writes no sample for that corner. When it holds only some of the cells, the run says why no sample was formed, writes none, removes an earlier sample file of that corner (its rows of the cells just run are out of date) and exits 0. A cell alone cannot always meet this rule (sg13g2_inv_8 crosses no level at any corner, and sg13g2_nand2b_1 has no finite discharge at 0.8 V and 0.6 V).
 
 ### Results
 
@@ -468,7 +479,7 @@ They come from `reports/set_typ_1p20V_25C.csv` (`--results` names another folder
 
 Each fragment is written through a temporary file as soon as its cell is done, so a stopped run keeps every finished cell. Its settings line names the commit of the binary, the start grid, the refinement limits, the simulator settings and the hash of the critical-charge file, and ends with a hash of the fragment's body. A rerun keeps a fragment only when its settings line equals the new run's and the body still matches its hash, and characterises the other cells; `--fresh` characterises every cell again. A fragment edited after it was written, made by another commit or written under another header is named and made again. A test stops a run after its first cell, reruns it, and finds the kept fragment byte-equal and both fragments read by Yosys (one cell each) and by OpenSTA with no warning, and the corner's library left unmerged (`fragments_read_in_yosys_and_opensta_and_a_stopped_run_keeps_its_finished_cell`).
 
-A cell whose refinement still misses after `--rounds` rounds (6), or would need more than `--axis-points` points on an axis (20), fails alone. It is named with its worst midpoint at the end of the run, any older fragment of it is removed, the other cells are written, and the run exits non-zero. With `--axis-points 13`, sg13g2_nand2b_1 is written (at most 13 by 13 points) and sg13g2_inv_8 fails at A to Y rise, whose worst midpoint at 1.457 ns and 298 fF still lies 3.26% from its run (`a_cell_past_its_axis_limit_fails_alone_and_the_other_is_written`, run on commit 0b243ed). `sharq liberty merge`, and a run at its end, write the corner's library only when every cell of the study has a sound fragment. Otherwise the library is left unmerged and the missing or refused fragments are named. Run folders lie under `build/runs/liberty/CORNER/CELL/`, one for each arc edge, round and pass, with `capacitance_PIN` and `leakage` beside them.
+A cell whose refinement still misses after `--rounds` rounds (6), or would need more than `--axis-points` points on an axis (20), fails alone. It is named with its worst midpoint at the end of the run, any older fragment of it is removed, the other cells are written, and the run exits non-zero. With `--axis-points 13`, sg13g2_nand2b_1 is written (at most 13 by 13 points) and sg13g2_inv_8 fails at A to Y rise, whose worst midpoint at 1.457 ns and 298 fF still lies 3.26% from its run (`a_cell_past_its_axis_limit_fails_alone_and_the_other_is_written`, run on commit 0b243ed). `sharq liberty merge`, and a run at its end, write the corner's library only when every cell of the study has a sound fragment. Otherwise the library is left unmerged and the missing or refused fragments are named. Run folders lie under `build/runs/PID/liberty/CORNER/CELL/`, one for each arc edge, round and pass, with `capacitance_PIN` and `leakage` beside them.
 
 ### Default arcs in static timing
 
@@ -607,11 +618,13 @@ The replay has checking code of its own (`replay`). From the rest of sharq it ta
 | Output | every vector has a critical charge on the output |
 | LET | `let_crit` stands for `qcrit_fc` within 0.5% |
 
-The two `[[spec]]` rows of each cell want no miss and at least as many replayed rows as the cell publishes.
+The `[[spec]]` rows of each cell want no miss, at least as many replayed rows as the cell publishes at any corner, and `unreplayed = 0`, the published rows of the cell at that corner that no strike ran, each named on stderr.
 
-The stuck-on results get a second simulation of their own, `sharq replay --stuck-on`, one signoff bench a cell at every corner. It takes the cell's row with the largest supply current, cuts the cell's subcircuit out of signoff's netlist, rewires the gate of that row's device to its on rail by editing the device line, and runs an operating point of the faulty and the fault-free copy side by side at that vector. The output levels must agree with the published ones within 5% of the supply and the supply currents within 10%, which catches a factor of 2 on the current or a gate tied to the wrong rail. It also checks every row of the cell against the published numbers: the limit must be ten times the largest fault-free current, and both flags must follow from the levels and currents. Run outside signoff on the committed results, `sharq replay --stuck-on --cell CELL --corner C --jobs 2` on commit 720af47 gives no miss for any of the six cells at typ_1p20V_25C and typ_0p60V_25C. It prints `level_error_pct = 0.0000` for every cell and a `current_error_pct` of at most 0.0001 (sg13g2_xor2_1 at both supplies and sg13g2_nand2b_1 at 1.2 V).
+The stuck-on results get a second simulation of their own, `sharq replay --stuck-on`, one signoff bench a cell at every corner. It takes the cell's row with the largest supply current, cuts the cell's subcircuit out of signoff's netlist, rewires the gate of that row's device to its on rail by editing the device line, and runs an operating point of the faulty and the fault-free copy side by side at that vector. The output levels must agree with the published ones within 5% of the supply and the supply currents within 10%, which catches a factor of 2 on the current or a gate tied to the wrong rail. It also checks every row of the cell against the published numbers: the limit must be ten times the largest fault-free current, and both flags must follow from the levels and currents. Its `unreplayed` counts the rows of the cell that were not read and checked this way, and must be 0. Run outside signoff on the committed results, `sharq replay --stuck-on --cell CELL --corner C --jobs 2` on commit 720af47 gives no miss for any of the six cells at typ_1p20V_25C and typ_0p60V_25C. It prints `level_error_pct = 0.0000` for every cell and a `current_error_pct` of at most 0.0001 (sg13g2_xor2_1 at both supplies and sg13g2_nand2b_1 at 1.2 V).
 
-`sharq rank` makes its own completeness check before it ranks. It runs the operating point of every cell in the files at every corner, as `sharq nodes` does, and refuses a file that lacks a (vector, node, polarity) that `sharq nodes` lists for one of its cells, that holds a row it does not list, or that holds a row twice. The message names the file, the cell and the first such row. A row that does not parse fails with the file and line. A corner without a results file is named on stderr and in the ranking ("typ_0p60V_25C: no results file") and left out, and the command fails only when no corner has a file.
+`sharq rank` checks every file against `study_rows.csv` before it ranks (see Complete results files). A row that does not parse fails with the file and line. A corner without a results file is named on stderr and in the ranking ("typ_0p60V_25C: no results file") and left out, and the command fails only when no corner has a file.
+
+Run on its own, each replay exits with status 1 when it finds a miss, replays nothing, finds the hold sample incomplete, leaves a published row of the cell not rerun, or (with `--stuck-on`) finds the level more than 5% of the supply or the current more than 10% from the published figure, and names the first reason on stderr. Inside signoff it prints the same figures and exits 0, because signoff counts a failed command as a crash and the `[[spec]]` rows judge the figures.
 
 ### Independent holding-time rerun
 
@@ -638,9 +651,10 @@ Some cells publish no finite time at some corners. With MN0 cut, sg13g2_inv_8 st
 | `replayed` | Rows of the cell that were rerun |
 | `misses` | Disagreements over those rows, each printed on stderr with its line in the file |
 | `sample_complete` | 1 when the whole sample holds a finite discharge, a finite charge and an internal net, else 0 |
+| `unreplayed` | Published rows of the cell at the corner that were not rerun, each named on stderr |
 | `worst_time_error_pct` | The largest difference of a published finite time, in percent of the rerun's time (taken as 2 ps at least). It is left out, with a note on stderr, when the cell publishes no finite time |
 
-In signoff the rerun runs as one bench a cell at every corner, whose rows want no miss, at least as many replayed rows as the cell publishes in the sample, and `sample_complete` equal to 1.
+In signoff the rerun runs as one bench a cell at every corner, whose rows want no miss, no unreplayed row, at least as many replayed rows as the fewest the cell publishes in the sample at any corner, and `sample_complete` equal to 1.
 
 ## Planted faults
 
@@ -660,6 +674,7 @@ Each planted fault is a patch in `tests/faults/`, applied by signoff to a copy o
 | `liberty_rise_fall_exchanged.patch` | signoff's `arcs` check on the rise delay of sg13g2_inv_8, after `make fault-liberty` characterises the cell again and places its group in the library (82.03 ps against 87.3 ps from ngspice) |
 | `liberty_capacitance_in_ff.patch` | signoff's `arcs` check on the pin capacitance of sg13g2_inv_8 A (2.452e+04 fF against 24.54 fF) |
 | `liberty_default_first_state.patch` | The unit test `the_default_tables_take_the_slowest_state_at_each_entry`. signoff's `arcs` check passed a default group of sg13g2_xor2_1 written from its first state, because it takes a default anywhere within the range of its states (`signoff:arcs_default_group` in `signoff/pending`) |
+| `hold_row_skipped.patch` | The holding-time rerun of sg13g2_xor2_1 at 1.2 V, whose `unreplayed` figure counts the MP4 row that the patched rerun passes over; its `replayed` of 3 would still meet the fewest rows that the cell publishes at any corner |
 | `path_ports_swapped.patch` | `make paths`, in which 7 of the adder's 10 paths have no figure because the edge stops at an sg13g2_nand2b_1, and the unit test of the X line's port order, two entries |
 
 The doubled length of MP0 in sg13g2_inv_8 was chosen from a run of `sharq set --cell sg13g2_inv_8 --corner typ_1p20V_25C` with the patch applied, on a copy of commit 7e96a9e: the n-strike on Y at A=0, which MP0 restores, fell from 490.87 fC to 256.24 fC, 48% against a replay margin of 3%. The p-strike at A=1, which MP0 does not restore, stayed at 621.62 fC.
