@@ -29,7 +29,7 @@ Run the tests, the fixed sample and the sign-off, as CI does:
 make check
 ```
 
-`make all` writes `build/results/study_rows.csv`, `build/results/set_CORNER.csv`, `build/results/stuck_on_CORNER.csv`, `build/results/nodes_check.md`, `build/results/thresholds.csv`, the stuck-open files of each corner, and the Liberty of the six cells at typ_1p20V_25C under `build/lib/`. `make map` maps the half adder and the 4-bit ripple-carry adder of `synth/` onto every committed library, and `make paths` times the adder's worst paths in OpenSTA and ngspice into `reports/paths.md` and fails past 10%. `make check` builds, runs `cargo test`, reruns the fixed sample (the critical charges of sg13g2_nand2b_1 and sg13g2_xor2_1 and the stuck-on and stuck-open faults of sg13g2_nand2b_1, at the four corners) into copies of the published results in `build/results`, characterises the Liberty fragments of sg13g2_inv_8 and sg13g2_xor2_1 again into `build/lib`, runs `make map` and `make paths`, runs `signoff run signoff/sharq.toml` and prints the pending list. `make publish` copies the results of `make all` into `reports/` (with `reports/study_rows.csv`, `reports/thresholds.csv`, `reports/stuck_open_CORNER.csv` and `reports/hold_sample_CORNER.csv`), writes `reports/ranking.md` and `reports/coverage.md`, and draws `reports/qcrit_vs_supply.svg`.
+`make all` writes `build/results/study_rows.csv`, `build/results/set_CORNER.csv`, `build/results/stuck_on_CORNER.csv`, `build/results/nodes_check.md`, `build/results/thresholds.csv`, the stuck-open files of each corner, and the Liberty of the six cells at typ_1p20V_25C under `build/lib/`. `make map` maps the half adder and the 4-bit ripple-carry adder of `synth/` onto every committed library, and `make paths` times the adder's worst paths in OpenSTA and ngspice into `reports/paths.md` and fails past 10%. `make check` builds, runs `cargo test`, reruns the fixed sample (the critical charges of sg13g2_nand2b_1 and sg13g2_xor2_1 and the stuck-on and stuck-open faults of sg13g2_nand2b_1, at the four corners) into copies of the published results in `build/results`, characterises the Liberty fragments of sg13g2_inv_8 and sg13g2_xor2_1 again into `build/lib`, runs `make map` and `make paths`, runs `signoff run signoff/sharq.toml` and prints the pending list. `make publish` copies the results of `make all` into `reports/` (with `reports/study_rows.csv`, `reports/thresholds.csv`, `reports/stuck_open_CORNER.csv` and `reports/hold_sample_CORNER.csv`), writes `reports/ranking.md`, `reports/coverage.md` and `reports/summary.md`, and draws `reports/qcrit_vs_supply.svg`. `reports/summary.md` is the place to start: for each supply it says which cells survive a strike of LET 1 and 3 MeV·cm²/mg, with their coverage, holding times and weak spots.
 
 The program itself:
 
