@@ -471,6 +471,50 @@ fn rewiring_moves_only_the_gate_of_the_named_device_to_its_on_rail() {
     assert!(error.contains("MN7 is not a device of sg13g2_nand2b_1"), "{error}");
 }
 
+fn stuck_on_case(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/stuck_on").join(name)
+}
+
+#[test]
+fn the_stuck_on_rerun_reruns_every_row_of_the_cell() {
+    let setup = setup_1p2("sg13g2_nand2b_1", stuck_on_case("complete.csv"), "replay_stuck_on_complete");
+    let summary = replay::stuck_on::check(&setup).unwrap();
+    replay::stuck_on::print_figures(&summary);
+    assert_eq!(summary.checked, 24);
+    assert!(summary.unreplayed.is_empty());
+    assert!(summary.misses.is_empty(), "{:?}", summary.misses);
+    assert!(summary.level_error_pct < 0.01 && summary.current_error_pct < 0.01);
+
+    // One ngspice process for each of the six devices and one for the fault-free cell
+    let runs = fs::read_dir(setup.out_dir.join("stuck_on_sg13g2_nand2b_1")).unwrap().count();
+    assert_eq!(runs, 7);
+}
+
+#[test]
+fn a_raised_leakage_row_is_a_miss_of_its_own() {
+    let setup = setup_1p2("sg13g2_nand2b_1", case("stuck_on_nand2b_1_raised_1p20V.csv"), "replay_stuck_on_raised");
+    let summary = replay::stuck_on::check(&setup).unwrap();
+    replay::stuck_on::print_figures(&summary);
+    assert_eq!(summary.checked, 24);
+    assert_eq!(summary.misses.len(), 1);
+    assert!(summary.misses[0].starts_with("line 8: MN1 at A_N=0 B=1, published 2.172184e-7 V and 1.503200e-4 uA"), "{}", summary.misses[0]);
+    assert!(summary.misses[0].ends_with("the current lies 10.0080% from the published one, past 10%"), "{}", summary.misses[0]);
+    assert!((summary.current_error_pct - 10.008).abs() < 0.001);
+    assert!(summary.worst_current.starts_with("line 8: MN1"));
+}
+
+#[test]
+fn a_garbled_or_missing_stuck_on_file_fails() {
+    let setup = setup_1p2("sg13g2_nand2b_1", stuck_on_case("garbled_number.csv"), "replay_stuck_on_garbled");
+    let error = error_text(replay::stuck_on::check(&setup).unwrap_err());
+    println!("{error}");
+    assert!(error.contains("garbled_number.csv line 7: fault_free_ua is not a number: \"5.58.4871e-5\""), "{error}");
+
+    let setup = setup_1p2("sg13g2_nand2b_1", case("no_such_file.csv"), "replay_stuck_on_missing");
+    let error = error_text(replay::stuck_on::check(&setup).unwrap_err());
+    assert!(error.starts_with("cannot open results"), "{error}");
+}
+
 // Exit status of the command
 
 /// Run sharq outside signoff in a folder of its own, with two jobs.
@@ -506,4 +550,26 @@ fn a_raised_charge_fails_the_command_with_its_first_miss() {
     assert!(stderr.contains(
         "sharq: replay of sg13g2_nand2b_1 at typ_0p60V_25C fails: line 6: A_N=0 B=1 Y p, published 8.1685 fC: at 7.6685 fC it must not propagate"
     ));
+}
+
+#[test]
+fn the_stuck_on_command_passes_the_published_rows_and_fails_a_raised_one() {
+    let good = stuck_on_case("complete.csv");
+    let arguments = |results: &Path| -> Vec<String> {
+        ["replay", "--stuck-on", "--cell", "sg13g2_nand2b_1", "--corner", "typ_1p20V_25C", "--results", results.to_str().unwrap()].map(String::from).to_vec()
+    };
+    let words = arguments(&good);
+    let output = sharq("replay_stuck_on_command_good", &words.iter().map(String::as_str).collect::<Vec<_>>());
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    assert!(stdout.starts_with("checked = 24\nlevel_error_pct = 0.0000\n"), "{stdout}");
+    assert!(stdout.ends_with("misses = 0\nunreplayed = 0\n"), "{stdout}");
+    assert_eq!(output.status.code(), Some(0));
+
+    let words = arguments(&case("stuck_on_nand2b_1_raised_1p20V.csv"));
+    let output = sharq("replay_stuck_on_command_raised", &words.iter().map(String::as_str).collect::<Vec<_>>());
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(stdout.contains("current_error_pct = 10.0080\nmisses = 1\nunreplayed = 0\n"), "{stdout}");
+    assert_eq!(output.status.code(), Some(1));
+    assert!(stderr.contains("sharq: stuck-on rerun of sg13g2_nand2b_1 at typ_1p20V_25C fails: line 8: MN1 at A_N=0 B=1, published 2.172184e-7 V and 1.503200e-4 uA"), "{stderr}");
 }
