@@ -44,7 +44,7 @@ The program itself:
 | `sharq rank [--results DIR] [--out FILE] [--corner C]` | Ranks the cells at each supply from `DIR/set_CORNER.csv` (default `build/results`) into `ranking.md` beside them, and names `DIR` in its header. Takes every corner of `DIR/study_rows.csv` that has a file and names the others, or only the corners given, each of which must have one. A file that lacks a listed row, holds one twice or holds one that is not listed is refused |
 | `sharq plot [--results DIR] [--out FILE] [--corner C]` | Draws the least critical charge of each cell against supply, with the critical LET on the right axis, into `qcrit_vs_supply.svg` beside the results (default `build/results`). It takes the corners and refuses files as `sharq rank` does, and reads no kit file |
 | `sharq replay --cell CELL --corner C [--results FILE]` | Replays the cell's published critical charges (default `reports/set_CORNER.csv`) in fresh decks, each row just below and above its charge (by 3%, at least 0.5 fC). Prints `misses`, `replayed` and `unreplayed`, the published rows of the cell that no strike ran. Signoff runs it as a bench, with the corner from `SIGNOFF_CORNER` |
-| `sharq replay --stuck-on --cell CELL --corner C [--results FILE]` | Reruns the cell's stuck-on row of largest supply current (default `reports/stuck_on_CORNER.csv`) and checks the flags and current limit of every row of the cell. Prints `checked`, `level_error_pct`, `current_error_pct`, `misses` and `unreplayed`, the rows of the cell that were not read and checked |
+| `sharq replay --stuck-on --cell CELL --corner C [--results FILE]` | Reruns every stuck-on row of the cell in `FILE` (default `reports/stuck_on_CORNER.csv`), one ngspice process for each device stuck on and one for the fault-free cell, each at all its vectors, and checks the flags and current limit of every row. Prints `checked` (the rows rerun), `level_error_pct` (the worst row, percent of the supply), `current_error_pct` (the worst row, percent of the published current), `misses` (rows whose flags or limit disagree with the numbers, or that lie past 5% of the supply or 10% of the current) and `unreplayed` (rows of the cell not rerun) |
 | `sharq stuck open [--cell CELL] [--corner C] [--out DIR] [--hold-step S]` | Cuts the source of every device of each cell in turn and runs every ordered pair of distinct input vectors. A pair runs to the 10 ms horizon when the fault leaves a net floating at its second vector, and otherwise to twice its detection time (115.5 ps plus the clock period). Writes which pairs detect each fault and the holding times of the nets it leaves floating (default `build/results`), with a summary a corner and the sample of hold rows for the independent rerun. A pair whose first vector already leaves a net floating runs from both held levels. The sample belongs to the whole library: when the summary of a corner lacks some of the six cells and the sample's rule is not met, the run says so, writes no sample for that corner and exits 0, and when all six cells are there it fails |
 | `sharq stuck converge [--results DIR] [--corner C]` | Reruns the hold sample of `DIR/hold_sample_CORNER.csv` (default `build/results`) at a ladder of halved hold steps and prints how far each holding time moves; fails when halving the default step moves one by more than 0.5% |
 | `sharq replay --hold --cell CELL --corner C [--results FILE]` | Reruns the cell's rows of the stuck-open holding-time sample (default `reports/hold_sample_CORNER.csv`) with its own thresholds and time step, and checks that the sample holds a finite discharge, a finite charge and an internal net. Prints `replayed`, `misses`, `sample_complete`, `unreplayed` and `worst_time_error_pct`. Other cells' rows are read against the kit's netlist where the given netlist lacks them |
