@@ -620,7 +620,7 @@ The replay has checking code of its own (`replay`). From the rest of sharq it ta
 
 The `[[spec]]` rows of each cell want no miss, at least as many replayed rows as the cell publishes at any corner, and `unreplayed = 0`, the published rows of the cell at that corner that no strike ran, each named on stderr.
 
-The stuck-on results get a second simulation of their own, `sharq replay --stuck-on`, one signoff bench a cell at every corner. It reruns every row of the cell in `reports/stuck_on_CORNER.csv` in decks that the replay's own code writes, not the stuck-on code, and it shares only the ngspice runner of `run` with the product. The cell's subcircuit is cut from signoff's netlist, and for each device that the rows name, a renamed copy has the gate of that device moved to its on rail by an edit of the device line. Each faulty copy runs in one ngspice process that sets the inputs with `alter` and takes an operating point at every vector of its rows, and the fault-free cell gets one more such process, so the 320 rows of sg13g2_a221oi_1 take 11 processes. At every row, the faulty and the fault-free output levels must lie within 5% of the supply of the published ones, and the faulty and the fault-free supply currents within 10% of the published currents, which catches a factor of 2 on the current or a gate tied to the wrong rail. Because the current bound is relative to the published figure, a leakage of about 10 pA (the least published current at 1.2 V and 0.6 V lies between 9.6 and 11.8 pA) is held as tightly as a contention current of 100 µA. A row outside either bound is a miss, and `level_error_pct` and `current_error_pct` give the worst row, which is named on stderr. The bench also checks every row against the published numbers: the limit must be ten times the largest fault-free current, and both flags must follow from the levels and currents. `checked` counts the rows rerun and `unreplayed` the published rows of the cell at the corner that were not rerun, which must be 0. Run outside signoff on the committed results, `sharq --jobs 2 replay --stuck-on --cell CELL --corner C` on commit 17fa207 reruns every row of the six cells at typ_1p20V_25C and typ_0p60V_25C with no miss and exits 0, in 0.2 to 1.2 s a cell. It prints `level_error_pct = 0.0000` for every cell and a `current_error_pct` of at most 0.0001 (sg13g2_mux2_1 at both supplies, and sg13g2_a221oi_1, sg13g2_xor2_1 and sg13g2_nand2b_1 at 0.6 V). With `stuck_on_gate_off_rail.patch` applied to a clone of commit 7a4ee38 (the stuck-on code of 17fa207) and `make fault-stuck-on CELL=sg13g2_nand2b_1 CORNER=typ_1p20V_25C` run there, the unpatched rerun of sg13g2_nand2b_1 at 1.2 V against that copy's `reports/stuck_on_typ_1p20V_25C.csv` finds all 24 rows past a bound and prints `current_error_pct = 288655806.2868`, because the patched file gives MN0 stuck on at A_N=0 B=0 a supply current of 5.584871e-5 µA, the fault-free one, where the rerun draws 161.2 µA.
+The stuck-on results get a second simulation of their own, `sharq replay --stuck-on`, one signoff bench a cell at every corner. It reruns every row of the cell in `reports/stuck_on_CORNER.csv` in decks that the replay's own code writes, not the stuck-on code, and it shares only the ngspice runner of `run` with the product. The cell's subcircuit is cut from signoff's netlist, and for each device that the rows name, a renamed copy has the gate of that device moved to its on rail by an edit of the device line. Each faulty copy runs in one ngspice process that sets the inputs with `alter` and takes an operating point at every vector of its rows, and the fault-free cell gets one more such process, so the 320 rows of sg13g2_a221oi_1 take 11 processes. At every row, the faulty and the fault-free output levels must lie within 5% of the supply of the published ones, and the faulty and the fault-free supply currents within 10% of the published currents, which catches a factor of 2 on the current or a gate tied to the wrong rail. Because the current bound is relative to the published figure, a leakage of about 10 pA (the least published current is 11.7 pA at 1.2 V and 9.6 pA at 0.6 V) is held as tightly as a contention current of 100 µA. A row outside either bound is a miss, and `level_error_pct` and `current_error_pct` give the worst row, which is named on stderr. The bench also checks every row against the published numbers: the limit must be ten times the largest fault-free current, and both flags must follow from the levels and currents. `checked` counts the rows rerun and `unreplayed` the published rows of the cell at the corner that were not rerun, which must be 0. Run outside signoff on the committed results, `sharq --jobs 2 replay --stuck-on --cell CELL --corner C` on commit 17fa207 reruns every row of the six cells at typ_1p20V_25C and typ_0p60V_25C with no miss and exits 0, in 0.2 to 1.2 s a cell. It prints `level_error_pct = 0.0000` for every cell and a `current_error_pct` of at most 0.0001 (sg13g2_mux2_1 at both supplies, and sg13g2_a221oi_1, sg13g2_xor2_1 and sg13g2_nand2b_1 at 0.6 V). With `stuck_on_gate_off_rail.patch` applied to a clone of commit 7a4ee38 (the stuck-on code of 17fa207) and `make fault-stuck-on CELL=sg13g2_nand2b_1 CORNER=typ_1p20V_25C` run there, the unpatched rerun of sg13g2_nand2b_1 at 1.2 V against that copy's `reports/stuck_on_typ_1p20V_25C.csv` finds all 24 rows past a bound and prints `current_error_pct = 288655806.2868`, because the patched file gives MN0 stuck on at A_N=0 B=0 a supply current of 5.584871e-5 µA, the fault-free one, where the rerun draws 161.2 µA.
 
 `sharq rank` checks every file against `study_rows.csv` before it ranks (see Complete results files). A row that does not parse fails with the file and line. A corner without a results file is named on stderr and in the ranking ("typ_0p60V_25C: no results file") and left out, and the command fails only when no corner has a file.
 
