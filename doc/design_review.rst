@@ -96,7 +96,7 @@ The architecture was reviewed before any code was written, in three passes that 
      - Energy, leakage, pin capacitance, threshold and stuck-on figures had no independent check; subtracting only the stored ½CV² counts 216 fJ a cycle at 0.1 pF and 1.2 V instead of 144 fJ.
      - Serious
      - The load's share is CV² on a rise and zero on a fall, and each figure gets a one-point hand calculation or second simulation.
-     - Stuck-on: the level of one contention row of sg13g2_nand2b_1 at 1.2 V against the divider of its two conducting paths run alone (``a_contention_level_matches_the_divider_of_its_two_paths``), and the ``stuckon_*`` benches of ``signoff run``, which rebuild the largest-current row of every cell at every corner from the netlist text (level within 5% of the supply, current within 10%) and catch the planted ``stuck_on_gate_off_rail.patch``. Thresholds: the operating-point check of ``sharq vth`` (T3). Pin capacitance: a known element of 3 fF on a rise and 5 fF on a fall read back through the same measurement (``a_known_capacitance_reads_back_its_rise_and_fall_values``). Leakage: the transient average of the power of every source at two states (``leakage_of_two_states_agrees_with_the_transient_average_of_the_power_of_every_source``). Energy is not built (``plan:liberty:energy``).
+     - Stuck-on: the level of one contention row of sg13g2_nand2b_1 at 1.2 V against the divider of its two conducting paths run alone (``a_contention_level_matches_the_divider_of_its_two_paths``), and the ``stuckon_*`` benches of ``signoff run``, which rerun every published row of every cell at every corner, faulty and fault-free, from the netlist text (level within 5% of the supply, current within 10%) and catch the planted ``stuck_on_gate_off_rail.patch``. Thresholds: the operating-point check of ``sharq vth`` (T3). Pin capacitance: a known element of 3 fF on a rise and 5 fF on a fall read back through the same measurement (``a_known_capacitance_reads_back_its_rise_and_fall_values``). Leakage: the transient average of the power of every source at two states (``leakage_of_two_states_agrees_with_the_transient_average_of_the_power_of_every_source``). Energy is not built (``plan:liberty:energy``).
    * - T1
      - Seeding a search from the result at the next higher supply makes the published charge depend on which job finished first (sg13g2_nand2b_1 net1 at 1.0 V: 42.864 fC unseeded, near 42.7 fC seeded), so equal-file comparisons fail.
      - Minor

@@ -459,7 +459,7 @@ struct ReplayArgs {
     /// Results file (default: reports/set_CORNER.csv, reports/stuck_on_CORNER.csv with --stuck-on, or reports/hold_sample_CORNER.csv with --hold)
     #[arg(long)]
     results: Option<PathBuf>,
-    /// Rerun the cell's largest-current stuck-on row instead of the critical charges
+    /// Rerun every stuck-on row of the cell, faulty and fault-free, instead of the critical charges
     #[arg(long, conflicts_with = "hold")]
     stuck_on: bool,
     /// Rerun the cell's rows of the holding-time sample instead of the critical charges
