@@ -121,6 +121,8 @@ Masked rows are those where no strike up to the top charge flips the chain: 6 of
 
 Every results file starts with a generator line that names the command, the sharq version and commit, the corner with its supply, process and temperature, and what the rows hold (`thresholds.csv` names its process and temperature and the corners it serves). A run whose rows come out byte-equal to those already in a file leaves the file as it is, generator line included, so the line names the commit of the run that last changed a row. This is what lets `make sample` rebuild the published files exactly at a later commit. `nodes_check.md` follows the same rule, compared without its generator line, and the readers also take the generator lines of files written before the version and commit were named.
 
+Every published results file of `reports/` was written again by one run of commit a561364 on 2026-12-23: each step of `make all` but the Liberty, with `--jobs 7` on 8 cores that other runs shared, into an empty `build/results`, then `make publish`. The critical-charge search took 280 s, the stuck-on faults 4 s and the stuck-open faults 54 min 23 s (58,828 runs). Every row came out byte-equal to the files that the earlier runs named in this guide had published, so only the generator lines changed, and they now name that run. `reports/ranking.md`, `reports/coverage.md`, `reports/summary.md` and `reports/qcrit_vs_supply.svg` come from the same `make publish`.
+
 ## Complete results files
 
 `rank`, `plot`, `coverage` and `summary` judge a results file against `study_rows.csv` in the same folder, which `sharq rows` writes from an operating point of every cell at every corner. It lists every (vector, node, polarity) that `sharq nodes` finds sensitive, and every device at every vector for the stuck faults. A file that lacks a listed row, holds one twice or holds one that is not listed is refused, and the message names the file, the cell and the first such row. A corner without a file is named on stderr and in the report and left out, and `--corner` chooses corners, each of which must then have its file. `plot` and `coverage` read CSV files only and need no kit. `summary` refuses a corner that has some of its three files but not all.
@@ -372,7 +374,7 @@ Below the table stands the weak-spot sentence of each cell, written by the same 
 
 The three files of a corner are read and checked as `rank` and `coverage` check them. A corner that has none of them is named in the report and left out, while one that has only some of them, a file that does not parse, or a file that lacks a row or holds one too many is refused. A corner that `--corner` names must have its files.
 
-On the committed results (`sharq summary --results reports` with the code of commit 8b2dd14), sg13g2_inv_8 is the only cell that survives LET 3 at 1.2, 1.0 and 0.8 V, and at 0.6 V it survives LET 1 only (44.89 fC against 21.6 fC). No other cell survives LET 3 at any supply. The five small cells survive LET 1 at 1.2 V. At 1.0 V sg13g2_xor2_1 (21.58 fC) and sg13g2_a221oi_1 (18.49 fC) fall below the 21.6 fC of LET 1, and at 0.8 V and 0.6 V all five do. Every stuck-open fault is detected at every supply, exactly half of each cell's stuck-on faults are detected by logic, and all of them by current.
+On the committed results (`make publish` with the code of commit a561364), sg13g2_inv_8 is the only cell that survives LET 3 at 1.2, 1.0 and 0.8 V, and at 0.6 V it survives LET 1 only (44.89 fC against 21.6 fC). No other cell survives LET 3 at any supply. The five small cells survive LET 1 at 1.2 V. At 1.0 V sg13g2_xor2_1 (21.58 fC) and sg13g2_a221oi_1 (18.49 fC) fall below the 21.6 fC of LET 1, and at 0.8 V and 0.6 V all five do. Every stuck-open fault is detected at every supply, exactly half of each cell's stuck-on faults are detected by logic, and all of them by current.
 
 ## Liberty
 
