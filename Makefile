@@ -113,9 +113,13 @@ fault-stuck-on: build
 fault-stuck-open: build
 	$(SHARQ) $(SHARQ_JOBS) stuck open --cell $(CELL) --corner $(CORNER) --out reports
 
-# Rerun one cell at one corner into reports/, for a planted fault's build
+# Search one cell at one corner again and place its rows in reports/, for a planted
+# fault's build. The search runs into a folder of its own, because a fault that changes
+# the search settings would make sharq set refuse the published rows of the other cells.
 fault-run: build
-	$(SHARQ) $(SHARQ_JOBS) set --fresh --cell $(CELL) --corner $(CORNER) --out reports
+	rm -rf build/fault_set
+	$(SHARQ) $(SHARQ_JOBS) set --fresh --cell $(CELL) --corner $(CORNER) --out build/fault_set
+	tclsh tests/faults/place_rows.tcl $(CELL) build/fault_set/set_$(CORNER).csv reports/set_$(CORNER).csv
 
 # Rebuild one cell's Liberty at one corner and place its cell group in the committed
 # library, for a planted fault's build
