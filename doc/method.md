@@ -660,7 +660,7 @@ In signoff the rerun runs as one bench a cell at every corner, whose rows want n
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults/`, applied by signoff to a copy of the project, and must turn a passing item into a failing one. The Liberty faults rebuild one cell with the patched binary and place its cell group in the committed library with `tests/faults/place_cell.tcl`, because `sharq liberty merge` refuses the other cells' fragments of another commit:
+Each planted fault is a patch in `tests/faults/`, applied by signoff to a copy of the project, and must turn a passing item into a failing one. A fault of the critical-charge search is built by `make fault-run`, which searches the one cell again into `build/fault_set/` and places its rows in `reports/set_CORNER.csv` with `tests/faults/place_rows.tcl`, because `sharq set` refuses to merge with rows of other cells made with other settings, and `tau_exchanged.patch` changes the `search` text of every row. The Liberty faults rebuild one cell with the patched binary and place its cell group in the committed library with `tests/faults/place_cell.tcl`, because `sharq liberty merge` refuses the other cells' fragments of another commit:
 
 | Patch | Caught by |
 |---|---|
