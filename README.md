@@ -69,7 +69,7 @@ Every command reads and writes `build/results/` unless `--results` or `--out` na
 
 `--jobs N` sets the number of ngspice runs in parallel (one a core by default). `make all`, `make sample` and `make fault-run` pass `JOBS` on as `--jobs` (`make all JOBS=3`) and `make signoff` as `-j`, and without it they take `OMP_NUM_THREADS`, which signoff sets to the cores it grants a build (one for a planted fault).
 
-Counts (`--jobs`, `--batch`, `--depth`, `--halvings`) must be at least 1, `--period`, `--collection-um` and `--coarsest` must be positive and finite, and `--hold-step` must lie between 0.2 µs and 100 µs. A wrong value is refused before the kit is read or any ngspice runs. `--jobs` may be at most four times the cores that the process may use, because each job is one single-threaded ngspice process. `--depth` may be at most 32, because the chain-delay deck holds each input level for 10 ns and 32 stages of sg13g2_inv_1 take about 9.2 ns at 0.6 V. Below a hold step of 0.2 µs ngspice stops some decks with "Timestep too small": with the decks of commit 9eb5f41, `sharq --jobs 2 stuck open --cell sg13g2_inv_8 --corner typ_1p20V_25C --hold-step 1e-7` stops so at 0.28 ns, while 0.15 µs and 0.2 µs run through there, and 0.2 µs runs through for sg13g2_inv_8 at typ_0p60V_25C, sg13g2_nand2b_1 at typ_1p20V_25C and typ_0p60V_25C, and sg13g2_xor2_1 at typ_1p20V_25C. sg13g2_a221oi_1, sg13g2_mux2_1 and sg13g2_nor3_2 were not run at 0.2 µs. `sharq stuck converge` refuses a ladder whose finest step, `--coarsest` halved `--halvings` times, lies below 0.2 µs. A run that merges with files already in its folder (`set`, `stuck on`, `stuck open`) reads them before any simulation and refuses a garbled file, and `set` and `stuck open` also refuse a file whose rows of other cells were made with other settings (`set` compares the window once the chain delay has set it). If `PDK` names another kit, sharq says so on stderr and uses ihp-sg13g2.
+Counts (`--jobs`, `--batch`, `--depth`, `--halvings`) must be at least 1, `--period`, `--collection-um` and `--coarsest` must be positive and finite, and `--hold-step` must lie between 0.2 µs and 100 µs. A wrong value is refused before the kit is read or any ngspice runs. `--jobs` may be at most four times the cores that the process may use, because each job is one single-threaded ngspice process. `--depth` may be at most 32, because the chain-delay deck holds each input level for 10 ns and 32 stages of sg13g2_inv_1 take about 9.2 ns at 0.6 V (286 ps a stage, from the chain delay of 1144.6 ps over 4 stages that `sharq set` printed at typ_0p60V_25C in the run of a561364). Below a hold step of 0.2 µs ngspice stops some decks with "Timestep too small": with the decks of commit 9eb5f41, `sharq --jobs 2 stuck open --cell sg13g2_inv_8 --corner typ_1p20V_25C --hold-step 1e-7` stops so at 0.28 ns, while 0.15 µs and 0.2 µs run through there, and 0.2 µs runs through for sg13g2_inv_8 at typ_0p60V_25C, sg13g2_nand2b_1 at typ_1p20V_25C and typ_0p60V_25C, and sg13g2_xor2_1 at typ_1p20V_25C. sg13g2_a221oi_1, sg13g2_mux2_1 and sg13g2_nor3_2 were not run at 0.2 µs. `sharq stuck converge` refuses a ladder whose finest step, `--coarsest` halved `--halvings` times, lies below 0.2 µs. A run that merges with files already in its folder (`set`, `stuck on`, `stuck open`) reads them before any simulation and refuses a garbled file, and `set` and `stuck open` also refuse a file whose rows of other cells were made with other settings (`set` compares the window once the chain delay has set it). If `PDK` names another kit, sharq says so on stderr and uses ihp-sg13g2.
 
 ### Exit status
 
